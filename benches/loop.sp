@@ -1,0 +1,66 @@
+kotlane transistor loop at 600 MHz from a preset control voltage
+
+.include spice/vcdl.spice
+.include spice/kotlane.spice
+
+.param fref=600e6
+.param tref={1/fref}
+.param vpreset=1.15
+.param trelease={8*tref + 0.3n}
+.param ncycles=200
+
+* SUPPLIES
+* The IP has its own supply so that power excludes the bench drivers.
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* REFERENCE
+vref ref_src 0 pulse(0 {vdd} 0 50p 50p {tref/2 - 50p} {tref})
+rref ref_src ref_drv 100
+xrefbuf ref_drv 0 0 vbench vbench ref_in sky130_fd_sc_hd__clkbuf_4
+
+* CONTROL PINS AS THE LOGIC DRIVES THEM
+* Band 0, park released, pd_en_a raised after eight cycles.
+vlow ctl_low 0 0
+ven en_src 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
+xbuf_b0 ctl_low 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2
+xbuf_b1 ctl_low 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2
+xbuf_pk ctl_low 0 0 vbench vbench park sky130_fd_sc_hd__buf_2
+xbuf_en en_src 0 0 vbench vbench pd_en_a sky130_fd_sc_hd__buf_2
+
+* DUT
+xdut ref_in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_ctl band0 band1 park pd_en_a
++ early late order_ok vc_low vc_high vdd 0 kotlane
+
+* LOADS
+* 50 fF of clock spine on each tap, logic inputs on the status outputs
+ctap1 tap1 0 50f
+ctap2 tap2 0 50f
+ctap3 tap3 0 50f
+ctap4 tap4 0 50f
+ctap5 tap5 0 50f
+ctap6 tap6 0 50f
+ctap7 tap7 0 50f
+ctap8 tap8 0 50f
+xld_clk clk_ctl 0 0 vbench vbench ld_clk sky130_fd_sc_hd__clkbuf_4
+xld_early early 0 0 vbench vbench ld_early sky130_fd_sc_hd__inv_1
+xld_late late 0 0 vbench vbench ld_late sky130_fd_sc_hd__inv_1
+xld_order order_ok 0 0 vbench vbench ld_order sky130_fd_sc_hd__inv_1
+xld_low vc_low 0 0 vbench vbench ld_low sky130_fd_sc_hd__inv_1
+xld_high vc_high 0 0 vbench vbench ld_high sky130_fd_sc_hd__inv_1
+
+* PRESET
+.ic v(xdut.vc)={vpreset}
+
+.save v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en)
++ v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
+.tran {tref/200} {ncycles*tref} 0 {tref/200}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
+.endc
+.end

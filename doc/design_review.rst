@@ -1,0 +1,206 @@
+Plan review
+===========
+
+The plan was read against the specification by readers who had no part in
+writing it. Each reading worked concrete cases through the plan at the worst
+corner and kept only faults that it could show with a failing case. The plan
+was then fixed. This table keeps the result. No requirement was eased.
+
+A test or run marked *not built yet* comes with the model or the control
+logic, and the finding stands in ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - ff, 300 MHz: band 0 rails near 1.5 ns, below T/2, so the window
+       sampler reads ``late`` and the search reports "above range" from band
+       0. At about 490 MHz (tt) band 0 tops out inside the sampler's window,
+       so lock asserts with vc below the pump's compliance.
+     - serious
+     - Band exhaustion and both out-of-range failures are decided by the vc
+       window monitor (``vc_mon``, 0.6 and 1.3 V). Lock also needs vc inside
+       the window. The sampler serves lock and loss of lock only.
+     - ``vc_mon`` and its ``monitor`` bench. Model runs from reset at ff
+       (300 to 340 MHz), the 300 to 600 MHz sweep and the band-edge cases:
+       not built yet (model and logic).
+   * - DR-2
+     - Locked at 300 MHz in band 2, the reference steps to 600 MHz, so
+       D = 2T. The detector and the window sampler see no error and lock
+       stays asserted with taps T/4 apart.
+     - serious
+     - Harmonic check: tap2 and tap5 are sampled on ``ref_pd``; lock needs
+       ``order_ok``, and a wrong reading while locked drops lock.
+     - ``sampler`` and its ``clocks`` bench (``order_ok`` at D = T and 2T).
+       The model run with a reference step and the forced-band cases: not
+       built yet.
+   * - DR-3
+     - A 400 MHz reference with cfg_clk at 25 MHz from the same source: a
+       once-per-cycle toggle is sampled at the same level every time, so
+       ``ref_lost`` fires on a running reference.
+     - serious
+     - The control-domain toggle flips every 16 control cycles and the
+       timeout is 128 cfg_clk cycles (raised further by the second review).
+     - Logic bench at 400/25, 300/200 and 600/10 MHz: not built yet.
+   * - DR-4
+     - A self-clearing restart bit lasts 5 ns at 200 MHz cfg_clk and is
+       missed by a 26.7 ns control clock in most writes.
+     - serious
+     - Restart crosses as a toggle with an acknowledge.
+     - Logic bench, 20 restart writes at random phases: not built yet.
+   * - DR-5
+     - The first band table gave 1.0 to 1.4 ns/V at the lock points; at
+       300 MHz the bandwidth fell near 4 MHz nominal and under 2 MHz with
+       tolerances.
+     - serious
+     - Geometric bands so that the relative gain, and with it K_line f_ref,
+       stays near 0.7 per volt; 70 uA pump, 1 pF filter; I_cp scaled by band
+       if measured gains differ.
+     - ``line`` bench prints the relative gain at 208 and 417 ps at every
+       corner. Bandwidth rows of the model: not built yet.
+   * - DR-6
+     - With fixed currents from the constant-gm reference, the fixed share
+       rises at 125 C while the controlled branch falls, and the band 0/1
+       overlap goes negative at the slow corner.
+     - serious
+     - The fixed devices are biased from a replica of the controlled branch
+       at a fixed control voltage, so the current ratio tracks process and
+       temperature.
+     - ``line`` bench prints the fixed-to-controlled ratio and the overlap
+       at tt, ss, ff and the crossings.
+   * - DR-7
+     - The spacing row holds the worst of 30 x 8 spacings, about 3.5 sigma,
+       and the tap buffers' mismatch was not budgeted.
+     - serious
+     - Spacing sigma held to 2.5 % including the buffers, with larger
+       starving and fixed devices.
+     - Spacing bench at ss with its printed sigma, and a 300-sample make
+       target: not built yet.
+   * - DR-8
+     - A phase step reaches the detector at once and tap8 one period later.
+       A Verilog-A line with no latency shows zero response.
+     - serious
+     - The model bench feeds the line a copy of the step delayed by one
+       period; agreement is judged on vc once a cycle and on the tap8 error
+       from the second cycle on.
+     - Model agreement row: not built yet.
+   * - DR-9
+     - CI time left out the D = T search in each mismatch sample and the
+       planted faults' reruns.
+     - minor
+     - D = T interpolated from three short transients; faults aim at short
+       benches; the transistor loop runs by count.
+     - The loop bench runs a fixed count of cycles. CI time is recorded in
+       the README.
+   * - DR-10
+     - A tap buffer into 50 fF takes about 0.2 mW, not 0.15 mW.
+     - minor
+     - Budget corrected to 3.5 mW; the reference-path replica load is
+       dropped and n0 carries an unloaded tap buffer.
+     - ``buffers`` bench (power of one tap buffer); ``loop`` bench (power).
+   * - DR-11
+     - A 250 ps reset pulse at ss gives 27.5 ps of static phase error
+       budget.
+     - minor
+     - The reset pulse is held to 150 to 200 ps at every corner.
+     - ``detector`` bench prints the pulse width at tt, ss and ff.
+   * - DR-12
+     - D_min at park is about 0.8 ns at ff, not over 1 ns.
+     - minor
+     - Release is retimed on ``ref_pd`` with a clock-to-output under
+       0.4 ns, before the next ``fb_pd`` edge.
+     - ``loop`` bench prints ``first_event_dn`` (the detector's first
+       event after release is a down pulse); ``clocks`` bench prints the
+       release delay.
+   * - DR-13
+     - At ss band 3 reaches about 6 ns, so a 200 MHz reference can lock.
+     - minor
+     - The logic bench's failure case runs on the typical model; the
+       datasheet states 300 to 600 MHz as the guaranteed range.
+     - Logic bench at 200 MHz: not built yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification worked six more cases
+by hand. Each was then checked against what is built. Where the part is not
+built yet, its rule is written here and the case stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Test or run
+   * - SR-1
+     - tt, 300 MHz: bands 0 and 1 run out and band 2 is kept only 2 % from
+       its slow end, so vc settles near 0.63 V. A supply rise to 1.89 V or a
+       warmer die makes the cells faster, vc falls, the vdd-derived 0.6 V
+       threshold rises, and lock drops during traffic although the phase
+       was right.
+     - serious
+     - Rule for the search: a band is kept only if vc settles above the
+       lock-loss threshold by a drift margin, and band overlap must cover
+       the supply and temperature drift after lock.
+     - Model run drifting supply and temperature while locked: not built
+       yet (model and logic).
+   * - SR-2
+     - The monitor's thresholds come from a divider on vdd, so at ss
+       (1.71 V) the upper trip is near 1.24 V and its release lower still,
+       while the delay rows are taken over a fixed 0.6 to 1.3 V. A line
+       that meets ``delay_fast`` at 1.3 V can leave vc_high set at the end
+       of the search window at 600 MHz.
+     - serious
+     - The monitor bench measures the trip and release points at every
+       corner (ss: 0.566/0.602 V and 1.240/1.207 V, schematic). The band
+       rows must be taken between the monitor's own points.
+     - ``monitor`` bench at each corner. Line rows over the monitor's
+       window and a 600 MHz cold start in the model: not built yet.
+   * - SR-3
+     - 571 MHz with band 0 just short of T: at the lowest bandwidth vc
+       crosses 0.6 V after the search window has closed, so lock and fail
+       both stay low, or lock asserts and drops forever in band 0.
+     - serious
+     - Rule for the logic: until lock, vc_low moves to the next band at
+       any time; after a vc_low loss of lock the search continues from the
+       next band; failure is reported if no lock follows within a set time.
+     - Logic bench around the model: not built yet.
+   * - SR-4
+     - The reference stops while locked. The lock pin is a control-domain
+       register with no clock, so it stays high through the outage while
+       STATUS reads unlocked.
+     - serious
+     - Rule for the logic: ``ref_lost`` clears the lock output
+       asynchronously and holds it low until the restarted search locks.
+     - Logic bench with a stopped reference, checking the pin: not built
+       yet.
+   * - SR-5
+     - A single retiming flop on ``pd_en`` can go metastable and release
+       the detector after the next ``fb_pd`` edge, so it pairs the wrong
+       edges and pumps up every cycle.
+     - serious
+     - Two flops in series on ``ref_pd``, both reset at once by
+       ``pd_en_a``; the detector is released from the second.
+     - ``sampler`` (built); ``clocks`` bench prints the release delay.
+   * - SR-6
+     - At 200 MHz with cfg_clk at 200 MHz the control toggle's level and
+       the 128-cycle timeout are both 640 ns, so ``ref_lost`` fires on a
+       running reference and restarts the search forever.
+     - serious
+     - Rule for the logic: a timeout of at least 512 cfg_clk cycles; the
+       200 MHz failure case runs with cfg_clk at 200 MHz and checks that
+       ``fail`` stays set.
+     - Logic bench: not built yet.

@@ -1,0 +1,114 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kotlane.tuning import (
+    TuningError,
+    figures,
+    overlaps_pct,
+    read_table,
+    relative_gain,
+    table_from_points,
+    worst_overlap_pct,
+)
+
+CASES = Path(__file__).parent / "cases"
+VC = [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
+
+
+# KNOWN TABLE
+# Band b follows D = 150 * 1.4^b * exp(g_b * (1.3 - vc)) with g_b = 0.5 + 0.1 b,
+# so its relative gain is exactly g_b and its ranges are closed forms.
+
+def gain_of(band):
+    return 0.5 + 0.1 * band
+
+
+def band_range(band):
+    low = 150 * 1.4 ** band
+    return low, low * math.exp(0.7 * gain_of(band))
+
+
+def test_known_table_figures():
+    result = figures(read_table(CASES / "tuning_exponential.txt"))
+    assert result["delay_min_ps"] == pytest.approx(150.0, rel=1e-4)
+    assert result["delay_max_ps"] == pytest.approx(band_range(3)[1], rel=1e-4)
+    for band in range(4):
+        assert result[f"band{band}_min_ps"] == pytest.approx(band_range(band)[0], rel=1e-4)
+        assert result[f"band{band}_max_ps"] == pytest.approx(band_range(band)[1], rel=1e-4)
+
+    # 208 ps lies in band 0 only, 417 ps in bands 2 and 3, and band 2 is the faster
+    assert result["gain208_band"] == 0
+    assert result["gain208_per_v"] == pytest.approx(0.5, rel=0.01)
+    assert result["gain417_band"] == 2
+    assert result["gain417_per_v"] == pytest.approx(0.7, rel=0.01)
+
+
+def test_known_table_overlap():
+    table = read_table(CASES / "tuning_exponential.txt")
+    expected = []
+    for band in range(3):
+        low, high = band_range(band), band_range(band + 1)
+        wider = max(low[1] - low[0], high[1] - high[0])
+        expected.append(100 * (low[1] - high[0]) / wider)
+    assert overlaps_pct(table) == pytest.approx(expected, rel=1e-3)
+    assert worst_overlap_pct(table) == pytest.approx(expected[0], rel=1e-3)
+    assert 2.0 < expected[0] < 3.0
+
+
+# WORST OVERLAP IN BOTH ORDERS
+
+def linear_table(ranges):
+    points = {}
+    for band, (low, high) in enumerate(ranges):
+        delays = np.linspace(high, low, len(VC))
+        points[band] = list(zip(VC, delays))
+    return table_from_points(points)
+
+
+def test_worst_overlap_first_pair():
+    table = linear_table([(100, 200), (190, 300), (250, 400), (350, 500)])
+    assert overlaps_pct(table) == pytest.approx([10 / 110 * 100, 50 / 150 * 100, 50 / 150 * 100])
+    assert worst_overlap_pct(table) == pytest.approx(10 / 110 * 100)
+
+
+def test_worst_overlap_last_pair():
+    table = linear_table([(100, 200), (150, 300), (250, 400), (390, 500)])
+    assert worst_overlap_pct(table) == pytest.approx(10 / 150 * 100)
+
+
+def test_negative_overlap_is_kept():
+    table = linear_table([(100, 200), (220, 300), (250, 400), (350, 500)])
+    assert worst_overlap_pct(table) == pytest.approx(-20 / 100 * 100)
+
+
+# BAD INPUT
+
+def test_missing_file(tmp_path):
+    with pytest.raises(TuningError, match="no such file"):
+        read_table(tmp_path / "absent.txt")
+
+
+def test_failed_point():
+    with pytest.raises(TuningError, match="not a measured point"):
+        read_table(CASES / "tuning_missing_point.txt")
+
+
+def test_short_band():
+    with pytest.raises(TuningError, match="band 3 has 7 points"):
+        read_table(CASES / "tuning_short_band.txt")
+
+
+def test_bad_header(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("0 0.6 200\n0 0.7 190\n")
+    with pytest.raises(TuningError, match="header"):
+        read_table(path)
+
+
+def test_unreachable_delay():
+    table = read_table(CASES / "tuning_exponential.txt")
+    with pytest.raises(TuningError, match="no band reaches"):
+        relative_gain(table, 1000.0)
