@@ -5,7 +5,9 @@ kotlane transistor loop at 600 MHz from a preset control voltage
 
 .param fref=600e6
 .param tref={1/fref}
-.param vpreset=1.15
+.param vpreset=1.2
+.param band0=0
+.param band1=0
 .param trelease={8*tref + 0.3n}
 .param ncycles=200
 
@@ -20,11 +22,13 @@ rref ref_src ref_drv 100
 xrefbuf ref_drv 0 0 vbench vbench ref_in sky130_fd_sc_hd__clkbuf_4
 
 * CONTROL PINS AS THE LOGIC DRIVES THEM
-* Band 0, park released, pd_en_a raised after eight cycles.
+* The band that the search keeps, park released, pd_en_a raised after eight cycles.
 vlow ctl_low 0 0
+vb0 b0_src 0 {band0*vdd}
+vb1 b1_src 0 {band1*vdd}
 ven en_src 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
-xbuf_b0 ctl_low 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2
-xbuf_b1 ctl_low 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2
+xbuf_b0 b0_src 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2
+xbuf_b1 b1_src 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2
 xbuf_pk ctl_low 0 0 vbench vbench park sky130_fd_sc_hd__buf_2
 xbuf_en en_src 0 0 vbench vbench pd_en_a sky130_fd_sc_hd__buf_2
 

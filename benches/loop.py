@@ -1,0 +1,134 @@
+"""Transistor loop at 600 MHz: writes the corner's deck, runs ngspice and measures lock."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kotlane import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "loop.sp"
+
+FREF = 600e6              # must match the deck
+MEASURED_CYCLES = 32
+SETTLE_LIMIT = 160        # cycles after release, of the deck's 200
+
+# Band that the search keeps at 600 MHz, read from the line bench at each corner.
+# At ff band 0 tops out near 177 ps, below T/8.
+BAND = {"tt": 0, "ss": 0, "ff": 1}
+
+
+def write_deck(run_dir, corner):
+    if corner not in BAND:
+        raise measure.MeasureError(f"no band is set for corner {corner!r}")
+    band = BAND[corner]
+    text = DECK.read_text()
+    text = text.replace(".param band0=0", f".param band0={band & 1}")
+    text = text.replace(".param band1=0", f".param band1={band >> 1}")
+    text = re.sub(r"^\.include (spice/\S+)$", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
+    title, body = text.split("\n", 1)
+
+    # The netlist carries only the kit cells that the blocks use, so the bench's own
+    # drivers and loads come from the kit's library, read after the netlist so that its
+    # copies of shared cells stand.
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise measure.MeasureError(f"kit cell library not found: {library}")
+    includes = "".join(f".include {path}\n" for path in
+                       (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], library))
+    deck = run_dir / "loop_run.sp"
+    deck.write_text(f"{title}\n{includes}{body}")
+    return deck, band
+
+
+def simulate(run_dir, deck):
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "ngspice.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"^\s*(Error|error)\b", line)]
+    if result.returncode != 0 or errors:
+        raise measure.MeasureError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+
+
+def evaluate(run_dir, vdd):
+    period = 1.0 / FREF
+    wave = measure.read_wrdata(run_dir / "loop.txt")
+    t = wave["time"]
+    half = vdd / 2
+
+    # EDGES AND ERRORS
+    n0 = measure.crossings(t, wave["v(xdut.n0)"], half, "rise")
+    n8 = measure.crossings(t, wave["v(xdut.n8)"], half, "rise")
+    times, errors = measure.cycle_errors(n0, n8)
+    release = measure.crossings(t, wave["v(xdut.pd_en)"], half, "rise")[0]
+    after = times > release
+    times, errors = times[after], errors[after]
+
+    # SETTLING BY COUNT
+    # The last 32 cycles of the run are measured, so a loop that is still ringing after
+    # its first settled window is not measured on the ring's turning point.
+    settled = measure.settle_index(errors, window=16, tol=1e-12,
+                                   limit=min(SETTLE_LIMIT, len(errors) - MEASURED_CYCLES))
+    window = slice(len(errors) - MEASURED_CYCLES, len(errors))
+    measured = errors[window]
+    locked = measure.is_locked(errors)
+
+    # POWER OVER THE MEASURED CYCLES
+    t0 = times[window][0]
+    t1 = t0 + (MEASURED_CYCLES - 1) * period
+    power = measure.mean_power(t, np.full_like(t, vdd), -wave["i(vdd)"], t0, t1)
+
+    # FIRST DETECTOR EVENT AFTER RELEASE
+    up_first = first_after(t, wave["v(xdut.up)"], half, release)
+    dn_first = first_after(t, wave["v(xdut.dn)"], half, release)
+
+    # TAP SPACING WITHOUT MISMATCH
+    taps = [measure.crossings(t, wave[f"v(tap{k})"], half, "rise") for k in range(1, 9)]
+    taps = [edges[(edges >= t0) & (edges <= t1)] for edges in taps]
+    spacing = measure.spacing_error_pct(taps, period)
+
+    vc = np.interp(times, t, wave["v(xdut.vc)"])
+    np.savetxt(run_dir / "lock.csv", np.column_stack([np.arange(len(errors)), times, errors, vc]),
+               header="cycle time_s error_s vc_v", fmt="%.6e")
+
+    return {
+        "locked": int(locked),
+        "settle_cycles": settled,
+        "spe_ps": measure.static_phase_error(measured) * 1e12,
+        "dj_ps": measure.peak_to_peak(measured) * 1e12,
+        "power_mw": power * 1e3,
+        "first_event_dn": int(dn_first < up_first),
+        "vc_lock_v": float(np.mean(vc[window])),
+        "spacing_nominal_pct": spacing,
+    }
+
+
+def first_after(t, v, level, start):
+    edges = measure.crossings(t, v, level, "rise")
+    edges = edges[edges > start]
+    if len(edges) == 0:
+        raise measure.MeasureError("no detector pulse after release")
+    return edges[0]
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck, band = write_deck(run_dir, corner)
+    simulate(run_dir, deck)
+    figures = evaluate(run_dir, vdd)
+    print(f"band = {band}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)
