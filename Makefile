@@ -18,7 +18,7 @@ loop:
 
 line:
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
-	$(PYTHON) -m kotlane.plot_tuning $(SIM).line/spec/line/tt/tuning.txt doc/plots/tuning_tt.png
+	$(PYTHON) -m kotlane.plot_tuning $(SIM).line/spec/line/tt/line_table.txt doc/plots/tuning_tt.png
 
 benches:
 	for bench in buffers detector clocks pump bias monitor; do \

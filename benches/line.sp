@@ -1,4 +1,4 @@
-kotlane delay line: band table, fixed current ratio and vc input capacitance
+kotlane delay line: band table over the monitor's window, fixed current ratio and vc input capacitance
 
 .include spice/vcdl.spice
 
@@ -25,7 +25,6 @@ Xdiv clk_ref 0 0 0 vdd vdd div_q sky130_fd_sc_hd__dfxtp_1
 Xline line_in n0 n1 n2 n3 n4 n5 n6 n7 n8 vcn vcp vbn vbp band0 band1 vddl 0 vcdl
 
 * TAP BUFFERS
-Xtap0 n0 tap0 vdd 0 tap_buf
 Xtap1 n1 tap1 vdd 0 tap_buf
 Xtap2 n2 tap2 vdd 0 tap_buf
 Xtap3 n3 tap3 vdd 0 tap_buf
@@ -45,7 +44,9 @@ Cspine8 tap8 0 50f
 
 * DETECTOR BUFFERS
 * n0 and n8 feed the detector, whose clock inputs are stood in for by kit inverters.
+* n0 has no tap, so a second pd_buf takes the place of its tap_buf load, as in the top.
 Xpd0 n0 ref_pd vdd 0 pd_buf
+Xpdt0 n0 pdt0 vdd 0 pd_buf
 Xpd1 n1 pd1 vdd 0 pd_buf
 Xpd2 n2 pd2 vdd 0 pd_buf
 Xpd3 n3 pd3 vdd 0 pd_buf
@@ -56,6 +57,18 @@ Xpd7 n7 pd7 vdd 0 pd_buf
 Xpd8 n8 fb_pd vdd 0 pd_buf
 Xpfd_ref ref_pd 0 0 vdd vdd ref_pd_b sky130_fd_sc_hd__inv_2
 Xpfd_fb fb_pd 0 0 vdd vdd fb_pd_b sky130_fd_sc_hd__inv_2
+
+* CONTROL WINDOW
+* The band ranges are taken between the monitor's own trip points, which follow vdd.
+* vc falls from park in a search, so the window is from the low trip to the high release.
+Vmon mon_vc 0 pwl(0 0.3 20u 1.6 40u 0.3)
+Vmonsup vddm 0 {vdd}
+Xmon mon_vc vc_low vc_high ibias_mon vddm 0 vc_mon
+Xcgm ibias_cp ibias_ugb ibias_mon vddm 0 cgm_bias
+Xld_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
+Xld_ugb ibias_ugb ibias_ugb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
+Xld_low vc_low 0 0 vddm vddm vc_low_b sky130_fd_sc_hd__inv_1
+Xld_high vc_high 0 0 vddm vddm vc_high_b sky130_fd_sc_hd__inv_1
 
 * CURRENT RATIO PROBES
 * A second bias feeds four static cells whose outputs are held at vdd/2, so one
@@ -99,14 +112,45 @@ ac lin 1 1e6 1e6
 let cin_ff = 1e15 * abs(imag(i(vsense))) / (2 * pi * 1e6)
 echo "vc_cap_ff = $&cin_ff"
 
+* MONITOR TRIP POINTS
+* A 40 us triangle on the monitor alone, with the reference held low so the line is idle.
+alter @vref[pulse] = [ 0 0 0.5n 50p 50p 20n 40n ]
+save mon_vc vc_low vc_high
+tran 20n 40u 0 20n
+let low_trip = -1
+let low_release = -1
+let high_trip = -1
+let high_release = -1
+meas tran low_release find v(mon_vc) when v(vc_low)=$threshold fall=1
+meas tran high_trip find v(mon_vc) when v(vc_high)=$threshold rise=1
+meas tran high_release find v(mon_vc) when v(vc_high)=$threshold fall=1
+meas tran low_trip find v(mon_vc) when v(vc_low)=$threshold rise=1
+set monitor_ok = 1
+if low_trip < 0.3 | high_release < 0.3 | high_release < low_trip
+  set monitor_ok = 0
+end
+echo "low_trip_v = $&low_trip"
+echo "low_release_v = $&low_release"
+echo "high_trip_v = $&high_trip"
+echo "high_release_v = $&high_release"
+set window_low = "$&low_trip"
+set window_high = "$&high_release"
+destroy all
+alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 20n 40n ]
+
 * BAND SWEEP
 * Each point is a transient over the first rising edge, which leaves a settled
 * DC state, so n8 pairs with the n0 edge that caused it. The time step and
 * the stop time scale with the band's delay.
 save n0 n8
+* A missing trip point leaves a table that the post script refuses.
+if $monitor_ok = 0
+  echo "monitor trip points not found" > line_table.txt
+else
 echo "band vc delay_ps" > line_table.txt
 foreach band 0 1 2 3
-  foreach control 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
+  foreach point 0 1 2 3 4 5 6 7
+    let control = $window_low + ($window_high - $window_low) * $point / 7
     let code = $band
     let level0 = $supply * (code - 2 * floor(code / 2))
     let level1 = $supply * floor(code / 2)
@@ -114,7 +158,7 @@ foreach band 0 1 2 3
     let tstop_band = 1.5e-9 + 3e-9 * 1.5 ^ code
     alter vband0 dc = $&level0
     alter vband1 dc = $&level1
-    alter vvc dc = $control
+    alter vvc dc = $&control
     tran $&tstep_band $&tstop_band 0 $&tstep_band
     let edge_n0 = -1
     let edge_n8 = -1
@@ -122,12 +166,13 @@ foreach band 0 1 2 3
     meas tran edge_n8 when v(n8)=$threshold rise=1
     if edge_n0 > 0 & edge_n8 > edge_n0
       let cell_ps = (edge_n8 - edge_n0) / 8 * 1e12
-      echo "$band $control $&cell_ps" >> line_table.txt
+      echo "$band $&control $&cell_ps" >> line_table.txt
     else
-      echo "$band $control missing" >> line_table.txt
+      echo "$band $&control missing" >> line_table.txt
     end
     destroy all
   end
+end
 end
 
 * LINE POWER AT 600 MHZ, BAND 0

@@ -1,4 +1,3 @@
-"""Transistor loop at 600 MHz: writes the corner's deck, runs ngspice and measures lock."""
 import os
 import re
 import subprocess

@@ -160,15 +160,18 @@ built yet, its rule is written here and the case stands in
    * - SR-2
      - The monitor's thresholds come from a divider on vdd, so at ss
        (1.71 V) the upper trip is near 1.24 V and its release lower still,
-       while the delay rows are taken over a fixed 0.6 to 1.3 V. A line
+       while the delay rows were taken over a fixed 0.6 to 1.3 V. A line
        that meets ``delay_fast`` at 1.3 V can leave vc_high set at the end
        of the search window at 600 MHz.
      - serious
-     - The monitor bench measures the trip and release points at every
-       corner (ss: 0.566/0.602 V and 1.240/1.207 V, schematic). The band
-       rows must be taken between the monitor's own points.
-     - ``monitor`` bench at each corner. Line rows over the monitor's
-       window and a 600 MHz cold start in the model: not built yet.
+     - The ``line`` bench now carries the monitor and the bias, measures
+       the monitor's trip and release points in the same run, and takes
+       every band over the low trip to the high release, hysteresis
+       included. vc falls from park during a search, so that is the window
+       the logic sees.
+     - ``line`` bench at every corner (``low_trip_v``, ``high_release_v``
+       and the band rows). The 600 MHz cold start of the model: not built
+       yet.
    * - SR-3
      - 571 MHz with band 0 just short of T: at the lowest bandwidth vc
        crosses 0.6 V after the search window has closed, so lock and fail

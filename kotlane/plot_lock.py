@@ -1,4 +1,3 @@
-"""Lock transient plot: error at n8 and control voltage against cycle."""
 import sys
 
 import matplotlib

@@ -31,6 +31,15 @@ MIM capacitor, a constant-gm bias and a vc window monitor.
 
 RESULTS_TABLE
 
+## Status
+
+This is the first closed loop. Every analog block is a first-cut transistor
+subcircuit on the kit's devices, and the loop locks at 600 MHz in ngspice
+from a preset control voltage. Nothing is drawn yet, so every figure below
+is from the schematic with junction areas and estimated wire loads. The loop
+model, the control logic, the drawn delay line and the planted faults beyond
+the first come later, and their rows stand in `signoff/pending`.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
