@@ -1,10 +1,11 @@
 Plan review
 ===========
 
-The plan was read against the specification by readers who had no part in
-writing it. Each reading worked concrete cases through the plan at the worst
-corner and kept only faults that it could show with a failing case. The plan
-was then fixed. This table keeps the result. No requirement was eased.
+Before design work the plan was reviewed against the specification,
+independently of its writing. Each reading worked concrete cases through the
+plan at the worst corner and kept only faults that it could show with a
+failing case. The plan was then fixed. This table keeps the result. No
+requirement was eased.
 
 A test or run marked *not built yet* comes with the model or the control
 logic, and the finding stands in ``signoff/pending`` until then.
