@@ -2,8 +2,6 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
 from kotlane.tuning import TuningError, figures, read_table
 
 

@@ -16,7 +16,7 @@ MEASURED_CYCLES = 32
 SETTLE_LIMIT = 160        # cycles after release, of the deck's 200
 
 # Band that the search keeps at 600 MHz, read from the line bench at each corner.
-# At ff band 0 tops out near 177 ps, below T/8.
+# At ff band 0 tops out near 172 ps, below T/8.
 BAND = {"tt": 0, "ss": 0, "ff": 1}
 
 
@@ -25,9 +25,13 @@ def write_deck(run_dir, corner):
         raise measure.MeasureError(f"no band is set for corner {corner!r}")
     band = BAND[corner]
     text = DECK.read_text()
-    text = text.replace(".param band0=0", f".param band0={band & 1}")
-    text = text.replace(".param band1=0", f".param band1={band >> 1}")
-    text = re.sub(r"^\.include (spice/\S+)$", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
+    for name, value in (("band0", band & 1), ("band1", band >> 1)):
+        if text.count(f".param {name}=0") != 1:
+            raise measure.MeasureError(f"{DECK.name}: no single '.param {name}=0' to set the band")
+        text = text.replace(f".param {name}=0", f".param {name}={value}")
+    text, count = re.subn(r"^\.include (spice/\S+)$", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
+    if count != 2:
+        raise measure.MeasureError(f"{DECK.name}: expected the two block includes, found {count}")
     title, body = text.split("\n", 1)
 
     # The netlist carries only the kit cells that the blocks use, so the bench's own

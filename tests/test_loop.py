@@ -108,3 +108,15 @@ def test_missing_waveform_fails(tmp_path):
 def test_unknown_corner_has_no_band(tmp_path):
     with pytest.raises(MeasureError):
         loop.write_deck(tmp_path, "sf")
+
+
+@pytest.mark.parametrize("corner, band0, band1", [("ff", 1, 0), ("tt", 0, 0)])
+def test_deck_carries_the_corner_band(tmp_path, monkeypatch, corner, band0, band1):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    deck, band = loop.write_deck(tmp_path, corner)
+    text = deck.read_text()
+    assert band == band0 + 2 * band1
+    assert f".param band0={band0}\n" in text and f".param band1={band1}\n" in text
+    assert f".include {ROOT / 'spice' / 'kotlane.spice'}" in text

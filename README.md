@@ -87,7 +87,7 @@ and the monitor with its bias takes 84 uW.
 ![Tuning curves](doc/plots/tuning_tt.png)
 
 The lock transient is the tt run of the loop above. The tuning curves come
-from the line bench at tt (`make line`).
+from the line bench at tt (`make line`, schematic).
 
 ## Status
 
