@@ -3,7 +3,7 @@ CONFIG := signoff/kotlane.toml
 SIM := build/signoff/kotlane.sim
 PYTHON ?= python3
 
-.PHONY: setup test loop line benches behavioural signoff ci
+.PHONY: setup test loop line tuning benches behavioural signoff ci
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -11,14 +11,24 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Typical-corner lock run of the transistor loop, with its plot
+# Typical-corner lock run of the transistor loop. The plot is drawn whenever the run
+# left its data, and the target then exits with the run's own status.
 loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m kotlane.plot_lock $(SIM).loop/spec/loop/tt/lock.csv doc/plots/lock_tt.png
+	@status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt || status=$$?; \
+	if [ -f $(SIM).loop/spec/loop/tt/lock.csv ]; then \
+	  $(PYTHON) -m kotlane.plot_lock $(SIM).loop/spec/loop/tt/lock.csv doc/plots/lock_tt.png || status=1; \
+	fi; exit $$status
 
+# Line bench at the window's ends, as sign-off runs it
 line:
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
-	$(PYTHON) -m kotlane.plot_tuning $(SIM).line/spec/line/tt/line_table.txt doc/plots/tuning_tt.png
+
+# Tuning curves: the line bench with eight points a band, about 25 CPU-minutes
+tuning:
+	@status=0; $(SIGNOFF) sim $(CONFIG) line --corner tt --at points=8 --out build/tuning || status=$$?; \
+	if [ -f build/tuning/spec/line/tt_points_8.0/line_table.txt ]; then \
+	  $(PYTHON) -m kotlane.plot_tuning build/tuning/spec/line/tt_points_8.0/line_table.txt doc/plots/tuning_tt.png || status=1; \
+	fi; exit $$status
 
 benches:
 	for bench in buffers detector clocks pump bias monitor; do \

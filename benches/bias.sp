@@ -119,6 +119,9 @@ echo "fast_ramp_i_cp_ua = $&fast_ua"
 echo "fast_ramp_startup_ns = $&fstartup"
 
 * OUTPUT COMPLIANCE
+* Reload the circuit before the sweep. A dc sweep that follows a transient keeps each junction
+* diode's transient conductance, and the diffusion resistor's diodes would then leak tens of uA.
+reset
 dc vforce 0.5 0.9 0.2
 let iforce = -i(vforce)
 let spread = (iforce[0] - iforce[2]) / iforce[1] * 100

@@ -3,6 +3,10 @@ kotlane delay line: band table over the monitor's window, fixed current ratio an
 .include spice/vcdl.spice
 
 * SUPPLIES AND CONTROLS
+* points sets the samples a band: 2 takes the window's ends, more give the tuning curves.
+.param points=2
+Vpoints points_set 0 {points}
+Btemp temp_node 0 V=temper
 Vdd vdd 0 {vdd}
 Vline vddl 0 {vdd}
 Vbias vddb 0 {vdd}
@@ -61,7 +65,7 @@ Xpfd_fb fb_pd 0 0 vdd vdd fb_pd_b sky130_fd_sc_hd__inv_2
 * CONTROL WINDOW
 * The band ranges are taken between the monitor's own trip points, which follow vdd.
 * vc falls from park in a search, so the window is from the low trip to the high release.
-Vmon mon_vc 0 pwl(0 0.3 20u 1.6 40u 0.3)
+Vmon mon_vc 0 pwl(0 0.3 2u 1.6 4u 0.3)
 Vmonsup vddm 0 {vdd}
 Xmon mon_vc vc_low vc_high ibias_mon vddm 0 vc_mon
 Xcgm ibias_cp ibias_ugb ibias_mon vddm 0 cgm_bias
@@ -89,9 +93,13 @@ set num_threads=1
 * FIXED TO CONTROLLED CURRENT RATIO
 alter vvc dc = 0.6
 op
+let samples = v(points_set)
 let vsup = v(vdd)
 let half = 0.5 * vsup
+let tnow = v(temp_node)
 set supply = "$&vsup"
+set temp_now = "$&tnow"
+set sample_count = "$&samples"
 set threshold = "$&half"
 let ratio_n = i(vhold_nf) / i(vhold_nc)
 let ratio_p = i(vhold_pf) / i(vhold_pc)
@@ -113,66 +121,187 @@ let cin_ff = 1e15 * abs(imag(i(vsense))) / (2 * pi * 1e6)
 echo "vc_cap_ff = $&cin_ff"
 
 * MONITOR TRIP POINTS
-* A 40 us triangle on the monitor alone, with the reference held low so the line is idle.
+* The reference is held low, so the line is idle. A 4 us triangle finds the two trip
+* points that bound the window roughly. vc then falls from park through each of them
+* at 65 mV/us, as in a search, over 120 mV around the rough value. The whole line is
+* in the matrix, so the slow ramps are kept short.
 alter @vref[pulse] = [ 0 0 0.5n 50p 50p 20n 40n ]
 save mon_vc vc_low vc_high
-tran 20n 40u 0 20n
-let low_trip = -1
-let low_release = -1
-let high_trip = -1
-let high_release = -1
-meas tran low_release find v(mon_vc) when v(vc_low)=$threshold fall=1
-meas tran high_trip find v(mon_vc) when v(vc_high)=$threshold rise=1
-meas tran high_release find v(mon_vc) when v(vc_high)=$threshold fall=1
-meas tran low_trip find v(mon_vc) when v(vc_low)=$threshold rise=1
-set monitor_ok = 1
-if low_trip < 0.3 | high_release < 0.3 | high_release < low_trip
-  set monitor_ok = 0
-end
-echo "low_trip_v = $&low_trip"
-echo "low_release_v = $&low_release"
-echo "high_trip_v = $&high_trip"
-echo "high_release_v = $&high_release"
-set window_low = "$&low_trip"
-set window_high = "$&high_release"
+tran 5n 4u 0 5n
+let coarse_low = -1
+let coarse_high = -1
+meas tran coarse_high find v(mon_vc) when v(vc_high)=$threshold fall=1
+meas tran coarse_low find v(mon_vc) when v(vc_low)=$threshold rise=1
+set coarse_low_text = "$&coarse_low"
+set coarse_high_text = "$&coarse_high"
 destroy all
+let coarse_low = $coarse_low_text
+let coarse_high = $coarse_high_text
+set monitor_ok = 0
+if coarse_low > 0.3 & coarse_high > coarse_low + 0.2
+  let slow = 0.12 / 65e3
+  let v1 = coarse_high + 0.06
+  let v2 = coarse_high - 0.06
+  let v3 = coarse_low + 0.06
+  let v4 = coarse_low - 0.06
+  let t2 = 0.5e-6 + slow
+  let t3 = t2 + 0.3e-6
+  let t4 = t3 + slow
+  let t5 = t4 + 0.2e-6
+  alter @vmon[pwl] = [ 0 1.6 0.3e-6 1.6 0.5e-6 $&v1 $&t2 $&v2 $&t3 $&v3 $&t4 $&v4 $&t5 $&v4 ]
+  tran 5n $&t5 0 5n
+  let low_trip = -1
+  let high_release = -1
+  meas tran high_release find v(mon_vc) when v(vc_high)=$threshold fall=1
+  meas tran low_trip find v(mon_vc) when v(vc_low)=$threshold rise=1
+  if low_trip > 0.3 & high_release > low_trip
+    set monitor_ok = 1
+    echo "low_trip_v = $&low_trip"
+    echo "high_release_v = $&high_release"
+    set window_low = "$&low_trip"
+    set window_high = "$&high_release"
+  end
+  destroy all
+end
 alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 20n 40n ]
 
-* BAND SWEEP
-* Each point is a transient over the first rising edge, which leaves a settled
-* DC state, so n8 pairs with the n0 edge that caused it. The time step and
-* the stop time scale with the band's delay.
+* BAND ENDS
+* Each point is a transient over the first rising edge from a settled DC state, so
+* n8 pairs with the n0 edge that caused it. The bands are taken at the window's two
+* ends, fastest point first, and each stop time follows from the delay before it.
+* A point whose n8 edge falls past its stop time is run once more with four times
+* the time. Vectors that must outlive a run are set after its destroy.
 save n0 n8
-* A missing trip point leaves a table that the post script refuses.
 if $monitor_ok = 0
   echo "monitor trip points not found" > line_table.txt
+  echo "monitor trip points not found" > line_drift.txt
 else
 echo "band vc delay_ps" > line_table.txt
+let points = $sample_count
+let ends = vector(8)
+let last_ps = 150
 foreach band 0 1 2 3
-  foreach point 0 1 2 3 4 5 6 7
-    let control = $window_low + ($window_high - $window_low) * $point / 7
-    let code = $band
-    let level0 = $supply * (code - 2 * floor(code / 2))
-    let level1 = $supply * floor(code / 2)
-    let tstep_band = 2e-12 * 1.4 ^ code
-    let tstop_band = 1.5e-9 + 3e-9 * 1.5 ^ code
-    alter vband0 dc = $&level0
-    alter vband1 dc = $&level1
+  let code = $band
+  let level0 = $supply * (code - 2 * floor(code / 2))
+  let level1 = $supply * floor(code / 2)
+  alter vband0 dc = $&level0
+  alter vband1 dc = $&level1
+  let tstep_point = 2e-12 * 1.4 ^ code
+  let index = 0
+  while index < points
+    let control = $window_high - ($window_high - $window_low) * index / (points - 1)
     alter vvc dc = $&control
-    tran $&tstep_band $&tstop_band 0 $&tstep_band
-    let edge_n0 = -1
-    let edge_n8 = -1
-    meas tran edge_n0 when v(n0)=$threshold rise=1
-    meas tran edge_n8 when v(n8)=$threshold rise=1
-    if edge_n0 > 0 & edge_n8 > edge_n0
-      let cell_ps = (edge_n8 - edge_n0) / 8 * 1e12
+    let tstop_point = 1e-9 + 20e-12 * last_ps
+    let attempt = 0
+    let cell_ps = -1
+    while attempt < 2
+      tran $&tstep_point $&tstop_point 0 $&tstep_point
+      let edge_n0 = -1
+      let edge_n8 = -1
+      meas tran edge_n0 when v(n0)=$threshold rise=1
+      meas tran edge_n8 when v(n8)=$threshold rise=1
+      let measured = -1
+      if edge_n0 > 0 & edge_n8 > edge_n0
+        let measured = (edge_n8 - edge_n0) / 8 * 1e12
+      end
+      set measured_text = "$&measured"
+      destroy all
+      let cell_ps = $measured_text
+      let attempt = attempt + 1
+      if cell_ps > 0
+        let attempt = 2
+      end
+      let tstop_point = 4 * tstop_point
+    end
+    if cell_ps > 0
       echo "$band $&control $&cell_ps" >> line_table.txt
+      let last_ps = cell_ps
+      if index = 0
+        let ends[2 * code] = cell_ps
+      end
+      if index = points - 1
+        let ends[2 * code + 1] = cell_ps
+      end
     else
       echo "$band $&control missing" >> line_table.txt
     end
-    destroy all
+    let index = index + 1
   end
 end
+
+* LOCK POINTS
+* At each lock point the fastest band that holds it is run 25 mV either side of the
+* vc that a log-linear fit of its ends gives, for the slope. The same vc is run at
+* 1 % less and more supply and 10 K colder, for the drift of the locked line.
+echo "point band vc case delay_ps" > line_drift.txt
+foreach target 208 417
+  let found = -1
+  foreach band 3 2 1 0
+    let code = $band
+    if ends[2 * code] <= $target & ends[2 * code + 1] >= $target & ends[2 * code] > 0
+      let found = code
+    end
+  end
+  if found < 0
+    echo "$target none none none missing" >> line_drift.txt
+  else
+    let fast = ends[2 * found]
+    let slow = ends[2 * found + 1]
+    let share = ln($target / fast) / ln(slow / fast)
+    let centre = $window_high - ($window_high - $window_low) * share
+    let level0 = $supply * (found - 2 * floor(found / 2))
+    let level1 = $supply * floor(found / 2)
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    let tstop_point = 1e-9 + 13e-12 * $target
+    let tstep_point = 2e-12 * 1.4 ^ found
+    foreach case nominal low high supply_low supply_high cold
+      let control = centre
+      let level = $supply
+      strcmp differs $case low
+      if $differs = 0
+        let control = centre - 0.025
+      end
+      strcmp differs $case high
+      if $differs = 0
+        let control = centre + 0.025
+      end
+      strcmp differs $case supply_low
+      if $differs = 0
+        let level = 0.99 * $supply
+      end
+      strcmp differs $case supply_high
+      if $differs = 0
+        let level = 1.01 * $supply
+      end
+      strcmp differs $case cold
+      if $differs = 0
+        let cooler = $temp_now - 10
+        option temp = $&cooler
+      end
+      alter vvc dc = $&control
+      alter vdd dc = $&level
+      alter vline dc = $&level
+      alter vbias dc = $&level
+      tran $&tstep_point $&tstop_point 0 $&tstep_point
+      let edge_n0 = -1
+      let edge_n8 = -1
+      meas tran edge_n0 when v(n0)=$threshold rise=1
+      meas tran edge_n8 when v(n8)=$threshold rise=1
+      if edge_n0 > 0 & edge_n8 > edge_n0
+        let measured = (edge_n8 - edge_n0) / 8 * 1e12
+        echo "$target $&found $&control $case $&measured" >> line_drift.txt
+      else
+        echo "$target $&found $&control $case missing" >> line_drift.txt
+      end
+      destroy all
+      option temp = $temp_now
+    end
+  end
+end
+alter vdd dc = $supply
+alter vline dc = $supply
+alter vbias dc = $supply
 end
 
 * LINE POWER AT 600 MHZ, BAND 0

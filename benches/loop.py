@@ -15,20 +15,26 @@ FREF = 600e6              # must match the deck
 MEASURED_CYCLES = 32
 SETTLE_LIMIT = 160        # cycles after release, of the deck's 200
 
-# Band that the search keeps at 600 MHz, read from the line bench at each corner.
-# At ff band 0 tops out near 172 ps, below T/8.
-BAND = {"tt": 0, "ss": 0, "ff": 1}
+# Band that the search keeps at 600 MHz and a preset vc about 150 ps of line delay short
+# of T, both read from the line bench's band ends at each corner (log-linear between them).
+START = {
+    "tt": (1, 1.166),
+    "ss": (0, 1.065),
+    "ff": (1, 0.828),
+    "ss_cold": (0, 1.128),
+    "ff_hot": (1, 0.879),
+}
 
 
 def write_deck(run_dir, corner):
-    if corner not in BAND:
+    if corner not in START:
         raise measure.MeasureError(f"no band is set for corner {corner!r}")
-    band = BAND[corner]
+    band, preset = START[corner]
     text = DECK.read_text()
-    for name, value in (("band0", band & 1), ("band1", band >> 1)):
-        if text.count(f".param {name}=0") != 1:
-            raise measure.MeasureError(f"{DECK.name}: no single '.param {name}=0' to set the band")
-        text = text.replace(f".param {name}=0", f".param {name}={value}")
+    for name, value in (("band0", band & 1), ("band1", band >> 1), ("vpreset", preset)):
+        if text.count(f".param {name}=0\n") != 1:
+            raise measure.MeasureError(f"{DECK.name}: no single '.param {name}=0' to set")
+        text = text.replace(f".param {name}=0\n", f".param {name}={value}\n")
     text, count = re.subn(r"^\.include (spice/\S+)$", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
     if count != 2:
         raise measure.MeasureError(f"{DECK.name}: expected the two block includes, found {count}")
@@ -77,7 +83,11 @@ def evaluate(run_dir, vdd):
                                    limit=min(SETTLE_LIMIT, len(errors) - MEASURED_CYCLES))
     window = slice(len(errors) - MEASURED_CYCLES, len(errors))
     measured = errors[window]
-    locked = measure.is_locked(errors)
+    # The monitor's outer flags must stay low too, or the logic would see a band edge.
+    t_window = (times[window][0], times[window][-1])
+    inside = (t >= t_window[0]) & (t <= t_window[1])
+    flags_low = all(np.all(wave[name][inside] < half) for name in ("v(vc_low)", "v(vc_high)"))
+    locked = measure.is_locked(errors) and flags_low
 
     # POWER OVER THE MEASURED CYCLES
     t0 = times[window][0]
@@ -99,6 +109,7 @@ def evaluate(run_dir, vdd):
 
     return {
         "locked": int(locked),
+        "window_ok": int(flags_low),
         "settle_cycles": settled,
         "spe_ps": measure.static_phase_error(measured) * 1e12,
         "dj_ps": measure.peak_to_peak(measured) * 1e12,

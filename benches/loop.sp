@@ -5,7 +5,7 @@ kotlane transistor loop at 600 MHz from a preset control voltage
 
 .param fref=600e6
 .param tref={1/fref}
-.param vpreset=1.2
+.param vpreset=0
 .param band0=0
 .param band1=0
 .param trelease={8*tref + 0.3n}
@@ -56,7 +56,7 @@ xld_high vc_high 0 0 vbench vbench ld_high sky130_fd_sc_hd__inv_1
 * PRESET
 .ic v(xdut.vc)={vpreset}
 
-.save v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en)
+.save v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(vc_low) v(vc_high)
 + v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
 .tran {tref/200} {ncycles*tref} 0 {tref/200}
 
@@ -65,6 +65,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
+wrdata loop.txt v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(vc_low) v(vc_high) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
 .endc
 .end

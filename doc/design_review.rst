@@ -208,3 +208,154 @@ built yet, its rule is written here and the case stands in
        200 MHz failure case runs with cfg_clk at 200 MHz and checks that
        ``fail`` stays set.
      - Logic bench: not built yet.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop (every block transistors, schematic, locked at 600 MHz at
+tt, ss and ff) was read as a design review, with extra runs of the line
+bench at the temperature crossings and of the locked loop under a supply
+step. The limits gained two corners from it: ss at 1.71 V and -40 C
+(``ss_cold``) and ff at 1.89 V and 125 C (``ff_hot``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Test or run
+   * - FL-1
+     - Line bench at ss, 1.71 V, -40 C: band 0 tops out at 219.6 ps, over
+       the 208 ps of 600 MHz. At ff, 1.89 V, 125 C band 3 reaches only
+       322 ps, under 417 ps, and bands 2 and 3 do not overlap.
+     - serious
+     - Both line currents are set by a voltage across res_high_po: vc for
+       the controlled one, vdd/2 for the fixed one. A project row holds the
+       fastest band to 185 ps on the schematic, for extraction.
+     - ``line`` bench at all five corners (``delay_fast``,
+       ``delay_slow``, ``band_overlap``, ``delay_fast_schematic``).
+   * - FL-2
+     - A supply step from 1.71 to 1.89 V on the locked loop at tt moved the
+       line delay by -1.4 % for each 1 % and took vc under the monitor's
+       window.
+     - serious
+     - Resistor-set currents, the fixed one scaled to vdd. Project rows hold
+       the supply sensitivity at both lock points to 0.5 % for 1 % at tt.
+     - ``line`` bench (``supply_sensitivity_600`` and ``_300``). The
+       600 MHz row is still missed and stands in ``signoff/pending``. The
+       supply step in the model: not built yet.
+   * - FL-3
+     - At tt, 600 MHz locked in band 0 only 39 mV above the monitor's low
+       trip.
+     - serious
+     - The search keeps a band only if vc settles inside an inner pair of
+       trip points; band overlap must cover twice the drift. With the new
+       line, 600 MHz lies in band 1 at tt, near mid-window.
+     - Loop bench at tt (band 1, vc at lock). The drift run of the model
+       with the logic: not built yet.
+   * - FL-4
+     - Band 3's slow end at ss, -40 C outran the line bench's transient.
+     - serious
+     - The line bench takes each band at the window's two ends, with each
+       stop time from the delay before it and one longer retry. The tuning
+       sweep is the ``make tuning`` target.
+     - ``line`` bench at all five corners.
+   * - FL-5
+     - Five corners would take CI past an hour.
+     - serious
+     - Short line bench, shorter monitor ramps in it, faults aimed at short
+       benches.
+     - CI wall time in the README.
+   * - FL-6
+     - The wrap gap tap8 to tap1 carries the whole static phase error.
+     - moderate
+     - Design target 10 ps of static phase error; the loop bench prints the
+       closed-loop spacing with the wrap gap.
+     - ``loop`` bench (``spacing_nominal_pct``) beside the ``spacing``
+       mismatch bench.
+   * - FL-7
+     - 8 to 12 ns bias poles beside the loop bandwidth overshot the first
+       lock transient.
+     - moderate
+     - The bias amplifier drives the starving gates directly; vc reaches
+       vcp with about 60 MHz and vcn with about 47 MHz of bandwidth at tt.
+       The model carries the rest.
+     - Model agreement row: not built yet.
+   * - FL-8
+     - The transistor loop takes its band from a table.
+     - moderate
+     - The band will come from the model's search and the logic will run
+       in the loop through d_cosim.
+     - Not built yet; the loop bench's table is read from the line bench.
+   * - FL-9
+     - The detector's reset pulse is 221 ps at ss and about 294 ps at ss,
+       -40 C.
+     - minor
+     - A reset timer set by a resistor's R*C rather than by a threshold
+       voltage: not in this revision.
+     - ``detector`` bench at all five corners; the row stands in
+       ``signoff/pending`` with its figures.
+   * - FL-10
+     - At ss, -40 C the loop settled at vc 1.304 V, above the monitor's
+       high trip, and the bench called it locked.
+     - moderate
+     - The bench's locked figure also needs both monitor flags low over the
+       measured cycles.
+     - ``loop`` bench (``window_ok``) and its tests.
+   * - FL-11
+     - ``make setup loop`` stopped before its plot when a row was missed.
+     - moderate
+     - ``make loop`` draws the plot whenever the run left its data, then
+       exits with the run's status.
+     - The README's commands on a fresh clone.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Test or run
+   * - RV-1
+     - A resistor-set bias on res_xhigh_po keeps a spread near 2 from
+       ss_cold to ff_hot; an amplifier forcing vc onto an NMOS replica's
+       source leaves its drain under its source.
+     - serious
+     - res_high_po, and an amplifier that drives a PMOS replica's gate.
+       Its two input pairs cover vc from 0.5 to 1.35 V at every corner.
+     - ``line`` bench at all five corners.
+   * - RV-2
+     - A drift margin does not fit a band table drawn without it.
+     - serious
+     - The band table follows from the margin; the line bench prints the
+       supply sensitivity and the temperature coefficient at both lock
+       points at every corner.
+     - ``line`` bench (``supply208_pct_per_pct``, ``tc208_ppm_per_k`` and
+       the 417 ps pair). The figures give a drift of 7 to 10 % of delay,
+       more than twice the overlaps hold, so the budget does not close
+       yet and stands in ``signoff/pending`` with the search's rule.
+   * - RV-3
+     - The logic cannot apply the margin with two flags, and a supply-only
+       drift run cannot see it.
+     - serious
+     - An inner pair of monitor trip points for the search; the drift run
+       ramps temperature with supply.
+     - Not built yet (monitor inner pair, logic, model).
+   * - RV-4
+     - Running the logic in the transistor loop erases the preset start.
+     - serious
+     - A preset-start field in CTRL.
+     - Not built yet (logic).
+   * - RV-5
+     - The transistor loop was budgeted below its measured cost.
+     - serious
+     - About 200 cycles a corner, run by count.
+     - ``loop`` bench wall time in the README.

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 BANDS = 4
-MIN_POINTS = 6
+MIN_POINTS = 2
 
 
 class TuningError(ValueError):
@@ -60,11 +60,16 @@ def table_from_points(points, name="table"):
         if np.any(np.diff(vc) <= 0):
             raise TuningError(f"{name}: band {band} repeats a control voltage")
         table[band] = (vc, delay)
-    grid = table[0][0]
+
+    # every band spans the same window, whose ends are band 0's
+    low, high = table[0][0][0], table[0][0][-1]
     for band in range(1, BANDS):
         vc = table[band][0]
-        if len(vc) != len(grid) or not np.allclose(vc, grid):
-            raise TuningError(f"{name}: band {band} has {len(vc)} points, not the {len(grid)} of band 0")
+        for end in (low, high):
+            if not np.any(np.isclose(vc, end)):
+                raise TuningError(f"{name}: band {band} lacks the window end at {end:g} V")
+        if vc[0] < low - 1e-9 or vc[-1] > high + 1e-9:
+            raise TuningError(f"{name}: band {band} runs outside the window {low:g} to {high:g} V")
     return table
 
 
@@ -91,47 +96,9 @@ def worst_overlap_pct(table):
     return min(overlaps_pct(table))
 
 
-# RELATIVE GAIN
-
-def relative_gain(table, delay_ps):
-    """(1/D)|dD/dvc| where D = delay_ps, in the fastest band whose range holds it.
-
-    The curve is a quadratic through the crossing segment and its nearer
-    neighbour, so the slope is not biased by the segment's curvature.
-    """
-    ranges = band_ranges(table)
-    for band in range(BANDS):
-        low, high = ranges[band]
-        if low <= delay_ps <= high:
-            break
-    else:
-        raise TuningError(f"no band reaches a cell delay of {delay_ps} ps")
-
-    vc, delay = table[band]
-    if not (np.all(np.diff(delay) < 0) or np.all(np.diff(delay) > 0)):
-        raise TuningError(f"band {band} delay is not monotonic in vc")
-    above = (delay - delay_ps)[:-1] * (delay - delay_ps)[1:] <= 0
-    k = int(np.argmax(above))
-    if k == 0:
-        window = [0, 1, 2]
-    elif k == len(vc) - 2:
-        window = [k - 1, k, k + 1]
-    else:
-        # neighbour on the side nearer the crossing
-        fraction = (delay_ps - delay[k]) / (delay[k + 1] - delay[k])
-        window = [k - 1, k, k + 1] if fraction < 0.5 else [k, k + 1, k + 2]
-    fit = np.polyfit(vc[window], delay[window], 2)
-    roots = np.roots(fit - np.array([0.0, 0.0, delay_ps]))
-    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and vc[k] - 1e-9 <= r.real <= vc[k + 1] + 1e-9]
-    if not roots:
-        raise TuningError(f"band {band}: no crossing of {delay_ps} ps between {vc[k]} and {vc[k + 1]} V")
-    slope = np.polyval(np.polyder(fit), roots[0])
-    return band, float(abs(slope) / delay_ps)
-
-
 # FIGURES
 
-def figures(table, lock_points=(208.0, 417.0)):
+def figures(table):
     ranges = band_ranges(table)
     vc0, delay0 = table[0]
     vc3, delay3 = table[BANDS - 1]
@@ -140,10 +107,88 @@ def figures(table, lock_points=(208.0, 417.0)):
         "delay_max_ps": float(delay3[np.argmin(vc3)]),
         "overlap_pct": worst_overlap_pct(table),
     }
-    for point in lock_points:
-        band, gain = relative_gain(table, point)
-        result[f"gain{point:.0f}_per_v"] = gain
-        result[f"gain{point:.0f}_band"] = band
     for band in range(BANDS):
         result[f"band{band}_min_ps"], result[f"band{band}_max_ps"] = ranges[band]
+    return result
+
+
+# LOCK POINTS
+# The drift file holds, for each lock point, the band that holds it and six runs at one
+# vc: nominal, 25 mV lower and higher, 1 % less and more supply, and 10 K colder.
+
+CASES = ("nominal", "low", "high", "supply_low", "supply_high", "cold")
+LOCK_POINTS = (208, 417)
+SUPPLY_STEP = 0.01
+COLD_STEP_K = 10.0
+TARGET_TOLERANCE = 0.15
+
+
+def read_drift(path):
+    """Return {point: {"band": b, case: (vc, delay_ps)}} from a 'point band vc case delay_ps' file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise TuningError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TuningError(f"{path}: cannot be read ({error})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise TuningError(f"{path}: file is empty")
+    header_line, names = lines[0]
+    if names != ["point", "band", "vc", "case", "delay_ps"]:
+        raise TuningError(f"{path}: line {header_line} is not the header 'point band vc case delay_ps'")
+
+    drift = {}
+    for number, fields in lines[1:]:
+        if len(fields) != 5:
+            raise TuningError(f"{path}: line {number} has {len(fields)} fields, not 5")
+        try:
+            point = int(fields[0])
+            band = int(fields[1])
+            vc = float(fields[2])
+            delay = float(fields[4])
+        except ValueError:
+            raise TuningError(f"{path}: line {number} is not a measured point: {' '.join(fields)}") from None
+        case = fields[3]
+        if point not in LOCK_POINTS or band not in range(BANDS) or case not in CASES:
+            raise TuningError(f"{path}: line {number} names an unknown point, band or case")
+        if not (math.isfinite(vc) and math.isfinite(delay)) or delay <= 0:
+            raise TuningError(f"{path}: line {number} holds an invalid value")
+        entry = drift.setdefault(point, {"band": band})
+        if entry["band"] != band or case in entry:
+            raise TuningError(f"{path}: line {number} repeats point {point} or changes its band")
+        entry[case] = (vc, delay)
+
+    for point in LOCK_POINTS:
+        missing = [case for case in CASES if case not in drift.get(point, {})]
+        if missing:
+            raise TuningError(f"{path}: point {point} lacks {', '.join(missing)}")
+    return drift
+
+
+def drift_figures(drift):
+    """Relative gain, supply sensitivity and temperature coefficient at each lock point."""
+    result = {}
+    for point in LOCK_POINTS:
+        entry = drift[point]
+        vc, nominal = entry["nominal"]
+        if abs(nominal / point - 1) > TARGET_TOLERANCE:
+            raise TuningError(f"point {point}: nominal run gave {nominal:.1f} ps, not near {point} ps")
+        (vc_low, delay_low), (vc_high, delay_high) = entry["low"], entry["high"]
+        if not vc_low < vc < vc_high:
+            raise TuningError(f"point {point}: the slope runs do not straddle the nominal vc")
+        if not delay_low > nominal > delay_high:
+            raise TuningError(f"point {point}: delay does not fall as vc rises")
+        for case in ("supply_low", "supply_high", "cold"):
+            if not math.isclose(entry[case][0], vc, abs_tol=1e-6):
+                raise TuningError(f"point {point}: the {case} run is not at the nominal vc")
+
+        result[f"gain{point}_per_v"] = math.log(delay_low / delay_high) / (vc_high - vc_low)
+        result[f"gain{point}_band"] = entry["band"]
+        supply_change = (entry["supply_high"][1] - entry["supply_low"][1]) / nominal
+        result[f"supply{point}_pct_per_pct"] = supply_change / (2 * SUPPLY_STEP)
+        result[f"tc{point}_ppm_per_k"] = 1e6 * (nominal - entry["cold"][1]) / nominal / COLD_STEP_K
     return result

@@ -3,7 +3,9 @@
 * BETA MULTIPLIER
 XM1 vn vn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, long for matching and flicker
 XM2 vp vn ns vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units: K = 4
-XR1 ns vss vss sky130_fd_pr__res_high_po W=1 L=53 $ about 18 kOhm sets 5 uA. Its TC is small, so the current follows mobility alone
+* Diffusion rather than high_po poly, because its +1420 ppm/K offsets more than half of the
+* current's rise with temperature and its sheet corners are 10 % away instead of 14 %.
+XR1 ns vss vss sky130_fd_pr__res_generic_nd W=1 L=149 $ about 18 kOhm sets 5 uA
 cw_vn vn vss 1f $ wire estimate
 cw_ns ns vss 1f $ wire estimate
 XP1 vn vp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit: 0.24 V of saturation voltage at 5 uA

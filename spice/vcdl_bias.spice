@@ -1,27 +1,66 @@
 .subckt vcdl_bias vc vcn vcp vbn vbp vdd vss
 
-* CONTROLLED REPLICA
-XMV vcp vc sv vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt and wide: low Vgs, so the current is about linear from vc = 0.6 V
-XRV sv vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=8.0 $ degeneration, current about linear in vc
-XMCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, unit of the cell PMOS, lvt for headroom
-XMCM vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the diode
-XMCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, unit of the cell NMOS
+* Both currents are set by a voltage across res_high_po, not by a threshold voltage:
+* the controlled one by vc, the fixed one by vdd/2. The cell current then scales with
+* the swing, and the delay at a monitor trip point goes as R*C alone.
 
-* FIXED REPLICA
-XRD1 vdd vfix vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ divider, vfix = vdd/2 at 7 uA
-XRD2 vfix vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ equal half of the divider
-XMF vbp vfix sf vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of MV at vfix
-XRF sf vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=8.0 $ copy of XRV
-XMFP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, unit of the cell PMOS, lvt for headroom
-XMFM vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the diode
-XMFN vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, unit of the cell NMOS
+* AMPLIFIER BIAS
+XRB vdd nb vss sky130_fd_pr__res_xhigh_po w=0.69 l=36 $ about 100 kOhm, 10 uA; the tails need no accuracy
+XMB nb nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the tails have little saturation voltage
+XMBM pb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA into the PMOS tail diode
+XMBP pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the PMOS tail
+cw_nb nb vss 1f $ wire estimate
+cw_pb pb vss 1f $ wire estimate
 
-* WIRING
-cw_vcn vcn vss 1f $ wire estimate
-cw_vcp vcp vss 1f $ wire estimate
-cw_vbn vbn vss 1f $ wire estimate
-cw_vbp vbp vss 1f $ wire estimate
-cw_sv sv vss 1f $ wire estimate
-cw_sf sf vss 1f $ wire estimate
+* CONTROLLED CURRENT
+* The amplifier drives the starving gates directly, so their 1 pF is its dominant pole.
+* Two input pairs cover vc from 0.5 to 1.3 V at 1.71 V: the PMOS pair the bottom, the NMOS pair the top.
+XMR vx vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the cell's starving PMOS, 1/7.5
+XRC vx vss vss sky130_fd_pr__res_high_po w=0.69 l=80.7 $ about 38.5 kOhm, 34 uA at vc = 1.3 V
+XMTN tn nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA tail, under 0.1 V across it at vc = 0.5 V, ff hot
+XMN1 la vx tn vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion keeps the pair saturated under vcp at the top
+XMN2 vcp vc tn vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMN1
+XML1 la la vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+XML2 vcp la vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML1
+XMTP tp pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA tail
+XMP1 lb vx tp vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the bottom of the range
+XMP2 lc vc tp vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMP1
+XML3 lb lb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XML4 vcp lb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XML3
+* XMP2 reaches vcp through two mirrors. Wired straight to vcp it would clamp vcp near its
+* own source, under the 1.5 V that a low vc needs at ff, 125 C.
+XML5 lc lc vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the XMP2 current
+XML6 ld lc vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XML5
+XML7 ld ld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XML1
+XML8 vcp ld vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML7
+XMRC vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the replica current
+XMRN vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, 1/7.5 of the cell's starving NMOS
+cw_vx vx vss 2f $ wire estimate
+cw_tn tn vss 1f $ wire estimate
+cw_tp tp vss 1f $ wire estimate
+cw_la la vss 1f $ wire estimate
+cw_lb lb vss 1f $ wire estimate
+cw_lc lc vss 1f $ wire estimate
+cw_ld ld vss 1f $ wire estimate
+cw_vcp vcp vss 2f $ wire estimate
+cw_vcn vcn vss 2f $ wire estimate
+
+* FIXED CURRENT
+XRD1 vdd vfix vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ divider, vfix = vdd/2
+XRD2 vfix vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ equal half
+XMF vf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the cell's fixed PMOS
+XRF vf vss vss sky130_fd_pr__res_high_po w=0.69 l=254 $ about 3.1 times XRC: the fixed current equals the controlled one at vc = 0.25 V, a ratio of like resistors
+XMTF tf nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA tail
+XMF1 lf vf tf vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, vfix is mid-rail
+XMF2 vbp vfix tf vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMF1
+XML5 lf lf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+XML6 vbp lf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML5
+XMFC vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the fixed current
+XMFN vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, unit of the cell's fixed NMOS
 cw_vfix vfix vss 1f $ wire estimate
+cw_vf vf vss 2f $ wire estimate
+cw_tf tf vss 1f $ wire estimate
+cw_lf lf vss 1f $ wire estimate
+cw_vbp vbp vss 2f $ wire estimate
+cw_vbn vbn vss 2f $ wire estimate
 .ends vcdl_bias

@@ -20,19 +20,19 @@ XMNF2 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 W=6.5 L=0.3 ad=1.885 as=1.885 pd=1
 * band ratio does not depend on how far the switched node charges.
 * BAND LOADS ON MID
 XMS11 mid bt1 ld11 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load switch, Ron*C under a tenth of the stage delay
-XC11 ld11 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band 1 step
+XC11 ld11 vss sky130_fd_pr__cap_mim_m3_1 w=1.18 l=1.18 $ band 1 step
 XMS12 mid bt2 ld12 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load switch, Ron*C under a tenth of the stage delay
-XC12 ld12 vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=1.48 $ band 2 step
+XC12 ld12 vss sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 $ band 2 step
 XMS13 mid bt3 ld13 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load switch, Ron*C under a tenth of the stage delay
-XC13 ld13 vss sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11 $ band 3 step
+XC13 ld13 vss sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 $ band 3 step
 
 * BAND LOADS ON OUT
 XMS21 out bt1 ld21 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load switch, Ron*C under a tenth of the stage delay
-XC21 ld21 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ band 1 step
+XC21 ld21 vss sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 $ band 1 step
 XMS22 out bt2 ld22 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load switch, Ron*C under a tenth of the stage delay
-XC22 ld22 vss sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92 $ band 2 step
+XC22 ld22 vss sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ band 2 step
 XMS23 out bt3 ld23 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load switch, Ron*C under a tenth of the stage delay
-XC23 ld23 vss sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73 $ band 3 step
+XC23 ld23 vss sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ band 3 step
 
 * WIRING
 cw_mid mid vss 1.0f $ wire estimate

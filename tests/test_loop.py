@@ -33,7 +33,8 @@ def pulse(t, start, width):
                      [0.0, VDD, VDD, 0.0], left=0.0, right=0.0)
 
 
-def write_run(folder, offset=8e-12, start=-300e-12, decay=0.8, ring=0.0, dn_first=True, current=-2e-3):
+def write_run(folder, offset=8e-12, start=-300e-12, decay=0.8, ring=0.0, dn_first=True, current=-2e-3,
+              flag=None, flag_from=0.0):
     t = np.arange(0, CYCLES * PERIOD, STEP)
     cycles = np.arange(1, CYCLES - 1)
     ref = cycles * PERIOD
@@ -46,7 +47,11 @@ def write_run(folder, offset=8e-12, start=-300e-12, decay=0.8, ring=0.0, dn_firs
         "v(xdut.up)": pulse(t, RELEASE + (0.3 if dn_first else 0.2) * PERIOD, 0.1 * PERIOD),
         "v(xdut.dn)": pulse(t, RELEASE + (0.2 if dn_first else 0.3) * PERIOD, 0.1 * PERIOD),
         "v(xdut.pd_en)": np.interp(t, [RELEASE - RISE, RELEASE + RISE], [0.0, VDD]),
+        "v(vc_low)": np.zeros_like(t),
+        "v(vc_high)": np.zeros_like(t),
     }
+    if flag:
+        columns[flag] = np.where(t >= flag_from, VDD, 0.0)
     for k in range(1, 9):
         columns[f"v(tap{k})"] = clock(t, ref + k * PERIOD / 8)
     columns["i(vdd)"] = np.full_like(t, current)
@@ -59,6 +64,7 @@ def test_locked_run_gives_known_figures(tmp_path):
     write_run(tmp_path)
     figures = loop.evaluate(tmp_path, VDD)
     assert figures["locked"] == 1
+    assert figures["window_ok"] == 1
     assert figures["spe_ps"] == pytest.approx(8.0, abs=0.05)
     assert figures["dj_ps"] < 0.05
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
@@ -83,6 +89,30 @@ def test_ripple_shows_as_peak_to_peak(tmp_path):
     assert figures["locked"] == 1
 
 
+@pytest.mark.parametrize("flag", ["v(vc_low)", "v(vc_high)"])
+def test_monitor_flag_in_the_window_is_not_locked(tmp_path, flag):
+    write_run(tmp_path, flag=flag, flag_from=(CYCLES - 10) * PERIOD)
+    figures = loop.evaluate(tmp_path, VDD)
+    assert figures["window_ok"] == 0
+    assert figures["locked"] == 0
+    assert figures["spe_ps"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_monitor_flag_before_the_window_is_locked(tmp_path):
+    write_run(tmp_path, flag="v(vc_high)", flag_from=0.0)
+    text = (tmp_path / "loop.txt").read_text().splitlines()
+    names = text[0].split()
+    column = names.index("v(vc_high)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if float(row[0]) > 40 * PERIOD:
+            row[column] = "0.0"
+    (tmp_path / "loop.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    figures = loop.evaluate(tmp_path, VDD)
+    assert figures["window_ok"] == 1
+    assert figures["locked"] == 1
+
+
 def test_far_offset_is_not_locked(tmp_path):
     write_run(tmp_path, offset=45e-12)
     assert loop.evaluate(tmp_path, VDD)["locked"] == 0
@@ -100,6 +130,17 @@ def test_supply_current_of_wrong_sign_fails(tmp_path):
         loop.evaluate(tmp_path, VDD)
 
 
+def test_missing_monitor_column_fails(tmp_path):
+    write_run(tmp_path)
+    text = (tmp_path / "loop.txt").read_text().splitlines()
+    names = text[0].split()
+    keep = [k for k, name in enumerate(names) if name != "v(vc_high)"]
+    lines = [" ".join(line.split()[k] for k in keep) for line in text]
+    (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises((MeasureError, KeyError)):
+        loop.evaluate(tmp_path, VDD)
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(MeasureError):
         loop.evaluate(tmp_path, VDD)
@@ -110,8 +151,8 @@ def test_unknown_corner_has_no_band(tmp_path):
         loop.write_deck(tmp_path, "sf")
 
 
-@pytest.mark.parametrize("corner, band0, band1", [("ff", 1, 0), ("tt", 0, 0)])
-def test_deck_carries_the_corner_band(tmp_path, monkeypatch, corner, band0, band1):
+@pytest.mark.parametrize("corner, band0, band1, preset", [("ss", 0, 0, 1.065), ("ff_hot", 1, 0, 0.879)])
+def test_deck_carries_the_corner_band(tmp_path, monkeypatch, corner, band0, band1, preset):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / name).write_text("* stand-in\n")
         monkeypatch.setenv(name, str(tmp_path / name))
@@ -119,4 +160,5 @@ def test_deck_carries_the_corner_band(tmp_path, monkeypatch, corner, band0, band
     text = deck.read_text()
     assert band == band0 + 2 * band1
     assert f".param band0={band0}\n" in text and f".param band1={band1}\n" in text
+    assert f".param vpreset={preset}\n" in text
     assert f".include {ROOT / 'spice' / 'kotlane.spice'}" in text

@@ -6,10 +6,11 @@ import pytest
 
 from kotlane.tuning import (
     TuningError,
+    drift_figures,
     figures,
     overlaps_pct,
+    read_drift,
     read_table,
-    relative_gain,
     table_from_points,
     worst_overlap_pct,
 )
@@ -39,11 +40,6 @@ def test_known_table_figures():
         assert result[f"band{band}_min_ps"] == pytest.approx(band_range(band)[0], rel=1e-4)
         assert result[f"band{band}_max_ps"] == pytest.approx(band_range(band)[1], rel=1e-4)
 
-    # 208 ps lies in band 0 only, 417 ps in bands 2 and 3, and band 2 is the faster
-    assert result["gain208_band"] == 0
-    assert result["gain208_per_v"] == pytest.approx(0.5, rel=0.01)
-    assert result["gain417_band"] == 2
-    assert result["gain417_per_v"] == pytest.approx(0.7, rel=0.01)
 
 
 def test_known_table_overlap():
@@ -97,7 +93,7 @@ def test_failed_point():
 
 
 def test_short_band():
-    with pytest.raises(TuningError, match="band 3 has 7 points"):
+    with pytest.raises(TuningError, match="band 3 lacks the window end at 1.3 V"):
         read_table(CASES / "tuning_short_band.txt")
 
 
@@ -108,7 +104,91 @@ def test_bad_header(tmp_path):
         read_table(path)
 
 
-def test_unreachable_delay():
-    table = read_table(CASES / "tuning_exponential.txt")
-    with pytest.raises(TuningError, match="no band reaches"):
-        relative_gain(table, 1000.0)
+def test_window_ends_only():
+    table = table_from_points({band: [(0.6, 300.0 + band), (1.3, 200.0 + band)] for band in range(4)})
+    result = figures(table)
+    assert result["delay_min_ps"] == pytest.approx(200.0)
+    assert result["delay_max_ps"] == pytest.approx(303.0)
+
+
+def test_band_outside_window():
+    points = {band: [(0.6, 300.0), (1.3, 200.0)] for band in range(4)}
+    points[2] = [(0.6, 300.0), (1.3, 200.0), (1.4, 190.0)]
+    with pytest.raises(TuningError, match="outside the window"):
+        table_from_points(points)
+
+
+# LOCK POINTS
+# drift_known.txt: at 208 ps (band 1) the relative gain is 0.6 per V, the delay moves
+# from 202 to 198 ps over 2 % of supply and is 201 ps 10 K colder; at 417 ps (band 3)
+# 0.8 per V, 409 to 411 ps and 408 ps.
+
+def test_known_drift():
+    result = drift_figures(read_drift(CASES / "drift_known.txt"))
+    assert result["gain208_per_v"] == pytest.approx(0.6, rel=1e-4)
+    assert result["gain417_per_v"] == pytest.approx(0.8, rel=1e-4)
+    assert result["gain208_band"] == 1
+    assert result["gain417_band"] == 3
+    assert result["supply208_pct_per_pct"] == pytest.approx(-1.0, rel=1e-6)
+    assert result["supply417_pct_per_pct"] == pytest.approx(2 / 410 / 0.02, rel=1e-6)
+    assert result["tc208_ppm_per_k"] == pytest.approx(-500.0, rel=1e-6)
+    assert result["tc417_ppm_per_k"] == pytest.approx(1e6 * 2 / 410 / 10, rel=1e-6)
+
+
+def drift_lines():
+    return (CASES / "drift_known.txt").read_text().splitlines()
+
+
+def write_lines(tmp_path, lines):
+    path = tmp_path / "drift.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_swapped_slope_runs(tmp_path):
+    lines = [line.replace(" low ", " LOW ").replace(" high ", " low ").replace(" LOW ", " high ")
+             for line in drift_lines()]
+    with pytest.raises(TuningError, match="straddle"):
+        drift_figures(read_drift(write_lines(tmp_path, lines)))
+
+
+def test_rising_delay(tmp_path):
+    lines = drift_lines()
+    fields = lines[2].split()
+    assert fields[3] == "low"
+    fields[4] = "150.0"
+    lines[2] = " ".join(fields)
+    with pytest.raises(TuningError, match="does not fall"):
+        drift_figures(read_drift(write_lines(tmp_path, lines)))
+
+
+def test_nominal_far_from_point(tmp_path):
+    lines = [line.replace("410.000000", "300.000000") for line in drift_lines()]
+    with pytest.raises(TuningError, match="not near 417"):
+        drift_figures(read_drift(write_lines(tmp_path, lines)))
+
+
+def test_drift_missing_case(tmp_path):
+    lines = [line for line in drift_lines() if " cold " not in line or not line.startswith("417")]
+    with pytest.raises(TuningError, match="point 417 lacks cold"):
+        read_drift(write_lines(tmp_path, lines))
+
+
+def test_drift_failed_run(tmp_path):
+    lines = drift_lines()
+    lines[4] = "208 1 0.9000 supply_low missing"
+    with pytest.raises(TuningError, match="not a measured point"):
+        read_drift(write_lines(tmp_path, lines))
+
+
+def test_drift_no_band(tmp_path):
+    lines = drift_lines()[:7] + ["417 none none none missing"]
+    with pytest.raises(TuningError, match="not a measured point"):
+        read_drift(write_lines(tmp_path, lines))
+
+
+def test_drift_empty_and_absent(tmp_path):
+    with pytest.raises(TuningError, match="no such file"):
+        read_drift(tmp_path / "absent.txt")
+    with pytest.raises(TuningError, match="empty"):
+        read_drift(write_lines(tmp_path, []))

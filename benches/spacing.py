@@ -1,0 +1,135 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from kotlane import measure, spacing
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "spacing.sp"
+
+FREF = 600e6              # must match the deck
+CYCLES = 9                # reference cycles a run, as in the deck
+EDGE = 7                  # rising edge measured, from 0
+STEADY = 0.002            # largest change of line delay from the edge before, share of T
+VC_STEP = 0.07            # between the three runs
+
+# LINE BANDS
+# Band that holds T/8 at 600 MHz and its delay at the two ends of the monitor's window,
+# from the line bench (line_table.txt) at each corner. The first control voltage is
+# the median vc at D = T of a 30-sample run of this bench.
+#            band  fast_ps  vc_fast  slow_ps  vc_slow  vc_first
+BANDS = {
+    "ss":      (0,   175.6,   1.207,   244.4,   0.566,   0.839),
+    "ss_cold": (0,   178.9,   1.207,   279.9,   0.566,   0.946),
+}
+
+
+def choose_band(corner, period):
+    if corner not in BANDS:
+        raise measure.MeasureError(f"no band is set for corner {corner!r}")
+    band, fast_ps, vc_fast, slow_ps, vc_slow, vc_first = BANDS[corner]
+    cell_ps = period / measure.TAPS * 1e12
+    if not fast_ps <= cell_ps <= slow_ps:
+        raise measure.MeasureError(
+            f"band {band} at {corner} spans {fast_ps} to {slow_ps} ps, which does not hold T/8 = {cell_ps:.1f} ps"
+        )
+    if not min(vc_fast, vc_slow) <= vc_first <= max(vc_fast, vc_slow):
+        raise measure.MeasureError(f"first vc {vc_first} V at {corner} lies outside band {band}'s window")
+    return band, vc_first
+
+
+def write_deck(run_dir, band, controls, name):
+    text = DECK.read_text()
+    for param, value in (("band0", band & 1), ("band1", band >> 1)):
+        if text.count(f".param {param}=0") != 1:
+            raise measure.MeasureError(f"{DECK.name}: no single '.param {param}=0' to set the band")
+        text = text.replace(f".param {param}=0", f".param {param}={value}")
+    if text.count("foreach control 0.9\n") != 1:
+        raise measure.MeasureError(f"{DECK.name}: no single 'foreach control 0.9' to set the runs")
+    text = text.replace("foreach control 0.9\n", f"foreach control {' '.join(controls)}\n")
+    text, count = re.subn(r"^\.include (spice/\S+)$", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
+    if count != 1:
+        raise measure.MeasureError(f"{DECK.name}: expected the line include, found {count}")
+    title, body = text.split("\n", 1)
+
+    # The netlist carries only the kit cells that the blocks use, so the bench's own
+    # driver and loads come from the kit's library, read after the netlist so that its
+    # copies of shared cells stand.
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise measure.MeasureError(f"kit cell library not found: {library}")
+    includes = "".join(f".include {path}\n" for path in
+                       (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], library))
+    deck = run_dir / name
+    deck.write_text(f"{title}\n{includes}{body}")
+    return deck
+
+
+def simulate(run_dir, deck):
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
+    deck.with_suffix(".log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"^\s*(Error|error)\b", line)]
+    if result.returncode != 0 or errors:
+        raise measure.MeasureError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+
+
+def run_points(run_dir, band, voltages, name, vdd, period):
+    # The deck names each file after its control voltage as written here.
+    controls = [f"{vc:.4f}" for vc in voltages]
+    deck = write_deck(run_dir, band, controls, name)
+    simulate(run_dir, deck)
+    points, steps = [], []
+    for control in controls:
+        edges = spacing.read_edges(run_dir / f"spacing_{control}.txt", vdd, CYCLES * period)
+        step = spacing.delay_step(edges, EDGE)
+        if abs(step) > STEADY * period:
+            raise measure.MeasureError(
+                f"line delay at vc {control} V moved {step * 1e12:.2f} ps from edge {EDGE - 1} to {EDGE}, not steady"
+            )
+        delay, pairs = spacing.line_point(edges, EDGE)
+        points.append((float(control), delay, pairs))
+        steps.append(abs(step))
+    return points, steps
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1.0 / FREF
+    band, vc_first = choose_band(corner, period)
+
+    # THREE RUNS, AND ONE MORE IF THEY MISS T
+    # Every run of a sample goes through the same netlist and seed, so the fourth
+    # deck draws the same mismatch as the first.
+    points, steps = run_points(run_dir, band, [vc_first - VC_STEP, vc_first, vc_first + VC_STEP],
+                               "spacing_run.sp", vdd, period)
+    try:
+        vc_at_t, pairs = spacing.at_period(points, period)
+    except spacing.NotBracketed:
+        extra = spacing.next_control(points, period, VC_STEP)
+        more, more_steps = run_points(run_dir, band, [extra], "spacing_extra.sp", vdd, period)
+        points, steps = points + more, steps + more_steps
+        vc_at_t, pairs = spacing.at_period(points, period)
+
+    figures = spacing.figures(pairs, period)
+    print(f"band = {band}")
+    print(f"runs = {len(points)}")
+    print(f"vc_at_t_v = {vc_at_t:.4f}")
+    print(f"error_pct = {figures['error_pct']:.4f}")
+    print(f"sigma_pct = {figures['sigma_pct']:.4f}")
+    print(f"worst_pair = {figures['worst_pair']}")
+    print(f"settle_ps = {max(steps) * 1e12:.3f}")
+    for k, value in enumerate(pairs, 1):
+        print(f"spacing{k}_ps = {value * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        print(f"spacing: {error}", file=sys.stderr)
+        sys.exit(1)
