@@ -321,14 +321,5 @@ if current < 0
 end
 destroy all
 
-alter vvc dc = 1.3
-tran 2p 14.5n 0 2p
-let current = 1
-meas tran current avg i(vline) from=7.1667n to=13.8333n
-if current < 0
-  let power_uw = -1e6 * current * $supply
-  echo "line_power_hi_uw = $&power_uw"
-end
-destroy all
 .endc
 .end

@@ -294,10 +294,10 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
      - The detector's reset pulse is 221 ps at ss and about 294 ps at ss,
        -40 C.
      - minor
-     - A reset timer set by a resistor's R*C rather than by a threshold
-       voltage: not in this revision.
-     - ``detector`` bench at all five corners; the row stands in
-       ``signoff/pending`` with its figures.
+     - The reset timer charges through res_high_po into the sensing gate,
+       and each output rises two inverters after its flop, so the gate
+       delay that slows the timer at ss also delays the pulse's start.
+     - ``detector`` bench at all five corners (``detector_pulse``).
    * - FL-10
      - At ss, -40 C the loop settled at vc 1.304 V, above the monitor's
        high trip, and the bench called it locked.
