@@ -3,7 +3,7 @@ CONFIG := signoff/kotlane.toml
 SIM := build/signoff/kotlane.sim
 PYTHON ?= python3
 
-.PHONY: setup test loop line tuning benches behavioural signoff ci
+.PHONY: setup test loop line tuning benches crossings behavioural signoff ci
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -33,6 +33,10 @@ tuning:
 benches:
 	for bench in buffers detector clocks pump bias monitor; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# Block benches at the crossings, outside CI. The script rewrites doc/crossings.md.
+crossings:
+	SIGNOFF=$(SIGNOFF) bash benches/crossings.sh
 
 behavioural:
 	mkdir -p build/behavioural
