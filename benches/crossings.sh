@@ -271,7 +271,7 @@ for name in crossings:
                          f"{corner['temp']:g} C | {corner.get('res', 'typical')} |")
 
 origin = "The commit column names the circuits and benches that each run used."
-total = f"The whole run took {(max(spans) - min(spans)) / 60:.0f} minutes." if spans else ""
+total = f"The runs span {(max(spans) - min(spans)) / 60:.0f} minutes from the first start to the last end." if spans else ""
 
 intro = paragraph(f"""
 We run each block's bench once, outside CI, at the crossings of process, supply,

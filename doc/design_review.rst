@@ -280,9 +280,10 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
      - 8 to 12 ns bias poles beside the loop bandwidth overshot the first
        lock transient.
      - moderate
-     - The bias amplifier drives the starving gates directly; vc reaches
-       vcp with about 60 MHz and vcn with about 47 MHz of bandwidth at tt.
-       The model carries the rest.
+     - The bias amplifier drives the starving gates directly; vc reached
+       vcp with about 60 MHz and vcn with about 47 MHz of bandwidth at tt
+       in a scratch AC run of the bias with a line as its load. The lock
+       transient at tt no longer overshoots. The model carries the rest.
      - Model agreement row: not built yet.
    * - FL-8
      - The transistor loop takes its band from a table.
@@ -297,7 +298,9 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
      - The reset timer charges through res_high_po into the sensing gate,
        and each output rises two inverters after its flop, so the gate
        delay that slows the timer at ss also delays the pulse's start.
-     - ``detector`` bench at all five corners (``detector_pulse``).
+     - ``detector`` bench at all five corners (``detector_pulse``). At
+       the crossings of passives against transistors the pulse runs from
+       127.9 to 242.7 ps, and that case stands in ``signoff/pending``.
    * - FL-10
      - At ss, -40 C the loop settled at vc 1.304 V, above the monitor's
        high trip, and the bench called it locked.

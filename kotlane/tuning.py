@@ -13,9 +13,8 @@ class TuningError(ValueError):
 
 # TABLE FILE
 
-def read_table(path):
-    """Return {band: (vc, delay_ps)} with vc ascending, from a 'band vc delay_ps' table."""
-    path = Path(path)
+def _records(path, header):
+    """(line number, fields) of every non-blank line after the header line."""
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -28,11 +27,16 @@ def read_table(path):
     if not lines:
         raise TuningError(f"{path}: file is empty")
     header_line, names = lines[0]
-    if names != ["band", "vc", "delay_ps"]:
-        raise TuningError(f"{path}: line {header_line} is not the header 'band vc delay_ps'")
+    if names != header:
+        raise TuningError(f"{path}: line {header_line} is not the header '{' '.join(header)}'")
+    return lines[1:]
 
+
+def read_table(path):
+    """Return {band: (vc, delay_ps)} with vc ascending, from a 'band vc delay_ps' table."""
+    path = Path(path)
     points = {}
-    for number, fields in lines[1:]:
+    for number, fields in _records(path, ["band", "vc", "delay_ps"]):
         if len(fields) != 3:
             raise TuningError(f"{path}: line {number} has {len(fields)} fields, not 3")
         try:
@@ -126,23 +130,8 @@ TARGET_TOLERANCE = 0.15
 def read_drift(path):
     """Return {point: {"band": b, case: (vc, delay_ps)}} from a 'point band vc case delay_ps' file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TuningError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TuningError(f"{path}: cannot be read ({error})") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise TuningError(f"{path}: file is empty")
-    header_line, names = lines[0]
-    if names != ["point", "band", "vc", "case", "delay_ps"]:
-        raise TuningError(f"{path}: line {header_line} is not the header 'point band vc case delay_ps'")
-
     drift = {}
-    for number, fields in lines[1:]:
+    for number, fields in _records(path, ["point", "band", "vc", "case", "delay_ps"]):
         if len(fields) != 5:
             raise TuningError(f"{path}: line {number} has {len(fields)} fields, not 5")
         try:

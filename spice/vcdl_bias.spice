@@ -1,8 +1,7 @@
 .subckt vcdl_bias vc vcn vcp vbn vbp vdd vss
 
-* Both currents are set by a voltage across res_high_po, not by a threshold voltage:
-* the controlled one by vc, the fixed one by vdd/2. The cell current then scales with
-* the swing, and the delay at a monitor trip point goes as R*C alone.
+* Both currents are set by a voltage across res_high_po, the controlled one by vc and
+* the fixed one by vdd/2, so neither follows a threshold voltage.
 
 * AMPLIFIER BIAS
 XRB vdd nb vss sky130_fd_pr__res_xhigh_po w=0.69 l=36 $ about 100 kOhm, 10 uA; the tails need no accuracy
@@ -49,7 +48,7 @@ cw_vcn vcn vss 2f $ wire estimate
 XRD1 vdd vfix vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ divider, vfix = vdd/2
 XRD2 vfix vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ equal half
 XMF vf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the cell's fixed PMOS
-XRF vf vss vss sky130_fd_pr__res_high_po w=0.69 l=254 $ about 3.1 times XRC: the fixed current equals the controlled one at vc = 0.25 V, a ratio of like resistors
+XRF vf vss vss sky130_fd_pr__res_high_po w=0.69 l=254 $ about 3.1 times XRC: in the cell the fixed current equals the controlled one at vc = 0.25 V, a ratio of like resistors
 XMTF tf nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA tail
 XMF1 lf vf tf vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, vfix is mid-rail
 XMF2 vbp vfix tf vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMF1

@@ -7,13 +7,17 @@ reference and tap2 (T/4) centres the strobe on data. The design is judged on
 random jitter per milliwatt.
 
 The delay line is eight current-starved cells between two dummies. Every
-starving device has a fixed-current device in parallel, biased from a replica
-at a fixed control voltage, so only part of the cell current follows the
-control voltage. That lowers the line gain and the line's sensitivity to
-noise on vc. A two-bit switched load sets four geometric bands. The rest of
-the loop is plain: a dynamic phase-frequency detector, a current-steering
-charge pump whose dummy node a unity-gain buffer holds at vc, a single 1 pF
-MIM capacitor, a constant-gm bias and a vc window monitor.
+starving device has a fixed-current device in parallel, so only part of the
+cell current follows the control voltage. That lowers the line gain and the
+line's sensitivity to noise on vc. Both currents are set by a voltage across
+a res_high_po resistor rather than by a threshold voltage: an amplifier forces
+vc across one resistor through a replica of the starving PMOS and drives the
+starving gates directly, and a second one forces vdd/2 across a resistor 3.1
+times longer for the fixed current, so neither current follows a threshold
+voltage. A two-bit switched load sets four geometric bands. The rest of the loop is plain: a dynamic phase-frequency
+detector, a current-steering charge pump whose dummy node a unity-gain buffer
+holds at vc, a single 1 pF MIM capacitor, a constant-gm bias and a vc window
+monitor.
 
 ```
  ref_in ─► ref_rx ─┬─► d0 ─► n0 ─► c1 ─► n1 ─ … ─► c8 ─► n8 ─► d9
@@ -29,72 +33,95 @@ MIM capacitor, a constant-gm bias and a vc window monitor.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kotlane.toml` on the
-schematic, with junction areas and estimated wire loads, at the three corners
-of the specification (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). The
-loop figures come from the transistor loop at 600 MHz, started from a preset
-vc of 1.2 V (D short of T by 0.49 ns at tt) and run for 200 reference cycles. Nothing is
-extracted yet, and no figure comes from a model.
+Every figure below comes from the CI run of `signoff run
+signoff/kotlane.toml` on commit 02df3f5, on the schematic, with junction
+areas and estimated wire loads, at the five corners of the limits: tt
+(1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss, 1.71 V,
+-40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the kit's high
+resistor and capacitor corner, ff and ff_hot the low one. The loop figures
+come from the transistor loop at 600 MHz, started about 200 ps of line delay
+short of T and run for 200 reference cycles. Nothing is extracted yet, and no
+figure comes from a model.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Fastest band cell delay (`delay_fast`) | at most 208 ps | 143.3 ps | 178.8 ps | 111.3 ps | met |
-| Slowest band cell delay (`delay_slow`) | at least 417 ps | 582.9 ps | 672.3 ps | 448.6 ps | met |
-| Adjacent band overlap (`band_overlap`) | at least 10 % | 24.4 % | 13.2 % | 28.1 % | met |
-| Transistor loop locks (`lock_typical`, `lock`) | 1 | 1 | 1 | 1 | met |
-| Static phase error (`static_phase_error`) | at most 30 ps | 7.9 ps | 6.3 ps | 11.8 ps | met |
-| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | 0.07 ps | 0.07 ps | 0.004 ps | met |
-| Power at 600 MHz (`power`) | at most 4 mW | 3.56 mW | (3.31 mW) | (4.01 mW) | met at tt |
-| Tap spacing, mismatch at ss (`tap_spacing`) | at most 12 % | | | | not built |
-| Model agreement, bandwidth, lock time, random jitter | | | | | not built (model) |
-| Logic bench, reset test, flow | | | | | not built (logic) |
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Fastest band cell delay (`delay_fast`) | at most 208 ps | 137.0 | 175.6 | 106.2 | 178.9 | 114.8 | met |
+| Slowest band cell delay (`delay_slow`) | at least 417 ps | 581.7 | 718.6 | 450.4 | 810.4 | 449.2 | met |
+| Adjacent band overlap (`band_overlap`) | at least 10 % | 21.5 | 13.1 | 26.3 | 27.4 | 19.0 | met |
+| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | | 9.82 | | 10.03 | | met |
+| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | | 9.82 | | 10.03 | | missed, gates nothing |
+| Transistor loop locks (`lock_typical`, `lock`) | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| Static phase error (`static_phase_error`) | at most 30 ps | 14.7 | 4.5 | 3.6 | 14.6 | 1.0 | met |
+| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | 0.010 | 0.019 | 0.002 | 0.011 | 0.010 | met |
+| Power at 600 MHz (`power`) | at most 4 mW | 3.79 | (3.34) | (4.11) | (3.13) | (4.63) | met at tt |
+| Model agreement, bandwidth, lock time, random jitter | | | | | | | not built (model) |
+| Logic bench, reset test, flow | | | | | | | not built (logic) |
 
 The band rows are taken between the vc monitor's own trip points, measured in
 the same run: the low trip and the high release are 0.597 and 1.270 V at tt,
-0.566 and 1.207 V at ss, 0.628 and 1.333 V at ff. Power is a row at tt only;
-the other corners are shown in parentheses. The loop locks in band 0 at tt
-and ss and in band 1 at ff, where band 0 tops out at 172 ps. Ripple jitter is
-the peak-to-peak of D - T over the last 32 cycles of a noiseless run. It is
-deterministic jitter only. Random jitter is an estimate that comes with the
-noise budget.
+0.566 and 1.207 V at ss and ss_cold, and 0.628 and 1.333 V at ff and ff_hot.
+Power is a row at tt only, and the other corners are shown in parentheses.
+The loop locks in band 1 at tt, ff and ff_hot and in band 0 at ss and
+ss_cold. Ripple jitter is the peak-to-peak of D - T over the last 32 cycles
+of a noiseless run, so it is deterministic jitter only. Random jitter is an
+estimate that comes with the noise budget. In the spacing rows every one of
+the 30 samples at each slow corner must hold. The mean sample was 5.8 % at ss
+and 5.5 % at ss_cold, the rms spacing error within a sample 3.1 % on average,
+and 11 samples of 30 at each corner missed the 6 % stretch.
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Fastest band, margin for extraction (`delay_fast_schematic`) | at most 185 ps | 137.0 | 175.6 | 106.2 | 178.9 | 114.8 | met |
+| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | -0.83 | (-1.07) | (-0.65) | (-1.51) | (-0.14) | missed, pending |
+| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | -0.29 | (-0.38) | (-0.01) | (-0.71) | (0.39) | met |
+| Detector reset pulse (`detector_pulse`) | 150 to 200 ps | 178.3 | 187.0 | 163.6 | 177.9 | 162.5 | met |
+| Pump mismatch, vc 0.5 to 1.3 V (`pump_mismatch`) | at most 5 % | 2.70 | 2.61 | 3.21 | 4.17 | 2.46 | met |
+| Detector release after ref_pd (`release_delay`) | at most 400 ps, ff and ff_hot | (320) | (443) | 249 | (461) | 260 | met |
+| Window sampler, early / late (`window_early`, `window_late`) | 50 to 208 ps | 91 / 91 | 135 / 132 | 70 / 68 | 132 / 127 | 73 / 77 | met |
+| Harmonic check at T and 2T | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| Constant-gm output (`bias_current`) | 7.5 to 14 uA | 10.07 | 10.10 | 10.06 | 8.44 | 11.96 | met |
 
 Block figures from the same run:
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Relative line gain at 208 ps (per V) | 0.91 (band 0) | 0.56 (band 0) | 1.02 (band 1) |
-| Relative line gain at 417 ps (per V) | 0.84 (band 3) | 0.94 (band 2) | 1.22 (band 3) |
-| Fixed to controlled current, vc 0.6 / 1.3 V (NMOS) | 1.99 / 0.52 | 1.60 / 0.51 | 2.41 / 0.54 |
-| Line power, 600 MHz, band 0 | 0.63 mW | 0.59 mW | 0.68 mW |
-| vc at lock, 600 MHz | 0.636 V | 0.832 V | 0.686 V |
-| Cycles to settle after release | 78 | 84 | 66 |
-| Detector reset pulse (own row 150 to 200 ps) | 191 ps | 221 ps | 152 ps |
-| Detector power | 362 uW | 335 uW | 394 uW |
-| Pump up / down current at 0.9 V | 68.8 / 70.0 uA | 69.0 / 69.7 uA | 68.7 / 70.2 uA |
-| Pump mismatch, vc 0.5 to 1.3 V | 2.7 % | 2.6 % | 3.2 % |
-| Park from 0.5 V to 1.7 V | 10 ns | 45 ns | 6 ns |
-| Release after a ref_pd edge | 320 ps | 443 ps | 249 ps |
-| Window sampler, early / late | 91 / 91 ps | 135 / 132 ps | 70 / 68 ps |
-| Constant-gm output | 10.05 uA | 10.26 uA | 10.37 uA |
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Relative line gain at 208 ps, per V (band) | 0.55 (1) | 0.49 (0) | 0.95 (1) | 0.56 (0) | 0.81 (1) |
+| Relative line gain at 417 ps, per V (band) | 0.68 (3) | 0.74 (2) | 1.10 (3) | 0.82 (2) | 0.96 (3) |
+| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -31 / 11 | -43 / -201 | -698 / -632 | -587 / -705 | 516 / 258 |
+| Fixed to controlled current, vc 0.6 / 1.3 V (NMOS) | 0.50 / 0.21 | 0.48 / 0.22 | 0.54 / 0.22 | 0.50 / 0.21 | 0.52 / 0.22 |
+| Line bias power | 215 uW | 172 uW | 271 uW | 178 uW | 261 uW |
+| Line power, 600 MHz, band 0, vc 0.6 V | 0.63 mW | 0.59 mW | 0.68 mW | 0.55 mW | 0.81 mW |
+| vc at lock, 600 MHz | 0.918 V | 0.819 V | 0.661 V | 0.909 V | 0.685 V |
+| Cycles to settle after release | 87 | 89 | 59 | 57 | 54 |
+| Closed-loop spacing error with the wrap gap, no mismatch | 6.8 % | 2.5 % | 2.3 % | 6.8 % | 0.8 % |
+| Detector gain, detector power | 1.04, 354 uW | 1.07, 325 uW | 1.03, 386 uW | 1.07, 302 uW | 1.05, 423 uW |
+| Pump up / down current at 0.9 V | 68.8 / 70.0 uA | 69.0 / 69.7 uA | 68.7 / 70.3 uA | 67.1 / 69.2 uA | 70.2 / 70.3 uA |
+| Park from 0.5 V to 1.7 V | 10 ns | 45 ns | 6 ns | 22 ns | 7 ns |
 
-The tap buffer and the monitor have no row. `make benches` runs their
-benches (`signoff sim`, tt, schematic): a tap buffer drives 50 fF with 73 ps
-rise and 72 ps fall edges and takes 197 uW at 600 MHz, its input is 3.1 fF,
-and the monitor with its bias takes 84 uW.
+The supply sensitivity is the change of line delay for 1 % more supply at a
+fixed vc, and the temperature coefficient the change for 10 K less, both at
+the vc that gives the lock point in the fastest band that holds it. The tap
+buffer and the monitor have no row. `make benches` runs their benches
+(`signoff sim`, tt, schematic).
 
 ![Lock transient](doc/plots/lock_tt.png)
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
-The lock transient is the tt run of the loop above. The tuning curves come
-from the line bench at tt (`make line`, schematic).
+The lock transient is the tt run of the loop bench in the same CI run. The
+tuning curves come from `make tuning` on commit c90f41e (tt, schematic),
+whose line equals the one signed off.
 
 ## Status
 
-This is the first closed loop. Every analog block is a first-cut transistor
-subcircuit on the kit's devices, and the loop locks at 600 MHz in ngspice
-from a preset control voltage. Nothing is drawn yet, so every figure below
-is from the schematic with junction areas and estimated wire loads. The loop
+Every analog block is a transistor subcircuit on the kit's devices, and the
+loop locks at 600 MHz in ngspice at all five corners of the limits from a
+preset control voltage. The line's currents are set across res_high_po, so
+the line now meets its range rows at ss_cold and ff_hot, the two corners
+that the first loop's review added. Nothing is drawn yet, so every figure is
+from the schematic with junction areas and estimated wire loads. The loop
 model, the control logic, the drawn delay line and the planted faults beyond
 the first come later, and their rows stand in `signoff/pending`.
 
@@ -120,26 +147,60 @@ The tests of the measurement code:
 make setup test
 ```
 
+Longer runs are make targets outside CI: `make tuning` (the line bench with
+eight points a band, for the tuning plot) and `make crossings` (each block's
+bench at the crossings of the specification's ranges that the five corners
+leave out, written to `doc/crossings.md`).
+
+In this kit's ngspice models res_xhigh_po's body is a voltage-dependent
+expression, so its temperature coefficient is not applied in simulation
+(a W=0.35, L=20 resistor read 125.20 kOhm at -40 C and 125.17 kOhm at
+125 C, ff). The line bias uses it only in ratios and for amplifier tails.
+
 CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run
-signoff/kotlane.toml` whole, and prints `signoff/pending`. A whole sign-off
-run took 31 minutes on 8 cores (148 CPU-minutes). The planted fault took 15
-of them, because it reruns the line bench at every corner.
+signoff/kotlane.toml` whole, and prints `signoff/pending`. On a clean clone
+with an empty HOME the last run took 51 minutes on 8 cores, about 336
+CPU-minutes counted from each run's start and end (so with some waiting for
+cores in it). That is under the 60-minute limit but over the 30-minute aim.
+Per corner or sample, the loop bench takes about 22 minutes, the line bench
+10.5, the pump bench 4.6, the clocks bench 2.6, the detector bench 1.9 and a
+spacing sample 1.3 (60 samples). The planted decoder fault reruns the line
+bench at every corner (50 CPU-minutes). The loop's corners start only once
+the line and spacing benches are done, so the loop sets the wall time.
+`make crossings` took 46 minutes on 3 cores (107 CPU-minutes), and
+`make tuning` about 25 CPU-minutes.
 
 ## Open items
 
 Everything that is not met or not built yet stands in `signoff/pending`,
-one row a line with its reason, and CI prints it. The model, the control
-logic, the drawn delay line, the planted faults and the datasheet come in
-later work.
+one row a line with its reason, and CI prints it. Beyond the model, the
+control logic, the drawn line, the planted faults and the datasheet, these
+are open on the built parts:
+
+- The line loses 0.83 % of delay for 1 % more supply at the 600 MHz lock
+  point at tt, against the project's 0.5 % (`supply_sensitivity_600`).
+  With the temperature coefficient (up to -705 ppm/K at ss_cold) the drift
+  over the supply and temperature ranges is 7 to 10 % of delay, more than
+  twice the band overlaps hold, so the drift budget of the band search does
+  not close yet.
+- At the crossings (`doc/crossings.md`) band overlap falls to 4.9 % at ss
+  with res and cap low, the constant-gm output leaves its 7.5 to 14 uA row
+  at ss with res and cap low and at ff with them high, and the detector's
+  reset pulse, now timed by R*C, leaves its 150 to 200 ps row at four of
+  the five crossings (127.9 to 242.7 ps).
+- The static phase error meets its row, but the plan's target of 10 ps is
+  missed at tt and ss_cold (see Results).
+- The planted decoder fault reruns the whole line bench at every corner,
+  about a tenth of CI's CPU time.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits; `kotlane.spice` is the analog top and `vcdl.spice` the line |
-| `benches/` | ngspice testbenches and their Python measurement scripts |
+| `benches/` | ngspice testbenches, their Python measurement scripts, and the crossings configuration and script |
 | `kotlane/` | measurement and plotting code |
 | `model/` | behavioural loop deck, the seed of the loop model |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written here |
-| `doc/` | plan review, design failures and plots |
+| `doc/` | plan review, design failures, the crossings note and plots |
