@@ -23,7 +23,7 @@ loop:
 line:
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
 
-# Tuning curves: the line bench with eight points a band, about 25 CPU-minutes
+# Tuning curves: the line bench with eight points a band, about 30 minutes
 tuning:
 	@status=0; $(SIGNOFF) sim $(CONFIG) line --corner tt --at points=8 --out build/tuning || status=$$?; \
 	if [ -f build/tuning/spec/line/tt_points_8.0/line_table.txt ]; then \

@@ -1,12 +1,10 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kotlane import measure
+from kotlane import bench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
@@ -15,8 +13,9 @@ FREF = 600e6              # must match the deck
 MEASURED_CYCLES = 32
 SETTLE_LIMIT = 160        # cycles after release, of the deck's 200
 
-# Band that the search keeps at 600 MHz and a preset vc about 150 ps of line delay short
-# of T, both read from the line bench's band ends at each corner (log-linear between them).
+# Band that the search keeps at 600 MHz and a preset vc for a cell delay near 189 ps,
+# both read log-linearly from the line bench's band ends at each corner. The loop then
+# starts 175 to 224 ps of line delay short of T.
 START = {
     "tt": (1, 1.166),
     "ss": (0, 1.065),
@@ -30,36 +29,9 @@ def write_deck(run_dir, corner):
     if corner not in START:
         raise measure.MeasureError(f"no band is set for corner {corner!r}")
     band, preset = START[corner]
-    text = DECK.read_text()
-    for name, value in (("band0", band & 1), ("band1", band >> 1), ("vpreset", preset)):
-        if text.count(f".param {name}=0\n") != 1:
-            raise measure.MeasureError(f"{DECK.name}: no single '.param {name}=0' to set")
-        text = text.replace(f".param {name}=0\n", f".param {name}={value}\n")
-    text, count = re.subn(r"^\.include (spice/\S+)$", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
-    if count != 2:
-        raise measure.MeasureError(f"{DECK.name}: expected the two block includes, found {count}")
-    title, body = text.split("\n", 1)
-
-    # The netlist carries only the kit cells that the blocks use, so the bench's own
-    # drivers and loads come from the kit's library, read after the netlist so that its
-    # copies of shared cells stand.
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not library.is_file():
-        raise measure.MeasureError(f"kit cell library not found: {library}")
-    includes = "".join(f".include {path}\n" for path in
-                       (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], library))
-    deck = run_dir / "loop_run.sp"
-    deck.write_text(f"{title}\n{includes}{body}")
-    return deck, band
-
-
-def simulate(run_dir, deck):
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "ngspice.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"^\s*(Error|error)\b", line)]
-    if result.returncode != 0 or errors:
-        raise measure.MeasureError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+    text = bench.set_params(DECK.read_text(), {"band0": band & 1, "band1": band >> 1, "vpreset": preset},
+                            DECK.name)
+    return bench.write_run_deck(run_dir, "loop_run.sp", text, 2, DECK.name), band
 
 
 def evaluate(run_dir, vdd):
@@ -133,7 +105,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck, band = write_deck(run_dir, corner)
-    simulate(run_dir, deck)
+    bench.simulate(run_dir, deck, "ngspice.log")
     figures = evaluate(run_dir, vdd)
     print(f"band = {band}")
     for name, value in figures.items():

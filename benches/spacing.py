@@ -1,10 +1,8 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from kotlane import measure, spacing
+from kotlane import bench, measure, spacing
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "spacing.sp"
@@ -41,46 +39,18 @@ def choose_band(corner, period):
 
 
 def write_deck(run_dir, band, controls, name):
-    text = DECK.read_text()
-    for param, value in (("band0", band & 1), ("band1", band >> 1)):
-        if text.count(f".param {param}=0") != 1:
-            raise measure.MeasureError(f"{DECK.name}: no single '.param {param}=0' to set the band")
-        text = text.replace(f".param {param}=0", f".param {param}={value}")
+    text = bench.set_params(DECK.read_text(), {"band0": band & 1, "band1": band >> 1}, DECK.name)
     if text.count("foreach control 0.9\n") != 1:
         raise measure.MeasureError(f"{DECK.name}: no single 'foreach control 0.9' to set the runs")
     text = text.replace("foreach control 0.9\n", f"foreach control {' '.join(controls)}\n")
-    text, count = re.subn(r"^\.include (spice/\S+)$", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
-    if count != 1:
-        raise measure.MeasureError(f"{DECK.name}: expected the line include, found {count}")
-    title, body = text.split("\n", 1)
-
-    # The netlist carries only the kit cells that the blocks use, so the bench's own
-    # driver and loads come from the kit's library, read after the netlist so that its
-    # copies of shared cells stand.
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not library.is_file():
-        raise measure.MeasureError(f"kit cell library not found: {library}")
-    includes = "".join(f".include {path}\n" for path in
-                       (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], library))
-    deck = run_dir / name
-    deck.write_text(f"{title}\n{includes}{body}")
-    return deck
-
-
-def simulate(run_dir, deck):
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    deck.with_suffix(".log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"^\s*(Error|error)\b", line)]
-    if result.returncode != 0 or errors:
-        raise measure.MeasureError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+    return bench.write_run_deck(run_dir, name, text, 1, DECK.name)
 
 
 def run_points(run_dir, band, voltages, name, vdd, period):
     # The deck names each file after its control voltage as written here.
     controls = [f"{vc:.4f}" for vc in voltages]
     deck = write_deck(run_dir, band, controls, name)
-    simulate(run_dir, deck)
+    bench.simulate(run_dir, deck, deck.with_suffix(".log").name)
     points, steps = [], []
     for control in controls:
         edges = spacing.read_edges(run_dir / f"spacing_{control}.txt", vdd, CYCLES * period)

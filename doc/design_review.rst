@@ -266,16 +266,18 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
    * - FL-5
      - Five corners would take CI past an hour.
      - serious
-     - Short line bench, shorter monitor ramps in it, faults aimed at short
-       benches.
-     - CI wall time in the README.
+     - Short line bench and shorter monitor ramps in it. The planted decoder
+       fault still reruns the whole line bench at every corner.
+     - CI wall time in the README: 51 minutes, under the limit and over the
+       30-minute aim.
    * - FL-6
      - The wrap gap tap8 to tap1 carries the whole static phase error.
      - moderate
      - Design target 10 ps of static phase error; the loop bench prints the
        closed-loop spacing with the wrap gap.
      - ``loop`` bench (``spacing_nominal_pct``) beside the ``spacing``
-       mismatch bench.
+       mismatch bench. The 10 ps target is missed at tt (14.7 ps) and
+       ss_cold (14.6 ps).
    * - FL-7
      - 8 to 12 ns bias poles beside the loop bandwidth overshot the first
        lock transient.

@@ -1,0 +1,51 @@
+import pytest
+
+from kotlane import bench
+from kotlane.measure import MeasureError
+
+TEMPLATE = "title line\n.include spice/vcdl.spice\n.param band0=0\n.param band1=0\nVdd vdd 0 1.8\n"
+
+
+def test_params_are_set():
+    text = bench.set_params(TEMPLATE, {"band0": 1, "band1": 0}, "t.sp")
+    assert ".param band0=1\n" in text and ".param band1=0\n" in text
+
+
+def test_missing_param_fails():
+    with pytest.raises(MeasureError, match="vpreset"):
+        bench.set_params(TEMPLATE, {"vpreset": 1.1}, "t.sp")
+
+
+def test_repeated_param_fails():
+    with pytest.raises(MeasureError, match="band0"):
+        bench.set_params(TEMPLATE + ".param band0=0\n", {"band0": 1}, "t.sp")
+
+
+def kit(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+
+
+def test_deck_reads_the_kit_after_its_title(tmp_path, monkeypatch):
+    kit(tmp_path, monkeypatch)
+    deck = bench.write_run_deck(tmp_path, "run.sp", TEMPLATE, 1, "t.sp")
+    lines = deck.read_text().splitlines()
+    assert lines[0] == "title line"
+    assert lines[1] == f".include {tmp_path / 'SIGNOFF_HEADER'}"
+    assert lines[2] == f".include {tmp_path / 'SIGNOFF_NETLIST'}"
+    assert f".include {bench.ROOT / 'spice' / 'vcdl.spice'}" in lines
+
+
+def test_wrong_include_count_fails(tmp_path, monkeypatch):
+    kit(tmp_path, monkeypatch)
+    with pytest.raises(MeasureError, match="expected 2 block includes, found 1"):
+        bench.write_run_deck(tmp_path, "run.sp", TEMPLATE, 2, "t.sp")
+
+
+def test_failed_simulation_is_refused(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\nR1 a 0 1k\nXundefined a b nosuchcell\n.end\n")
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        bench.simulate(tmp_path, deck, "bad.log")
+    assert (tmp_path / "bad.log").is_file()

@@ -39,8 +39,8 @@ areas and estimated wire loads, at the five corners of the limits: tt
 (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss, 1.71 V,
 -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the kit's high
 resistor and capacitor corner, ff and ff_hot the low one. The loop figures
-come from the transistor loop at 600 MHz, started about 200 ps of line delay
-short of T and run for 200 reference cycles. Nothing is extracted yet, and no
+come from the transistor loop at 600 MHz, started 175 to 224 ps of line
+delay short of T and run for 200 reference cycles. Nothing is extracted yet, and no
 figure comes from a model.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Status |
@@ -153,9 +153,10 @@ bench at the crossings of the specification's ranges that the five corners
 leave out, written to `doc/crossings.md`).
 
 In this kit's ngspice models res_xhigh_po's body is a voltage-dependent
-expression, so its temperature coefficient is not applied in simulation
-(a W=0.35, L=20 resistor read 125.20 kOhm at -40 C and 125.17 kOhm at
-125 C, ff). The line bias uses it only in ratios and for amplifier tails.
+expression, so its temperature coefficient is not applied in simulation. A
+scratch ngspice run of one W=0.35, L=20 resistor at ff read 125.20 kOhm at
+-40 C and 125.17 kOhm at 125 C. The line bias uses it only in ratios and
+for amplifier tails.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run
 signoff/kotlane.toml` whole, and prints `signoff/pending`. On a clean clone
@@ -168,7 +169,7 @@ spacing sample 1.3 (60 samples). The planted decoder fault reruns the line
 bench at every corner (50 CPU-minutes). The loop's corners start only once
 the line and spacing benches are done, so the loop sets the wall time.
 `make crossings` took 46 minutes on 3 cores (107 CPU-minutes), and
-`make tuning` about 25 CPU-minutes.
+`make tuning` about 30 minutes on one core of a loaded machine.
 
 ## Open items
 
@@ -191,7 +192,7 @@ are open on the built parts:
 - The static phase error meets its row, but the plan's target of 10 ps is
   missed at tt and ss_cold (see Results).
 - The planted decoder fault reruns the whole line bench at every corner,
-  about a tenth of CI's CPU time.
+  about a seventh of CI's CPU time (50 of 336 CPU-minutes).
 
 ## Layout of the repository
 
