@@ -268,7 +268,7 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
      - serious
      - Short line bench and shorter monitor ramps in it. The planted decoder
        fault still reruns the whole line bench at every corner.
-     - CI wall time in the README: 51 minutes, under the limit and over the
+     - CI wall time in the README: 55 minutes, under the limit and over the
        30-minute aim.
    * - FL-6
      - The wrap gap tap8 to tap1 carries the whole static phase error.

@@ -34,7 +34,7 @@ monitor.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` on commit 02df3f5, on the schematic, with junction
+signoff/kotlane.toml` on commit 2fce2c3, on the schematic, with junction
 areas and estimated wire loads, at the five corners of the limits: tt
 (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss, 1.71 V,
 -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the kit's high
@@ -160,9 +160,9 @@ for amplifier tails.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run
 signoff/kotlane.toml` whole, and prints `signoff/pending`. On a clean clone
-with an empty HOME the last run took 51 minutes on 8 cores, about 336
-CPU-minutes counted from each run's start and end (so with some waiting for
-cores in it). That is under the 60-minute limit but over the 30-minute aim.
+with an empty HOME the last run (commit 2fce2c3) took 55 minutes on 8
+cores, about 375 CPU-minutes counted from each run's start and end (so with
+some waiting for cores in it). That is under the 60-minute limit but over the 30-minute aim.
 Per corner or sample, the loop bench takes about 22 minutes, the line bench
 10.5, the pump bench 4.6, the clocks bench 2.6, the detector bench 1.9 and a
 spacing sample 1.3 (60 samples). The planted decoder fault reruns the line
@@ -192,7 +192,7 @@ are open on the built parts:
 - The static phase error meets its row, but the plan's target of 10 ps is
   missed at tt and ss_cold (see Results).
 - The planted decoder fault reruns the whole line bench at every corner,
-  about a seventh of CI's CPU time (50 of 336 CPU-minutes).
+  about a seventh of CI's CPU time.
 
 ## Layout of the repository
 
