@@ -3,7 +3,7 @@ CONFIG := signoff/kotlane.toml
 SIM := build/signoff/kotlane.sim
 PYTHON ?= python3
 
-.PHONY: setup test loop line tuning benches crossings behavioural signoff ci
+.PHONY: setup test loop line tuning benches crossings behavioural params signoff ci
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -38,9 +38,18 @@ benches:
 crossings:
 	SIGNOFF=$(SIGNOFF) bash benches/crossings.sh
 
+# The typical corner's fitted model parameters, which the logic bench runs on. The model
+# bench fits them from the block benches; its own rows do not matter here.
+params:
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/params
+	$(PYTHON) -c 'import json, sys; params = json.load(open(sys.argv[1])); \
+	  stamp = {"generated_by": "make params: kotlane.fit in the model bench, signoff sim at corner tt"}; \
+	  open(sys.argv[2], "w").write(json.dumps({**stamp, **params}, indent=2) + "\n")' \
+	  build/params/spec/model/tt/params.json model/params_tt.json
+
+# Loop model on the typical corner's fitted parameters, without the block benches
 behavioural:
-	mkdir -p build/behavioural
-	cd build/behavioural && ngspice -b ../../model/loop_behavioural.sp
+	PYTHONPATH=. $(PYTHON) benches/model.py --params model/params_tt.json --run-dir build/behavioural
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -6,7 +6,6 @@ kotlane delay line: band table over the monitor's window, fixed current ratio an
 * points sets the samples a band: 2 takes the window's ends, more give the tuning curves.
 .param points=2
 Vpoints points_set 0 {points}
-Btemp temp_node 0 V=temper
 Vdd vdd 0 {vdd}
 Vline vddl 0 {vdd}
 Vbias vddb 0 {vdd}
@@ -67,7 +66,7 @@ Xpfd_fb fb_pd 0 0 vdd vdd fb_pd_b sky130_fd_sc_hd__inv_2
 * vc falls from park in a search, so the window is from the low trip to the high release.
 Vmon mon_vc 0 pwl(0 0.3 2u 1.6 4u 0.3)
 Vmonsup vddm 0 {vdd}
-Xmon mon_vc vc_low vc_high ibias_mon vddm 0 vc_mon
+Xmon mon_vc vc_low vc_high vc_in_low vc_in_high ibias_mon vddm 0 vc_mon
 Xcgm ibias_cp ibias_ugb ibias_mon vddm 0 cgm_bias
 Xld_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
 Xld_ugb ibias_ugb ibias_ugb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
@@ -96,9 +95,7 @@ op
 let samples = v(points_set)
 let vsup = v(vdd)
 let half = 0.5 * vsup
-let tnow = v(temp_node)
 set supply = "$&vsup"
-set temp_now = "$&tnow"
 set sample_count = "$&samples"
 set threshold = "$&half"
 let ratio_n = i(vhold_nf) / i(vhold_nc)
@@ -174,11 +171,9 @@ alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 20n 40n ]
 save n0 n8
 if $monitor_ok = 0
   echo "monitor trip points not found" > line_table.txt
-  echo "monitor trip points not found" > line_drift.txt
 else
 echo "band vc delay_ps" > line_table.txt
 let points = $sample_count
-let ends = vector(8)
 let last_ps = 150
 foreach band 0 1 2 3
   let code = $band
@@ -216,110 +211,13 @@ foreach band 0 1 2 3
     if cell_ps > 0
       echo "$band $&control $&cell_ps" >> line_table.txt
       let last_ps = cell_ps
-      if index = 0
-        let ends[2 * code] = cell_ps
-      end
-      if index = points - 1
-        let ends[2 * code + 1] = cell_ps
-      end
     else
       echo "$band $&control missing" >> line_table.txt
     end
     let index = index + 1
   end
 end
-
-* LOCK POINTS
-* At each lock point the fastest band that holds it is run 25 mV either side of the
-* vc that a log-linear fit of its ends gives, for the slope. The same vc is run at
-* 1 % less and more supply and 10 K colder, for the drift of the locked line.
-echo "point band vc case delay_ps" > line_drift.txt
-foreach target 208 417
-  let found = -1
-  foreach band 3 2 1 0
-    let code = $band
-    if ends[2 * code] <= $target & ends[2 * code + 1] >= $target & ends[2 * code] > 0
-      let found = code
-    end
-  end
-  if found < 0
-    echo "$target none none none missing" >> line_drift.txt
-  else
-    let fast = ends[2 * found]
-    let slow = ends[2 * found + 1]
-    let share = ln($target / fast) / ln(slow / fast)
-    let centre = $window_high - ($window_high - $window_low) * share
-    let level0 = $supply * (found - 2 * floor(found / 2))
-    let level1 = $supply * floor(found / 2)
-    alter vband0 dc = $&level0
-    alter vband1 dc = $&level1
-    let tstop_point = 1e-9 + 13e-12 * $target
-    let tstep_point = 2e-12 * 1.4 ^ found
-    foreach case nominal low high supply_low supply_high cold
-      let control = centre
-      let level = $supply
-      strcmp differs $case low
-      if $differs = 0
-        let control = centre - 0.025
-      end
-      strcmp differs $case high
-      if $differs = 0
-        let control = centre + 0.025
-      end
-      strcmp differs $case supply_low
-      if $differs = 0
-        let level = 0.99 * $supply
-      end
-      strcmp differs $case supply_high
-      if $differs = 0
-        let level = 1.01 * $supply
-      end
-      strcmp differs $case cold
-      if $differs = 0
-        let cooler = $temp_now - 10
-        option temp = $&cooler
-      end
-      alter vvc dc = $&control
-      alter vdd dc = $&level
-      alter vline dc = $&level
-      alter vbias dc = $&level
-      tran $&tstep_point $&tstop_point 0 $&tstep_point
-      let edge_n0 = -1
-      let edge_n8 = -1
-      meas tran edge_n0 when v(n0)=$threshold rise=1
-      meas tran edge_n8 when v(n8)=$threshold rise=1
-      if edge_n0 > 0 & edge_n8 > edge_n0
-        let measured = (edge_n8 - edge_n0) / 8 * 1e12
-        echo "$target $&found $&control $case $&measured" >> line_drift.txt
-      else
-        echo "$target $&found $&control $case missing" >> line_drift.txt
-      end
-      destroy all
-      option temp = $temp_now
-    end
-  end
 end
-alter vdd dc = $supply
-alter vline dc = $supply
-alter vbias dc = $supply
-end
-
-* LINE POWER AT 600 MHZ, BAND 0
-* Supply current of the ten cells over four cycles after four to settle.
-alter vband0 dc = 0
-alter vband1 dc = 0
-alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 0.7833n 1.6667n ]
-save vline#branch
-
-alter vvc dc = 0.6
-tran 2p 14.5n 0 2p
-let current = 1
-meas tran current avg i(vline) from=7.1667n to=13.8333n
-if current < 0
-  let power_uw = -1e6 * current * $supply
-  echo "line_power_lo_uw = $&power_uw"
-end
-destroy all
 
 .endc
 .end

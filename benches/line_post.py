@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from kotlane.tuning import TuningError, drift_figures, figures, read_drift, read_table
+from kotlane.tuning import TuningError, figures, read_table
 
 
 def main():
@@ -12,7 +12,6 @@ def main():
         return 1
     try:
         result = figures(read_table(Path(folder) / "line_table.txt"))
-        result.update(drift_figures(read_drift(Path(folder) / "line_drift.txt")))
     except TuningError as error:
         print(f"line_post: {error}", file=sys.stderr)
         return 1

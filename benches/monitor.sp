@@ -23,11 +23,13 @@ XCref vcref 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 Vsense vc vcin 0
 
 * MONITOR UNDER TEST
-Xmon vcin vc_low vc_high imon vddm 0 vc_mon
+Xmon vcin vc_low vc_high vc_in_low vc_in_high imon vddm 0 vc_mon
 
 * SYNCHRONISER INPUTS
 Xfl 0 vc_low 0 0 vddl vddl ql sky130_fd_sc_hd__dfxtp_1
 Xfh 0 vc_high 0 0 vddl vddl qh sky130_fd_sc_hd__dfxtp_1
+Xfil 0 vc_in_low 0 0 vddl vddl qil sky130_fd_sc_hd__dfxtp_1
+Xfih 0 vc_in_high 0 0 vddl vddl qih sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
@@ -44,6 +46,18 @@ meas tran vlr find v(vc) at=low_release
 meas tran vlt find v(vc) at=low_trip
 meas tran vht find v(vc) at=high_trip
 meas tran vhr find v(vc) at=high_release
+meas tran in_low_release when v(vc_in_low)=half fall=1
+meas tran in_low_trip when v(vc_in_low)=half rise=1
+meas tran in_high_trip when v(vc_in_high)=half rise=1
+meas tran in_high_release when v(vc_in_high)=half fall=1
+meas tran vilr find v(vc) at=in_low_release
+meas tran vilt find v(vc) at=in_low_trip
+meas tran viht find v(vc) at=in_high_trip
+meas tran vihr find v(vc) at=in_high_release
+let low_hyst = (vlr - vlt) * 1e3
+let high_hyst = (vht - vhr) * 1e3
+let in_low_hyst = (vilr - vilt) * 1e3
+let in_high_hyst = (viht - vihr) * 1e3
 
 * CHATTER
 * Each flag must switch exactly twice over the sweep.
@@ -52,6 +66,10 @@ let lowbit = v(vc_low) gt half
 let highbit = v(vc_high) gt half
 let low_edges = mean(abs(lowbit[1,n-1] - lowbit[0,n-2])) * (n - 1)
 let high_edges = mean(abs(highbit[1,n-1] - highbit[0,n-2])) * (n - 1)
+let inlowbit = v(vc_in_low) gt half
+let inhighbit = v(vc_in_high) gt half
+let in_low_edges = mean(abs(inlowbit[1,n-1] - inlowbit[0,n-2])) * (n - 1)
+let in_high_edges = mean(abs(inhighbit[1,n-1] - inhighbit[0,n-2])) * (n - 1)
 
 * KICKBACK
 let kick = vecmax(abs(v(vc) - v(vcref))) * 1e6
@@ -67,8 +85,18 @@ echo "low_trip_v = $&vlt"
 echo "low_release_v = $&vlr"
 echo "high_trip_v = $&vht"
 echo "high_release_v = $&vhr"
+echo "in_low_trip_v = $&vilt"
+echo "in_low_release_v = $&vilr"
+echo "in_high_trip_v = $&viht"
+echo "in_high_release_v = $&vihr"
+echo "low_hyst_mv = $&low_hyst"
+echo "high_hyst_mv = $&high_hyst"
+echo "in_low_hyst_mv = $&in_low_hyst"
+echo "in_high_hyst_mv = $&in_high_hyst"
 echo "low_edges = $&low_edges"
 echo "high_edges = $&high_edges"
+echo "in_low_edges = $&in_low_edges"
+echo "in_high_edges = $&in_high_edges"
 echo "kickback_uv = $&kick"
 echo "mon_power_uw = $&mon_power"
 echo "bias_and_mon_power_uw = $&total_power"

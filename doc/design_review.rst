@@ -7,8 +7,8 @@ plan at the worst corner and kept only faults that it could show with a
 failing case. The plan was then fixed. This table keeps the result. No
 requirement was eased.
 
-A test or run marked *not built yet* comes with the model or the control
-logic, and the finding stands in ``signoff/pending`` until then.
+A test or run marked *not built yet* comes with a later part, and the
+finding stands in ``signoff/pending`` until then.
 
 First review
 ------------
@@ -31,9 +31,12 @@ First review
      - Band exhaustion and both out-of-range failures are decided by the vc
        window monitor (``vc_mon``, 0.6 and 1.3 V). Lock also needs vc inside
        the window. The sampler serves lock and loss of lock only.
-     - ``vc_mon`` and its ``monitor`` bench. Model runs from reset at ff
-       (300 to 340 MHz), the 300 to 600 MHz sweep and the band-edge cases:
-       not built yet (model and logic).
+     - ``vc_mon`` and its ``monitor`` bench. The ``model`` bench searches
+       from reset with the logic at 300 and 600 MHz at every corner
+       (``lock_time``, ``cold_start_600``), and the ``logic`` bench locks at
+       300, 450 and 600 MHz and reports a 950 MHz reference as above range.
+       The sweep from 300 to 600 MHz and the band-edge frequencies of the
+       finding were not run.
    * - DR-2
      - Locked at 300 MHz in band 2, the reference steps to 600 MHz, so
        D = 2T. The detector and the window sampler see no error and lock
@@ -42,8 +45,10 @@ First review
      - Harmonic check: tap2 and tap5 are sampled on ``ref_pd``; lock needs
        ``order_ok``, and a wrong reading while locked drops lock.
      - ``sampler`` and its ``clocks`` bench (``order_ok`` at D = T and 2T).
-       The model run with a reference step and the forced-band cases: not
-       built yet.
+       ``logic`` bench: a step from 300 to 600 MHz while locked (loss of
+       lock, relock at D = T) and band 3 forced at 600 MHz after a lock at
+       300 MHz (lock never asserts). The planted fault that drops
+       ``order_ok`` from the lock condition fails both cases.
    * - DR-3
      - A 400 MHz reference with cfg_clk at 25 MHz from the same source: a
        once-per-cycle toggle is sampled at the same level every time, so
@@ -51,13 +56,15 @@ First review
      - serious
      - The control-domain toggle flips every 16 control cycles and the
        timeout is 128 cfg_clk cycles (raised further by the second review).
-     - Logic bench at 400/25, 300/200 and 600/10 MHz: not built yet.
+     - ``logic`` bench with the reference at 600 MHz and cfg_clk at 10 and
+       200 MHz: no ``ref_lost``. The 400/25 MHz pair was not run.
    * - DR-4
      - A self-clearing restart bit lasts 5 ns at 200 MHz cfg_clk and is
        missed by a 26.7 ns control clock in most writes.
      - serious
      - Restart crosses as a toggle with an acknowledge.
-     - Logic bench, 20 restart writes at random phases: not built yet.
+     - ``logic`` bench, 20 restart writes at random phases with cfg_clk at
+       200 MHz: each gives a park and a new search.
    * - DR-5
      - The first band table gave 1.0 to 1.4 ns/V at the lock points; at
        300 MHz the bandwidth fell near 4 MHz nominal and under 2 MHz with
@@ -66,8 +73,9 @@ First review
      - Geometric bands so that the relative gain, and with it K_line f_ref,
        stays near 0.7 per volt; 70 uA pump, 1 pF filter; I_cp scaled by band
        if measured gains differ.
-     - ``line`` bench prints the relative gain at 208 and 417 ps at every
-       corner. Bandwidth rows of the model: not built yet.
+     - The ``model`` bench prints the relative gain at 208 and 417 ps and
+       the bandwidth rows at every corner. The pump was cut to 50 uA so that
+       the 300 MHz bandwidth stays under 20 MHz at the fast corners.
    * - DR-6
      - With fixed currents from the constant-gm reference, the fixed share
        rises at 125 C while the controlled branch falls, and the band 0/1
@@ -84,8 +92,8 @@ First review
      - serious
      - Spacing sigma held to 2.5 % including the buffers, with larger
        starving and fixed devices.
-     - Spacing bench at ss with its printed sigma, and a 300-sample make
-       target: not built yet.
+     - ``spacing`` bench at ss and ss_cold with its printed sigma. The
+       300-sample make target comes with the drawn line.
    * - DR-8
      - A phase step reaches the detector at once and tap8 one period later.
        A Verilog-A line with no latency shows zero response.
@@ -93,7 +101,9 @@ First review
      - The model bench feeds the line a copy of the step delayed by one
        period; agreement is judged on vc once a cycle and on the tap8 error
        from the second cycle on.
-     - Model agreement row: not built yet.
+     - ``loop`` bench: ``agreement_pct`` compares the tap8 error from the
+       second cycle after the step, with the model's line fed the delayed
+       copy.
    * - DR-9
      - CI time left out the D = T search in each mismatch sample and the
        planted faults' reruns.
@@ -127,7 +137,8 @@ First review
      - minor
      - The logic bench's failure case runs on the typical model; the
        datasheet states 300 to 600 MHz as the guaranteed range.
-     - Logic bench at 200 MHz: not built yet.
+     - ``logic`` bench at 200 MHz on the typical model: ``fail`` is set
+       and stays set.
 
 Second review
 -------------
@@ -156,8 +167,8 @@ built yet, its rule is written here and the case stands in
      - Rule for the search: a band is kept only if vc settles above the
        lock-loss threshold by a drift margin, and band overlap must cover
        the supply and temperature drift after lock.
-     - Model run drifting supply and temperature while locked: not built
-       yet (model and logic).
+     - ``model`` bench at every corner (``drift_hold_600``,
+       ``drift_hold_300``) and the ``logic`` bench's drift cases at tt.
    * - SR-2
      - The monitor's thresholds come from a divider on vdd, so at ss
        (1.71 V) the upper trip is near 1.24 V and its release lower still,
@@ -171,8 +182,8 @@ built yet, its rule is written here and the case stands in
        included. vc falls from park during a search, so that is the window
        the logic sees.
      - ``line`` bench at every corner (``low_trip_v``, ``high_release_v``
-       and the band rows). The 600 MHz cold start of the model: not built
-       yet.
+       and the band rows) and the ``model`` bench's cold start at 600 MHz
+       (``cold_start_600``).
    * - SR-3
      - 571 MHz with band 0 just short of T: at the lowest bandwidth vc
        crosses 0.6 V after the search window has closed, so lock and fail
@@ -181,7 +192,11 @@ built yet, its rule is written here and the case stands in
      - Rule for the logic: until lock, vc_low moves to the next band at
        any time; after a vc_low loss of lock the search continues from the
        next band; failure is reported if no lock follows within a set time.
-     - Logic bench around the model: not built yet.
+       The logic moves on after a late vc_low and after 4 W control cycles
+       in a kept band without lock.
+     - The rules are in ``band_search`` and the reset test walks the
+       states. No bench case forces a vc_low after the window yet, so the
+       case stands in ``signoff/pending``.
    * - SR-4
      - The reference stops while locked. The lock pin is a control-domain
        register with no clock, so it stays high through the outage while
@@ -189,8 +204,9 @@ built yet, its rule is written here and the case stands in
      - serious
      - Rule for the logic: ``ref_lost`` clears the lock output
        asynchronously and holds it low until the restarted search locks.
-     - Logic bench with a stopped reference, checking the pin: not built
-       yet.
+     - ``logic`` bench: the reference stops while locked, the lock pin falls
+       within the 512 cfg_clk cycles of the watchdog, and the loop relocks
+       when the reference returns.
    * - SR-5
      - A single retiming flop on ``pd_en`` can go metastable and release
        the detector after the next ``fb_pd`` edge, so it pairs the wrong
@@ -207,7 +223,8 @@ built yet, its rule is written here and the case stands in
      - Rule for the logic: a timeout of at least 512 cfg_clk cycles; the
        200 MHz failure case runs with cfg_clk at 200 MHz and checks that
        ``fail`` stays set.
-     - Logic bench: not built yet.
+     - ``logic`` bench: 200 MHz with cfg_clk at 200 MHz, ``fail`` held for
+       10 us with no ``ref_lost``.
 
 Review of the first transistor loop
 -----------------------------------
@@ -246,7 +263,8 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
        the supply sensitivity at both lock points to 0.5 % for 1 % at tt.
      - ``line`` bench (``supply_sensitivity_600`` and ``_300``). The
        600 MHz row is still missed and stands in ``signoff/pending``. The
-       supply step in the model: not built yet.
+       ``model`` bench ramps supply and temperature while locked
+       (``drift_hold_600`` and ``_300``).
    * - FL-3
      - At tt, 600 MHz locked in band 0 only 39 mV above the monitor's low
        trip.
@@ -254,8 +272,8 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
      - The search keeps a band only if vc settles inside an inner pair of
        trip points; band overlap must cover twice the drift. With the new
        line, 600 MHz lies in band 1 at tt, near mid-window.
-     - Loop bench at tt (band 1, vc at lock). The drift run of the model
-       with the logic: not built yet.
+     - The ``model`` bench's search keeps a band only with vc inside the
+       inner trip pair, and its drift rows hold the lock at every corner.
    * - FL-4
      - Band 3's slow end at ss, -40 C outran the line bench's transient.
      - serious
@@ -286,13 +304,15 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
        vcp with about 60 MHz and vcn with about 47 MHz of bandwidth at tt
        in a scratch AC run of the bias with a line as its load. The lock
        transient at tt no longer overshoots. The model carries the rest.
-     - Model agreement row: not built yet.
+     - The model carries the pole (``bias_tau_ns`` from a vc step into the
+       bias at each corner). ``loop`` bench, ``model_agreement`` at every
+       corner.
    * - FL-8
      - The transistor loop takes its band from a table.
      - moderate
-     - The band will come from the model's search and the logic will run
-       in the loop through d_cosim.
-     - Not built yet; the loop bench's table is read from the line bench.
+     - The band comes from the model's search at the corner, and the logic
+       runs in the transistor loop through d_cosim with a preset start.
+     - ``loop`` bench at every corner.
    * - FL-9
      - The detector's reset pulse is 221 ps at ss and about 294 ps at ss,
        -40 C.
@@ -307,9 +327,9 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
      - At ss, -40 C the loop settled at vc 1.304 V, above the monitor's
        high trip, and the bench called it locked.
      - moderate
-     - The bench's locked figure also needs both monitor flags low over the
-       measured cycles.
-     - ``loop`` bench (``window_ok``) and its tests.
+     - The bench's locked figure also needs both monitor flags low and the
+       logic's lock flag high over the measured cycles.
+     - ``loop`` bench (``window_ok``, ``lock_flag``) and its tests.
    * - FL-11
      - ``make setup loop`` stopped before its plot when a row was missed.
      - moderate
@@ -353,12 +373,15 @@ Review of the revision
      - serious
      - An inner pair of monitor trip points for the search; the drift run
        ramps temperature with supply.
-     - Not built yet (monitor inner pair, logic, model).
+     - ``monitor`` bench (all four trips at every corner), the search rule
+       in the logic, and the drift rows of the ``model`` bench.
    * - RV-4
      - Running the logic in the transistor loop erases the preset start.
      - serious
-     - A preset-start field in CTRL.
-     - Not built yet (logic).
+     - A preset-start field in CTRL, also settable as the register's reset
+       value (``CTRL_INIT``), so the preset vc survives reset.
+     - ``loop`` bench at every corner starts this way; the reset test checks
+       the preset reset values.
    * - RV-5
      - The transistor loop was budgeted below its measured cost.
      - serious

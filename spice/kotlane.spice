@@ -1,6 +1,6 @@
 * kotlane analog top
 .subckt kotlane ref_in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_ctl band0 band1 park pd_en_a
-+ early late order_ok vc_low vc_high vdd vss
++ early late order_ok vc_low vc_high vc_in_low vc_in_high vdd vss
 
 * RECEIVER AND DIVIDER
 xrx ref_in line_in clk_ref vdd vss ref_rx
@@ -46,7 +46,7 @@ xparkinv park vss vss vdd vdd park_b sky130_fd_sc_hd__inv_1
 xlf vc park_b vdd vss lf
 
 * MONITOR AND BIAS
-xmon vc vc_low vc_high ibias_mon vdd vss vc_mon
+xmon vc vc_low vc_high vc_in_low vc_in_high ibias_mon vdd vss vc_mon
 xcgm ibias_cp ibias_ugb ibias_mon vdd vss cgm_bias
 
 * WIRING

@@ -6,10 +6,8 @@ import pytest
 
 from kotlane.tuning import (
     TuningError,
-    drift_figures,
     figures,
     overlaps_pct,
-    read_drift,
     read_table,
     table_from_points,
     worst_overlap_pct,
@@ -119,76 +117,3 @@ def test_band_outside_window():
 
 
 # LOCK POINTS
-# drift_known.txt: at 208 ps (band 1) the relative gain is 0.6 per V, the delay moves
-# from 202 to 198 ps over 2 % of supply and is 201 ps 10 K colder; at 417 ps (band 3)
-# 0.8 per V, 409 to 411 ps and 408 ps.
-
-def test_known_drift():
-    result = drift_figures(read_drift(CASES / "drift_known.txt"))
-    assert result["gain208_per_v"] == pytest.approx(0.6, rel=1e-4)
-    assert result["gain417_per_v"] == pytest.approx(0.8, rel=1e-4)
-    assert result["gain208_band"] == 1
-    assert result["gain417_band"] == 3
-    assert result["supply208_pct_per_pct"] == pytest.approx(-1.0, rel=1e-6)
-    assert result["supply417_pct_per_pct"] == pytest.approx(2 / 410 / 0.02, rel=1e-6)
-    assert result["tc208_ppm_per_k"] == pytest.approx(-500.0, rel=1e-6)
-    assert result["tc417_ppm_per_k"] == pytest.approx(1e6 * 2 / 410 / 10, rel=1e-6)
-
-
-def drift_lines():
-    return (CASES / "drift_known.txt").read_text().splitlines()
-
-
-def write_lines(tmp_path, lines):
-    path = tmp_path / "drift.txt"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_swapped_slope_runs(tmp_path):
-    lines = [line.replace(" low ", " LOW ").replace(" high ", " low ").replace(" LOW ", " high ")
-             for line in drift_lines()]
-    with pytest.raises(TuningError, match="straddle"):
-        drift_figures(read_drift(write_lines(tmp_path, lines)))
-
-
-def test_rising_delay(tmp_path):
-    lines = drift_lines()
-    fields = lines[2].split()
-    assert fields[3] == "low"
-    fields[4] = "150.0"
-    lines[2] = " ".join(fields)
-    with pytest.raises(TuningError, match="does not fall"):
-        drift_figures(read_drift(write_lines(tmp_path, lines)))
-
-
-def test_nominal_far_from_point(tmp_path):
-    lines = [line.replace("410.000000", "300.000000") for line in drift_lines()]
-    with pytest.raises(TuningError, match="not near 417"):
-        drift_figures(read_drift(write_lines(tmp_path, lines)))
-
-
-def test_drift_missing_case(tmp_path):
-    lines = [line for line in drift_lines() if " cold " not in line or not line.startswith("417")]
-    with pytest.raises(TuningError, match="point 417 lacks cold"):
-        read_drift(write_lines(tmp_path, lines))
-
-
-def test_drift_failed_run(tmp_path):
-    lines = drift_lines()
-    lines[4] = "208 1 0.9000 supply_low missing"
-    with pytest.raises(TuningError, match="not a measured point"):
-        read_drift(write_lines(tmp_path, lines))
-
-
-def test_drift_no_band(tmp_path):
-    lines = drift_lines()[:7] + ["417 none none none missing"]
-    with pytest.raises(TuningError, match="not a measured point"):
-        read_drift(write_lines(tmp_path, lines))
-
-
-def test_drift_empty_and_absent(tmp_path):
-    with pytest.raises(TuningError, match="no such file"):
-        read_drift(tmp_path / "absent.txt")
-    with pytest.raises(TuningError, match="empty"):
-        read_drift(write_lines(tmp_path, []))

@@ -1,0 +1,311 @@
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kotlane import bench, model
+from kotlane.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic_tb.sv"
+RTL = ROOT / "rtl"
+PARAMS = ROOT / "model" / "params_tt.json"
+
+MHZ = 1e6
+FINE_STEP = "1p"          # edge step of the line and reference models
+FREQUENCY_TAU = 1e-9      # settling of the reference frequency after a select change
+DRIFT_PERIOD = 4e-6       # one triangle of supply and temperature, 450 cfg_clk cycles at 100 MHz
+DRIFT_SUPPLY = 0.05
+DRIFT_TEMP = 40.0
+ABOVE_MARGIN = 0.05       # V above the high trip for the above-range reference
+ABOVE_LIMIT = 1500 * MHZ
+
+# Reference frequency of each select code of the bench; code 5 is set from the fit
+SELECT = {0: 0.0, 1: 200 * MHZ, 2: 300 * MHZ, 3: 450 * MHZ, 4: 600 * MHZ}
+ABOVE_CODE = 5
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    number: int            # case pins of the bench
+    cfg_mhz: float
+    stop_cfg_cycles: int   # simulation limit; the bench ends the run earlier when done
+    fastest: float         # highest reference of the case, sets the time step
+    band_at: float = 0.0   # reference whose band the search rules give for the bench to check
+
+
+CASES = (
+    Case("lock_300", 0, 100, 800, 300 * MHZ, 300 * MHZ),
+    Case("lock_450", 1, 100, 800, 450 * MHZ, 450 * MHZ),
+    Case("lock_600", 2, 100, 800, 600 * MHZ, 600 * MHZ),
+    Case("below_range", 3, 200, 5000, 200 * MHZ),
+    Case("above_range", 4, 100, 800, 0.0),
+    Case("reference_stop", 5, 100, 2200, 600 * MHZ, 600 * MHZ),
+    Case("step_300_600", 6, 100, 1200, 600 * MHZ, 600 * MHZ),
+    Case("forced_2t", 7, 100, 1200, 600 * MHZ),
+    Case("restarts", 8, 200, 30000, 300 * MHZ, 300 * MHZ),
+    Case("watchdog_10", 9, 10, 300, 600 * MHZ, 600 * MHZ),
+    Case("watchdog_200", 10, 200, 2600, 600 * MHZ, 600 * MHZ),
+    Case("drift_300", 11, 100, 1200, 300 * MHZ, 300 * MHZ),
+    Case("drift_600", 12, 100, 1200, 600 * MHZ, 600 * MHZ),
+)
+
+
+class LogicError(Exception):
+    pass
+
+
+# LOG
+
+@dataclass
+class Verdict:
+    passed: bool
+    reason: str = ""
+    notes: dict = field(default_factory=dict)
+
+
+VERDICT = re.compile(r"case (\w+) (pass|fail: (\S.*))")
+NOTE = re.compile(r"case (\w+) (\w+) = (-?\d+)")
+
+
+def parse_log(text, name):
+    """The verdict of one case from its run's output; only lines starting with 'case ' are read."""
+    verdict, notes = None, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("case "):
+            continue
+        note = NOTE.fullmatch(line)
+        match = VERDICT.fullmatch(line)
+        found = note.group(1) if note else match.group(1) if match else None
+        if found is None:
+            raise LogicError(f"{name}: line {number} not understood: {line!r}")
+        if found != name:
+            raise LogicError(f"{name}: line {number} is from case {found}")
+        if verdict is not None:
+            raise LogicError(f"{name}: line {number} follows the verdict: {line!r}")
+        if note:
+            if note.group(2) in notes:
+                raise LogicError(f"{name}: {note.group(2)} given twice")
+            notes[note.group(2)] = int(note.group(3))
+        else:
+            verdict = Verdict(match.group(2) == "pass", match.group(3) or "", notes)
+    if verdict is None:
+        raise LogicError(f"{name}: the run printed no verdict")
+    return verdict
+
+
+# DECK PIECES
+
+def num(value):
+    return f"{float(value):.12g}"
+
+
+@dataclass
+class Reference:
+    """Reference phase as the integral of the frequency that the bench selects, with drift.
+
+    The line takes the reference phase as it is, without the one-period lag of the model's
+    own stimulus, which matters for phase steps only.
+    """
+    select: dict
+    fref: float             # sets the time step and the stop in cycles
+
+    def text(self, vdd):
+        codes = sorted(self.select)
+        points = []
+        for code in codes:
+            ghz = num(self.select[code] / 1e9)
+            points += [f"{num(code - 0.4)}, {ghz}", f"{num(code + 0.4)}, {ghz}"]
+        triangle = "pwl(v(drift_phase), 0, 0, 0.25, 1, 0.75, -1, 1, 0)"
+        return "\n".join([
+            "* REFERENCE",
+            ".model select_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=10p)",
+            "aselect [sel0 sel1 sel2 drift] [sel0_a sel1_a sel2_a drift_a] select_dac",
+            f"bfreq_set freq_set 0 v={{pwl(v(sel0_a) + 2*v(sel1_a) + 4*v(sel2_a), {', '.join(points)})}}",
+            "rfreq freq_set freq_slow 1k",
+            f"cfreq freq_slow 0 {num(FREQUENCY_TAU / 1e3)}",
+            "* Below 0.1 MHz the reference is stopped outright, so that no model keeps bounding",
+            "* its step at a held edge.",
+            "bfreq freq_ref 0 v={v(freq_slow) > 1e-4 ? v(freq_slow) : 0}",
+            "* The phase in cycles charges 1 nF with the frequency in GHz as amperes.",
+            "btheta 0 theta_ref i={v(freq_ref)}",
+            "ctheta theta_ref 0 1n",
+            "vtheta_line theta_line theta_ref 0",
+            "vfreq_line freq_line freq_ref 0",
+            ".ic v(theta_ref)=0 v(freq_slow)=0 v(drift_phase)=0",
+            "* SUPPLY AND TEMPERATURE",
+            "* One triangle, 0 to high to low to 0, while the bench enables drift.",
+            f"bdrift 0 drift_phase i={{{num(1e-9 / DRIFT_PERIOD)}*v(drift_a)*(1 - u(v(drift_phase) - 1))}}",
+            "cdrift drift_phase 0 1n",
+            f"bvsup vsup 0 v={{{num(vdd)}*(1 + {num(DRIFT_SUPPLY)}*{triangle})}}",
+            f"bdtemp dtemp 0 v={{{num(DRIFT_TEMP)}*{triangle}}}",
+        ]) + "\n"
+
+
+@dataclass
+class BenchPins:
+    """The bench through d_cosim, with its register clock and case pins."""
+    library: Path
+    number: int
+    band: int
+    cfg_hz: float
+
+    def text(self, vdd, period):
+        half = 0.5 / self.cfg_hz
+        # d_cosim takes each vector most significant bit first.
+        pins = [(self.band >> 1) & 1, self.band & 1] + [(self.number >> bit) & 1 for bit in (3, 2, 1, 0)]
+        din = ["one" if pin else "zero" for pin in pins] + [
+            "vc_in_high", "vc_in_low", "vc_high", "vc_low", "order_ok", "late", "early", "cfg_clk", "clk_ctl"]
+        dout = ["pass", "done", "drift", "sel2", "sel1", "sel0", "fail", "lock", "pd_en_a", "park",
+                "band1_d", "band0_d"]
+        return "\n".join([
+            "* LOGIC BENCH",
+            f".model logic_bench d_cosim simulation=\"{self.library}\" delay=1p",
+            f"abench [{' '.join(din)}]",
+            f"+ [{' '.join(dout)}] logic_bench",
+            ".model pin_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
+            "apins [band0_d band1_d] [band0 band1] pin_dac",
+            "apark [park] [park_a] switch_dac",
+            "adone [done pass] [done_a pass_a] switch_dac",
+            "* REGISTER CLOCK",
+            f"vcfg_clk cfg_clk_a 0 pulse(0 {num(vdd)} 0 10p 10p {num(half - 10e-12)} {num(2 * half)})",
+            "acfg_clk [cfg_clk_a] [cfg_clk] clock_adc",
+        ]) + "\n"
+
+
+def above_range_frequency(params):
+    """750 MHz, or the first 50 MHz step above it that band 0 holds only above the high trip."""
+    fit = model.fit_bands(params)[0]
+    limit = params["trips_v"]["high"] + ABOVE_MARGIN
+    f = 750 * MHZ
+    while f <= ABOVE_LIMIT:
+        vc = fit.lock_vc(1.0 / f, params["vdd"])
+        if vc is None and fit.line_delay(params["vdd"]) > 1.0 / f or vc is not None and vc > limit:
+            return f
+        f += 50 * MHZ
+    raise LogicError(f"band 0 reaches every reference up to {ABOVE_LIMIT / MHZ:g} MHz below the high trip")
+
+
+def tables_text(params):
+    """The model's tables with a coarser edge step, which the logic's flags do not need finer."""
+    text = model.tables_text(params, model.fit_bands(params))
+    # The model's cards open with a space, because ngspice drops an OSDI model's first
+    # parameter when it follows the parenthesis directly.
+    for card in (".model line vcdl_line( ", ".model reference_clock phase_clock( "):
+        if text.count(card) != 1:
+            raise LogicError(f"model tables: no single '{card}' card")
+        text = text.replace(card, f"{card}fine_step={FINE_STEP} ")
+    return text
+
+
+RUN_BLOCK = re.compile(r"^\.control\n(?:(?!\.endc).)*?^run$.*?^\.endc\n", re.M | re.S)
+CONTROL = """.control
+set num_threads=1
+stop when v(done_a) > 0.5
+run
+set wr_singlescale
+set wr_vecnames
+wrdata logic.txt v(vc) v(delay) v(freq_ref) v(band0) v(band1) v(park_a) v(lock_m) v(order_ok_m)
+.endc
+"""
+
+
+def write_case(run_dir, params, case, library, select):
+    fastest = case.fastest or select[ABOVE_CODE]
+    band = model.search_band(params, case.band_at)[0] if case.band_at else 0
+    stop = case.stop_cfg_cycles / (case.cfg_mhz * MHZ)
+    deck = model.write_deck(run_dir, params, Reference(select, fastest),
+                            BenchPins(library, case.number, band, case.cfg_mhz * MHZ), stop * fastest, 0.0)
+    (run_dir / "tables.sp").write_text(tables_text(params))
+
+    # The run ends once the bench raises done, and keeps a few waveforms for a failing case.
+    text = deck.read_text()
+    blocks = list(RUN_BLOCK.finditer(text))
+    if len(blocks) != 1:
+        raise LogicError(f"{deck.name}: no single control block that runs the transient")
+    deck.write_text(text[:blocks[0].start()] + CONTROL + text[blocks[0].end():])
+    return deck
+
+
+# BUILD AND RUN
+
+def build(run_dir):
+    """The bench and the logic as one d_cosim library, built by vlnggen in run_dir/bench."""
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources or not BENCH.is_file():
+        raise LogicError(f"no RTL under {RTL} or no {BENCH.name}")
+    folder = run_dir / "bench"
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / "logic_tb.v"
+    wrapper.unlink(missing_ok=True)
+    wrapper.symlink_to(BENCH)
+    (folder / "options.vc").write_text("--top-module logic_tb\n--build-jobs 1\n")
+    # vlnggen looks for --timing among its own arguments, not in the options file.
+    command = ["ngspice", "--", "vlnggen", "--timing", "-f", "options.vc", wrapper.name, *map(str, sources)]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise LogicError(f"ngspice not found: {error}") from None
+    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
+    library = folder / "logic_tb.so"
+    if result.returncode != 0 or not library.is_file():
+        raise LogicError(f"vlnggen did not build the bench (see {folder / 'vlnggen.log'})")
+    return library
+
+
+def run_case(run_dir, params, case, library, select):
+    case_dir = run_dir / case.name
+    deck = write_case(case_dir, params, case, library, select)
+    for osdi in ("vcdl_line.osdi", "phase_clock.osdi"):
+        (case_dir / osdi).unlink(missing_ok=True)
+        (case_dir / osdi).symlink_to(run_dir / osdi)
+    start = model.cpu_seconds()
+    try:
+        bench.simulate(case_dir, deck, "ngspice.log")
+    except MeasureError as error:
+        raise LogicError(f"{case.name}: {error}") from None
+    cost = model.cpu_seconds() - start
+    verdict = parse_log((case_dir / "ngspice.log").read_text(), case.name)
+    if verdict.passed:
+        (case_dir / "logic.txt").unlink(missing_ok=True)
+    return verdict, cost
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="kotlane_logic_")).resolve()
+    params = model.load_params(PARAMS)
+    select = {**SELECT, ABOVE_CODE: above_range_frequency(params)}
+    print(f"above_range_mhz = {select[ABOVE_CODE] / MHZ:g}")
+
+    start = model.cpu_seconds()
+    model.compile_models(run_dir)
+    library = build(run_dir)
+    print(f"build_cpu_s = {model.cpu_seconds() - start:.1f}")
+
+    failures = []
+    for case in CASES:
+        verdict, cost = run_case(run_dir, params, case, library, select)
+        print(f"case_{case.name} = {int(verdict.passed)}")
+        for key, value in verdict.notes.items():
+            print(f"{case.name}_{key} = {value}")
+        print(f"{case.name}_cpu_s = {cost:.1f}")
+        if not verdict.passed:
+            failures.append(f"{case.name}: {verdict.reason}")
+    print(f"cpu_s = {model.cpu_seconds() - start:.1f}")
+    print(f"failures = {len(failures)}")
+    for line in failures:
+        print(f"logic: case {line}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LogicError, MeasureError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,221 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kotlane import bench, loop, measure, model
+from kotlane.measure import MeasureError
+
+# RUN LENGTHS
+# Search runs from reset, in reference cycles. They hold the lock-time limit of 3 us
+# at 300 MHz with margin, and a cold start at 600 MHz that takes as long.
+SEARCH_CYCLES = {300e6: 1500, 600e6: 1800}
+
+
+def read_params(run_dir, corner, params_file):
+    if params_file:
+        params = model.load_params(params_file)
+        (run_dir / "params.json").write_text(json.dumps(params, indent=2) + "\n")
+        return params
+    from kotlane import fit
+    return model.check_params(fit.measure(run_dir, corner))
+
+
+def line_figures(run_dir, params):
+    """The line's drift and gain at both lock points, as the block measurements found them."""
+    details_file = run_dir / "fit_details.json"
+    if not details_file.is_file():
+        return {}
+    details = json.loads(details_file.read_text())["details"]
+    try:
+        return {
+            "supply208_pct_per_pct": params["supply_pct_per_pct"],
+            "tc208_ppm_per_k": params["tc_ppm_per_k"],
+            "gain208_per_v": details["gain208_per_v"],
+            "gain208_band": details["drift_band"],
+            "supply417_pct_per_pct": details["supply417_pct_per_pct"],
+            "tc417_ppm_per_k": details["tc417_ppm_per_k"],
+            "gain417_per_v": details["gain417_per_v"],
+            "gain417_band": details["drift417_band"],
+        }
+    except KeyError as error:
+        raise MeasureError(f"{details_file.name}: no {error}") from None
+
+
+def table_band(folder, params, fref):
+    """Band by the search rules applied to the fitted tables, and vc settled in it."""
+    band, vc = model.search_band(params, fref)
+    return band, model.settle(folder, params, fref, band, vc)["vc"]
+
+
+DRIFT_START = 2.0e-6      # after the lock from reset, which takes under 1.5 us
+DRIFT_TIME = 3.0e-6
+DRIFT_SUPPLY = 0.05
+DRIFT_TEMP = 40.0
+
+
+def drift_held(folder, params, fref, library):
+    """1 when the logic's lock, once asserted from reset, holds through the drift."""
+    vdd = params["vdd"]
+    sign = 1.0 if params["supply_pct_per_pct"] * params["tc_ppm_per_k"] >= 0 else -1.0
+    times = [0.0, DRIFT_START, DRIFT_START + DRIFT_TIME / 4, DRIFT_START + 3 * DRIFT_TIME / 4,
+             DRIFT_START + DRIFT_TIME]
+    shape = [0.0, 0.0, 1.0, -1.0, 0.0]
+    stimulus = model.Stimulus(fref, vsup=[(t, vdd * (1 + DRIFT_SUPPLY * x)) for t, x in zip(times, shape)],
+                              dtemp=[(t, sign * DRIFT_TEMP * x) for t, x in zip(times, shape)])
+    cycles = int(round((DRIFT_START + DRIFT_TIME + 0.2e-6) * fref))
+    wave, cost = model.run(folder / f"drift{fref / 1e6:g}", params, stimulus,
+                           model.Logic(Path(library).resolve()), cycles, 0.0)
+    model.costs[f"drift{fref / 1e6:g}"] = cost
+    t, lock = wave["time"], wave["v(lock_m)"]
+    before = (t > DRIFT_START - 0.2e-6) & (t < DRIFT_START)
+    during = t >= DRIFT_START
+    return int(bool(np.all(lock[before] > 0.5) and np.all(lock[during] > 0.5)))
+
+
+def transistor_loop(run_dir, folder, params, fits, start, model_errors, vdd):
+    """The whole transistor deck at 600 MHz with the logic through d_cosim, preset in the band
+    that the model's search kept, and its 100 ps step response against the model's."""
+    band, vc = start
+    period = 1.0 / loop.FREF
+    vpreset = loop.preset_vc(fits[band], period, vdd)
+
+    # SETTLING COUNT FROM THE MODEL
+    wave, _ = model.run(folder / "preset600", params, model.Stimulus(loop.FREF), model.Forced(band),
+                        200, vpreset)
+    t = wave["time"]
+    _, errors = model.tap8_errors(model.phase_edges(t, wave["v(theta_ref)"]),
+                                  model.phase_edges(t, wave["v(phase8)"]), period)
+    settle = loop.settle_count(measure.settle_index(errors, window=16, tol=1e-12))
+
+    # TRANSISTORS
+    library = model.build_logic(run_dir, loop.ctrl_init(band))
+    deck = loop.write_deck(run_dir, library, vpreset, settle, vdd)
+    bench.simulate(run_dir, deck, "ngspice.log")
+    figures, transistor_errors = loop.evaluate(run_dir, vdd, settle)
+
+    # AGREEMENT ON THE STEP
+    figures["band"] = band
+    figures["vpreset_v"] = vpreset
+    figures["agreement_pct"] = loop.agreement_pct(transistor_errors, model_errors)
+    peak, half = model.step_response(transistor_errors, loop.MEASURED_CYCLES)
+    figures["step_peak_ps"] = peak * 1e12
+    figures["step_cycles_to_half"] = half
+    np.savetxt(run_dir / "step.csv", np.column_stack([np.arange(transistor_errors.size) - loop.MEASURED_CYCLES,
+                                                      transistor_errors, model_errors]),
+               header="cycle transistor_s model_s", fmt="%.6e")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="kotlane loop model at one corner")
+    parser.add_argument("--params", help="model parameters (JSON) in place of the block measurements")
+    parser.add_argument("--run-dir", help="run folder, when not run by signoff")
+    parser.add_argument("--loop", action="store_true",
+                        help="go on to the transistor loop at 600 MHz and compare it with the model")
+    args = parser.parse_args(argv)
+
+    run_dir = Path(args.run_dir or os.environ["SIGNOFF_DIR"])
+    run_dir.mkdir(parents=True, exist_ok=True)
+    corner = {"name": os.environ.get("SIGNOFF_CORNER", "tt"),
+              "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+              "temp": float(os.environ.get("SIGNOFF_TEMP", "27"))}
+    params = read_params(run_dir, corner, args.params)
+    fits = model.fit_bands(params)
+    line = line_figures(run_dir, params)
+
+    folder = run_dir / "model"
+    folder.mkdir(exist_ok=True)
+    model.compile_models(folder)
+    notes = []
+    figures = {"table_fit_pct": max(fit.error for fit in fits) * 100, **line}
+    try:
+        library = model.build_logic(folder)
+    except MeasureError as error:
+        library = None
+        missing = str(error)
+
+    # BAND, VC AND LOCK FROM RESET
+    # Without the logic, or without a lock, the band comes from the search rules applied
+    # to the fitted tables, so the loop runs below still go ahead.
+    # The transistor loop needs only the 600 MHz search and the model's step response, and
+    # the model's own rows are judged from the model bench.
+    frequencies = (600e6,) if args.loop else (600e6, 300e6)
+    found, failures = {}, []
+    for fref in frequencies:
+        name = f"{fref / 1e6:g}"
+        result = None
+        if library is not None:
+            result = model.search(folder, params, fref, library, SEARCH_CYCLES[fref])
+            if fref == 600e6:
+                figures["cold600_locked"] = result["locked"]
+            if result["lock"] is None or result["fail"]:
+                failures.append(f"no lock at {name} MHz within {SEARCH_CYCLES[fref]} cycles (fail {result['fail']})")
+            elif not result["locked"] and fref == 300e6:
+                failures.append(f"lock at {name} MHz did not hold to the end of the run")
+            elif fref == 600e6:
+                figures["cold600_us"] = result["lock"] * 1e6
+            else:
+                figures["lock_us"] = result["lock"] * 1e6
+        if result is not None and result["locked"]:
+            found[fref] = (result["band"], result["vc"])
+        else:
+            found[fref] = table_band(folder, params, fref)
+            notes.append(f"band{name} and vc{name} come from the search rules applied to the fitted tables")
+        figures[f"band{name}"], figures[f"vc{name}"] = found[fref]
+
+    # DRIFT WHILE LOCKED
+    # Supply over +-5 % and temperature over +-40 K in one triangle, in the directions in
+    # which both move the line the same way, after lock from reset with the search.
+    if library is not None and not args.loop:
+        for fref in frequencies:
+            figures[f"drift{fref / 1e6:g}_held"] = drift_held(folder, params, fref, library)
+
+    # BANDWIDTH
+    for fref in () if args.loop else frequencies:
+        name = f"{fref / 1e6:g}"
+        band, vc = found[fref]
+        result = model.bandwidth(folder, params, fref, band, vc)
+        beta, estimate = model.loop_estimate(params, fits[band], vc, fref)
+        figures[f"bw{name}_mhz"] = result["bw"] / 1e6
+        figures[f"bw{name}_first_order_mhz"] = estimate / 1e6
+        figures[f"beta{name}"] = beta
+        for fm, gain in zip(result["freqs"], result["gains"]):
+            figures[f"gain{name}_at_{fm / 1e6:g}mhz"] = gain
+
+    # PHASE STEP AT 600 MHZ
+    errors = model.model_step(folder, params, *found[600e6], before=model.MEASURED_CYCLES)
+    peak, half = model.step_response(errors, model.MEASURED_CYCLES)
+    figures["model_step_peak_ps"] = peak * 1e12
+    figures["model_step_cycles_to_half"] = half
+    figures["model_step_level_ps"] = errors[:model.MEASURED_CYCLES].mean() * 1e12
+
+    # TRANSISTOR LOOP
+    if args.loop:
+        if library is None:
+            raise MeasureError(f"the transistor loop needs the logic: {missing}")
+        figures.update(transistor_loop(run_dir, folder, params, fits, found[600e6], errors, corner["vdd"]))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for name, seconds in model.costs.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_model_s = {sum(model.costs.values()):.1f}")
+    for note in notes:
+        print(f"model: {note}")
+    if library is None:
+        failures.append(f"no lock time or cold start: {missing}")
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,134 @@
+kotlane loop model
+
+.control
+pre_osdi vcdl_line.osdi
+pre_osdi phase_clock.osdi
+.endc
+
+.param vdd=0
+.param cap_f=0
+.param park_tau=0
+.param detector_delay=0
+.param pulse=0
+.param window_early=0
+.param window_late=0
+.param trip_low=0
+.param trip_low_release=0
+.param trip_high=0
+.param trip_high_release=0
+.param trip_in_low=0
+.param trip_in_low_release=0
+.param trip_in_high=0
+.param trip_in_high_release=0
+.param vc_start=0
+.param tstep=0
+.param tstop=0
+
+* Written for each run: the reference and supply, the band tables and pump currents,
+* and either the control logic or fixed control pins.
+.include stimulus.sp
+.include tables.sp
+.include controls.sp
+
+* DIGITAL TIMING
+* Every delay is set. The flops, gates and bridges of the loop take 1 ps, so the fitted
+* figures below carry the timing. The enable flops release the detector 320 ps after a
+* ref_pd edge, as the sampler's kit flops do at tt (release_delay row), so that a feedback
+* edge up to that late is not taken as the first event.
+.param gate=1p
+.param release=320p
+.model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={gate} fall_delay={gate})
+.model pfd_flop d_dff(clk_delay={detector_delay - 2*gate} set_delay={gate} reset_delay={gate}
++ rise_delay={gate} fall_delay={gate} ic=0)
+.model flop d_dff(clk_delay={gate} set_delay={gate} reset_delay={gate} rise_delay={gate} fall_delay={gate} ic=0)
+.model enable_flop d_dff(clk_delay={release - 2*gate} set_delay={gate} reset_delay={gate} rise_delay={gate}
++ fall_delay={gate} ic=0)
+.model reset_and d_and(rise_delay={pulse - 3*gate} fall_delay={gate})
+.model gate_or d_or(rise_delay={gate} fall_delay={gate})
+.model gate_and d_and(rise_delay={gate} fall_delay={gate})
+.model early_delay d_buffer(rise_delay={window_early} fall_delay={window_early})
+.model late_delay d_buffer(rise_delay={window_late} fall_delay={window_late})
+.model divide8 d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay={gate} fall_delay={gate})
+.model switch_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.01p t_fall=0.01p)
+.model monitor_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
+.model tie_high d_pullup(load=0)
+.model tie_low d_pulldown(load=0)
+aone one tie_high
+azero zero tie_low
+
+* REFERENCE AND LINE
+nref theta_ref freq_ref ref_pd reference_clock
+nline theta_line freq_line vc band0 band1 vsup dtemp n0 tap2 tap5 n8 delay phase8 line
+aclocks [ref_pd n8 tap2 tap5] [ref_d fb_d tap2_d tap5_d] clock_adc
+
+* DETECTOR
+* The reset pulse is the AND delay plus the OR and flop reset, as the fitted pulse at
+* zero skew. The enable holds both flops in reset.
+aup one ref_d NULL reset up NULL pfd_flop
+adn one fb_d NULL reset dn NULL pfd_flop
+aboth [up dn] both reset_and
+areset [both ~pd_en] reset gate_or
+apump_in [up dn] [up_a dn_a] switch_dac
+
+* LOOP CAPACITOR AND PARK
+* The pump (bpump) comes with the tables, its up and down currents against vc.
+cloop vc 0 {cap_f}
+bpark 0 vc i={cap_f/park_tau*(v(vsup) - v(vc))*v(park_a)}
+
+* MONITOR
+* Each flag is set past its trip and cleared past its release, one bridge for each.
+.model above_low adc_bridge(in_low={trip_low - 1u} in_high={trip_low} rise_delay={gate} fall_delay={gate})
+.model above_low_release adc_bridge(in_low={trip_low_release - 1u} in_high={trip_low_release} rise_delay={gate} fall_delay={gate})
+.model above_high adc_bridge(in_low={trip_high - 1u} in_high={trip_high} rise_delay={gate} fall_delay={gate})
+.model above_high_release adc_bridge(in_low={trip_high_release - 1u} in_high={trip_high_release} rise_delay={gate} fall_delay={gate})
+.model above_in_low adc_bridge(in_low={trip_in_low - 1u} in_high={trip_in_low} rise_delay={gate} fall_delay={gate})
+.model above_in_low_release adc_bridge(in_low={trip_in_low_release - 1u} in_high={trip_in_low_release} rise_delay={gate} fall_delay={gate})
+.model above_in_high adc_bridge(in_low={trip_in_high - 1u} in_high={trip_in_high} rise_delay={gate} fall_delay={gate})
+.model above_in_high_release adc_bridge(in_low={trip_in_high_release - 1u} in_high={trip_in_high_release} rise_delay={gate} fall_delay={gate})
+acmp1 [vc] [low_trip] above_low
+acmp2 [vc] [low_clear] above_low_release
+acmp3 [vc] [high_trip] above_high
+acmp4 [vc] [high_clear] above_high_release
+acmp5 [vc] [in_low_trip] above_in_low
+acmp6 [vc] [in_low_clear] above_in_low_release
+acmp7 [vc] [in_high_trip] above_in_high
+acmp8 [vc] [in_high_clear] above_in_high_release
+aflag1 zero zero ~low_trip low_clear vc_low NULL flop
+aflag2 zero zero high_trip ~high_clear vc_high NULL flop
+aflag3 zero zero ~in_low_trip in_low_clear vc_in_low NULL flop
+aflag4 zero zero in_high_trip ~in_high_clear vc_in_high NULL flop
+
+* WINDOW SAMPLER AND HARMONIC CHECK
+afb_window fb_d fb_delayed early_delay
+aref_window ref_d ref_delayed late_delay
+aearly fb_delayed ref_d NULL NULL early NULL flop
+alate ref_delayed fb_d NULL NULL late NULL flop
+ah2 tap2_d ref_d NULL NULL h2 NULL flop
+ah5 tap5_d ref_d NULL NULL h5 NULL flop
+aorder [~h2 h5] order_ok gate_and
+
+* DETECTOR ENABLE
+* Released through two ref_pd edges, cleared at once
+aen1 one ref_d NULL ~pd_en_a enable_meta NULL flop
+aen2 enable_meta ref_d NULL ~pd_en_a pd_en NULL enable_flop
+
+* CONTROL CLOCK
+adiv ref_d clk_ctl divide8
+
+* RECORDED FLAGS
+amonitor [pd_en early late order_ok vc_low vc_high vc_in_low vc_in_high lock fail]
++ [pd_en_m early_m late_m order_ok_m vc_low_m vc_high_m vc_in_low_m vc_in_high_m lock_m fail_m] monitor_dac
+
+.ic v(vc)={vc_start}
+.options interp
+.tran {tstep} {tstop}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata model.txt v(theta_ref) v(phase8) v(delay) v(vc) v(band0) v(band1) v(park_a) v(pd_en_m) v(early_m)
++ v(late_m) v(order_ok_m) v(vc_low_m) v(vc_high_m) v(vc_in_low_m) v(vc_in_high_m) v(lock_m) v(fail_m) v(rdata)
+.endc
+.end

@@ -1,0 +1,410 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kotlane import model
+from kotlane.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+FREF = 600e6
+T = 1 / FREF
+
+
+@pytest.fixture
+def params():
+    return model.load_params(CASES / "model_params_tt.json")
+
+
+# PARAMETERS
+
+def test_hand_written_tt_parameters_load(params):
+    assert params["corner"] == "tt"
+    assert len(params["bands"]) == 4
+
+
+@pytest.mark.parametrize("edit", [
+    lambda p: p.pop("cap_f"),
+    lambda p: p["trips_v"].update(in_low="missing: vc_mon has no inner pair"),
+    lambda p: p["trips_v"].update(low_release=0.55),
+    lambda p: p["bands"][2]["cell_ps"].reverse(),
+    lambda p: p["bands"].pop(),
+    lambda p: p["pump"]["up_ua"].pop(),
+    lambda p: p.update(pulse_ps=float("nan")),
+])
+def test_unusable_parameters_fail(params, edit):
+    broken = copy.deepcopy(params)
+    edit(broken)
+    with pytest.raises(MeasureError):
+        model.check_params(broken)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text((CASES / "model_params_tt.json").read_text()[:200])
+    with pytest.raises(MeasureError):
+        model.load_params(path)
+    with pytest.raises(MeasureError):
+        model.load_params(tmp_path / "absent.json")
+
+
+# BAND TABLES
+
+def test_band_fit_follows_its_table_and_inverts(params):
+    fits = model.fit_bands(params)
+    for fit, band in zip(fits, params["bands"]):
+        cell = fit.line_delay(np.array(band["vc"])) / 8 / PS
+        np.testing.assert_allclose(cell, band["cell_ps"], rtol=2e-3)
+    vc = fits[1].lock_vc(T, params["vdd"])
+    assert fits[1].line_delay(vc) == pytest.approx(T, rel=1e-9)
+    assert fits[1].line_gain(vc) < 0
+
+
+def test_band_fit_continues_on_the_tangent(params):
+    fit = model.fit_bands(params)[0]
+    step = 0.05
+    inside = np.log(fit.line_delay(fit.hi)) - np.log(fit.line_delay(fit.hi - 1e-6))
+    outside = np.log(fit.line_delay(fit.hi + step)) - np.log(fit.line_delay(fit.hi))
+    assert outside == pytest.approx(inside / 1e-6 * step, rel=1e-3)
+
+
+def test_band_fit_refuses_a_table_a_cubic_cannot_follow(params):
+    broken = copy.deepcopy(params)
+    broken["bands"][1]["cell_ps"] = [300.0, 299.0, 200.0, 199.0, 120.0, 119.0, 60.0]
+    with pytest.raises(MeasureError):
+        model.fit_bands(broken)
+
+
+def test_search_rule_picks_known_bands(params):
+    band600, vc600 = model.search_band(params, 600e6)
+    band300, vc300 = model.search_band(params, 300e6)
+    assert (band600, band300) == (1, 3)
+    assert vc600 == pytest.approx(0.918, abs=0.005)
+    assert vc300 == pytest.approx(1.004, abs=0.005)
+
+
+def test_search_rule_leaves_a_band_without_drift_margin(params):
+    # Band 1's lock point sits between the outer and inner low trips at this frequency.
+    fit = model.fit_bands(params)[1]
+    fref = 1 / float(fit.line_delay(0.65))
+    assert model.search_band(params, fref)[0] == 2
+
+
+def test_search_rule_fails_outside_the_range(params):
+    with pytest.raises(MeasureError, match="above"):
+        model.search_band(params, 1.2e9)
+    with pytest.raises(MeasureError, match="below"):
+        model.search_band(params, 150e6)
+
+
+def test_first_order_estimate(params):
+    fits = model.fit_bands(params)
+    vc = 0.918
+    beta, f3db = model.loop_estimate(params, fits[1], vc, FREF)
+    gain = abs(fits[1].line_gain(vc))
+    assert beta == pytest.approx(gain * model.pump_current(params, vc) / 1e-12)
+    assert f3db == pytest.approx(beta * FREF / (2 * math.pi))
+    assert 0.05 < beta < 0.1
+
+
+# STIMULUS
+
+def edges_of_phase(phase, stop, fref):
+    t = np.linspace(0, stop, int(stop * fref * 400))
+    return model.phase_edges(t, phase(t))
+
+
+def test_tone_gives_its_period_amplitude():
+    stimulus = model.Stimulus(FREF)
+    fm, amplitude = 10e6, 3 * PS
+    a = stimulus.tone_phase(fm, amplitude)
+    ref = edges_of_phase(lambda t: FREF * t + a * np.sin(2 * np.pi * fm * t), 1e-6, FREF)
+    periods = np.diff(ref)
+    assert (periods.max() - periods.min()) / 2 == pytest.approx(amplitude, rel=0.01)
+
+
+def test_stimulus_expressions_carry_every_term():
+    text = model.Stimulus(FREF, step=100 * PS, step_at=10 * NS, tones=[(1e6, PS)], retune_at=20 * NS,
+                          retune_to=620e6, stop_at=30 * NS, vsup=[(0, 1.8), (1e-6, 1.89)]).text(1.8)
+    lines = {line.split()[0]: line for line in text.splitlines() if not line.startswith("*")}
+    assert set(lines) == {"btheta_ref", "bfreq_ref", "btheta_line", "bfreq_line", "vsup", "vdtemp"}
+    assert "(-0.06)*min(max(" in lines["btheta_ref"]
+    assert "(time - (1.66666666667e-09 + (-5.37634408602e-11)*u(time - 2.16666666667e-08)))" in lines["btheta_line"]
+    assert "u(time - 3e-08)" in lines["bfreq_ref"]
+    assert lines["vsup"] == "vsup vsup 0 pwl(0 1.8 1e-06 1.89)"
+
+
+# EDGES AND ERRORS
+
+def test_phase_edges_are_interpolated():
+    t = np.linspace(0, 10 * T, 201)
+    edges = model.phase_edges(t, FREF * t - 0.25)
+    np.testing.assert_allclose(edges, (np.arange(10) + 0.25) * T, rtol=0, atol=1e-6 * PS)
+
+
+@pytest.mark.parametrize("phase", [
+    lambda t: np.full_like(t, 0.5),
+    lambda t: 3 * FREF * t,
+])
+def test_phase_without_clean_edges_fails(phase):
+    t = np.linspace(0, 10 * T, 21)
+    with pytest.raises(MeasureError):
+        model.phase_edges(t, phase(t))
+
+
+def test_phase_with_a_hole_fails():
+    t = np.linspace(0, 10 * T, 201)
+    phase = FREF * t
+    phase[50] = np.nan
+    with pytest.raises(MeasureError):
+        model.phase_edges(t, phase)
+
+
+def test_tap8_errors_pair_each_edge_with_the_one_a_period_before():
+    ref = np.arange(20) * T
+    errors = np.where(np.arange(20) % 2, 7 * PS, -12 * PS)
+    n8 = ref + T + errors
+    times, found = model.tap8_errors(ref, n8, T)
+    np.testing.assert_allclose(found, errors, rtol=0, atol=1e-6 * PS)
+    np.testing.assert_allclose(times, n8)
+
+
+def test_tap8_errors_use_the_nominal_period_after_a_step():
+    ref = np.arange(20) * T
+    ref[10:] += 100 * PS
+    n8 = np.arange(20) * T + T
+    n8[10:] += 100 * PS
+    _, found = model.tap8_errors(ref, n8, T)
+    np.testing.assert_allclose(found, 0, atol=1e-6 * PS)
+
+
+def test_tap8_errors_without_a_reference_edge_fail():
+    with pytest.raises(MeasureError):
+        model.tap8_errors(np.array([0.0, T]), np.array([10 * T]), T)
+
+
+# SINUSOIDS AND BANDWIDTH
+
+def test_sine_amplitudes_are_recovered_with_offset_and_slope():
+    t = np.arange(600) * T
+    x = 5 * NS + 0.3 * t / t[-1] * PS + 2 * PS * np.sin(2 * np.pi * 1e6 * t + 0.4) \
+        + 0.5 * PS * np.cos(2 * np.pi * 7e6 * t)
+    amplitudes = model.sine_amplitudes(t, x, [1e6, 7e6, 20e6])
+    np.testing.assert_allclose(amplitudes, [2 * PS, 0.5 * PS, 0], rtol=0, atol=1e-4 * PS)
+
+
+def test_sine_fit_shorter_than_a_period_fails():
+    t = np.arange(300) * T
+    with pytest.raises(MeasureError):
+        model.sine_amplitudes(t, np.sin(2 * np.pi * 1e6 * t), [1e6])
+
+
+def first_order(freqs, corner):
+    return 1 / np.sqrt(1 + (np.asarray(freqs) / corner) ** 2)
+
+
+def test_minus_3db_of_a_first_order_response():
+    freqs = np.array(model.TONES)
+    assert model.minus_3db(freqs, first_order(freqs, 8e6)) == pytest.approx(8e6, rel=0.03)
+    assert model.minus_3db(freqs, first_order(freqs, 3.3e6)) == pytest.approx(3.3e6, rel=0.03)
+
+
+def test_minus_3db_takes_the_first_fall_after_peaking():
+    freqs = np.array([1e6, 2e6, 4e6, 8e6, 16e6, 32e6])
+    gains = np.array([1.0, 1.3, 0.6, 0.8, 0.5, 0.2])
+    share = (20 * np.log10(1.3) + 10 * np.log10(2)) / (20 * np.log10(1.3) - 20 * np.log10(0.6))
+    assert model.minus_3db(freqs, gains) == pytest.approx(2e6 * 2 ** share)
+
+
+@pytest.mark.parametrize("gains", [[0.9, 0.8, 0.75], [0.6, 0.4, 0.2]])
+def test_minus_3db_not_bracketed_fails(gains):
+    with pytest.raises(MeasureError):
+        model.minus_3db([1e6, 2e6, 4e6], gains)
+
+
+def modulated_run(gain, delay_ns=1.66):
+    """Phase-modulated reference and a line delay that follows the period with a known gain."""
+    fref = FREF
+    stop = (model.TONE_SKIP_CYCLES + fref / model.TONE_BASE + 4) / fref
+    t = np.arange(0, stop, T / 20)
+    stimulus = model.Stimulus(fref)
+    phase = fref * t
+    delay = np.full_like(t, delay_ns)
+    for fm, g in zip(model.TONES[:4], gain):
+        a = stimulus.tone_phase(fm, 2 * PS)
+        phase = phase + a * np.sin(2 * np.pi * fm * t)
+        delay = delay + g * 2e-3 * np.cos(2 * np.pi * fm * t + 0.3)
+    return {"time": t, "v(theta_ref)": phase, "v(delay)": delay}
+
+
+def test_gains_of_a_known_run():
+    gains = [0.95, 0.8, 0.6, 0.3]
+    found = model.gains_of(modulated_run(gains), FREF, model.TONES[:4])
+    np.testing.assert_allclose(found, gains, rtol=0.01)
+
+
+# LOCK FROM RESET
+
+def search_run(params, lock_at=1.2e-6, stop=3e-6, vc=0.95, band=1, fail=0.0, band_moves=False):
+    t = np.arange(0, stop, T / 20)
+    vdd = params["vdd"]
+    band0 = np.full_like(t, (band & 1) * vdd)
+    if band_moves:
+        band0[-10:] = vdd - band0[-10:]
+    return {
+        "time": t,
+        "v(lock_m)": np.interp(t, [lock_at - 50 * PS, lock_at + 50 * PS], [0, 1]) if lock_at else 0 * t,
+        "v(vc)": np.full_like(t, vc),
+        "v(band0)": band0,
+        "v(band1)": np.full_like(t, (band >> 1) * vdd),
+        "v(fail_m)": np.full_like(t, fail),
+    }
+
+
+def test_search_figures_of_a_locked_run(params):
+    figures = model.search_figures(search_run(params, band=2), params, FREF)
+    release = model.RESET_CYCLES * 8 * T
+    assert figures["lock"] == pytest.approx(1.2e-6 - release, abs=1e-12)
+    assert (figures["locked"], figures["fail"], figures["band"]) == (1, 0, 2)
+    assert figures["vc"] == pytest.approx(0.95)
+
+
+def test_search_without_lock(params):
+    figures = model.search_figures(search_run(params, lock_at=None, fail=1.0), params, FREF)
+    assert figures["lock"] is None
+    assert (figures["locked"], figures["fail"]) == (0, 1)
+
+
+def test_search_locked_outside_the_trips_is_not_locked(params):
+    assert model.search_figures(search_run(params, vc=1.35), params, FREF)["locked"] == 0
+
+
+def test_search_with_a_moving_band_fails(params):
+    with pytest.raises(MeasureError):
+        model.search_figures(search_run(params, band_moves=True), params, FREF)
+
+
+def test_first_rise():
+    t = np.linspace(0, 1e-6, 1001)
+    flag = (t > 0.3e-6).astype(float)
+    assert model.first_rise(t, flag, 0.1e-6) == pytest.approx(0.3e-6, abs=1e-9)
+    assert model.first_rise(t, flag, 0.5e-6) == pytest.approx(0.5e-6)
+    assert model.first_rise(t, 0 * t, 0.1e-6) is None
+
+
+# STEP RESPONSE
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_response_peak_and_half(sign):
+    level = 2.5 * PS
+    cycles = np.arange(64)
+    response = sign * 6 * PS * (1 - np.exp(-cycles / 1.5)) * 0.9 ** cycles
+    errors = np.concatenate([np.full(32, level), level + response])
+    peak, half = model.step_response(errors, 32)
+    k = int(np.argmax(np.abs(response)))
+    assert peak == pytest.approx(response[k], rel=1e-9)
+    after = np.flatnonzero(np.abs(response[k:]) <= abs(response[k]) / 2)[0] + k
+    assert half == after
+
+
+def test_step_response_that_never_halves_fails():
+    errors = np.concatenate([np.zeros(32), np.full(40, 5 * PS)])
+    with pytest.raises(MeasureError):
+        model.step_response(errors, 32)
+
+
+# RUN FILES
+
+def test_run_file_missing_a_column_fails(tmp_path):
+    names = [name for name in model.OUTPUTS if name != "v(lock_m)"]
+    rows = np.column_stack([np.linspace(0, 1e-8, 5)] + [np.zeros(5)] * (len(names) - 1))
+    np.savetxt(tmp_path / "model.txt", rows, header=" ".join(names), comments="")
+    with pytest.raises(MeasureError, match="lock_m"):
+        model.read_run(tmp_path / "model.txt", 1e-8)
+
+
+def test_run_file_that_stops_early_fails(tmp_path):
+    rows = np.column_stack([np.linspace(0, 1e-8, 5)] + [np.zeros(5)] * (len(model.OUTPUTS) - 1))
+    np.savetxt(tmp_path / "model.txt", rows, header=" ".join(model.OUTPUTS), comments="")
+    assert model.read_run(tmp_path / "model.txt", 1e-8)["time"][-1] == pytest.approx(1e-8)
+    with pytest.raises(MeasureError, match="before"):
+        model.read_run(tmp_path / "model.txt", 2e-8)
+
+
+def test_deck_pieces_are_written(tmp_path, params):
+    deck = model.write_deck(tmp_path, params, model.Stimulus(FREF), model.Forced(1), 10, 0.9)
+    text = deck.read_text()
+    assert ".param vdd=1.8\n" in text and ".param tstop=1.66666666667e-08\n" in text
+    tables = (tmp_path / "tables.sp").read_text()
+    assert "b1=" in tables and "bpump 0 vc i={pwl(v(vc), 0, 7.06e-05" in tables
+    controls = (tmp_path / "controls.sp").read_text()
+    assert "vband0 band0 0 1.8" in controls and "vband1 band1 0 0" in controls
+    with pytest.raises(MeasureError):
+        model.Forced(4).text(1.8, T)
+
+
+def test_logic_pins_are_listed_most_significant_first(tmp_path):
+    text = model.Logic(tmp_path / "logic.so").text(1.8, T)
+    line = next(line for line in text.splitlines() if line.startswith("actrl"))
+    din, dout = [part.split() for part in line[line.index("[") + 1:line.rindex("]")].split("] [")]
+    assert len(din) == 21 and len(dout) == 14
+    assert din[-1] == "clk_ctl" and din[-2] == "rst_n" and din[20 - 9] == "cfg_clk"
+    assert dout[-1] == "band0_d" and dout[-3] == "park" and dout[-5] == "lock"
+
+
+def test_register_accesses_take_one_cfg_clk_edge_each(tmp_path):
+    logic = model.Logic(tmp_path / "logic.so", writes=[(30e-9, 2, 0x1B), (41e-9, 0, 0x2D)], reads=[(60e-9, 1)])
+    lines = {line.split()[0]: line for line in logic.bus(1.8)}
+    # Falling edges of the 100 MHz cfg_clk at 35, 45 and 65 ns; writes back to back.
+    assert lines["vcfg_we"] == "vcfg_we cfg_we_a 0 pwl(0 0 3.5e-08 0 3.501e-08 1.8 5.5e-08 1.8 5.501e-08 0)"
+    assert lines["vcfg_addr1"] == "vcfg_addr1 cfg_addr1_a 0 pwl(0 0 3.5e-08 0 3.501e-08 1.8 4.5e-08 1.8 4.501e-08 0)"
+    assert lines["vcfg_addr0"] == ("vcfg_addr0 cfg_addr0_a 0 pwl(0 0 6.5e-08 0 6.501e-08 1.8 7.5e-08 1.8 "
+                                   "7.501e-08 0)")
+    assert lines["vcfg_wdata5"].endswith("pwl(0 0 4.5e-08 0 4.501e-08 1.8 5.5e-08 1.8 5.501e-08 0)")
+    assert lines["vcfg_wdata2"].endswith("pwl(0 0 4.5e-08 0 4.501e-08 1.8 5.5e-08 1.8 5.501e-08 0)")
+    assert lines["vcfg_wdata1"].endswith("pwl(0 0 3.5e-08 0 3.501e-08 1.8 4.5e-08 1.8 4.501e-08 0)")
+
+
+@pytest.mark.parametrize("accesses", [
+    {"writes": [(30e-9, 0, 1)], "reads": [(33e-9, 1)]},
+    {"writes": [(30e-9, 4, 1)]},
+    {"writes": [(30e-9, 0, 256)]},
+])
+def test_register_accesses_that_do_not_fit_fail(tmp_path, accesses):
+    with pytest.raises(MeasureError):
+        model.Logic(tmp_path / "logic.so", **accesses).bus(1.8)
+
+
+def test_stopped_reference_holds_its_phase_until_it_resumes():
+    text = model.Stimulus(FREF, stop_at=100 * NS, resume_at=200 * NS).text(1.8)
+    lines = {line.split()[0]: line for line in text.splitlines() if not line.startswith("*")}
+    assert lines["btheta_ref"].endswith("v={600000000*(min(time, 1e-07) + max(time - 2e-07, 0))}")
+    assert lines["bfreq_ref"].endswith("v={(0.6)*(1 - u(time - 1e-07) + u(time - 2e-07))}")
+
+
+def locked_wave(params, error=3 * PS, vc=0.9):
+    t = np.arange(0, 40 * T, T / 20)
+    return {"time": t, "v(theta_ref)": FREF * t, "v(phase8)": FREF * (t - T - error), "v(vc)": np.full_like(t, vc)}
+
+
+def test_check_window_takes_a_locked_run(params):
+    model.check_window(locked_wave(params), params, FREF, 5 * T, "run")
+
+
+@pytest.mark.parametrize("error, vc", [(95 * PS, 0.9), (-95 * PS, 0.9), (3 * PS, 0.5), (3 * PS, 1.4)])
+def test_check_window_refuses_a_run_out_of_lock(params, error, vc):
+    with pytest.raises(MeasureError):
+        model.check_window(locked_wave(params, error, vc), params, FREF, 5 * T, "run")
+
+
+def test_osdi_cards_open_with_a_space(params):
+    """ngspice drops an OSDI model's first parameter when it follows the parenthesis."""
+    other = dict(params, vdd=1.71)
+    text = model.tables_text(other, model.fit_bands(other))
+    assert ".model line vcdl_line( vdd=1.71 " in text
+    assert ".model reference_clock phase_clock( vdd=1.71)" in text

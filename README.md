@@ -14,10 +14,19 @@ a res_high_po resistor rather than by a threshold voltage: an amplifier forces
 vc across one resistor through a replica of the starving PMOS and drives the
 starving gates directly, and a second one forces vdd/2 across a resistor 3.1
 times longer for the fixed current, so neither current follows a threshold
-voltage. A two-bit switched load sets four geometric bands. The rest of the loop is plain: a dynamic phase-frequency
-detector, a current-steering charge pump whose dummy node a unity-gain buffer
-holds at vc, a single 1 pF MIM capacitor, a constant-gm bias and a vc window
-monitor.
+voltage. A two-bit switched load sets four geometric bands. The rest of the
+loop is plain: a dynamic phase-frequency detector, a 50 uA current-steering charge
+pump whose dummy node a unity-gain buffer holds at vc, a single 1 pF MIM
+capacitor, a constant-gm bias and a vc window monitor with an outer and an
+inner pair of trip points.
+
+The control logic (`rtl/`, SystemVerilog) parks the line in its fastest band
+at minimum delay, releases it and searches the bands from fast to slow. A
+band is kept only if vc settles inside the monitor's inner pair, so the
+locked loop has room to drift with supply and temperature. Lock and loss of
+lock follow the window sampler, the harmonic check and the outer trips. A
+register block on its own clock carries the configuration, a restart
+handshake and a reference-loss watchdog.
 
 ```
  ref_in ─► ref_rx ─┬─► d0 ─► n0 ─► c1 ─► n1 ─ … ─► c8 ─► n8 ─► d9
@@ -26,10 +35,57 @@ monitor.
  n0, n8 ─► pd_buf ─► ref_pd, fb_pd ─► pfd ─► up, dn ─► cp (+ugb) ─► vc
  vc ─┬─ lf: 1 pF cap_mim_m3_1, park switch to vdd
      ├─► vcdl_bias ─► vcn, vcp (controlled), vbn, vbp (fixed) ─► line
-     └─► vc_mon ─► vc_low, vc_high
+     └─► vc_mon ─► vc_low, vc_high, vc_in_low, vc_in_high
  ref_pd, fb_pd, tap2, tap5 ─► sampler ─► early, late, order_ok, pd_en
  cgm_bias ─► pump, buffer and monitor bias
+ kotlane_ctrl ─► band[1:0], park, pd_en_a; lock, fail; cfg_clk register bus
 ```
+
+## Control logic
+
+`kotlane_ctrl` runs on `clk_ctl`, the reference divided by eight, and its
+registers on `cfg_clk` (10 to 200 MHz). Every crossing between the two goes
+through two-flop synchronisers, and a restart crosses as a toggle with an
+acknowledge. After reset the line parks for four control cycles, then each
+band gets a trial of W control cycles. vc_low at any time before lock moves
+the search to the next slower band, and so does a vc under the inner low
+trip at the end of the window (bands 0 to 2) or a kept band that has not
+locked after 4 W cycles. vc_low in band 3 reports a reference below range,
+and vc_high at the end of band 0's window one above range. Lock needs early,
+late and both outer flags low and `order_ok` high for L control cycles, and
+M bad cycles drop it, set the sticky `lol` bit and restart the search. When
+the control clock stops for 512 cfg_clk cycles, `ref_lost` clears the lock
+pin at once and a restart waits for the reference.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | CTRL | bit 0 enable (reset 1), bit 1 restart (reads 1 until acknowledged), bit 2 band_force_en, bits 4:3 band_force, bit 5 preset_start |
+| 1 | STATUS | bit 0 lock, bit 1 fail, bit 2 fail_high, bits 4:3 band, bit 5 ref_lost, bit 6 lol (write 1 to clear) |
+| 2 | LOCKCFG | bits 2:0 log2 L (reset 3), bits 5:3 log2 M (reset 2) |
+| 3 | SEARCHCFG | bits 3:0 log2 W (reset 4) |
+
+A forced band still parks and releases, unless preset_start is also set, in
+which case the line starts in the forced band from the vc it holds. The
+parameter `CTRL_INIT` sets CTRL's reset value, so a preset start can act from
+reset. The transistor loop bench starts that way.
+
+## Loop model
+
+The model (`model/`, `kotlane/model.py`) runs in ngspice. A Verilog-A line
+takes the reference as a phase ramp and returns smooth clocks at that phase
+less its delay, with the delay from the fitted band tables through the
+line-bias pole, the supply sensitivity and the temperature coefficient.
+XSPICE carries the detector, the sampler, the divider and the monitor, a
+behavioural source the pump's fitted currents, and the logic runs through
+d_cosim (Verilator). `kotlane/fit.py` measures the blocks on transistors at
+the corner in about two CPU-minutes: line delay against vc in each band,
+pump currents against vc, the detector's reset pulse and delay, the bias
+pole from a vc step, the monitor's four trip pairs, the sampler's window,
+the loop capacitor and the drift of the line at both lock points. The model
+bench then searches from reset at 300 and 600 MHz, ramps supply and
+temperature while locked, and sweeps a phase modulation for the bandwidth.
+The loop bench fits and searches the same way and goes on to the transistor
+loop, preset in the band that the model's search kept.
 
 ## Results
 
@@ -116,19 +172,23 @@ whose line equals the one signed off.
 
 ## Status
 
-Every analog block is a transistor subcircuit on the kit's devices, and the
-loop locks at 600 MHz in ngspice at all five corners of the limits from a
-preset control voltage. The line's currents are set across res_high_po, so
-the line now meets its range rows at ss_cold and ff_hot, the two corners
-that the first loop's review added. Nothing is drawn yet, so every figure is
-from the schematic with junction areas and estimated wire loads. The loop
-model, the control logic, the drawn delay line and the planted faults beyond
-the first come later, and their rows stand in `signoff/pending`.
+Every analog block is a transistor subcircuit on the kit's devices. The
+transistor loop locks at 600 MHz in ngspice at all five corners of the
+limits from a preset start, with the control logic acting through d_cosim
+and the band taken from the model's search at that corner. The loop model
+is fitted from the block benches at each corner and gives the bandwidth,
+lock time, cold start and drift rows there. The logic passes its
+self-checking bench around the model and its reset test in Icarus. Nothing
+is drawn yet, so every transistor figure is from the schematic with
+junction areas and estimated wire loads. The drawn line, the logic's flow,
+the noise budget and the datasheet come later, and their rows stand in
+`signoff/pending`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, with ngspice and the SKY130 kit under `PDK_ROOT`. `signoff run
+machine, with ngspice (with XSPICE and OSDI), OpenVAF, Verilator, Icarus
+Verilog, Yosys and the SKY130 kit under `PDK_ROOT`. `signoff run
 signoff/kotlane.toml` is the project's sign-off. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. Python 3 with NumPy,
 Matplotlib and pytest runs the measurements and plots (`requirements.txt`).
@@ -150,7 +210,10 @@ make setup test
 Longer runs are make targets outside CI: `make tuning` (the line bench with
 eight points a band, for the tuning plot) and `make crossings` (each block's
 bench at the crossings of the specification's ranges that the five corners
-leave out, written to `doc/crossings.md`).
+leave out, written to `doc/crossings.md`). `make params` refits the typical
+corner's model parameters that the logic bench runs on
+(`model/params_tt.json`, generated, with the command in its
+`generated_by` key), and `make behavioural` runs the model alone on them.
 
 In this kit's ngspice models res_xhigh_po's body is a voltage-dependent
 expression, so its temperature coefficient is not applied in simulation. A
@@ -199,9 +262,10 @@ are open on the built parts:
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits; `kotlane.spice` is the analog top and `vcdl.spice` the line |
-| `benches/` | ngspice testbenches, their Python measurement scripts, and the crossings configuration and script |
-| `kotlane/` | measurement and plotting code |
-| `model/` | behavioural loop deck, the seed of the loop model |
+| `rtl/` | the control logic `kotlane_ctrl`, one SystemVerilog module a file |
+| `model/` | the loop model's Verilog-A line and reference clock, its deck template, the d_cosim wrapper of the logic and the fitted typical parameters |
+| `benches/` | ngspice testbenches, the model, logic and reset benches, the block measurements of the fit (`benches/fit/`), and the crossings configuration and script |
+| `kotlane/` | measurement, fit, model and plotting code |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests; `tests/cases/` holds inputs written here |
-| `doc/` | plan review, design failures, the crossings note and plots |
+| `tests/` | pytest tests; `tests/cases/` holds inputs written here and `tests/faults/` the planted faults |
+| `doc/` | design review, design failures, the crossings note and plots |
