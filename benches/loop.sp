@@ -70,10 +70,10 @@ xld_in_high vc_in_high 0 0 vbench vbench ld_in_high sky130_fd_sc_hd__inv_1
 
 .save v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(vc_low) v(vc_high) v(lock) v(band0) v(band1) v(park) v(order_ok)
 + v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
-* 140 steps a cycle, not the 200 of a jitter run: with the logic through d_cosim a step
-* costs about a fifth more, and 200 steps took over 25 CPU-minutes a corner. The step
-* noise of the edge times then adds to the ripple figure.
-.tran {tref/140} {ncycles*tref} 0 {tref/140}
+* 100 steps a cycle, not the 200 of a jitter run: with the logic through d_cosim and about
+* 230 cycles a corner, 140 steps a cycle already took over 40 minutes at ff in a loaded CI
+* run. The step noise of the edge times, about 1 ps, then adds to the ripple figure.
+.tran {tref/100} {ncycles*tref} 0 {tref/100}
 
 .control
 set num_threads=1

@@ -15,13 +15,13 @@ from kotlane.measure import MeasureError
 SEARCH_CYCLES = {300e6: 1500, 600e6: 1800}
 
 
-def read_params(run_dir, corner, params_file):
+def read_params(run_dir, corner, params_file, drift_runs=True):
     if params_file:
         params = model.load_params(params_file)
         (run_dir / "params.json").write_text(json.dumps(params, indent=2) + "\n")
         return params
     from kotlane import fit
-    return model.check_params(fit.measure(run_dir, corner))
+    return model.check_params(fit.measure(run_dir, corner, drift_runs))
 
 
 def line_figures(run_dir, params):
@@ -123,9 +123,10 @@ def main(argv=None):
     corner = {"name": os.environ.get("SIGNOFF_CORNER", "tt"),
               "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
               "temp": float(os.environ.get("SIGNOFF_TEMP", "27"))}
-    params = read_params(run_dir, corner, args.params)
+    # The transistor loop ramps neither supply nor temperature, so it skips the drift runs.
+    params = read_params(run_dir, corner, args.params, drift_runs=not args.loop)
     fits = model.fit_bands(params)
-    line = line_figures(run_dir, params)
+    line = {} if args.loop else line_figures(run_dir, params)
 
     folder = run_dir / "model"
     folder.mkdir(exist_ok=True)

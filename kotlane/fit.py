@@ -439,7 +439,7 @@ def loop_cap(runner):
 
 # FIT
 
-def measure(run_dir, corner):
+def measure(run_dir, corner, drift_runs=True):
     """Block parameters of the loop model at one corner, also written to run_dir/params.json.
 
     corner holds the corner's name, vdd and temp. The decks include $SIGNOFF_HEADER and
@@ -454,19 +454,23 @@ def measure(run_dir, corner):
     bands = line_table(runner, vdd)
     band, vc = lock_point(bands, (trips["low"], trips["high_release"]), TARGET_PS)
     vc = round(vc, 3)
-    delay = line_drift(runner, vdd, band, vc)
-    supply, tc = drift(delay["nominal"], delay["supply_high"], delay["cold"])
-    details.update(drift_band=band, drift_vc_v=vc, drift_cell_ps=delay["nominal"],
-                   gain208_per_v=relative_gain(bands[band], vc))
+    # Without the drift runs the model has no supply or temperature terms, which suits a
+    # run that ramps neither.
+    supply, tc = 0.0, 0.0
+    if drift_runs:
+        delay = line_drift(runner, vdd, band, vc)
+        supply, tc = drift(delay["nominal"], delay["supply_high"], delay["cold"])
+        details.update(drift_band=band, drift_vc_v=vc, drift_cell_ps=delay["nominal"],
+                       gain208_per_v=relative_gain(bands[band], vc))
 
-    # The 300 MHz lock point has its own drift, for the line's rows there.
-    slow_band, slow_vc = lock_point(bands, (trips["low"], trips["high_release"]), SLOW_TARGET_PS)
-    slow_vc = round(slow_vc, 3)
-    slow = line_drift(runner, vdd, slow_band, slow_vc, part="drift417")
-    slow_supply, slow_tc = drift(slow["nominal"], slow["supply_high"], slow["cold"])
-    details.update(drift417_band=slow_band, drift417_vc_v=slow_vc, drift417_cell_ps=slow["nominal"],
-                   supply417_pct_per_pct=round(slow_supply, 4), tc417_ppm_per_k=round(slow_tc, 2),
-                   gain417_per_v=relative_gain(bands[slow_band], slow_vc))
+        # The 300 MHz lock point has its own drift, for the line's rows there.
+        slow_band, slow_vc = lock_point(bands, (trips["low"], trips["high_release"]), SLOW_TARGET_PS)
+        slow_vc = round(slow_vc, 3)
+        slow = line_drift(runner, vdd, slow_band, slow_vc, part="drift417")
+        slow_supply, slow_tc = drift(slow["nominal"], slow["supply_high"], slow["cold"])
+        details.update(drift417_band=slow_band, drift417_vc_v=slow_vc, drift417_cell_ps=slow["nominal"],
+                       supply417_pct_per_pct=round(slow_supply, 4), tc417_ppm_per_k=round(slow_tc, 2),
+                       gain417_per_v=relative_gain(bands[slow_band], slow_vc))
 
     bias_vc, (tau, tau_n, tau_p) = bias_step(runner, vc)
     details.update(bias_vc_start_v=bias_vc, bias_tau_n_ns=tau_n * 1e9, bias_tau_p_ns=tau_p * 1e9)

@@ -167,7 +167,9 @@ def evaluate(run_dir, vdd, settle, period=1.0 / FREF):
     t0, t1 = times[window][0], times[window][-1]
     inside = (t >= t0) & (t <= t1)
     flags_low = all(np.all(wave[name][inside] < half) for name in ("v(vc_low)", "v(vc_high)"))
-    lock_flag = bool(np.all(wave["v(lock)"][inside] > half))
+    # The logic counts L control cycles in the window before it asserts lock, so its flag
+    # is read at the step and at the end of the run, after the step response.
+    lock_flag = bool(np.interp(t1, t, wave["v(lock)"]) > half and wave["v(lock)"][-1] > half)
     settled = measure.is_locked(errors)
     power = measure.mean_power(t, np.full_like(t, vdd), -wave["i(vdd)"], t0, t0 + (MEASURED_CYCLES - 1) * period)
 

@@ -36,7 +36,8 @@ def line_error(offset=8e-12, start=-300e-12, decay=0.8, ring=0.0, bump=5e-12):
     return error + np.where(k >= STEP_AT, bump * 0.9 ** np.maximum(k - STEP_AT - 1, 0) * (k > STEP_AT), 0.0)
 
 
-def write_run(folder, error=None, dn_first=True, current=-2e-3, flag=None, flag_from=0.0, lock_from=50):
+def write_run(folder, error=None, dn_first=True, current=-2e-3, flag=None, flag_from=0.0, lock_from=50,
+              lock_until=None):
     t = np.arange(0, (CYCLES + 2) * PERIOD, STEP)
     k = np.arange(1, CYCLES)
     n0 = k * PERIOD + np.where(k >= STEP_AT, loop.STEP, 0.0)
@@ -51,7 +52,7 @@ def write_run(folder, error=None, dn_first=True, current=-2e-3, flag=None, flag_
         "v(xdut.pd_en)": np.interp(t, [RELEASE - RISE, RELEASE + RISE], [0.0, VDD]),
         "v(vc_low)": np.zeros_like(t),
         "v(vc_high)": np.zeros_like(t),
-        "v(lock)": np.where(t > lock_from * PERIOD, VDD, 0.0),
+        "v(lock)": np.where((t > lock_from * PERIOD) & (t < (lock_until or 2 * CYCLES) * PERIOD), VDD, 0.0),
     }
     if flag:
         columns[flag] = np.where(t >= flag_from, VDD, 0.0)
@@ -113,10 +114,22 @@ def test_monitor_flag_in_the_window_is_not_locked(tmp_path, flag):
     assert figures["spe_ps"] == pytest.approx(8.0, abs=0.05)
 
 
-def test_logic_lock_flag_low_is_not_locked(tmp_path):
-    write_run(tmp_path, lock_from=STEP_AT - 5)
+def test_logic_lock_after_the_step_is_not_locked(tmp_path):
+    write_run(tmp_path, lock_from=STEP_AT + 5)
     figures, _ = loop.evaluate(tmp_path, VDD, SETTLE)
     assert figures["lock_flag"] == 0 and figures["locked"] == 0
+
+
+def test_logic_lock_lost_after_the_step_is_not_locked(tmp_path):
+    write_run(tmp_path, lock_until=STEP_AT + 20)
+    figures, _ = loop.evaluate(tmp_path, VDD, SETTLE)
+    assert figures["lock_flag"] == 0 and figures["locked"] == 0
+
+
+def test_logic_lock_late_in_the_measured_cycles_is_locked(tmp_path):
+    write_run(tmp_path, lock_from=STEP_AT - 5)
+    figures, _ = loop.evaluate(tmp_path, VDD, SETTLE)
+    assert figures["lock_flag"] == 1 and figures["locked"] == 1
 
 
 def test_far_offset_is_not_locked(tmp_path):

@@ -2,6 +2,8 @@
 
 Cause: The first loop bench with the logic through d_cosim ran 239 to 265 cycles a corner at 200 steps a cycle and took 25 to 28 CPU-minutes a corner on an idle machine, over the 30-minute budget once CI loads every core. Its settling count was 1.25 times the model's own settling plus 16 cycles, and each step cost about a fifth more than the loop without the logic. At ff_hot its evaluation then stopped, because the n0 edges out of the DC state gave a second interval 60 ps longer than T, which the search for the phase step took for a step.
 
-Fix: The settling count is now the model's own settling from the same preset plus four cycles, and the bench's check on the 32 measured cycles catches a transistor loop that settles slower. The loop deck runs 140 steps a cycle, so the step noise of the edge times now adds to the ripple figure. The step is looked for only in the last eight cycles before its known place.
+A first clean-clone CI run with 140 steps a cycle then timed out at tt, ff and ss_cold after 40 minutes, with every core busy, while ss (249 cycles) took about 31 minutes. At ff_hot the logic's lock flag was still low over the measured cycles, because the preset vc (1.387 V) lay above the monitor's high trip and the logic counts L control cycles of clean flags before it asserts lock, so the flag rose inside the measured window.
+
+Fix: The settling count is now the model's own settling from the same preset plus four cycles, and the bench's check on the 32 measured cycles catches a transistor loop that settles slower. The loop deck runs 100 steps a cycle, so the step noise of the edge times (about 1 ps) now adds to the ripple figure, and the loop bench skips the fit's drift runs, which only the model bench uses. The bench's time-out is 50 minutes. The logic's lock flag is read at the step and at the end of the run. The step is looked for only in the last eight cycles before its known place.
 
 Figures come from `signoff sim` of the loop bench at tt, ss_cold and ff_hot on the schematic (the ff_hot run evaluated again with the fixed search: locked, 2.1 ps static phase error, 2.0 % agreement with the model).
