@@ -284,10 +284,10 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
    * - FL-5
      - Five corners would take CI past an hour.
      - serious
-     - Short line bench and shorter monitor ramps in it. The planted decoder
-       fault still reruns the whole line bench at every corner.
-     - CI wall time in the README: 55 minutes, under the limit and over the
-       30-minute aim.
+     - The line bench keeps only the monitor's trips and the band ends; the
+       drift at the lock points moved into the model's block measurements,
+       so the planted decoder fault reruns the short bench.
+     - CI's wall time and each bench's are in the README.
    * - FL-6
      - The wrap gap tap8 to tap1 carries the whole static phase error.
      - moderate
@@ -385,5 +385,7 @@ Review of the revision
    * - RV-5
      - The transistor loop was budgeted below its measured cost.
      - serious
-     - About 200 cycles a corner, run by count.
+     - About 200 cycles a corner, run by count. The settling count comes
+       from the model's own settling from the same preset, and the deck runs
+       100 steps a cycle.
      - ``loop`` bench wall time in the README.

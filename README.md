@@ -90,92 +90,127 @@ loop, preset in the band that the model's search kept.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` on commit 2fce2c3, on the schematic, with junction
-areas and estimated wire loads, at the five corners of the limits: tt
-(1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss, 1.71 V,
--40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the kit's high
-resistor and capacitor corner, ff and ff_hot the low one. The loop figures
-come from the transistor loop at 600 MHz, started 175 to 224 ps of line
-delay short of T and run for 200 reference cycles. Nothing is extracted yet, and no
-figure comes from a model.
+signoff/kotlane.toml` on commit 0a9ff60, at the five corners of the limits:
+tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
+1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
+kit's high resistor and capacitor corner, ff and ff_hot the low one. Nothing
+is extracted yet. A transistor figure is from the schematic with junction
+areas and estimated wire loads, and a model figure from the loop model
+fitted at that corner from the block benches on the same schematic.
 
-| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| Fastest band cell delay (`delay_fast`) | at most 208 ps | 137.0 | 175.6 | 106.2 | 178.9 | 114.8 | met |
-| Slowest band cell delay (`delay_slow`) | at least 417 ps | 581.7 | 718.6 | 450.4 | 810.4 | 449.2 | met |
-| Adjacent band overlap (`band_overlap`) | at least 10 % | 21.5 | 13.1 | 26.3 | 27.4 | 19.0 | met |
-| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | | 9.82 | | 10.03 | | met |
-| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | | 9.82 | | 10.03 | | missed, gates nothing |
-| Transistor loop locks (`lock_typical`, `lock`) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Static phase error (`static_phase_error`) | at most 30 ps | 14.7 | 4.5 | 3.6 | 14.6 | 1.0 | met |
-| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | 0.010 | 0.019 | 0.002 | 0.011 | 0.010 | met |
-| Power at 600 MHz (`power`) | at most 4 mW | 3.79 | (3.34) | (4.11) | (3.13) | (4.63) | met at tt |
-| Model agreement, bandwidth, lock time, random jitter | | | | | | | not built (model) |
-| Logic bench, reset test, flow | | | | | | | not built (logic) |
+| Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, schematic | 137.0 | 175.5 | 106.2 | 178.8 | 114.8 | met |
+| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, schematic | 582.6 | 720.0 | 450.9 | 812.5 | 449.7 | met |
+| Adjacent band overlap (`band_overlap`) | at least 10 % | line, schematic | 21.7 | 13.5 | 26.5 | 27.6 | 19.2 | met |
+| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, schematic | | 9.82 | | 10.03 | | met |
+| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, schematic | | 9.82 | | 10.03 | | missed, gates nothing |
+| Transistor loop locks (`lock_typical`, `lock`) | 1 | loop, schematic | 1 | 1 | time-out | time-out | 1 | met where run; ff and ss_cold timed out |
+| Static phase error (`static_phase_error`) | at most 30 ps | loop, schematic | 14.8 | 4.3 | time-out | time-out | 2.0 | met where run; ff and ss_cold timed out |
+| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, schematic | 0.28 | 0.25 | time-out | time-out | 1.07 | met where run; ff and ss_cold timed out |
+| Power at 600 MHz (`power`) | at most 4 mW | loop, schematic | 3.76 | (3.31) | time-out | time-out | (4.82) | met at tt |
+| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and schematic | 1.3 | 1.0 | time-out | time-out | 1.8 | met where run; ff and ss_cold timed out |
+| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 5.84 | 4.67 | 6.67 | 4.51 | 6.30 | met |
+| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 7.55 | 7.67 | 13.50 | 7.02 | 15.12 | met |
+| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.47 | 1.25 | 1.42 | 1.31 | 1.42 | met |
+| Logic bench around the model (`logic_bench`) | 0 failures | logic, RTL and typical model | 0 | | | | | met |
+| Unknown outputs after reset (`logic_reset`) | 0 | reset, RTL in Icarus | 0 | | | | | met |
+| Random jitter, flow | | | | | | | | not built |
 
-The band rows are taken between the vc monitor's own trip points, measured in
-the same run: the low trip and the high release are 0.597 and 1.270 V at tt,
-0.566 and 1.207 V at ss and ss_cold, and 0.628 and 1.333 V at ff and ff_hot.
-Power is a row at tt only, and the other corners are shown in parentheses.
-The loop locks in band 1 at tt, ff and ff_hot and in band 0 at ss and
-ss_cold. Ripple jitter is the peak-to-peak of D - T over the last 32 cycles
-of a noiseless run, so it is deterministic jitter only. Random jitter is an
-estimate that comes with the noise budget. In the spacing rows every one of
-the 30 samples at each slow corner must hold. The mean sample was 5.8 % at ss
-and 5.5 % at ss_cold, the rms spacing error within a sample 3.1 % on average,
-and 11 samples of 30 at each corner missed the 6 % stretch.
+The band rows are taken between the vc monitor's own trip points, measured
+in the same run: the low trip and the high release are 0.596 and 1.271 V at
+tt, 0.565 and 1.208 V at ss and ss_cold, and 0.627 and 1.334 V at ff and
+ff_hot. Power is a row at tt only, and the other corners are shown in
+parentheses. Ripple jitter is the peak-to-peak of D - T over the 32
+measured cycles of a noiseless run at 100 steps a cycle, so it is
+deterministic jitter plus the step noise of the edge times. Random jitter
+is an estimate that comes with the noise budget. In the spacing rows every
+one of the 30 samples at each slow corner must hold.
+
+The transistor loop runs at 600 MHz with the logic through d_cosim, preset
+in the band that the model's search kept at that corner, 150 ps of line
+delay short of T. It settles for the count of cycles that the model needs
+from the same preset, then 32 cycles are measured, the reference steps by
+100 ps and 64 cycles of response follow. The locked figure needs the
+settled error, both outer monitor flags low over the measured cycles and
+the logic's lock flag high at the step and at the end.
+
+| Loop figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band kept by the model's search | 1 | 0 | time-out | time-out | 2 |
+| Preset vc, V | 1.120 | 1.005 | time-out | time-out | 1.387 |
+| vc at lock, V | 0.918 | 0.820 | time-out | time-out | 1.131 |
+| Settling cycles (from the model) | 106 | 124 | time-out | time-out | 100 |
+| Logic's lock flag at the step and the end | 1 | 1 | time-out | time-out | 1 |
+| Closed-loop spacing error with the wrap gap, no mismatch, % | 7.0 | 2.4 | time-out | time-out | 1.8 |
+| Peak of the step response, transistors / model, ps | 4.28 / 3.88 | 3.75 / 3.18 | nan / nan | nan / nan | 3.99 / 4.29 |
+| First detector event after release is a down pulse | 1 | 1 | time-out | time-out | 1 |
 
 The project's own rows, from the same run:
 
-| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| Fastest band, margin for extraction (`delay_fast_schematic`) | at most 185 ps | 137.0 | 175.6 | 106.2 | 178.9 | 114.8 | met |
-| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | -0.83 | (-1.07) | (-0.65) | (-1.51) | (-0.14) | missed, pending |
-| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | -0.29 | (-0.38) | (-0.01) | (-0.71) | (0.39) | met |
-| Detector reset pulse (`detector_pulse`) | 150 to 200 ps | 178.3 | 187.0 | 163.6 | 177.9 | 162.5 | met |
-| Pump mismatch, vc 0.5 to 1.3 V (`pump_mismatch`) | at most 5 % | 2.70 | 2.61 | 3.21 | 4.17 | 2.46 | met |
-| Detector release after ref_pd (`release_delay`) | at most 400 ps, ff and ff_hot | (320) | (443) | 249 | (461) | 260 | met |
-| Window sampler, early / late (`window_early`, `window_late`) | 50 to 208 ps | 91 / 91 | 135 / 132 | 70 / 68 | 132 / 127 | 73 / 77 | met |
-| Harmonic check at T and 2T | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
-| Constant-gm output (`bias_current`) | 7.5 to 14 uA | 10.07 | 10.10 | 10.06 | 8.44 | 11.96 | met |
+| Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| Fastest band, margin for extraction (`delay_fast_schematic`) | at most 185 ps | line, schematic | 137.0 | 175.5 | 106.2 | 178.8 | 114.8 | met |
+| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | model's block measurements, schematic | -0.76 | (-1.02) | (-0.63) | (-1.42) | (-0.10) | missed, pending |
+| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, schematic | -0.19 | (-0.30) | (0.01) | (-0.57) | (0.44) | met |
+| Cold start at 600 MHz (`cold_start_600`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
+| Lock holds through supply and temperature drift (`drift_hold_600`, `drift_hold_300`) | 1 | model | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| Detector reset pulse (`detector_pulse`) | 150 to 200 ps | detector, schematic | 178.3 | 187.0 | 163.6 | 177.9 | 162.5 | met |
+| Pump mismatch, vc 0.5 to 1.3 V (`pump_mismatch`) | at most 5 % | pump, schematic | 2.78 | 2.54 | 3.32 | 4.16 | 2.44 | met |
+| Detector release after ref_pd (`release_delay`) | at most 400 ps, ff and ff_hot | clocks, schematic | (320) | (443) | 249 | (461) | 260 | met |
+| Window sampler, early / late (`window_early`, `window_late`) | 50 to 208 ps | clocks, schematic | 91 / 91 | 135 / 132 | 70 / 68 | 132 / 127 | 73 / 77 | met |
+| Harmonic check at T and 2T | 1 and 0 | clocks, schematic | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| Constant-gm output (`bias_current`) | 7.5 to 14 uA | bias, schematic | 10.07 | 10.10 | 10.06 | 8.44 | 11.96 | met |
 
-Block figures from the same run:
+The drift rows lock the model from reset with the search, then ramp the
+supply over plus and minus 5 % and the temperature over plus and minus
+40 K together, in the directions in which both move the line the same way,
+and require the lock flag to hold throughout. The supply sensitivity is the
+change of line delay for 1 % more supply at a fixed vc, and the temperature
+coefficient the change for 10 K less, both at the vc that gives the lock
+point in the fastest band that holds it.
+
+Model figures from the same run (model bench):
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Relative line gain at 208 ps, per V (band) | 0.55 (1) | 0.49 (0) | 0.95 (1) | 0.56 (0) | 0.81 (1) |
-| Relative line gain at 417 ps, per V (band) | 0.68 (3) | 0.74 (2) | 1.10 (3) | 0.82 (2) | 0.96 (3) |
-| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -31 / 11 | -43 / -201 | -698 / -632 | -587 / -705 | 516 / 258 |
-| Fixed to controlled current, vc 0.6 / 1.3 V (NMOS) | 0.50 / 0.21 | 0.48 / 0.22 | 0.54 / 0.22 | 0.50 / 0.21 | 0.52 / 0.22 |
-| Line bias power | 215 uW | 172 uW | 271 uW | 178 uW | 261 uW |
-| Line power, 600 MHz, band 0, vc 0.6 V | 0.63 mW | 0.59 mW | 0.68 mW | 0.55 mW | 0.81 mW |
-| vc at lock, 600 MHz | 0.918 V | 0.819 V | 0.661 V | 0.909 V | 0.685 V |
-| Cycles to settle after release | 87 | 89 | 59 | 57 | 54 |
-| Closed-loop spacing error with the wrap gap, no mismatch | 6.8 % | 2.5 % | 2.3 % | 6.8 % | 0.8 % |
-| Detector gain, detector power | 1.04, 354 uW | 1.07, 325 uW | 1.03, 386 uW | 1.07, 302 uW | 1.05, 423 uW |
-| Pump up / down current at 0.9 V | 68.8 / 70.0 uA | 69.0 / 69.7 uA | 68.7 / 70.3 uA | 67.1 / 69.2 uA | 70.2 / 70.3 uA |
-| Park from 0.5 V to 1.7 V | 10 ns | 45 ns | 6 ns | 22 ns | 7 ns |
+| Band and vc kept by the search at 600 MHz | 1, 0.942 V | 0, 0.810 V | 2, 1.071 V | 0, 0.907 V | 2, 1.185 V |
+| Band and vc kept by the search at 300 MHz | 3, 0.937 V | 2, 0.726 V | 3, 0.693 V | 2, 0.807 V | 3, 0.700 V |
+| First-order bandwidth estimate at 600 / 300 MHz, MHz | 4.77 / 5.92 | 3.90 / 5.81 | 5.70 / 10.21 | 3.90 / 5.54 | 5.20 / 10.80 |
+| Cold start to lock at 600 MHz | 0.57 us | 0.40 us | 0.79 us | 0.40 us | 0.79 us |
+| Relative line gain at 208 / 417 ps, per V | 0.62 / 0.77 | 0.57 / 0.76 | 1.03 / 1.16 | 0.63 / 0.99 | 0.89 / 1.02 |
+| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -103 / -72 | -78 / -239 | -722 / -676 | -714 / -875 | 508 / 238 |
 
-The supply sensitivity is the change of line delay for 1 % more supply at a
-fixed vc, and the temperature coefficient the change for 10 K less, both at
-the vc that gives the lock point in the fastest band that holds it. The tap
-buffer and the monitor have no row. `make benches` runs their benches
-(`signoff sim`, tt, schematic).
+The logic bench runs thirteen cases on the model with the typical corner's
+fitted parameters: lock from reset at 300, 450 and 600 MHz, a 200 MHz
+reference that must fail (with cfg_clk at 200 MHz), a 950 MHz reference
+above range, a reference that stops while locked, a step from 300 to
+600 MHz while locked, band 3 forced at 600 MHz, 20 restart writes at random
+phases, cfg_clk at 10 and 200 MHz with no false reference loss (20 us and
+8 us), and supply and temperature ramped while locked at 300 and 600 MHz.
+All thirteen pass. At 10 MHz the 20 us run is under half a watchdog period,
+so it shows the toggle being seen but not a full timeout. The reset test
+asserts reset in each of the fourteen states that it walks (seven states of
+the start machine, with bands, forced and preset starts, loss of lock and
+reference loss), checks every output and all four read addresses for x and
+z, and counts no unknown output.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
-The lock transient is the tt run of the loop bench in the same CI run. The
+The lock transient is the tt run of the loop bench in the same CI run, up to the step. The
 tuning curves come from `make tuning` on commit c90f41e (tt, schematic),
 whose line equals the one signed off.
 
 ## Status
 
 Every analog block is a transistor subcircuit on the kit's devices. The
-transistor loop locks at 600 MHz in ngspice at all five corners of the
-limits from a preset start, with the control logic acting through d_cosim
-and the band taken from the model's search at that corner. The loop model
+transistor loop locks at 600 MHz in ngspice from a preset start at tt, ss
+and ff_hot, with the control logic acting through d_cosim and the band
+taken from the model's search at that corner. At ff and ss_cold the run
+outlasted the loop bench's time-out in CI, so CI is not green yet (see Open
+items). The loop model
 is fitted from the block benches at each corner and gives the bandwidth,
 lock time, cold start and drift rows there. The logic passes its
 self-checking bench around the model and its reset test in Icarus. Nothing
@@ -221,41 +256,61 @@ scratch ngspice run of one W=0.35, L=20 resistor at ff read 125.20 kOhm at
 -40 C and 125.17 kOhm at 125 C. The line bias uses it only in ratios and
 for amplifier tails.
 
-CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run
-signoff/kotlane.toml` whole, and prints `signoff/pending`. On a clean clone
-with an empty HOME the last run (commit 2fce2c3) took 55 minutes on 8
-cores, about 375 CPU-minutes counted from each run's start and end (so with
-some waiting for cores in it). That is under the 60-minute limit but over the 30-minute aim.
-Per corner or sample, the loop bench takes about 22 minutes, the line bench
-10.5, the pump bench 4.6, the clocks bench 2.6, the detector bench 1.9 and a
-spacing sample 1.3 (60 samples). The planted decoder fault reruns the line
-bench at every corner (50 CPU-minutes). The loop's corners start only once
-the line and spacing benches are done, so the loop sets the wall time.
-`make crossings` took 46 minutes on 3 cores (107 CPU-minutes), and
-`make tuning` about 30 minutes on one core of a loaded machine.
+CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run`
+whole on every configuration in `signoff/` (only `signoff/kotlane.toml` so
+far), and prints `signoff/pending`. On a clean clone with an empty HOME the
+run of commit 0a9ff60 was still in its planted faults 75 minutes after it
+started, over the 60-minute limit, and it fails on the loop bench's
+time-outs at ff and ss_cold (see Open items).
+Per corner or sample, with every core busy, the transistor part of the loop
+bench took about 35 minutes at ss and over 46 at ff and ss_cold, the model bench 5.2 to 6.6 (of which the
+fit from the block benches is about 2.5), the line bench 8.2 to 10.2, the
+pump bench up to 5.6, the detector bench 2.1 to 2.7 and a spacing sample 1.7
+to 3.3 (60 samples, 140 minutes together). The logic bench took 6.2 minutes
+and the reset test a few seconds. The planted faults rerun the line bench
+(decoder), the model bench (pump) at every corner and the logic bench once,
+after every other bench. The loop's corners start only once the line and
+spacing benches have been handed out, so the loop and the faults after it
+set the wall time. `make crossings` took 46 minutes on 3 cores (107
+CPU-minutes), and `make tuning` about 30 minutes on one core of a loaded
+machine.
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`,
-one row a line with its reason, and CI prints it. Beyond the model, the
-control logic, the drawn line, the planted faults and the datasheet, these
-are open on the built parts:
+CI is not green on this commit. In the clean-clone run of 0a9ff60 the loop
+bench ran out of its 50-minute time-out at ff and ss_cold, with every core
+busy, so the loop rows have no value there and the run ends in SIGNOFF
+FAIL. The transistor part alone took about 35 minutes at ss (249 cycles)
+and over 46 minutes at ff (225 cycles). Cutting the step limit from 200 to
+100 steps a cycle did not shorten it much, because once the loop is active
+ngspice's step is set by the edges rather than by the limit. The next step
+is the specification's two runs for a corner that takes over 30 minutes
+(the settling on the model, then ten cycles on transistors started in
+lock), or a cheaper transistor run, and a CI run under 60 minutes.
 
-- The line loses 0.83 % of delay for 1 % more supply at the 600 MHz lock
+Everything else that is not met or not built yet stands in
+`signoff/pending`, one row a line with its reason, and CI prints it. Beyond
+the drawn line, the logic's flow, the noise budget, the layout fault and the
+datasheet, these are open on the built parts:
+
+- The line loses 0.76 % of delay for 1 % more supply at the 600 MHz lock
   point at tt, against the project's 0.5 % (`supply_sensitivity_600`).
-  With the temperature coefficient (up to -705 ppm/K at ss_cold) the drift
-  over the supply and temperature ranges is 7 to 10 % of delay, more than
-  twice the band overlaps hold, so the drift budget of the band search does
-  not close yet.
+  The model's drift rows hold the lock with it at every corner, because the
+  search keeps a band only with vc inside the inner trip pair.
+- A vc_low that comes after the search window moves the search on in the
+  logic, but no bench case forces one yet (`review_vc_low_late`).
 - At the crossings (`doc/crossings.md`) band overlap falls to 4.9 % at ss
   with res and cap low, the constant-gm output leaves its 7.5 to 14 uA row
   at ss with res and cap low and at ff with them high, and the detector's
-  reset pulse, now timed by R*C, leaves its 150 to 200 ps row at four of
-  the five crossings (127.9 to 242.7 ps).
+  reset pulse, timed by R*C, leaves its 150 to 200 ps row at four of the
+  five crossings (127.9 to 242.7 ps). The pump and monitor benches at the
+  crossings ran before the pump's cut to 50 uA and the monitor's inner
+  pair, and were not repeated since.
 - The static phase error meets its row, but the plan's target of 10 ps is
-  missed at tt and ss_cold (see Results).
-- The planted decoder fault reruns the whole line bench at every corner,
-  about a seventh of CI's CPU time.
+  missed at tt (14.8 ps) in the runs that finished (see Results).
+- The logic bench ran cfg_clk at 10 MHz for 20 us only, under half a
+  watchdog period, and the 400 MHz reference with a 25 MHz cfg_clk of the
+  first review was not run.
 
 ## Layout of the repository
 

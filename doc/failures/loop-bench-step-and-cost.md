@@ -7,3 +7,5 @@ A first clean-clone CI run with 140 steps a cycle then timed out at tt, ff and s
 Fix: The settling count is now the model's own settling from the same preset plus four cycles, and the bench's check on the 32 measured cycles catches a transistor loop that settles slower. The loop deck runs 100 steps a cycle, so the step noise of the edge times (about 1 ps) now adds to the ripple figure, and the loop bench skips the fit's drift runs, which only the model bench uses. The bench's time-out is 50 minutes. The logic's lock flag is read at the step and at the end of the run. The step is looked for only in the last eight cycles before its known place.
 
 Figures come from `signoff sim` of the loop bench at tt, ss_cold and ff_hot on the schematic (the ff_hot run evaluated again with the fixed search: locked, 2.1 ps static phase error, 2.0 % agreement with the model).
+
+The next clean-clone CI run (100 steps a cycle, 50-minute time-out) still timed out at ff and ss_cold. ss (249 cycles) took about 35 minutes of transistor simulation, and tt, ff_hot and the two that timed out over 40. The step limit barely mattered once the loop was active, because ngspice's step there is set by the edges, so a 30-cycle trial near the start, where the line is still idle, had overstated the gain. This stays open: the specification's two runs for a corner over 30 minutes, or a cheaper transistor run, come next.
