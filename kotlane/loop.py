@@ -28,18 +28,11 @@ def ctrl_init(band):
 
 
 def preset_vc(fit, period, vdd, error=PRESET_ERROR):
-    """vc at which the fitted line delay is T less the preset error, by bisection."""
-    target = period - error
-    low, high = 0.3, vdd - 0.1
-    if not fit.line_delay(high) < target < fit.line_delay(low):
-        raise MeasureError(f"the band cannot give a line delay of {target * 1e12:.1f} ps")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if fit.line_delay(middle) > target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    """vc at which the fitted line delay is T less the preset error."""
+    vc = fit.lock_vc(period - error, vdd)
+    if vc is None or not 0.3 < vc < vdd - 0.1:
+        raise MeasureError(f"the band cannot give a line delay of {(period - error) * 1e12:.1f} ps")
+    return vc
 
 
 def settle_count(model_cycles):

@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
-from kotlane import loop
+from kotlane import loop, model
 from kotlane.measure import MeasureError
 
 VDD = 1.8
@@ -220,19 +222,17 @@ def test_ctrl_init_is_a_preset_start():
         loop.ctrl_init(4)
 
 
-class Line:
-    def line_delay(self, vc):
-        return 2e-9 * np.exp(-0.6 * (vc - 0.6))
+LINE = model.BandFit(0.3, 1.7, (math.log(250.0) + 0.36, -0.6, 0.0, 0.0), 0.0)
 
 
 def test_preset_is_short_of_t_by_the_preset_error():
-    vc = loop.preset_vc(Line(), PERIOD, VDD)
-    assert Line().line_delay(vc) == pytest.approx(PERIOD - loop.PRESET_ERROR, rel=1e-9)
+    vc = loop.preset_vc(LINE, PERIOD, VDD)
+    assert LINE.line_delay(vc) == pytest.approx(PERIOD - loop.PRESET_ERROR, rel=1e-9)
 
 
 def test_preset_out_of_the_band_fails():
     with pytest.raises(MeasureError):
-        loop.preset_vc(Line(), 5e-9, VDD)
+        loop.preset_vc(LINE, 5e-9, VDD)
 
 
 def test_deck_carries_library_preset_and_step(tmp_path, monkeypatch):
