@@ -11,12 +11,14 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Typical-corner lock run of the transistor loop. The plot is drawn whenever the run
-# left its data, and the target then exits with the run's own status.
+# Typical-corner loop bench: the model's settling and the transistor run from lock. The
+# plot is drawn whenever the run left its data, and the target then exits with the run's
+# own status.
 loop:
 	@status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt || status=$$?; \
-	if [ -f $(SIM).loop/spec/loop/tt/lock.csv ]; then \
-	  $(PYTHON) -m kotlane.plot_lock $(SIM).loop/spec/loop/tt/lock.csv doc/plots/lock_tt.png || status=1; \
+	run=$(SIM).loop/spec/loop/tt; \
+	if [ -f $$run/lock.csv ] && [ -f $$run/hold.csv ]; then \
+	  $(PYTHON) -m kotlane.plot_lock $$run/lock.csv $$run/hold.csv doc/plots/lock_tt.png || status=1; \
 	fi; exit $$status
 
 # Line bench at the window's ends, as sign-off runs it

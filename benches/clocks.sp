@@ -59,6 +59,7 @@ tran 20p 40n 0 20p
 meas tran vsup find v(vdd) at=1n
 let half = vsup/2
 set half = "$&half"
+set supply = "$&vsup"
 let tr1 = -1
 let tr2 = -1
 let tf1 = -1
@@ -98,41 +99,46 @@ let order_ok_t = order_t gt $half
 echo "order_ok_t = $&order_ok_t"
 
 * HARMONIC CHECK AT TWO PERIODS OF DELAY
-alterparam dly2 = 0.8333n
-alterparam dly5 = 0.4167n
-reset
+* The runs below alter the sources instead of the parameters, because a reset expands
+* the netlist and the kit models again, which costs about as much as a short run. The
+* pulse lists repeat tper, tedge and tstart as numbers. The taps and the divider keep
+* running in every run, because idle ones moved the window edges by a bisection step.
+alter @vt2[pulse] = [ 0 $supply 1.3333n 50p 50p 0.78335n 1.6667n ]
+alter @vt5[pulse] = [ 0 $supply -0.75n 50p 50p 0.78335n 1.6667n ]
 tran 20p 6n 0 20p
 meas tran order_2t find v(order_ok) at=5.5n
 let order_ok_2t = order_2t gt $half
 echo "order_ok_2t = $&order_ok_2t"
-alterparam dly2 = 0.4167n
-alterparam dly5 = 1.0417n
+alter @vt2[pulse] = [ 0 $supply 0.9167n 50p 50p 0.78335n 1.6667n ]
+alter @vt5[pulse] = [ 0 $supply -0.125n 50p 50p 0.78335n 1.6667n ]
 
 * EARLY EDGE
-* Each window edge is found by bisection over the skew with one short run a step.
-* Two runs first check that the bracket holds, else the edge is not printed.
+* Each window edge is found by bisection over the skew, with one short run a step.
+* Two runs first check that the bracket holds, else the edge is not printed. A flag
+* is read before the second edges, because the first sample from the DC state already
+* holds the steady-state decision. It gave the same edges as a read after the fourth
+* edges, at tt and ss_cold.
 set inside = 0
 set outside = -400e-12
-alterparam skew = $outside
-reset
-tran 20p 6.5n 0 20p
-meas tran flag find v(early) at=6.2n
+let delay = 0.5e-9 + $outside
+alter @vfb[pulse] = [ 0 $supply $&delay 50p 50p 0.78335n 1.6667n ]
+tran 20p 2.1n 0 20p
+meas tran flag find v(early) at=2n
 let bracket = flag gt $half
 set bracket = "$&bracket"
-alterparam skew = $inside
-reset
-tran 20p 6.5n 0 20p
-meas tran flag find v(early) at=6.2n
+alter @vfb[pulse] = [ 0 $supply 0.5n 50p 50p 0.78335n 1.6667n ]
+tran 20p 2.1n 0 20p
+meas tran flag find v(early) at=2n
 let bracket = $bracket & (flag lt $half)
 set bracket = "$&bracket"
 if $bracket = 1
   repeat 8
     let mid = ($inside + $outside)/2
     set probe = "$&mid"
-    alterparam skew = $probe
-    reset
-    tran 20p 6.5n 0 20p
-    meas tran flag find v(early) at=6.2n
+    let delay = 0.5e-9 + mid
+    alter @vfb[pulse] = [ 0 $supply $&delay 50p 50p 0.78335n 1.6667n ]
+    tran 20p 2.1n 0 20p
+    meas tran flag find v(early) at=2n
     if flag > $half
       set outside = $probe
     else
@@ -149,26 +155,25 @@ end
 * LATE EDGE
 set inside = 0
 set outside = 400e-12
-alterparam skew = $outside
-reset
-tran 20p 6.5n 0 20p
-meas tran flag find v(late) at=6.2n
+let delay = 0.5e-9 + $outside
+alter @vfb[pulse] = [ 0 $supply $&delay 50p 50p 0.78335n 1.6667n ]
+tran 20p 2.1n 0 20p
+meas tran flag find v(late) at=2n
 let bracket = flag gt $half
 set bracket = "$&bracket"
-alterparam skew = $inside
-reset
-tran 20p 6.5n 0 20p
-meas tran flag find v(late) at=6.2n
+alter @vfb[pulse] = [ 0 $supply 0.5n 50p 50p 0.78335n 1.6667n ]
+tran 20p 2.1n 0 20p
+meas tran flag find v(late) at=2n
 let bracket = $bracket & (flag lt $half)
 set bracket = "$&bracket"
 if $bracket = 1
   repeat 8
     let mid = ($inside + $outside)/2
     set probe = "$&mid"
-    alterparam skew = $probe
-    reset
-    tran 20p 6.5n 0 20p
-    meas tran flag find v(late) at=6.2n
+    let delay = 0.5e-9 + mid
+    alter @vfb[pulse] = [ 0 $supply $&delay 50p 50p 0.78335n 1.6667n ]
+    tran 20p 2.1n 0 20p
+    meas tran flag find v(late) at=2n
     if flag > $half
       set outside = $probe
     else

@@ -181,7 +181,8 @@ Cwd_hold dn_hold 0 2f
 
 .control
 set num_threads=1
-tran 2p 8.6n 0 2p
+* A 5 ps step limit moved every pulse width by 0.2 ps or less against 2 ps, at tt and ss_cold.
+tran 5p 8.6n 0 5p
 
 * Every measure below is preset to an impossible value and checked, because a
 * failed measure keeps no value and the figure would otherwise be stale.

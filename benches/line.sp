@@ -64,7 +64,7 @@ Xpfd_fb fb_pd 0 0 vdd vdd fb_pd_b sky130_fd_sc_hd__inv_2
 * CONTROL WINDOW
 * The band ranges are taken between the monitor's own trip points, which follow vdd.
 * vc falls from park in a search, so the window is from the low trip to the high release.
-Vmon mon_vc 0 pwl(0 0.3 2u 1.6 4u 0.3)
+Vmon mon_vc 0 pwl(0 1.6 0.3u 1.6 2.3u 0.3)
 Vmonsup vddm 0 {vdd}
 Xmon mon_vc vc_low vc_high vc_in_low vc_in_high ibias_mon vddm 0 vc_mon
 Xcgm ibias_cp ibias_ugb ibias_mon vddm 0 cgm_bias
@@ -118,13 +118,16 @@ let cin_ff = 1e15 * abs(imag(i(vsense))) / (2 * pi * 1e6)
 echo "vc_cap_ff = $&cin_ff"
 
 * MONITOR TRIP POINTS
-* The reference is held low, so the line is idle. A 4 us triangle finds the two trip
-* points that bound the window roughly. vc then falls from park through each of them
-* at 65 mV/us, as in a search, over 120 mV around the rough value. The whole line is
-* in the matrix, so the slow ramps are kept short.
-alter @vref[pulse] = [ 0 0 0.5n 50p 50p 20n 40n ]
+* The line is idle here. The reference's first edge is moved past the runs, because a
+* pulse source held at 0 V still cuts the step at each of its edge times, which took
+* these runs to four times the steps.
+* vc falls from park over 2 us to find the two trip points that bound the window
+* roughly. It then falls from park through each of them at 65 mV/us, as in a search,
+* over 120 mV around the rough value. The whole line is in the matrix, so the slow
+* ramps are kept short.
+alter @vref[pulse] = [ 0 0 1 50p 50p 20n 40n ]
 save mon_vc vc_low vc_high
-tran 5n 4u 0 5n
+tran 5n 2.3u 0 5n
 let coarse_low = -1
 let coarse_high = -1
 meas tran coarse_high find v(mon_vc) when v(vc_high)=$threshold fall=1
@@ -165,9 +168,13 @@ alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 20n 40n ]
 * BAND ENDS
 * Each point is a transient over the first rising edge from a settled DC state, so
 * n8 pairs with the n0 edge that caused it. The bands are taken at the window's two
-* ends, fastest point first, and each stop time follows from the delay before it.
-* A point whose n8 edge falls past its stop time is run once more with four times
-* the time. Vectors that must outlive a run are set after its destroy.
+* ends, fastest point first. A run stops at the first n8 edge, so its stop time is
+* only a bound that follows from the delay before it. ngspice reports that stop as an
+* interrupted run after a convergence message, which is expected. A point whose n8
+* edge falls past its stop time is run once more with four times the time. Vectors
+* that must outlive a run are set after its destroy.
+* The step limit starts at 5 ps in band 0, which moved every band end by 0.12 ps or
+* less against 2 ps, at tt and ss_cold.
 save n0 n8
 if $monitor_ok = 0
   echo "monitor trip points not found" > line_table.txt
@@ -181,7 +188,7 @@ foreach band 0 1 2 3
   let level1 = $supply * floor(code / 2)
   alter vband0 dc = $&level0
   alter vband1 dc = $&level1
-  let tstep_point = 2e-12 * 1.4 ^ code
+  let tstep_point = 5e-12 * 1.4 ^ code
   let index = 0
   while index < points
     let control = $window_high - ($window_high - $window_low) * index / (points - 1)
@@ -190,7 +197,9 @@ foreach band 0 1 2 3
     let attempt = 0
     let cell_ps = -1
     while attempt < 2
+      stop when v(n8) > $threshold
       tran $&tstep_point $&tstop_point 0 $&tstep_point
+      delete all
       let edge_n0 = -1
       let edge_n8 = -1
       meas tran edge_n0 when v(n0)=$threshold rise=1

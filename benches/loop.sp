@@ -1,4 +1,4 @@
-kotlane transistor loop at 600 MHz from a preset control voltage
+kotlane transistor loop at 600 MHz, started in lock
 
 .include spice/vcdl.spice
 .include spice/kotlane.spice
@@ -6,7 +6,9 @@ kotlane transistor loop at 600 MHz from a preset control voltage
 .param fref=600e6
 .param tref={1/fref}
 .param vpreset=0
-.param trelease=1n
+.param band0=0
+.param band1=0
+.param trelease=0
 .param ncycles=0
 
 * SUPPLIES
@@ -20,23 +22,15 @@ vref ref_src 0 pwl(REFERENCE_EDGES)
 rref ref_src ref_drv 100
 xrefbuf ref_drv 0 0 vbench vbench ref_in sky130_fd_sc_hd__clkbuf_4
 
-* CONTROL LOGIC
-* kotlane_ctrl runs through d_cosim, built by the script with CTRL_INIT set for a preset
-* start in the band that the model's search kept, so the line is never parked.
-* The first d_cosim pin is the vector's top bit.
-.model ctrl d_cosim simulation="./kotlane_ctrl_cosim.so" delay=1p
-.model to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
-.model to_pins dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.model zero d_pulldown(load=0)
-vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
-vcfg cfg_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-aflags [clk_ctl early late order_ok vc_low vc_high vc_in_low vc_in_high rst_src cfg_src]
-+ [d_clk d_early d_late d_order d_low d_high d_in_low d_in_high d_rst d_cfg] to_logic
-azero d_zero zero
-actrl [d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
-+ d_cfg d_in_high d_in_low d_high d_low d_order d_late d_early d_rst d_clk]
-+ [d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_fail d_lock d_pd_en d_park d_band1 d_band0] ctrl
-apins [d_band0 d_band1 d_park d_pd_en d_lock d_fail] [b0_src b1_src pk_src en_src lock fail] to_pins
+* CONTROL PINS
+* The loop starts in lock, so the logic's pins are held at their locked levels and drive
+* the top through kit buffers. pd_en_a rises between two reference edges, and the
+* sampler in the top retimes it. The script holds it low for the first cycles, while the
+* line bias settles from its DC state with vc held on the loop capacitor.
+vb0 b0_src 0 {band0*vdd}
+vb1 b1_src 0 {band1*vdd}
+vpk pk_src 0 0
+ven en_src 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
 xbuf_b0 b0_src 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2
 xbuf_b1 b1_src 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2
 xbuf_pk pk_src 0 0 vbench vbench park sky130_fd_sc_hd__buf_2
@@ -68,11 +62,9 @@ xld_in_high vc_in_high 0 0 vbench vbench ld_in_high sky130_fd_sc_hd__inv_1
 * PRESET
 .ic v(xdut.vc)={vpreset}
 
-.save v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(vc_low) v(vc_high) v(lock) v(band0) v(band1) v(park) v(order_ok)
+.save v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(vc_low) v(vc_high) v(band0) v(band1) v(park) v(order_ok)
 + v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
-* 100 steps a cycle, not the 200 of a jitter run: with the logic through d_cosim and about
-* 230 cycles a corner, 140 steps a cycle already took over 40 minutes at ff in a loaded CI
-* run. The step noise of the edge times, about 1 ps, then adds to the ripple figure.
+* 100 steps a cycle. The step noise of the edge times, about 1 ps, adds to the ripple figure.
 .tran {tref/100} {ncycles*tref} 0 {tref/100}
 
 .control
@@ -80,6 +72,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(vc_low) v(vc_high) v(lock) v(band0) v(band1) v(park) v(order_ok) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
+wrdata loop.txt v(xdut.n0) v(xdut.n8) v(xdut.vc) v(xdut.up) v(xdut.dn) v(xdut.pd_en) v(vc_low) v(vc_high) v(band0) v(band1) v(park) v(order_ok) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) i(vdd)
 .endc
 .end

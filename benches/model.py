@@ -76,36 +76,95 @@ def drift_held(folder, params, fref, library):
     return int(bool(np.all(lock[before] > 0.5) and np.all(lock[during] > 0.5)))
 
 
-def transistor_loop(run_dir, folder, params, fits, start, model_errors, vdd):
-    """The whole transistor deck at 600 MHz with the logic through d_cosim, preset in the band
-    that the model's search kept, and its 100 ps step response against the model's."""
-    band, vc = start
+SETTLE_RUN_CYCLES = 900   # preset start to lock flag, about 0.6 us at every corner
+
+
+def settling_run(run_dir, folder, params, fits, band, vdd):
+    """The model with the logic through d_cosim from a preset start in the band, the line
+    PRESET_ERROR short of T: it must assert lock and hold it with vc inside the outer trips."""
     period = 1.0 / loop.FREF
     vpreset = loop.preset_vc(fits[band], period, vdd)
+    library = model.build_logic(folder, loop.ctrl_init(band))
+    wave, cost = model.run(folder / "preset600", params, model.Stimulus(loop.FREF),
+                           model.Logic(Path(library).resolve(), loop.ctrl_init(band)), SETTLE_RUN_CYCLES, vpreset)
+    model.costs["preset600"] = cost
+    result = model.search_figures(wave, params, loop.FREF)
+    locked = result["lock"] is not None and result["locked"] and not result["fail"] and result["band"] == band
 
-    # SETTLING COUNT FROM THE MODEL
-    wave, _ = model.run(folder / "preset600", params, model.Stimulus(loop.FREF), model.Forced(band),
-                        200, vpreset)
-    t = wave["time"]
-    _, errors = model.tap8_errors(model.phase_edges(t, wave["v(theta_ref)"]),
-                                  model.phase_edges(t, wave["v(phase8)"]), period)
-    settle = loop.settle_count(measure.settle_index(errors, window=16, tol=1e-12))
+    _, times, errors = model._errors(wave, loop.FREF)
+    vc = np.interp(times, wave["time"], wave["v(vc)"])
+    np.savetxt(run_dir / "lock.csv", np.column_stack([np.arange(errors.size), times, errors, vc]),
+               header="cycle time_s error_s vc_v", fmt="%.6e")
 
-    # TRANSISTORS
-    library = model.build_logic(run_dir, loop.ctrl_init(band))
-    deck = loop.write_deck(run_dir, library, vpreset, settle, vdd)
+    figures = {"settle_locked": int(locked), "settle_vpreset_v": vpreset, "settle_vc_v": result["vc"]}
+    if result["lock"] is not None:
+        figures["settle_lock_us"] = result["lock"] * 1e6
+    return figures
+
+
+def model_response(folder, params, band, vhold, fref=loop.FREF):
+    """The model's tap8 error after the step less its error without the step, both runs
+    from the transistor run's preset, over the cycles that the transistor run compares."""
+    period = 1.0 / fref
+    step_at = (loop.step_edge() - 0.25) * period
+    cycles = loop.total_cycles() + 2
+    runs = {}
+    for name, step in (("hold_step", loop.STEP), ("hold_still", 0.0)):
+        wave, cost = model.run(folder / name, params, model.Stimulus(fref, step=step, step_at=step_at),
+                               model.Forced(band), cycles, vhold)
+        model.costs[name] = cost
+        t = wave["time"]
+        times, errors = model.tap8_errors(model.phase_edges(t, wave["v(theta_ref)"]),
+                                          model.phase_edges(t, wave["v(phase8)"]), period)
+        first = int(np.searchsorted(times - period - errors, step_at))
+        if first + loop.RESPONSE_CYCLES > errors.size:
+            raise MeasureError(f"{name}: {errors.size} cycles do not hold the response after the step")
+        runs[name] = errors[first:first + loop.RESPONSE_CYCLES]
+    return runs["hold_step"] - runs["hold_still"]
+
+
+def transistor_loop(run_dir, folder, params, fits, band, vdd):
+    """The specification's two runs: the model settles from a preset start with the logic,
+    and the whole transistor deck, started in lock in the same band, shows the right count
+    and a correction of the right sign, with its 100 ps step response against the model's."""
+    period = 1.0 / loop.FREF
+    figures = {"band": band}
+
+    # SETTLING ON THE MODEL
+    figures.update(settling_run(run_dir, folder, params, fits, band, vdd))
+
+    # TRANSISTORS FROM THE PRESET START
+    # A few cycles only, for the first detector event after release.
+    release_dir = run_dir / "release"
+    release_dir.mkdir(exist_ok=True)
+    vpreset = figures["settle_vpreset_v"]
+    deck = loop.write_deck(release_dir, band, vpreset, vdd, period, cycles=loop.RELEASE_RUN_CYCLES, step_at=None,
+                           release_edge=loop.PRESET_RELEASE_EDGE)
+    start = model.cpu_seconds()
+    bench.simulate(release_dir, deck, "ngspice.log")
+    model.costs["release"] = model.cpu_seconds() - start
+    figures["first_event_dn"] = loop.evaluate_release(release_dir, vdd)
+
+    # TRANSISTORS FROM LOCK
+    vhold = loop.preset_vc(fits[band], period, vdd, loop.HOLD_ERROR)
+    gain = float(fits[band].line_gain(vhold))
+    window = min(params["window_ps"]["early"], params["window_ps"]["late"]) * 1e-12
+    deck = loop.write_deck(run_dir, band, vhold, vdd, period)
+    start = model.cpu_seconds()
     bench.simulate(run_dir, deck, "ngspice.log")
-    figures, transistor_errors = loop.evaluate(run_dir, vdd, settle)
+    model.costs["transistors"] = model.cpu_seconds() - start
+    hold, response = loop.evaluate(run_dir, vdd, gain, window, period)
+    figures["hold_locked"] = hold.pop("locked")
+    figures.update(hold)
+    figures["hold_vpreset_v"] = vhold
+    figures["locked"] = int(figures["settle_locked"] and figures["hold_locked"])
 
     # AGREEMENT ON THE STEP
-    figures["band"] = band
-    figures["vpreset_v"] = vpreset
-    figures["agreement_pct"] = loop.agreement_pct(transistor_errors, model_errors)
-    peak, half = model.step_response(transistor_errors, loop.MEASURED_CYCLES)
-    figures["step_peak_ps"] = peak * 1e12
-    figures["step_cycles_to_half"] = half
-    np.savetxt(run_dir / "step.csv", np.column_stack([np.arange(transistor_errors.size) - loop.MEASURED_CYCLES,
-                                                      transistor_errors, model_errors]),
+    expected = model_response(folder, params, band, vhold)
+    figures["agreement_pct"] = loop.agreement_pct(response, expected)
+    figures["step_peak_ps"] = float(response[np.argmax(np.abs(response))]) * 1e12
+    figures["model_step_peak_ps"] = float(expected[np.argmax(np.abs(expected))]) * 1e12
+    np.savetxt(run_dir / "step.csv", np.column_stack([np.arange(response.size), response, expected]),
                header="cycle transistor_s model_s", fmt="%.6e")
     return figures
 
@@ -188,17 +247,18 @@ def main(argv=None):
             figures[f"gain{name}_at_{fm / 1e6:g}mhz"] = gain
 
     # PHASE STEP AT 600 MHZ
-    errors = model.model_step(folder, params, *found[600e6], before=model.MEASURED_CYCLES)
-    peak, half = model.step_response(errors, model.MEASURED_CYCLES)
-    figures["model_step_peak_ps"] = peak * 1e12
-    figures["model_step_cycles_to_half"] = half
-    figures["model_step_level_ps"] = errors[:model.MEASURED_CYCLES].mean() * 1e12
+    if not args.loop:
+        errors = model.model_step(folder, params, *found[600e6], before=model.MEASURED_CYCLES)
+        peak, half = model.step_response(errors, model.MEASURED_CYCLES)
+        figures["model_step_peak_ps"] = peak * 1e12
+        figures["model_step_cycles_to_half"] = half
+        figures["model_step_level_ps"] = errors[:model.MEASURED_CYCLES].mean() * 1e12
 
     # TRANSISTOR LOOP
     if args.loop:
         if library is None:
             raise MeasureError(f"the transistor loop needs the logic: {missing}")
-        figures.update(transistor_loop(run_dir, folder, params, fits, found[600e6], errors, corner["vdd"]))
+        figures.update(transistor_loop(run_dir, folder, params, fits, found[600e6][0], corner["vdd"]))
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

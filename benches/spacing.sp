@@ -5,6 +5,8 @@ kotlane tap spacing at 600 MHz at fixed control voltages, one mismatch sample
 .param tref={1/600e6}
 .param band0=0
 .param band1=0
+.param resume=0
+.csparam resume={resume}
 
 * SUPPLIES AND CONTROL
 Vdd vdd 0 {vdd}
@@ -16,7 +18,8 @@ Vband1 band1 0 {band1*vdd}
 Xbias vc vcn vcp vbn vbp vdd 0 vcdl_bias
 
 * REFERENCE PATH
-Vref ref 0 pulse(0 {vdd} 0.2n 50p 50p {tref/2 - 50p} {tref})
+* A measure run starts at a reference edge, so its pulse has no lead.
+Vref ref 0 pulse(0 {vdd} {2e-10*(1 - resume)} 50p 50p {tref/2 - 50p} {tref})
 Rref ref ref_r 100
 Xdrv ref_r 0 0 vdd vdd ref_in sky130_fd_sc_hd__clkbuf_4
 Xrx ref_in line_in clk_ref vdd 0 ref_rx
@@ -69,17 +72,28 @@ set wr_vecnames
 save n0 n8 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 
 * RUNS
-* The script sets the control voltages. Each run starts from its operating point and
-* writes its own file, so a run that stops early leaves a short or missing file.
-* The bias amplifiers take about seven cycles to settle from the static line, so a
-* run lasts nine cycles, at 400 steps a period (50 a cell delay).
+* The bias amplifiers take about seven cycles to settle, and only two edges after that
+* are measured. A settling run (resume = 0) therefore takes 50 steps a period and ends
+* exactly at the rising edge of reference cycle 6, where wrnodev writes every node
+* voltage. A measure run (resume = 1) starts from those voltages through .ic and takes
+* 200 steps a period (25 a cell delay) for 2.75 periods, just past the tap1 edge that
+* closes the wrap of edge 7. The script sets the control voltages and adds the .ic file.
 let tref = 1/600e6
-let tstep = tref/400
-let tstop = 9*tref
+if resume
+  let tstep = tref/200
+  let tstop = 2.75*tref
+else
+  let tstep = tref/50
+  let tstop = 6*tref + 0.2n
+end
 foreach control 0.9
   alter vvc dc = $control
   tran $&tstep $&tstop 0 $&tstep
-  wrdata spacing_{$control}.txt v(n0) v(n8) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
+  if resume
+    wrdata spacing_{$control}.txt v(n0) v(n8) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
+  else
+    wrnodev state_{$control}.ic
+  end
   destroy all
 end
 .endc

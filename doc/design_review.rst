@@ -327,9 +327,10 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
      - At ss, -40 C the loop settled at vc 1.304 V, above the monitor's
        high trip, and the bench called it locked.
      - moderate
-     - The bench's locked figure also needs both monitor flags low and the
-       logic's lock flag high over the measured cycles.
-     - ``loop`` bench (``window_ok``, ``lock_flag``) and its tests.
+     - The bench's locked figure also needs both monitor flags low over the
+       transistor run, and the logic's lock flag held with vc inside the
+       outer trips over the end of the model's settling run.
+     - ``loop`` bench (``window_ok``, ``settle_locked``) and its tests.
    * - FL-11
      - ``make setup loop`` stopped before its plot when a row was missed.
      - moderate
@@ -380,12 +381,14 @@ Review of the revision
      - serious
      - A preset-start field in CTRL, also settable as the register's reset
        value (``CTRL_INIT``), so the preset vc survives reset.
-     - ``loop`` bench at every corner starts this way; the reset test checks
-       the preset reset values.
+     - The ``loop`` bench's settling run on the model starts this way at
+       every corner; the reset test checks the preset reset values.
    * - RV-5
      - The transistor loop was budgeted below its measured cost.
      - serious
-     - About 200 cycles a corner, run by count. The settling count comes
-       from the model's own settling from the same preset, and the deck runs
-       100 steps a cycle.
+     - The full run of about 200 cycles cost 8.7 CPU-seconds a cycle with
+       the logic through d_cosim, over 30 minutes a corner under CI load, so
+       every corner takes the specification's two runs: the settling on the
+       model with the logic, and 44 cycles of the transistor deck started
+       at the fitted line's D = T, with the 100 ps step.
      - ``loop`` bench wall time in the README.

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -33,45 +35,113 @@ def read_edges(path, vdd, stop):
     return edges
 
 
-def line_point(edges, index):
-    """Line delay and the eight adjacent tap spacings of rising edge number index (from 0).
+# Start of the one-period window that holds a net's edge, after the n0 edge that made
+# it, as a share of the period. Each window is centred on the nominal delay (T to n8,
+# and k/8 of T to tap k plus about T/8 for its buffer), so an edge that is still in the
+# line when a run starts from saved node voltages falls outside it.
+WINDOW = {"n8": 0.5, **{net: (k + 1) / TAPS - 0.5 for k, net in enumerate(TAP_NETS, 1)}}
 
-    Every net starts low, so the k-th rising edge of each net comes from the k-th
-    reference edge. The wrap spacing runs from tap8 to tap1 of the next edge.
-    """
+
+def _edge_in_window(edges, net, start, period):
+    times = np.asarray(edges[net], dtype=float)
+    inside = times[(times > start) & (times <= start + period)]
+    if inside.size != 1:
+        raise MeasureError(
+            f"{net} has {inside.size} rising edges from {start:g} to {start + period:g} s, expected one"
+        )
+    return float(inside[0])
+
+
+def _n0_edge(edges, index, nets):
     if index < 0:
         raise MeasureError(f"edge index must not be negative, got {index}")
-    for net in NETS:
+    for net in nets:
         if net not in edges:
             raise MeasureError(f"no edges of {net}")
-        need = index + 2 if net == "tap1" else index + 1
-        if len(edges[net]) < need:
-            raise MeasureError(f"{net} has {len(edges[net])} rising edges, edge {index} needs {need}")
+    if len(edges["n0"]) < index + 1:
+        raise MeasureError(f"n0 has {len(edges['n0'])} rising edges, edge {index} needs {index + 1}")
+    return float(edges["n0"][index])
 
-    delay = edges["n8"][index] - edges["n0"][index]
-    times = [edges[net][index] for net in TAP_NETS] + [edges["tap1"][index + 1]]
+
+def line_delay(edges, index, period):
+    """Line delay of rising edge number index of n0 (from 0)."""
+    start = _n0_edge(edges, index, ("n0", "n8"))
+    return _edge_in_window(edges, "n8", start + WINDOW["n8"] * period, period) - start
+
+
+def line_point(edges, index, period):
+    """Line delay and the eight adjacent tap spacings of rising edge number index of n0.
+
+    Each tap's edge is the one in its window after the n0 edge. The wrap spacing runs
+    from tap8 to the tap1 edge one period later.
+    """
+    start = _n0_edge(edges, index, NETS)
+    delay = line_delay(edges, index, period)
+    times = [_edge_in_window(edges, net, start + WINDOW[net] * period, period) for net in TAP_NETS]
+    times.append(_edge_in_window(edges, "tap1", start + (1 + WINDOW["tap1"]) * period, period))
     spacing = np.diff(times)
-    if not delay > 0:
-        raise MeasureError(f"n8 edge {index} is not after its n0 edge (delay {delay:g} s)")
     if np.any(spacing <= 0):
         k = int(np.argmax(spacing <= 0))
         raise MeasureError(
             f"tap{k + 1} to tap{(k + 1) % TAPS + 1}: edge {index} is out of order (spacing {spacing[k]:g} s)"
         )
-    return float(delay), spacing
+    return delay, spacing
 
 
-def delay_step(edges, index):
+def delay_step(edges, index, period):
     """Change of the line delay from rising edge index - 1 to edge index."""
     if index < 1:
         raise MeasureError(f"edge {index} has no edge before it")
-    for net in ("n0", "n8"):
-        if net not in edges:
-            raise MeasureError(f"no edges of {net}")
-        if len(edges[net]) < index + 1:
-            raise MeasureError(f"{net} has {len(edges[net])} rising edges, edge {index} needs {index + 1}")
-    n0, n8 = edges["n0"], edges["n8"]
-    return float((n8[index] - n0[index]) - (n8[index - 1] - n0[index - 1]))
+    return line_delay(edges, index, period) - line_delay(edges, index - 1, period)
+
+
+# SAVED NODE VOLTAGES
+
+def read_state(path, time):
+    """Node voltages of a wrnodev file, which must be recorded at time."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+    recorded = None
+    voltages = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        stamp = re.match(r"\*\s*Recorded at simulation time:\s*(\S+)\s*$", line)
+        if stamp:
+            recorded = _number(stamp.group(1), path, number)
+            continue
+        if line.startswith("*"):
+            continue
+        node = re.match(r"\.ic v\((\S+)\) = (\S+)\s*$", line)
+        if not node:
+            raise MeasureError(f"{path}: line {number} is not a node voltage: {line.strip()}")
+        if node.group(1) in voltages:
+            raise MeasureError(f"{path}: node {node.group(1)} repeats at line {number}")
+        voltages[node.group(1)] = _number(node.group(2), path, number)
+    if recorded is None:
+        raise MeasureError(f"{path}: no recording time")
+    # wrnodev prints six digits.
+    if abs(recorded - time) > 1e-5 * time:
+        raise MeasureError(f"{path}: recorded at {recorded:g} s, not at {time:g} s")
+    if not voltages:
+        raise MeasureError(f"{path}: no node voltages")
+    return voltages
+
+
+def _number(text, path, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}: line {number} has a non-numeric value {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: line {number} holds a NaN or infinite value")
+    return value
 
 
 # ONE PERIOD OF LINE DELAY

@@ -14,6 +14,7 @@ from kotlane.spacing import (
     line_point,
     next_control,
     read_edges,
+    read_state,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,8 +44,8 @@ def edges_for(errors_pct, scale, cycles=4):
 
 
 def figures_for(errors_pct):
-    points = [(0.7, *line_point(edges_for(errors_pct, 1.03), 1)),
-              (0.9, *line_point(edges_for(errors_pct, 0.99), 1))]
+    points = [(0.7, *line_point(edges_for(errors_pct, 1.03), 1, PERIOD)),
+              (0.9, *line_point(edges_for(errors_pct, 0.99), 1, PERIOD))]
     vc, pairs = at_period(points, PERIOD)
     assert vc == pytest.approx(0.85, abs=1e-9)
     return pairs, figures(pairs, PERIOD)
@@ -58,7 +59,7 @@ def test_known_runs_give_known_figures():
     points = []
     for name, vc in (("spacing_slow.txt", 0.80), ("spacing_fast.txt", 0.86)):
         edges = read_edges(CASES / name, VDD, STOP)
-        points.append((vc, *line_point(edges, 2)))
+        points.append((vc, *line_point(edges, 2, PERIOD)))
     assert points[0][1] == pytest.approx(1.02 * PERIOD, abs=1e-16)
     assert points[1][1] == pytest.approx(0.98 * PERIOD, abs=1e-16)
 
@@ -75,7 +76,48 @@ def test_known_runs_give_known_figures():
 
 def test_steady_run_has_no_delay_step():
     edges = read_edges(CASES / "spacing_slow.txt", VDD, STOP)
-    assert abs(delay_step(edges, 2)) < 1e-15
+    assert abs(delay_step(edges, 2, PERIOD)) < 1e-15
+
+
+def test_delay_step_keeps_its_sign():
+    n0 = 0.5e-9 + np.arange(4) * PERIOD
+    growing = {"n0": n0, "n8": n0 + PERIOD + np.arange(4) * 2e-12}
+    shrinking = {"n0": n0, "n8": n0 + PERIOD - np.arange(4) * 3e-12}
+    assert delay_step(growing, 2, PERIOD) == pytest.approx(2e-12, abs=1e-16)
+    assert delay_step(shrinking, 2, PERIOD) == pytest.approx(-3e-12, abs=1e-16)
+
+
+# RUNS THAT START FROM SAVED VOLTAGES
+# The edge before the first n0 edge is still in the line at the start, so the last
+# taps and n8 see it first.
+
+def with_edge_in_flight(edges, scale):
+    early = dict(edges)
+    previous = edges["n0"][0] - PERIOD
+    early["n8"] = np.concatenate([[previous + scale * PERIOD], edges["n8"]])
+    for k in (7, 8):
+        net = f"tap{k}"
+        early[net] = np.concatenate([[edges[net][0] - PERIOD], edges[net]])
+    return early
+
+
+def test_edge_in_flight_is_left_out():
+    errors = [3, -1, 2, 0, -2, 1, -4]
+    for scale in (1.03, 0.97):
+        plain = edges_for(errors, scale)
+        early = with_edge_in_flight(plain, scale)
+        assert early["n8"][0] > early["n0"][0] - 0.1 * PERIOD
+        delay, pairs = line_point(early, 0, PERIOD)
+        assert delay == pytest.approx(scale * PERIOD, abs=1e-16)
+        np.testing.assert_allclose(pairs, line_point(plain, 0, PERIOD)[1], atol=1e-16)
+        assert delay_step(early, 1, PERIOD) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_two_edges_in_a_window_fail():
+    edges = edges_for([0] * 7, 1.0)
+    edges["tap4"] = np.sort(np.concatenate([edges["tap4"], [edges["tap4"][1] + 20e-12]]))
+    with pytest.raises(MeasureError, match="tap4 has 2 rising edges"):
+        line_point(edges, 1, PERIOD)
 
 
 # ORDER OF THE WORST PAIR
@@ -109,13 +151,13 @@ def test_swapped_taps_fail():
     edges = edges_for([1, -1, 2, -2, 0, 0, 0], 1.0)
     edges["tap3"], edges["tap4"] = edges["tap4"], edges["tap3"]
     with pytest.raises(MeasureError, match="out of order"):
-        line_point(edges, 1)
+        line_point(edges, 1, PERIOD)
 
 
 def test_missing_edge_fails():
     edges = read_edges(CASES / "spacing_missing_edge.txt", VDD, STOP)
     with pytest.raises(MeasureError, match="tap5"):
-        line_point(edges, 2)
+        line_point(edges, 2, PERIOD)
 
 
 def test_garbled_file_fails():
@@ -135,32 +177,110 @@ def test_missing_column_fails(tmp_path):
         read_edges(tmp_path / "run.txt", VDD, STOP)
 
 
+def test_missing_n0_edge_fails():
+    edges = edges_for([0] * 7, 1.0, cycles=2)
+    with pytest.raises(MeasureError, match="n0 has 2 rising edges"):
+        line_point(edges, 2, PERIOD)
+
+
+# SAVED NODE VOLTAGES
+
+SAVED_AT = 6 * PERIOD + 0.2e-9
+
+
+def test_state_is_read():
+    state = read_state(CASES / "spacing_state.ic", SAVED_AT)
+    assert len(state) == 9
+    assert state["vc"] == pytest.approx(0.769)
+    assert state["n8"] == pytest.approx(0.000150332)
+
+
+def test_state_at_another_time_fails():
+    with pytest.raises(MeasureError, match="recorded at 1.02e-08 s"):
+        read_state(CASES / "spacing_state.ic", 7 * PERIOD + 0.2e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ic v(vcp) = 1.12365", ".ic v(vcp) = 1.12.365", "non-numeric"),
+    (".ic v(vcp) = 1.12365", ".ic v(vcp) = nan", "NaN"),
+    (".ic v(vcp) = 1.12365", "v(vcp) 1.12365", "not a node voltage"),
+    (".ic v(vcn) = 0.866235", ".ic v(vcp) = 0.866235", "repeats"),
+    ("* Recorded at simulation time: 1.02e-08\n", "", "no recording time"),
+])
+def test_garbled_state_fails(tmp_path, old, new, message):
+    text = (CASES / "spacing_state.ic").read_text()
+    assert text.count(old) == 1
+    (tmp_path / "state.ic").write_text(text.replace(old, new))
+    with pytest.raises(MeasureError, match=message):
+        read_state(tmp_path / "state.ic", SAVED_AT)
+
+
+def test_missing_or_empty_state_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_state(tmp_path / "state.ic", SAVED_AT)
+    (tmp_path / "state.ic").write_text("* Recorded at simulation time: 1.02e-08\n")
+    with pytest.raises(MeasureError, match="no node voltages"):
+        read_state(tmp_path / "state.ic", SAVED_AT)
+
+
 # BRACKETING T
 
 def test_unbracketed_runs_fail():
-    points = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1)),
-              (0.8, *line_point(edges_for([0] * 7, 1.04), 1))]
+    points = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1, PERIOD)),
+              (0.8, *line_point(edges_for([0] * 7, 1.04), 1, PERIOD))]
     with pytest.raises(NotBracketed):
         at_period(points, PERIOD)
 
 
 def test_next_control_goes_past_the_period():
-    slow = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1)),
-            (0.8, *line_point(edges_for([0] * 7, 1.04), 1))]
+    slow = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1, PERIOD)),
+            (0.8, *line_point(edges_for([0] * 7, 1.04), 1, PERIOD))]
     assert next_control(slow, PERIOD, 0.05) == pytest.approx(1.1, abs=1e-9)
-    fast = [(0.7, *line_point(edges_for([0] * 7, 0.96), 1)),
-            (0.8, *line_point(edges_for([0] * 7, 0.94), 1))]
+    fast = [(0.7, *line_point(edges_for([0] * 7, 0.96), 1, PERIOD)),
+            (0.8, *line_point(edges_for([0] * 7, 0.94), 1, PERIOD))]
     assert next_control(fast, PERIOD, 0.05) == pytest.approx(0.4, abs=1e-9)
-    near = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1)),
-            (0.8, *line_point(edges_for([0] * 7, 1.001), 1))]
+    near = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1, PERIOD)),
+            (0.8, *line_point(edges_for([0] * 7, 1.001), 1, PERIOD))]
     assert next_control(near, PERIOD, 0.05) == pytest.approx(0.85, abs=1e-9)
 
 
 def test_delay_rising_with_vc_fails():
-    points = [(0.7, *line_point(edges_for([0] * 7, 0.98), 1)),
-              (0.8, *line_point(edges_for([0] * 7, 1.02), 1))]
+    points = [(0.7, *line_point(edges_for([0] * 7, 0.98), 1, PERIOD)),
+              (0.8, *line_point(edges_for([0] * 7, 1.02), 1, PERIOD))]
     with pytest.raises(MeasureError, match="does not fall"):
         at_period(points, PERIOD)
+
+
+# DECKS
+
+def kit(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+
+
+def test_settling_deck_runs_every_control(tmp_path, monkeypatch):
+    kit(tmp_path, monkeypatch)
+    text = bench.write_deck(tmp_path, 0, ["0.7690", "0.8390", "0.9090"], "settle.sp").read_text()
+    assert ".param resume=0\n" in text
+    assert "foreach control 0.7690 0.8390 0.9090\n" in text
+    assert "state_" not in text.split(".control\n")[0]
+
+
+def test_measure_deck_starts_from_its_state(tmp_path, monkeypatch):
+    kit(tmp_path, monkeypatch)
+    text = bench.write_deck(tmp_path, 1, ["0.8390"], "measure.sp", "state_0.8390.ic").read_text()
+    assert ".param resume=1\n" in text
+    assert ".param band0=1\n" in text
+    assert "\n.include state_0.8390.ic\n.control\n" in text
+    assert "foreach control 0.8390\n" in text
+
+
+def test_deck_counts_match_the_script():
+    text = bench.DECK.read_text()
+    assert f"let tstop = {bench.SETTLE_CYCLES}*tref + {bench.LEAD * 1e9:g}n\n" in text
+    assert f"let tstop = {bench.MEASURE_CYCLES}*tref\n" in text
+    assert f"pulse(0 {{vdd}} {{{bench.LEAD:g}*(1 - resume)}}" in text
 
 
 # BAND TABLE

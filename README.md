@@ -67,7 +67,7 @@ pin at once and a restart waits for the reference.
 A forced band still parks and releases, unless preset_start is also set, in
 which case the line starts in the forced band from the vc it holds. The
 parameter `CTRL_INIT` sets CTRL's reset value, so a preset start can act from
-reset. The transistor loop bench starts that way.
+reset. The loop bench's settling run on the model starts that way.
 
 ## Loop model
 
@@ -84,8 +84,8 @@ pole from a vc step, the monitor's four trip pairs, the sampler's window,
 the loop capacitor and the drift of the line at both lock points. The model
 bench then searches from reset at 300 and 600 MHz, ramps supply and
 temperature while locked, and sweeps a phase modulation for the bandwidth.
-The loop bench fits and searches the same way and goes on to the transistor
-loop, preset in the band that the model's search kept.
+The loop bench fits and searches the same way and goes on to the loop's two
+runs in the band that the model's search kept (see Results).
 
 ## Results
 
