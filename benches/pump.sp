@@ -108,9 +108,10 @@ set icp = "$&icp"
 
 * PULSES AND PARK
 * vc is sampled just before each pulse. The first 16 cycles are left out because the ugb needs them to settle.
-* The run ends just after the last sample. A 6 ps step limit moved the phase error equivalents by
-* 0.24 ps or less against 2 ps at tt and ss_cold. Larger limits moved spe_hi_ps by over 0.3 ps.
-tran 6p 54.5n
+* A 6 ps step limit moved the phase error equivalents by 0.24 ps or less against 2 ps at tt and
+* ss_cold. Larger limits moved spe_hi_ps by over 0.3 ps. The run goes on to 60 ns because the
+* parked vc crosses 1.7 V about 55 ns into the run at ss, where vdd is 1.71 V.
+tran 6p 60n
 let vhalf = v(vdd)[0]/2
 let ncyc = 16
 let tfirst = 1n + 16*1.6667n - 0.1n

@@ -127,24 +127,42 @@ deterministic jitter plus the step noise of the edge times. Random jitter
 is an estimate that comes with the noise budget. In the spacing rows every
 one of the 30 samples at each slow corner must hold.
 
-The transistor loop runs at 600 MHz with the logic through d_cosim, preset
-in the band that the model's search kept at that corner, 150 ps of line
-delay short of T. It settles for the count of cycles that the model needs
-from the same preset, then 32 cycles are measured, the reference steps by
-100 ps and 64 cycles of response follow. The locked figure needs the
-settled error, both outer monitor flags low over the measured cycles and
-the logic's lock flag high at the step and at the end.
+The loop rows take the specification's two runs at every corner, because
+the full transistor run from a preset start, about 200 cycles at 8.7
+CPU-seconds a cycle with the logic through d_cosim, took over 40 minutes a
+corner in CI. Each figure names its run.
 
-| Loop figure | tt | ss | ff | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Band kept by the model's search | 1 | 0 | time-out | time-out | 2 |
-| Preset vc, V | 1.120 | 1.005 | time-out | time-out | 1.387 |
-| vc at lock, V | 0.918 | 0.820 | time-out | time-out | 1.131 |
-| Settling cycles (from the model) | 106 | 124 | time-out | time-out | 100 |
-| Logic's lock flag at the step and the end | 1 | 1 | time-out | time-out | 1 |
-| Closed-loop spacing error with the wrap gap, no mismatch, % | 7.0 | 2.4 | time-out | time-out | 1.8 |
-| Peak of the step response, transistors / model, ps | 4.28 / 3.88 | 3.75 / 3.18 | nan / nan | nan / nan | 3.99 / 4.29 |
-| First detector event after release is a down pulse | 1 | 1 | time-out | time-out | 1 |
+- The settling run is the model with the logic through d_cosim, fitted at
+  the corner, from a preset start in the band that the model's search kept,
+  with the line 150 ps short of T. It must assert the logic's lock flag and
+  hold it, with vc inside the monitor's outer trips, to the end of 900
+  cycles.
+- The transistor run is the whole transistor deck with the logic's pins
+  held at their locked levels through kit buffers, started at the vc where
+  the fitted line gives D = T. The detector is released after six cycles,
+  while the line bias settles from its DC state, then 18 cycles are held,
+  the reference steps by 100 ps and 16 cycles of response follow (44
+  cycles).
+- A seven-cycle transistor run from the preset start gives the first
+  detector event after release.
+
+The locked figure needs the settling run's lock and, in the transistor
+run, the tap8 error inside the sampler's narrower window over the held
+cycles, both outer monitor flags low, order_ok high up to the step, every
+n8 edge within T/4 of the reference edge one period after its own (the
+right count), and a pump charge that follows the error with the sign that
+corrects it. The static phase error is the error at which the pump's charge
+in a cycle is zero, from a straight line through each cycle's error and vc
+change, the step's cycle included, because the transistor run is too short
+to settle. Ripple jitter is the peak-to-peak of the tap8 error over the
+held cycles about a cubic in the cycle count, which follows the loop's
+settling but not a ripple that repeats within eight cycles. For the
+agreement the transistor's response is its error after the step less the
+first-order settling fitted over the held cycles towards the static phase
+error, and the model's is its run with the step less its run without it,
+both from the same preset.
+
+LOOP_TABLE
 
 The project's own rows, from the same run:
 

@@ -9,7 +9,7 @@ Cause: In the last CI run, with every core busy, the line, pump, clocks and dete
 
 Fix:
 - Line: the reference's first edge is moved past the monitor runs, and the rough triangle becomes a 2 us fall from park. Each band point stops at its n8 edge (`stop when`), and the step limit starts at 5 ps in band 0, 1.4 times more a band.
-- Pump: a 6 ps step limit, and the transient ends at 54.5 ns, just after the last sample.
+- Pump: a 6 ps step limit. The transient first ended at 54.5 ns, just after the last sample, but in the next clean-clone CI run the park measure at ss then found no crossing, because the parked vc crosses 1.7 V only 54.7 ns into the run there, where vdd is 1.71 V. That voided the pump run at ss and its mismatch row, so the transient again runs to 60 ns (park_ns 53.6 at ss in a `signoff sim` of the pump bench at all five corners).
 - Clocks: the probes alter the fb source instead of a parameter, so the netlist is not rebuilt, and read the flag at 2 ns, before the second edges, as the fit's window search does.
 - Detector: a 5 ps step limit.
 
