@@ -90,27 +90,28 @@ runs in the band that the model's search kept (see Results).
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` on commit 0a9ff60, at the five corners of the limits:
+signoff/kotlane.toml` on commit 02411c3, at the five corners of the limits:
 tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
 kit's high resistor and capacitor corner, ff and ff_hot the low one. Nothing
 is extracted yet. A transistor figure is from the schematic with junction
 areas and estimated wire loads, and a model figure from the loop model
-fitted at that corner from the block benches on the same schematic.
+fitted at that corner from the block benches on the same schematic. The loop
+rows come from two runs at each corner, described below the table.
 
 | Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, schematic | 137.0 | 175.5 | 106.2 | 178.8 | 114.8 | met |
-| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, schematic | 582.6 | 720.0 | 450.9 | 812.5 | 449.7 | met |
-| Adjacent band overlap (`band_overlap`) | at least 10 % | line, schematic | 21.7 | 13.5 | 26.5 | 27.6 | 19.2 | met |
-| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, schematic | | 9.82 | | 10.03 | | met |
-| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, schematic | | 9.82 | | 10.03 | | missed, gates nothing |
-| Transistor loop locks (`lock_typical`, `lock`) | 1 | loop, schematic | 1 | 1 | time-out | time-out | 1 | met where run; ff and ss_cold timed out |
-| Static phase error (`static_phase_error`) | at most 30 ps | loop, schematic | 14.8 | 4.3 | time-out | time-out | 2.0 | met where run; ff and ss_cold timed out |
-| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, schematic | 0.28 | 0.25 | time-out | time-out | 1.07 | met where run; ff and ss_cold timed out |
-| Power at 600 MHz (`power`) | at most 4 mW | loop, schematic | 3.76 | (3.31) | time-out | time-out | (4.82) | met at tt |
-| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and schematic | 1.3 | 1.0 | time-out | time-out | 1.8 | met where run; ff and ss_cold timed out |
-| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 5.84 | 4.67 | 6.67 | 4.51 | 6.30 | met |
+| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, schematic | 137.0 | 175.6 | 106.2 | 178.8 | 114.8 | met |
+| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, schematic | 582.6 | 720.2 | 451.0 | 812.6 | 449.8 | met |
+| Adjacent band overlap (`band_overlap`) | at least 10 % | line, schematic | 21.7 | 13.4 | 26.4 | 27.6 | 19.1 | met |
+| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, schematic | | 9.80 | | 10.01 | | met |
+| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, schematic | | 9.80 | | 10.01 | | missed, gates nothing |
+| Loop locks (`lock_typical`, `lock`) | 1 | loop, model settling and transistor run, schematic | 1 | 1 | 1 | 1 | 1 | met |
+| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, schematic | 15.8 | 4.4 | 17.1 | 13.5 | 1.2 | met |
+| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, schematic | 0.91 | 0.42 | 1.22 | 0.56 | 0.74 | met |
+| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, schematic | 3.76 | (3.32) | (4.35) | (3.11) | (4.83) | met at tt |
+| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, schematic | 0.93 | 1.09 | 2.18 | 2.97 | 2.21 | met |
+| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 5.84 | 4.68 | 6.67 | 4.51 | 6.30 | met |
 | Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 7.55 | 7.67 | 13.50 | 7.02 | 15.12 | met |
 | Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.47 | 1.25 | 1.42 | 1.31 | 1.42 | met |
 | Logic bench around the model (`logic_bench`) | 0 failures | logic, RTL and typical model | 0 | | | | | met |
@@ -121,10 +122,10 @@ The band rows are taken between the vc monitor's own trip points, measured
 in the same run: the low trip and the high release are 0.596 and 1.271 V at
 tt, 0.565 and 1.208 V at ss and ss_cold, and 0.627 and 1.334 V at ff and
 ff_hot. Power is a row at tt only, and the other corners are shown in
-parentheses. Ripple jitter is the peak-to-peak of D - T over the 32
-measured cycles of a noiseless run at 100 steps a cycle, so it is
-deterministic jitter plus the step noise of the edge times. Random jitter
-is an estimate that comes with the noise budget. In the spacing rows every
+parentheses. Ripple jitter comes from a noiseless run at 100 steps a
+cycle, so it is deterministic jitter plus the step noise of the edge times
+(about 1 ps). Random jitter is an estimate that comes with the noise
+budget. In the spacing rows every
 one of the 30 samples at each slow corner must hold.
 
 The loop rows take the specification's two runs at every corner, because
@@ -162,7 +163,27 @@ first-order settling fitted over the held cycles towards the static phase
 error, and the model's is its run with the step less its run without it,
 both from the same preset.
 
-LOOP_TABLE
+| Loop figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band kept by the model's search | 1 | 0 | 2 | 0 | 2 |
+| Settling run (model): preset vc, V | 1.120 | 1.005 | 1.239 | 1.074 | 1.387 |
+| Settling run (model): release to lock flag, us | 0.20 | 0.19 | 0.19 | 0.19 | 0.19 |
+| Settling run (model): vc at lock, V | 0.942 | 0.810 | 1.071 | 0.907 | 1.185 |
+| Transistor run: preset vc, V | 0.945 | 0.811 | 1.075 | 0.912 | 1.187 |
+| Transistor run: tap8 error at the first and last held cycle, ps | -11.5, 4.4 | 15.0, 9.9 | -29.9, -2.9 | 11.4, 15.0 | -42.4, -21.5 |
+| Transistor run: vc change in a cycle per ps of error, uV | 46.8 | 49.6 | 47.8 | 62.6 | 52.9 |
+| Transistor run: right count and correction sign | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| Transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 6.2 | 5.3 | 5.9 | 9.5 | 3.8 |
+| Peak of the step response, transistors / model, ps | 4.72 / 3.88 | 3.85 / 3.17 | 7.05 / 4.87 | 6.02 / 3.29 | 5.30 / 4.29 |
+| First detector event after release is a down pulse (short transistor run) | 1 | 1 | 1 | 1 | 1 |
+
+The transistor run's tap8 error is still settling when the step comes, at
+about 5 % a cycle at four corners, so the spacing error over its last cycles carries a wrap
+gap of 13.3, 10.1, 11.6, 17.1 and -7.3 ps at the five corners. The
+transistors' static phase error is larger than the model's at tt, ff and
+ss_cold (3.2, 4.4 and 5.6 ps in the model bench's step runs), so the loop
+model's detector and pump do not carry the whole offset of the transistor
+detector there.
 
 The project's own rows, from the same run:
 
@@ -173,7 +194,7 @@ The project's own rows, from the same run:
 | Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, schematic | -0.19 | (-0.30) | (0.01) | (-0.57) | (0.44) | met |
 | Cold start at 600 MHz (`cold_start_600`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
 | Lock holds through supply and temperature drift (`drift_hold_600`, `drift_hold_300`) | 1 | model | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| Detector reset pulse (`detector_pulse`) | 150 to 200 ps | detector, schematic | 178.3 | 187.0 | 163.6 | 177.9 | 162.5 | met |
+| Detector reset pulse (`detector_pulse`) | 150 to 200 ps | detector, schematic | 178.3 | 186.9 | 163.5 | 177.8 | 162.5 | met |
 | Pump mismatch, vc 0.5 to 1.3 V (`pump_mismatch`) | at most 5 % | pump, schematic | 2.78 | 2.54 | 3.32 | 4.16 | 2.44 | met |
 | Detector release after ref_pd (`release_delay`) | at most 400 ps, ff and ff_hot | clocks, schematic | (320) | (443) | 249 | (461) | 260 | met |
 | Window sampler, early / late (`window_early`, `window_late`) | 50 to 208 ps | clocks, schematic | 91 / 91 | 135 / 132 | 70 / 68 | 132 / 127 | 73 / 77 | met |
@@ -217,25 +238,26 @@ z, and counts no unknown output.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
-The lock transient is the tt run of the loop bench in the same CI run, up to the step. The
+The lock transient shows both runs of the loop bench at tt in the same CI run: the
+model's settling from the preset start and the transistor run with its step. The
 tuning curves come from `make tuning` on commit c90f41e (tt, schematic),
 whose line equals the one signed off.
 
 ## Status
 
 Every analog block is a transistor subcircuit on the kit's devices. The
-transistor loop locks at 600 MHz in ngspice from a preset start at tt, ss
-and ff_hot, with the control logic acting through d_cosim and the band
-taken from the model's search at that corner. At ff and ss_cold the run
-outlasted the loop bench's time-out in CI, so CI is not green yet (see Open
-items). The loop model
-is fitted from the block benches at each corner and gives the bandwidth,
-lock time, cold start and drift rows there. The logic passes its
-self-checking bench around the model and its reset test in Icarus. Nothing
-is drawn yet, so every transistor figure is from the schematic with
-junction areas and estimated wire loads. The drawn line, the logic's flow,
-the noise budget and the datasheet come later, and their rows stand in
-`signoff/pending`.
+loop locks at 600 MHz at all five corners by the specification's two runs:
+the loop model with the control logic through d_cosim settles from a preset
+start and asserts lock, and the whole transistor deck, started in lock in
+the same band, shows the right count and a correction of the right sign,
+with its static phase error, ripple, power and step response against the
+model. The loop model is fitted from the block benches at each corner and
+gives the bandwidth, lock time, cold start and drift rows there. The logic
+passes its self-checking bench around the model and its reset test in
+Icarus. Nothing is drawn yet, so every transistor figure is from the
+schematic with junction areas and estimated wire loads. The drawn line, the
+logic's flow, the noise budget and the datasheet come later, and their rows
+stand in `signoff/pending`.
 
 ## Tools
 
@@ -247,8 +269,8 @@ verdict, and only `SIGNOFF PASS` is signed off. Python 3 with NumPy,
 Matplotlib and pytest runs the measurements and plots (`requirements.txt`).
 
 Two commands do all the set-up on a fresh machine and run the main job, the
-typical-corner lock run of the transistor loop, which prints its figures and
-writes `doc/plots/lock_tt.png`:
+loop bench at the typical corner (the model's settling and the transistor
+run), which prints its figures and writes `doc/plots/lock_tt.png`:
 
 ```
 make setup loop
@@ -277,36 +299,34 @@ for amplifier tails.
 CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run`
 whole on every configuration in `signoff/` (only `signoff/kotlane.toml` so
 far), and prints `signoff/pending`. On a clean clone with an empty HOME the
-run of commit 0a9ff60 was still in its planted faults 75 minutes after it
-started, over the 60-minute limit, and it fails on the loop bench's
-time-outs at ff and ss_cold (see Open items).
-Per corner or sample, with every core busy, the transistor part of the loop
-bench took about 35 minutes at ss and over 46 at ff and ss_cold, the model bench 5.2 to 6.6 (of which the
-fit from the block benches is about 2.5), the line bench 8.2 to 10.2, the
-pump bench up to 5.6, the detector bench 2.1 to 2.7 and a spacing sample 1.7
-to 3.3 (60 samples, 140 minutes together). The logic bench took 6.2 minutes
-and the reset test a few seconds. The planted faults rerun the line bench
-(decoder), the model bench (pump) at every corner and the logic bench once,
-after every other bench. The loop's corners start only once the line and
-spacing benches have been handed out, so the loop and the faults after it
-set the wall time. `make crossings` took 46 minutes on 3 cores (107
-CPU-minutes), and `make tuning` about 30 minutes on one core of a loaded
-machine.
+run of commit 02411c3 ended in SIGNOFF OPEN, with only the rows of
+`signoff/pending` failing, and passed in 40.7 minutes on 8 cores (224
+CPU-minutes). Its sign-off spent 22.9 minutes on the benches and 17.5 on
+the planted faults, which run after them.
+
+| Bench | Runs | Wall time of each run with every core busy, minutes |
+|---|---|---|
+| loop | 5 | 8.9 to 10.6, of which the transistor runs took 4.3 to 5.0 CPU-minutes |
+| model | 5 | 6.3 to 7.5 |
+| logic | 1 | 6.8 |
+| spacing | 60 | 0.8 to 1.2 (52 together) |
+| pump | 5 | 2.1 to 2.6 |
+| clocks | 5 | 1.8 to 2.5 |
+| line | 5 | 1.7 to 2.3 |
+| detector | 5 | 1.2 to 1.4 |
+| bias | 5 | 0.1 |
+| reset | 1 | under 0.1 |
+| fault decoder_band_swap (line) | 5 | 1.3 to 2.0 |
+| fault lock_without_order_ok (logic) | 1 | 6.7 |
+| fault pump_double_current (model) | 5 | 5.1 to 6.5, over 17.5 minutes |
+
+`make crossings` took 46 minutes on 3 cores (107 CPU-minutes) before the
+block benches were cut, and `make tuning` about 30 minutes on one core of a
+loaded machine.
 
 ## Open items
 
-CI is not green on this commit. In the clean-clone run of 0a9ff60 the loop
-bench ran out of its 50-minute time-out at ff and ss_cold, with every core
-busy, so the loop rows have no value there and the run ends in SIGNOFF
-FAIL. The transistor part alone took about 35 minutes at ss (249 cycles)
-and over 46 minutes at ff (225 cycles). Cutting the step limit from 200 to
-100 steps a cycle did not shorten it much, because once the loop is active
-ngspice's step is set by the edges rather than by the limit. The next step
-is the specification's two runs for a corner that takes over 30 minutes
-(the settling on the model, then ten cycles on transistors started in
-lock), or a cheaper transistor run, and a CI run under 60 minutes.
-
-Everything else that is not met or not built yet stands in
+Everything that is not met or not built yet stands in
 `signoff/pending`, one row a line with its reason, and CI prints it. Beyond
 the drawn line, the logic's flow, the noise budget, the layout fault and the
 datasheet, these are open on the built parts:
@@ -325,7 +345,10 @@ datasheet, these are open on the built parts:
   crossings ran before the pump's cut to 50 uA and the monitor's inner
   pair, and were not repeated since.
 - The static phase error meets its row, but the plan's target of 10 ps is
-  missed at tt (14.8 ps) in the runs that finished (see Results).
+  missed at tt (15.8 ps), ff (17.1 ps) and ss_cold (13.5 ps).
+- CI took about 40 minutes on a clean clone, under the 60-minute limit but
+  over the aim of 30. The planted pump fault reruns the model bench at every
+  corner after all other benches and sets the last 18 minutes.
 - The logic bench ran cfg_clk at 10 MHz for 20 us only, under half a
   watchdog period, and the 400 MHz reference with a 25 MHz cfg_clk of the
   first review was not run.
