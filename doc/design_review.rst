@@ -130,8 +130,9 @@ First review
      - Release is retimed on ``ref_pd`` with a clock-to-output under
        0.4 ns, before the next ``fb_pd`` edge.
      - ``loop`` bench prints ``first_event_dn`` (the detector's first
-       event after release is a down pulse); ``clocks`` bench prints the
-       release delay.
+       event after release is a down pulse, from a short transistor run
+       that starts 150 ps short of T); ``clocks`` bench prints the release
+       delay.
    * - DR-13
      - At ss band 3 reaches about 6 ns, so a 200 MHz reference can lock.
      - minor
@@ -310,8 +311,10 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
    * - FL-8
      - The transistor loop takes its band from a table.
      - moderate
-     - The band comes from the model's search at the corner, and the logic
-       runs in the transistor loop through d_cosim with a preset start.
+     - The band comes from the model's search at the corner. The logic
+       runs through d_cosim in the loop bench's settling run on the model
+       with a preset start, and the transistor run holds its pins in that
+       band.
      - ``loop`` bench at every corner.
    * - FL-9
      - The detector's reset pulse is 221 ps at ss and about 294 ps at ss,

@@ -270,7 +270,9 @@ Matplotlib and pytest runs the measurements and plots (`requirements.txt`).
 
 Two commands do all the set-up on a fresh machine and run the main job, the
 loop bench at the typical corner (the model's settling and the transistor
-run), which prints its figures and writes `doc/plots/lock_tt.png`:
+run), which prints its figures and writes `doc/plots/lock_tt.png`. On a
+fresh clone of commit 9a287fe with an empty HOME it took 8.3 minutes and
+exited 0:
 
 ```
 make setup loop
