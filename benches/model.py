@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kotlane import bench, loop, measure, model
+from kotlane import bench, loop, model
 from kotlane.measure import MeasureError
 
 # RUN LENGTHS
@@ -113,9 +113,7 @@ def model_response(folder, params, band, vhold, fref=loop.FREF):
         wave, cost = model.run(folder / name, params, model.Stimulus(fref, step=step, step_at=step_at),
                                model.Forced(band), cycles, vhold)
         model.costs[name] = cost
-        t = wave["time"]
-        times, errors = model.tap8_errors(model.phase_edges(t, wave["v(theta_ref)"]),
-                                          model.phase_edges(t, wave["v(phase8)"]), period)
+        _, times, errors = model._errors(wave, fref)
         first = int(np.searchsorted(times - period - errors, step_at))
         if first + loop.RESPONSE_CYCLES > errors.size:
             raise MeasureError(f"{name}: {errors.size} cycles do not hold the response after the step")
@@ -138,8 +136,7 @@ def transistor_loop(run_dir, folder, params, fits, band, vdd):
     release_dir = run_dir / "release"
     release_dir.mkdir(exist_ok=True)
     vpreset = figures["settle_vpreset_v"]
-    deck = loop.write_deck(release_dir, band, vpreset, vdd, period, cycles=loop.RELEASE_RUN_CYCLES, step_at=None,
-                           release_edge=loop.PRESET_RELEASE_EDGE)
+    deck = loop.write_deck(release_dir, band, vpreset, vdd, loop.RELEASE_RUN_CYCLES, None, loop.PRESET_RELEASE_EDGE)
     start = model.cpu_seconds()
     bench.simulate(release_dir, deck, "ngspice.log")
     model.costs["release"] = model.cpu_seconds() - start
@@ -149,7 +146,7 @@ def transistor_loop(run_dir, folder, params, fits, band, vdd):
     vhold = loop.preset_vc(fits[band], period, vdd, loop.HOLD_ERROR)
     gain = float(fits[band].line_gain(vhold))
     window = min(params["window_ps"]["early"], params["window_ps"]["late"]) * 1e-12
-    deck = loop.write_deck(run_dir, band, vhold, vdd, period)
+    deck = loop.write_deck(run_dir, band, vhold, vdd, loop.total_cycles(), loop.step_edge(), loop.RELEASE_EDGE)
     start = model.cpu_seconds()
     bench.simulate(run_dir, deck, "ngspice.log")
     model.costs["transistors"] = model.cpu_seconds() - start

@@ -73,13 +73,11 @@ def reference_edges(vdd, cycles, step_at, period=1.0 / FREF, step=STEP):
     return "\n+ ".join(lines)
 
 
-def write_deck(run_dir, band, vpreset, vdd, period=1.0 / FREF, cycles=None, step_at=0, release_edge=RELEASE_EDGE):
-    """Transistor deck started at the preset vc in the band, with the reference and its step
-    (at step_edge() unless given, never when None)."""
+def write_deck(run_dir, band, vpreset, vdd, cycles, step_at, release_edge, period=1.0 / FREF):
+    """Transistor deck started at the preset vc in the band, released after release_edge,
+    with the reference stepped from edge step_at on (never when None)."""
     if band not in range(4):
         raise MeasureError(f"band must be 0 to 3, got {band!r}")
-    cycles = total_cycles() if cycles is None else cycles
-    step_at = step_edge() if step_at == 0 else step_at
     text = DECK.read_text()
     marker = "REFERENCE_EDGES"
     if text.count(marker) != 1:

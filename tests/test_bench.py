@@ -21,14 +21,7 @@ def test_repeated_param_fails():
         bench.set_params(TEMPLATE + ".param band0=0\n", {"band0": 1}, "t.sp")
 
 
-def kit(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("* stand-in\n")
-        monkeypatch.setenv(name, str(tmp_path / name))
-
-
-def test_deck_reads_the_kit_after_its_title(tmp_path, monkeypatch):
-    kit(tmp_path, monkeypatch)
+def test_deck_reads_the_kit_after_its_title(tmp_path, kit):
     deck = bench.write_run_deck(tmp_path, "run.sp", TEMPLATE, 1, "t.sp")
     lines = deck.read_text().splitlines()
     assert lines[0] == "title line"
@@ -37,8 +30,7 @@ def test_deck_reads_the_kit_after_its_title(tmp_path, monkeypatch):
     assert f".include {bench.ROOT / 'spice' / 'vcdl.spice'}" in lines
 
 
-def test_wrong_include_count_fails(tmp_path, monkeypatch):
-    kit(tmp_path, monkeypatch)
+def test_wrong_include_count_fails(tmp_path, kit):
     with pytest.raises(MeasureError, match="expected 2 block includes, found 1"):
         bench.write_run_deck(tmp_path, "run.sp", TEMPLATE, 2, "t.sp")
 

@@ -296,26 +296,19 @@ def test_preset_out_of_the_band_fails():
         loop.preset_vc(LINE, 5e-9, VDD)
 
 
-def test_deck_carries_band_preset_release_and_step(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("* stand-in\n")
-        monkeypatch.setenv(name, str(tmp_path / name))
-    text = loop.write_deck(tmp_path, 2, 1.234, VDD).read_text()
+def test_deck_carries_band_preset_release_and_step(tmp_path, kit):
+    text = loop.write_deck(tmp_path, 2, 1.234, VDD, loop.total_cycles(), loop.step_edge(), loop.RELEASE_EDGE).read_text()
     assert ".param vpreset=1.2340\n" in text
     assert ".param band0=0\n" in text and ".param band1=1\n" in text
     assert f".param ncycles={loop.total_cycles()}\n" in text
     assert f".param trelease={(loop.RELEASE_EDGE + 0.5) * PERIOD:.6e}\n" in text
     assert "REFERENCE_EDGES" not in text and "d_cosim" not in text
     with pytest.raises(MeasureError):
-        loop.write_deck(tmp_path, 4, 1.234, VDD)
+        loop.write_deck(tmp_path, 4, 1.234, VDD, loop.total_cycles(), loop.step_edge(), loop.RELEASE_EDGE)
 
 
-def test_short_deck_has_no_step_and_its_own_release(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("* stand-in\n")
-        monkeypatch.setenv(name, str(tmp_path / name))
-    text = loop.write_deck(tmp_path, 0, 1.0, VDD, cycles=loop.RELEASE_RUN_CYCLES, step_at=None,
-                           release_edge=loop.PRESET_RELEASE_EDGE).read_text()
+def test_short_deck_has_no_step_and_its_own_release(tmp_path, kit):
+    text = loop.write_deck(tmp_path, 0, 1.0, VDD, loop.RELEASE_RUN_CYCLES, None, loop.PRESET_RELEASE_EDGE).read_text()
     assert f".param trelease={(loop.PRESET_RELEASE_EDGE + 0.5) * PERIOD:.6e}\n" in text
     assert loop.PRESET_RELEASE_EDGE + 3 <= loop.RELEASE_RUN_CYCLES
     rises = np.array(text.split("pwl(")[1].split(")")[0].replace("\n+ ", " ").split(), dtype=float).reshape(-1, 2)

@@ -253,22 +253,14 @@ def test_delay_rising_with_vc_fails():
 
 # DECKS
 
-def kit(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("* stand-in\n")
-        monkeypatch.setenv(name, str(tmp_path / name))
-
-
-def test_settling_deck_runs_every_control(tmp_path, monkeypatch):
-    kit(tmp_path, monkeypatch)
+def test_settling_deck_runs_every_control(tmp_path, kit):
     text = bench.write_deck(tmp_path, 0, ["0.7690", "0.8390", "0.9090"], "settle.sp").read_text()
     assert ".param resume=0\n" in text
     assert "foreach control 0.7690 0.8390 0.9090\n" in text
     assert "state_" not in text.split(".control\n")[0]
 
 
-def test_measure_deck_starts_from_its_state(tmp_path, monkeypatch):
-    kit(tmp_path, monkeypatch)
+def test_measure_deck_starts_from_its_state(tmp_path, kit):
     text = bench.write_deck(tmp_path, 1, ["0.8390"], "measure.sp", "state_0.8390.ic").read_text()
     assert ".param resume=1\n" in text
     assert ".param band0=1\n" in text

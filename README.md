@@ -129,9 +129,10 @@ budget. In the spacing rows every
 one of the 30 samples at each slow corner must hold.
 
 The loop rows take the specification's two runs at every corner, because
-the full transistor run from a preset start, about 200 cycles at 8.7
-CPU-seconds a cycle with the logic through d_cosim, took over 40 minutes a
-corner in CI. Each figure names its run.
+the full transistor run from a preset start, about 200 cycles, took over 40
+minutes a corner in the clean-clone CI run of 0a9ff60. A 20-cycle scratch
+run of that deck at tt on an idle machine cost 8.7 CPU-seconds a cycle with
+the logic through d_cosim and 5.2 without it. Each figure names its run.
 
 - The settling run is the model with the logic through d_cosim, fitted at
   the corner, from a preset start in the band that the model's search kept,

@@ -10,4 +10,4 @@ Figures come from `signoff sim` of the loop bench at tt, ss_cold and ff_hot on t
 
 The next clean-clone CI run (100 steps a cycle, 50-minute time-out) still timed out at ff and ss_cold. ss (249 cycles) took about 35 minutes of transistor simulation, and tt, ff_hot and the two that timed out over 40. The step limit barely mattered once the loop was active, because ngspice's step there is set by the edges, so a 30-cycle trial near the start, where the line is still idle, had overstated the gain. Fix, third attempt: every corner now takes the specification's two runs, because the full run cannot fit 30 minutes at any corner under CI load. A 20-cycle trial at tt on an idle machine cost 8.7 CPU-seconds a cycle with the logic through d_cosim and 5.2 without it, so the 200 cycles of the plan need about 30 CPU-minutes before any load. The settling run is the model with the logic through d_cosim, fitted at the corner, from the same preset start 150 ps short of T. The transistor deck now holds the logic's pins at their locked levels through kit buffers and starts 30 ps short of T, which is inside the sampler's window, for 36 reference cycles: release, 14 detector cycles, the 100 ps step and 16 cycles of response. The static phase error is the error at which the pump's charge in a cycle is zero, from a straight line through each cycle's error and vc change, and the model's response is taken against a run of the model without the step from the same preset.
 
-In the clean-clone CI run of 02411c3 the loop bench took 8.9 to 10.6 minutes a corner with every core busy, of which the transistor runs took 4.3 to 5.0 CPU-minutes, and every loop row was met at all five corners (static phase error 1.2 to 17.1 ps, agreement 0.9 to 3.0 %). A first version of the transistor run started 30 ps short of T and released the detector after two cycles. The fitted line then missed the running line by up to 46 ps at ff_hot, so the start left the sampler's window there, and the line bias's own settling from its DC state showed in the ripple figure (5.5 ps at ss). The run now starts at the fitted D = T and releases the detector after six cycles.
+In the clean-clone CI run of 02411c3 the loop bench took 8.9 to 10.6 minutes a corner with every core busy, of which the transistor runs took 4.3 to 5.0 CPU-minutes, and every loop row was met at all five corners (static phase error 1.2 to 17.1 ps, agreement 0.9 to 3.0 %). A first version of the transistor run started 30 ps short of T and released the detector after two cycles. The fitted line then missed the running line by up to 46 ps at ff_hot, so the start left the sampler's window there, and the line bias's own settling from its DC state showed in the ripple figure (5.5 ps at ss). The run now starts at the fitted D = T and releases the detector after six cycles. Moving the release to the sixth cycle first left the seven-cycle release run ending before its own release, so every corner's loop bench stopped with no pd_en edge found; that run now keeps its release after the second cycle.
