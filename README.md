@@ -305,7 +305,10 @@ far), and prints `signoff/pending`. On a clean clone with an empty HOME the
 run of commit 02411c3 ended in SIGNOFF OPEN, with only the rows of
 `signoff/pending` failing, and passed in 40.7 minutes on 8 cores (224
 CPU-minutes). Its sign-off spent 22.9 minutes on the benches and 17.5 on
-the planted faults, which run after them.
+the planted faults, which run after them. After a tidy-up of the loop bench's
+code, the same check on commit 84f6d0d also ended in SIGNOFF OPEN and exited
+0 in 39.4 minutes (220 CPU-minutes), with the same figures in every row of
+the tables here.
 
 | Bench | Runs | Wall time of each run with every core busy, minutes |
 |---|---|---|
