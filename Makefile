@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kotlane.toml
 SIM := build/signoff/kotlane.sim
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: setup test loop line tuning benches crossings behavioural params signoff ci
+.PHONY: setup test loop line tuning benches crossings behavioural params layout layout-plot spacing-tail signoff ci
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -53,8 +54,22 @@ params:
 behavioural:
 	PYTHONPATH=. $(PYTHON) benches/model.py --params model/params_tt.json --run-dir build/behavioural
 
+# Drawn delay line
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vcdl.tcl < /dev/null
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 ci:
 	bash .ci/run
+
+# Picture of the drawn line, from the built GDS with KLayout's Python module
+layout-plot: layout
+	$(PYTHON_EXE) kotlane/plot_layout.py build/gds/vcdl.gds doc/plots/layout_vcdl.png vcdl
+
+# Tap spacing tail: 300 mismatch samples at each slow corner on the extracted line,
+# about 600 CPU-minutes, summarised per corner against the row and its stretch goal
+spacing-tail: layout
+	-$(SIGNOFF) sim $(CONFIG) spacing --corner ss,ss_cold --samples 300 --out build/spacing_tail
+	$(PYTHON) -m kotlane.tail build/spacing_tail/spec/values.csv tap_spacing 12 6 | tee build/spacing_tail/tail.txt

@@ -1,6 +1,13 @@
 kotlane delay line: band table over the monitor's window, fixed current ratio and vc input capacitance
 
 .include spice/vcdl.spice
+.include spice/vcdl_cell.spice
+.include spice/vcdl_bias.spice
+.include spice/ref_rx.spice
+.include spice/tap_buf.spice
+.include spice/pd_buf.spice
+.include spice/vc_mon.spice
+.include spice/cgm_bias.spice
 
 * SUPPLIES AND CONTROLS
 * points sets the samples a band: 2 takes the window's ends, more give the tuning curves.

@@ -17,12 +17,12 @@ VC_STEP = 0.07            # between the three runs
 
 # LINE BANDS
 # Band that holds T/8 at 600 MHz and its delay at the two ends of the monitor's window,
-# from the line bench (line_table.txt) at each corner. The first control voltage is
-# the median vc at D = T of a 30-sample run of this bench.
+# from the line bench (line_table.txt) on the extracted line at each corner. The first
+# control voltage is vc at D = T in this bench's run without mismatch.
 #            band  fast_ps  vc_fast  slow_ps  vc_slow  vc_first
 BANDS = {
-    "ss":      (0,   175.6,   1.207,   244.4,   0.566,   0.839),
-    "ss_cold": (0,   178.9,   1.207,   279.9,   0.566,   0.946),
+    "ss":      (0,   178.0,   1.208,   249.1,   0.565,   0.851),
+    "ss_cold": (0,   180.2,   1.208,   280.2,   0.564,   0.930),
 }
 
 

@@ -20,14 +20,35 @@ def set_params(text, values, deck_name):
     return text
 
 
-def write_run_deck(run_dir, name, text, includes, deck_name):
+def netlist_blocks(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {match.group(1).lower() for match in re.finditer(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I)}
+
+
+def write_run_deck(run_dir, name, text, includes, deck_name, netlist=True):
     """Write the deck with its block includes made absolute and the kit read after its title.
 
-    The netlist carries only the kit cells that the blocks use, so the bench's own drivers
-    and loads come from the kit's library, read after the netlist so that its copies of
-    shared cells stand.
+    A block that the sign-off netlist already defines (a drawn block's extracted view)
+    is taken from there, and the deck's include of its schematic is dropped. Without the
+    netlist every block is read from its schematic. The netlist carries only the kit
+    cells that the blocks use, so the bench's own drivers and loads come from the kit's
+    library, read after the netlist so that its copies of shared cells stand.
     """
-    text, count = re.subn(r"^\.include (spice/\S+)$", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
+    sources = [Path(os.environ["SIGNOFF_HEADER"])]
+    supplied = set()
+    if netlist:
+        sources.append(Path(os.environ["SIGNOFF_NETLIST"]))
+        if not sources[-1].is_file():
+            raise MeasureError(f"sign-off netlist not found: {sources[-1]}")
+        supplied = netlist_blocks(sources[-1].read_text())
+
+    def include(match):
+        block = Path(match.group(1))
+        if block.stem.lower() in supplied:
+            return f"* {block.stem} from the sign-off netlist"
+        return f".include {ROOT / block}"
+
+    text, count = re.subn(r"^\.include (spice/\S+)$", include, text, flags=re.M)
     if count != includes:
         raise MeasureError(f"{deck_name}: expected {includes} block includes, found {count}")
     title, body = text.split("\n", 1)
@@ -35,8 +56,7 @@ def write_run_deck(run_dir, name, text, includes, deck_name):
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not library.is_file():
         raise MeasureError(f"kit cell library not found: {library}")
-    kit = "".join(f".include {path}\n" for path in
-                  (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], library))
+    kit = "".join(f".include {path}\n" for path in (*sources, library))
     deck = Path(run_dir) / name
     deck.write_text(f"{title}\n{kit}{body}")
     return deck

@@ -114,3 +114,26 @@ def figures(table):
     for band in range(BANDS):
         result[f"band{band}_min_ps"], result[f"band{band}_max_ps"] = ranges[band]
     return result
+
+
+# EXTRACTED AGAINST SCHEMATIC
+
+WINDOW_MATCH = 5e-3       # largest difference of a window end between two runs, V
+
+
+def slowdown_pct(extracted, schematic):
+    """Extracted delay over schematic delay, less one, at each band's window ends.
+
+    Returns {(band, "fast" or "slow"): percent}. Both tables must come from the same
+    monitor window, so their ends agree to a few millivolts.
+    """
+    result = {}
+    for band in range(BANDS):
+        for end, pick in (("fast", np.argmax), ("slow", np.argmin)):
+            vc_x, delay_x = extracted[band]
+            vc_s, delay_s = schematic[band]
+            index_x, index_s = pick(vc_x), pick(vc_s)
+            if abs(vc_x[index_x] - vc_s[index_s]) > WINDOW_MATCH:
+                raise TuningError(f"band {band} {end} end at {vc_x[index_x]:g} V against {vc_s[index_s]:g} V")
+            result[(band, end)] = 100.0 * (delay_x[index_x] / delay_s[index_s] - 1.0)
+    return result

@@ -34,17 +34,4 @@ XC22 ld22 vss sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ band 2 step
 XMS23 out bt3 ld23 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load switch, Ron*C under a tenth of the stage delay
 XC23 ld23 vss sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ band 3 step
 
-* WIRING
-cw_mid mid vss 1.0f $ wire estimate
-cw_out out vss 1.0f $ wire estimate
-cw_sp1 sp1 vss 0.5f $ wire estimate
-cw_sn1 sn1 vss 0.5f $ wire estimate
-cw_sp2 sp2 vss 0.5f $ wire estimate
-cw_sn2 sn2 vss 0.5f $ wire estimate
-cw_ld11 ld11 vss 0.5f $ wire estimate
-cw_ld12 ld12 vss 0.5f $ wire estimate
-cw_ld13 ld13 vss 0.5f $ wire estimate
-cw_ld21 ld21 vss 0.5f $ wire estimate
-cw_ld22 ld22 vss 0.5f $ wire estimate
-cw_ld23 ld23 vss 0.5f $ wire estimate
 .ends vcdl_cell

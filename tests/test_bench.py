@@ -41,3 +41,25 @@ def test_failed_simulation_is_refused(tmp_path):
     with pytest.raises(MeasureError, match="ngspice failed"):
         bench.simulate(tmp_path, deck, "bad.log")
     assert (tmp_path / "bad.log").is_file()
+
+
+def test_drawn_block_comes_from_the_netlist(tmp_path, kit):
+    (kit / "SIGNOFF_NETLIST").write_text(".SUBCKT vcdl in n0 vdd vss\n.ends\n.subckt tap_buf in out vdd vss\n.ends\n")
+    text = TEMPLATE + ".include spice/vcdl_cell.spice\n"
+    lines = bench.write_run_deck(tmp_path, "run.sp", text, 2, "t.sp").read_text().splitlines()
+    assert f".include {bench.ROOT / 'spice' / 'vcdl.spice'}" not in lines
+    assert "* vcdl from the sign-off netlist" in lines
+    assert f".include {bench.ROOT / 'spice' / 'vcdl_cell.spice'}" in lines
+
+
+def test_missing_netlist_fails(tmp_path, kit):
+    (kit / "SIGNOFF_NETLIST").unlink()
+    with pytest.raises(MeasureError, match="sign-off netlist not found"):
+        bench.write_run_deck(tmp_path, "run.sp", TEMPLATE, 1, "t.sp")
+
+
+def test_schematic_deck_reads_no_netlist(tmp_path, kit):
+    (kit / "SIGNOFF_NETLIST").write_text(".subckt vcdl in n0 vdd vss\n.ends\n")
+    lines = bench.write_run_deck(tmp_path, "run.sp", TEMPLATE, 1, "t.sp", netlist=False).read_text().splitlines()
+    assert f".include {tmp_path / 'SIGNOFF_NETLIST'}" not in lines
+    assert f".include {bench.ROOT / 'spice' / 'vcdl.spice'}" in lines

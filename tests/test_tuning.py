@@ -9,6 +9,7 @@ from kotlane.tuning import (
     figures,
     overlaps_pct,
     read_table,
+    slowdown_pct,
     table_from_points,
     worst_overlap_pct,
 )
@@ -114,6 +115,39 @@ def test_band_outside_window():
     points[2] = [(0.6, 300.0), (1.3, 200.0), (1.4, 190.0)]
     with pytest.raises(TuningError, match="outside the window"):
         table_from_points(points)
+
+
+# EXTRACTED SLOWDOWN
+# The schematic's band b runs from 100 (b + 1) ps at 1.3 V to twice that at 0.6 V. The
+# extracted line is 10 % slower at its fast ends and 30 % at its slow ends, except band
+# 2, which is 5 % faster at its fast end.
+
+def ends(fast, slow, low=0.6, high=1.3):
+    return table_from_points({band: [(low, slow[band]), (high, fast[band])] for band in range(4)})
+
+
+SCHEMATIC_FAST = [100.0, 200.0, 300.0, 400.0]
+SCHEMATIC_SLOW = [200.0, 400.0, 600.0, 800.0]
+
+
+def test_slowdown_known_ends():
+    fast = [1.1 * delay for delay in SCHEMATIC_FAST]
+    fast[2] = 0.95 * SCHEMATIC_FAST[2]
+    slow = [1.3 * delay for delay in SCHEMATIC_SLOW]
+    result = slowdown_pct(ends(fast, slow), ends(SCHEMATIC_FAST, SCHEMATIC_SLOW))
+    for band in range(4):
+        assert result[(band, "fast")] == pytest.approx(-5.0 if band == 2 else 10.0)
+        assert result[(band, "slow")] == pytest.approx(30.0)
+
+
+def test_slowdown_compares_the_right_order():
+    result = slowdown_pct(ends(SCHEMATIC_FAST, SCHEMATIC_SLOW), ends([110.0, 220.0, 330.0, 440.0], SCHEMATIC_SLOW))
+    assert result[(0, "fast")] == pytest.approx(100.0 * (1 / 1.1 - 1))
+
+
+def test_slowdown_refuses_another_window():
+    with pytest.raises(TuningError, match="band 0 fast end"):
+        slowdown_pct(ends(SCHEMATIC_FAST, SCHEMATIC_SLOW, high=1.25), ends(SCHEMATIC_FAST, SCHEMATIC_SLOW))
 
 
 # LOCK POINTS
