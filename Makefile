@@ -15,7 +15,7 @@ test:
 # Typical-corner loop bench: the model's settling and the transistor run from lock. The
 # plot is drawn whenever the run left its data, and the target then exits with the run's
 # own status.
-loop:
+loop: layout
 	@status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt || status=$$?; \
 	run=$(SIM).loop/spec/loop/tt; \
 	if [ -f $$run/lock.csv ] && [ -f $$run/hold.csv ]; then \
@@ -23,27 +23,27 @@ loop:
 	fi; exit $$status
 
 # Line bench at the window's ends, as sign-off runs it
-line:
+line: layout
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
 
 # Tuning curves: the line bench with eight points a band, about 30 minutes
-tuning:
+tuning: layout
 	@status=0; $(SIGNOFF) sim $(CONFIG) line --corner tt --at points=8 --out build/tuning || status=$$?; \
 	if [ -f build/tuning/spec/line/tt_points_8.0/line_table.txt ]; then \
 	  $(PYTHON) -m kotlane.plot_tuning build/tuning/spec/line/tt_points_8.0/line_table.txt doc/plots/tuning_tt.png || status=1; \
 	fi; exit $$status
 
-benches:
+benches: layout
 	for bench in buffers detector clocks pump bias monitor; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Block benches at the crossings, outside CI. The script rewrites doc/crossings.md.
-crossings:
+crossings: layout
 	SIGNOFF=$(SIGNOFF) bash benches/crossings.sh
 
 # The typical corner's fitted model parameters, which the logic bench runs on. The model
 # bench fits them from the block benches; its own rows do not matter here.
-params:
+params: layout
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/params
 	$(PYTHON) -c 'import json, sys; params = json.load(open(sys.argv[1])); \
 	  stamp = {"generated_by": "make params: kotlane.fit in the model bench, signoff sim at corner tt"}; \
@@ -58,7 +58,7 @@ behavioural:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vcdl.tcl < /dev/null
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
 ci:

@@ -8,10 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "spacing.sp"
 
 FREF = 600e6              # must match the deck
-SETTLE_CYCLES = 6         # a settling run stops at this reference edge, as in the deck
+SETTLE_CYCLES = 8         # a settling run stops at this reference edge, as in the deck
 LEAD = 0.2e-9             # reference delay of a settling run, as in the deck
 MEASURE_CYCLES = 2.75     # to the tap1 edge that closes the wrap, as in the deck
-EDGE = 1                  # rising edge measured in a measure run, from 0 (edge 7 from the start)
+EDGE = 1                  # rising edge measured in a measure run, from 0 (edge 9 from the start)
 STEADY = 0.002            # largest change of line delay from the edge before, share of T
 VC_STEP = 0.07            # between the three runs
 

@@ -72,19 +72,20 @@ set wr_vecnames
 save n0 n8 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 
 * RUNS
-* The bias amplifiers take about seven cycles to settle, and only two edges after that
-* are measured. A settling run (resume = 0) therefore takes 50 steps a period and ends
-* exactly at the rising edge of reference cycle 6, where wrnodev writes every node
-* voltage. A measure run (resume = 1) starts from those voltages through .ic and takes
-* 200 steps a period (25 a cell delay) for 2.75 periods, just past the tap1 edge that
-* closes the wrap of edge 7. The script sets the control voltages and adds the .ic file.
+* The bias amplifiers take seven to nine cycles to settle, longest on the extracted
+* line at ss, and only two edges after that are measured. A settling run (resume = 0)
+* therefore takes 50 steps a period and ends exactly at the rising edge of reference
+* cycle 8, where wrnodev writes every node voltage. A measure run (resume = 1) starts
+* from those voltages through .ic and takes 200 steps a period (25 a cell delay) for
+* 2.75 periods, just past the tap1 edge that closes the wrap of edge 9. The script sets
+* the control voltages and adds the .ic file.
 let tref = 1/600e6
 if resume
   let tstep = tref/200
   let tstop = 2.75*tref
 else
   let tstep = tref/50
-  let tstop = 6*tref + 0.2n
+  let tstop = 8*tref + 0.2n
 end
 foreach control 0.9
   alter vvc dc = $control

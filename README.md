@@ -87,6 +87,56 @@ temperature while locked, and sweeps a phase modulation for the bandwidth.
 The loop bench fits and searches the same way and goes on to the loop's two
 runs in the band that the model's search kept (see Results).
 
+## Drawn line
+
+The line with its coarse band (`vcdl`: d0, c1 to c8, d9, the band decoder
+and the band loads) is drawn by one Magic script, `layout/vcdl.tcl`, with
+the kit's device generators. `make layout` builds `build/gds/vcdl.gds` in
+about a second. The cell is drawn once at a pitch of 12.2 um and placed ten
+times in one row and one orientation, with the decoder's three kit cells and
+a tap cell at the right end. Inside each cell both stages are placed alike:
+the inverter and its three band switches on the signal row, the starving and
+fixed PMOS above in one n-well, the NMOS pair below, and each stage's three
+MIM loads under its own switches. The inverter devices and band switches are
+two fingers around one drain on mid or out, because every femtofarad on
+those nodes costs about 6 ps a cell at ss_cold. vcp and vbp run the length of the row
+on metal2 between vdd shields, vcn and vbn between vss shields, and bt1 to
+bt3 beside the signal row. Every line node has the same bridge to the next
+cell and the same stub to the point where its tap and detector buffers
+connect, where its port is labelled.
+
+The block is 134.0 by 26.5 um; the LVS run of `signoff/vcdl.toml` gives an
+area of 3551 um2, 262 devices and 18 ports matched, and 834.9 fF of
+extracted wiring (Magic, capacitance only). Of that, each line node carries
+2.6 fF and each mid node 2.5 fF; the shields put about 60 fF on each bias
+line.
+
+![Drawn line](doc/plots/layout_vcdl.png)
+
+The picture is drawn from the built GDS by `make layout-plot`
+(`kotlane/plot_layout.py`, KLayout's Python module with the kit's layer
+colours).
+
+`signoff/vcdl.toml` judges the line alone: DRC in the kit's KLayout deck and
+Magic's full rules, LVS, extraction, and the fastest band of the extracted
+line at the five corners, in a bench with its real loads (tap and detector
+buffers, the line bias and the monitor as schematics). The same bench runs
+the line on its schematic and prints the extraction's slowdown of each band
+at both ends of the monitor's window. The extracted line is 14 to 20 %
+slower than its schematic (CI run of 6fca95c):
+
+| Extracted over schematic, fast end / slow end, % | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band 0 | 16.8 / 19.4 | 16.7 / 19.7 | 17.2 / 18.5 | 17.3 / 18.8 | 14.9 / 18.5 |
+| Band 1 | 17.2 / 19.3 | 16.2 / 18.4 | 18.0 / 19.2 | 16.4 / 17.3 | 16.4 / 19.8 |
+| Band 2 | 16.4 / 17.8 | 14.9 / 16.3 | 17.6 / 18.1 | 14.8 / 15.2 | 16.7 / 19.6 |
+| Band 3 | 16.2 / 17.2 | 14.3 / 15.2 | 17.6 / 17.7 | 14.0 / 14.0 | 17.4 / 20.0 |
+
+The schematic here has no wire estimates, which a drawn block loses. In
+`signoff/kotlane.toml` `vcdl` is the listed leaf with its layout, so the
+line, spacing, model and loop benches all run the extracted line, and the
+model is fitted from the extracted line's measured gain at each corner.
+
 ## Results
 
 Every figure below comes from the CI run of `signoff run
