@@ -251,10 +251,12 @@ step. The limits gained two corners from it: ss at 1.71 V and -40 C
        322 ps, under 417 ps, and bands 2 and 3 do not overlap.
      - serious
      - Both line currents are set by a voltage across res_high_po: vc for
-       the controlled one, vdd/2 for the fixed one. A project row holds the
-       fastest band to 185 ps on the schematic, for extraction.
-     - ``line`` bench at all five corners (``delay_fast``,
-       ``delay_slow``, ``band_overlap``, ``delay_fast_schematic``).
+       the controlled one, vdd/2 for the fixed one. A project row held the
+       fastest band to 185 ps on the schematic, for extraction; since the
+       line is drawn it holds the extracted line to the same 185 ps.
+     - ``line`` bench on the extracted line at all five corners
+       (``delay_fast``, ``delay_slow``, ``band_overlap``,
+       ``delay_fast_margin``).
    * - FL-2
      - A supply step from 1.71 to 1.89 V on the locked loop at tt moved the
        line delay by -1.4 % for each 1 % and took vc under the monitor's
@@ -395,3 +397,58 @@ Review of the revision
        model with the logic, and 44 cycles of the transistor deck started
        at the fitted line's D = T, with the 100 ps step.
      - ``loop`` bench wall time in the README.
+
+Findings of the extraction
+--------------------------
+
+The drawn line was extracted by Magic (capacitance only) and put back into
+every line, spacing, model and loop bench. These findings come from the
+first drawn line and from the CI runs on the extracted line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Test or run
+   * - EX-1
+     - The first drawn line reached 191.5 ps a cell in band 0 at ss_cold,
+       over the project's 185 ps, with about 3 fF of wiring on each mid
+       node and line node. At ss_cold each femtofarad there costs about
+       6 ps a cell.
+     - serious
+     - The inverter devices and band switches are drawn as two fingers
+       around one drain on mid or out, and the inverter's columns stay on
+       li. The extracted line now reaches 180.2 ps at ss_cold, 14 to 20 %
+       slower than its schematic in every band.
+     - ``line`` bench of ``signoff/vcdl.toml`` (``delay_fast`` and the
+       slowdown of each band at each corner) and of
+       ``signoff/kotlane.toml`` (``delay_fast_margin``).
+   * - EX-2
+     - Band overlap at ss fell from 13.4 % on the schematic with wire
+       estimates to 11.5 % on the extracted line, against the 10 % row.
+     - moderate
+     - None yet; the margin is recorded. The band loads are sized on the
+       schematic, and the crossing at ss with res and cap low already
+       misses the row on the schematic.
+     - ``line`` bench (``band_overlap``) at all five corners.
+   * - EX-3
+     - A spacing sample at ss moved 3.39 ps between its two measured edges
+       after six cycles of settling, over the bench's 0.2 % of T, so the
+       row was not measured.
+     - moderate
+     - The settling run lasts eight cycles; the bound is unchanged.
+     - ``spacing`` bench, 30 samples at ss and ss_cold.
+   * - EX-4
+     - The model's fit, the band kept by the search and the loop's
+       figures move with the slower line.
+     - minor
+     - The model is fitted from the extracted line at each corner, so the
+       loop is designed from the measured gain; the search keeps the same
+       bands at 600 and 300 MHz as on the schematic, with vc 7 to 84 mV
+       higher at 600 MHz.
+     - ``model`` and ``loop`` benches at all five corners; every loop
+       row holds.

@@ -140,30 +140,33 @@ model is fitted from the extracted line's measured gain at each corner.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` on commit 02411c3, at the five corners of the limits:
+signoff/kotlane.toml` on commit 43fecfe, at the five corners of the limits:
 tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
-kit's high resistor and capacitor corner, ff and ff_hot the low one. Nothing
-is extracted yet. A transistor figure is from the schematic with junction
-areas and estimated wire loads, and a model figure from the loop model
-fitted at that corner from the block benches on the same schematic. The loop
-rows come from two runs at each corner, described below the table.
+kit's high resistor and capacitor corner, ff and ff_hot the low one. The
+line, spacing and loop benches simulate the extracted line (Magic,
+capacitance only) with every other block as its schematic with junction
+areas and estimated wire loads; "extracted line" in the table names that
+netlist. A block bench's figure is from the schematic, and a model figure
+from the loop model fitted at that corner from block benches on the same
+netlists, the extracted line included. The loop rows come from two runs at
+each corner, described below the table.
 
 | Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, schematic | 137.0 | 175.6 | 106.2 | 178.8 | 114.8 | met |
-| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, schematic | 582.6 | 720.2 | 451.0 | 812.6 | 449.8 | met |
-| Adjacent band overlap (`band_overlap`) | at least 10 % | line, schematic | 21.7 | 13.4 | 26.4 | 27.6 | 19.1 | met |
+| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, extracted line | 138.2 | 178.0 | 107.0 | 180.2 | 114.2 | met |
+| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, extracted line | 625.4 | 764.7 | 482.6 | 850.9 | 491.2 | met |
+| Adjacent band overlap (`band_overlap`) | at least 10 % | line, extracted line | 19.1 | 11.5 | 22.7 | 25.1 | 16.6 | met |
 | Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, schematic | | 9.80 | | 10.01 | | met |
 | Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, schematic | | 9.80 | | 10.01 | | missed, gates nothing |
-| Loop locks (`lock_typical`, `lock`) | 1 | loop, model settling and transistor run, schematic | 1 | 1 | 1 | 1 | 1 | met |
-| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, schematic | 15.8 | 4.4 | 17.1 | 13.5 | 1.2 | met |
-| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, schematic | 0.91 | 0.42 | 1.22 | 0.56 | 0.74 | met |
-| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, schematic | 3.76 | (3.32) | (4.35) | (3.11) | (4.83) | met at tt |
-| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, schematic | 0.93 | 1.09 | 2.18 | 2.97 | 2.21 | met |
-| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 5.84 | 4.68 | 6.67 | 4.51 | 6.30 | met |
-| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 7.55 | 7.67 | 13.50 | 7.02 | 15.12 | met |
-| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.47 | 1.25 | 1.42 | 1.31 | 1.42 | met |
+| Loop locks (`lock_typical`, `lock`) | 1 | loop, model settling and transistor run, extracted line | 1 | 1 | 1 | 1 | 1 | met |
+| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 15.6 | 3.5 | 15.3 | 13.3 | 0.4 | met |
+| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.94 | 0.31 | 1.48 | 0.79 | 0.67 | met |
+| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, extracted line | 3.78 | (3.30) | (4.40) | (3.10) | (4.89) | met at tt |
+| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, extracted line | 1.08 | 1.24 | 2.13 | 2.60 | 2.76 | met |
+| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 5.52 | 4.62 | 5.99 | 4.38 | 6.42 | met |
+| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 6.73 | 7.29 | 12.53 | 6.66 | 13.64 | met |
+| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.49 | 1.25 | 1.42 | 1.31 | 1.42 | met |
 | Logic bench around the model (`logic_bench`) | 0 failures | logic, RTL and typical model | 0 | | | | | met |
 | Unknown outputs after reset (`logic_reset`) | 0 | reset, RTL in Icarus | 0 | | | | | met |
 | Random jitter, flow | | | | | | | | not built |
@@ -217,32 +220,33 @@ both from the same preset.
 | Loop figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | Band kept by the model's search | 1 | 0 | 2 | 0 | 2 |
-| Settling run (model): preset vc, V | 1.120 | 1.005 | 1.239 | 1.074 | 1.387 |
+| Settling run (model): preset vc, V | 1.176 | 1.038 | 1.325 | 1.087 | 1.461 |
 | Settling run (model): release to lock flag, us | 0.20 | 0.19 | 0.19 | 0.19 | 0.19 |
-| Settling run (model): vc at lock, V | 0.942 | 0.810 | 1.071 | 0.907 | 1.185 |
-| Transistor run: preset vc, V | 0.945 | 0.811 | 1.075 | 0.912 | 1.187 |
-| Transistor run: tap8 error at the first and last held cycle, ps | -11.5, 4.4 | 15.0, 9.9 | -29.9, -2.9 | 11.4, 15.0 | -42.4, -21.5 |
-| Transistor run: vc change in a cycle per ps of error, uV | 46.8 | 49.6 | 47.8 | 62.6 | 52.9 |
+| Settling run (model): vc at lock, V | 0.988 | 0.836 | 1.141 | 0.914 | 1.269 |
+| Transistor run: preset vc, V | 0.991 | 0.838 | 1.145 | 0.919 | 1.272 |
+| Transistor run: tap8 error at the first and last held cycle, ps | -15.7, 1.5 | 13.7, 9.6 | -32.8, -8.0 | 11.0, 15.3 | -49.7, -26.5 |
+| Transistor run: vc change in a cycle per ps of error, uV | 46.8 | 49.9 | 45.5 | 63.5 | 51.6 |
 | Transistor run: right count and correction sign | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| Transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 6.2 | 5.3 | 5.9 | 9.5 | 3.8 |
-| Peak of the step response, transistors / model, ps | 4.72 / 3.88 | 3.85 / 3.17 | 7.05 / 4.87 | 6.02 / 3.29 | 5.30 / 4.29 |
+| Transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 5.6 | 5.1 | 3.6 | 9.3 | 5.7 |
+| Peak of the step response, transistors / model, ps | 4.64 / 3.65 | 3.13 / 3.08 | 5.45 / 4.45 | 5.53 / 3.16 | 5.89 / 4.27 |
 | First detector event after release is a down pulse (short transistor run) | 1 | 1 | 1 | 1 | 1 |
 
 The transistor run's tap8 error is still settling when the step comes, at
 about 5 % a cycle at four corners, so the spacing error over its last cycles carries a wrap
-gap of 13.3, 10.1, 11.6, 17.1 and -7.3 ps at the five corners. The
-transistors' static phase error is larger than the model's at tt, ff and
-ss_cold (3.2, 4.4 and 5.6 ps in the model bench's step runs), so the loop
-model's detector and pump do not carry the whole offset of the transistor
-detector there.
+gap of 11.4, 9.6, 6.7, 17.0 and -10.6 ps at the five corners. Before the
+line was drawn the transistors' static phase error was larger than the
+model's at tt, ff and ss_cold (3.2, 4.4 and 5.6 ps in the model bench's step
+runs), so the loop model's detector and pump do not carry the whole offset
+of the transistor detector there; the model's figure was not taken again
+on the extracted line.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fastest band, margin for extraction (`delay_fast_schematic`) | at most 185 ps | line, schematic | 137.0 | 175.5 | 106.2 | 178.8 | 114.8 | met |
-| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | model's block measurements, schematic | -0.76 | (-1.02) | (-0.63) | (-1.42) | (-0.10) | missed, pending |
-| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, schematic | -0.19 | (-0.30) | (0.01) | (-0.57) | (0.44) | met |
+| Fastest band, margin for drift (`delay_fast_margin`) | at most 185 ps | line, extracted line | 138.2 | 178.0 | 107.0 | 180.2 | 114.2 | met |
+| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.74 | (-0.99) | (-0.56) | (-1.38) | (-0.07) | missed, pending |
+| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.23 | (-0.29) | (0.07) | (-0.53) | (0.42) | met |
 | Cold start at 600 MHz (`cold_start_600`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
 | Lock holds through supply and temperature drift (`drift_hold_600`, `drift_hold_300`) | 1 | model | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | Detector reset pulse (`detector_pulse`) | 150 to 200 ps | detector, schematic | 178.3 | 186.9 | 163.5 | 177.8 | 162.5 | met |
@@ -264,12 +268,12 @@ Model figures from the same run (model bench):
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Band and vc kept by the search at 600 MHz | 1, 0.942 V | 0, 0.810 V | 2, 1.071 V | 0, 0.907 V | 2, 1.185 V |
-| Band and vc kept by the search at 300 MHz | 3, 0.937 V | 2, 0.726 V | 3, 0.693 V | 2, 0.807 V | 3, 0.700 V |
-| First-order bandwidth estimate at 600 / 300 MHz, MHz | 4.77 / 5.92 | 3.90 / 5.81 | 5.70 / 10.21 | 3.90 / 5.54 | 5.20 / 10.80 |
+| Band and vc kept by the search at 600 MHz | 1, 0.988 V | 0, 0.836 V | 2, 1.141 V | 0, 0.914 V | 2, 1.269 V |
+| Band and vc kept by the search at 300 MHz | 3, 1.027 V | 2, 0.774 V | 3, 0.754 V | 2, 0.836 V | 3, 0.787 V |
+| First-order bandwidth estimate at 600 / 300 MHz, MHz | 4.51 / 5.30 | 3.81 / 5.51 | 5.21 / 9.49 | 3.78 / 5.29 | 5.24 / 9.82 |
 | Cold start to lock at 600 MHz | 0.57 us | 0.40 us | 0.79 us | 0.40 us | 0.79 us |
-| Relative line gain at 208 / 417 ps, per V | 0.62 / 0.77 | 0.57 / 0.76 | 1.03 / 1.16 | 0.63 / 0.99 | 0.89 / 1.02 |
-| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -103 / -72 | -78 / -239 | -722 / -676 | -714 / -875 | 508 / 238 |
+| Relative line gain at 208 / 417 ps, per V | 0.59 / 0.63 | 0.54 / 0.77 | 0.96 / 1.03 | 0.62 / 0.94 | 0.76 / 0.94 |
+| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -5 / 104 | -49 / -185 | -553 / -460 | -586 / -718 | 518 / 344 |
 
 The logic bench runs thirteen cases on the model with the typical corner's
 fitted parameters: lock from reset at 300, 450 and 600 MHz, a 200 MHz
@@ -291,8 +295,10 @@ z, and counts no unknown output.
 
 The lock transient shows both runs of the loop bench at tt in the same CI run: the
 model's settling from the preset start and the transistor run with its step. The
-tuning curves come from `make tuning` on commit c90f41e (tt, schematic),
-whose line equals the one signed off.
+tuning curves come from `make tuning` on commit c90f41e (tt), on the line's
+schematic with its wire estimates before the line was drawn; the extracted
+line is 14 to 20 % slower in every band (see Drawn line), and the sweep was
+not repeated on it.
 
 ## Status
 
@@ -305,18 +311,20 @@ with its static phase error, ripple, power and step response against the
 model. The loop model is fitted from the block benches at each corner and
 gives the bandwidth, lock time, cold start and drift rows there. The logic
 passes its self-checking bench around the model and its reset test in
-Icarus. Nothing is drawn yet, so every transistor figure is from the
-schematic with junction areas and estimated wire loads. The drawn line, the
-logic's flow, the noise budget and the datasheet come later, and their rows
-stand in `signoff/pending`.
+Icarus. The line with its coarse band is drawn, passes DRC and LVS, and
+its extraction runs in every line, spacing, model and loop bench, where
+every other block is its schematic with junction areas and estimated wire
+loads. The logic's flow, the noise budget and the datasheet come later, and
+their rows stand in `signoff/pending`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, with ngspice (with XSPICE and OSDI), OpenVAF, Verilator, Icarus
-Verilog, Yosys and the SKY130 kit under `PDK_ROOT`. `signoff run
-signoff/kotlane.toml` is the project's sign-off. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. Python 3 with NumPy,
+Verilog, Yosys, Magic, KLayout's Python module and the SKY130 kit under
+`PDK_ROOT`. `signoff run signoff/kotlane.toml` (the loop) and `signoff run
+signoff/vcdl.toml` (the drawn line) are the project's sign-off. Each last
+line is the verdict, and only `SIGNOFF PASS` is signed off. Python 3 with NumPy,
 Matplotlib and pytest runs the measurements and plots (`requirements.txt`).
 
 Two commands do all the set-up on a fresh machine and run the main job, the
@@ -335,7 +343,11 @@ The tests of the measurement code:
 make setup test
 ```
 
-Longer runs are make targets outside CI: `make tuning` (the line bench with
+`make layout` builds the drawn line's GDS, and every target that simulates
+the loop's configuration builds it first. `make layout-plot` draws its
+picture. Longer runs are make targets outside CI: `make spacing-tail` (the
+spacing bench with 300 mismatch samples at ss and at ss_cold, summarised
+per corner), `make tuning` (the line bench with
 eight points a band, for the tuning plot) and `make crossings` (each block's
 bench at the crossings of the specification's ranges that the five corners
 leave out, written to `doc/crossings.md`). `make params` refits the typical
@@ -384,11 +396,12 @@ loaded machine.
 
 Everything that is not met or not built yet stands in
 `signoff/pending`, one row a line with its reason, and CI prints it. Beyond
-the drawn line, the logic's flow, the noise budget, the layout fault and the
-datasheet, these are open on the built parts:
+the logic's flow, the noise budget and the datasheet, these are open on the
+built parts:
 
-- The line loses 0.76 % of delay for 1 % more supply at the 600 MHz lock
-  point at tt, against the project's 0.5 % (`supply_sensitivity_600`).
+- The line loses 0.74 % of delay for 1 % more supply at the 600 MHz lock
+  point at tt on the extracted line, against the project's 0.5 %
+  (`supply_sensitivity_600`).
   The model's drift rows hold the lock with it at every corner, because the
   search keeps a band only with vc inside the inner trip pair.
 - A vc_low that comes after the search window moves the search on in the
@@ -401,7 +414,11 @@ datasheet, these are open on the built parts:
   crossings ran before the pump's cut to 50 uA and the monitor's inner
   pair, and were not repeated since.
 - The static phase error meets its row, but the plan's target of 10 ps is
-  missed at tt (15.8 ps), ff (17.1 ps) and ss_cold (13.5 ps).
+  missed at tt (15.6 ps), ff (15.3 ps) and ss_cold (13.3 ps).
+- Band overlap on the extracted line is 11.5 % at ss against the row's
+  10 %, down from 13.4 % on the schematic with its wire estimates.
+- The crossings (`doc/crossings.md`) ran on the schematic before the line
+  was drawn and were not repeated on the extracted line.
 - CI took about 40 minutes on a clean clone, under the 60-minute limit but
   over the aim of 30. The planted pump fault reruns the model bench at every
   corner after all other benches and sets the last 18 minutes.
