@@ -157,8 +157,8 @@ each corner, described below the table.
 | Fastest band cell delay (`delay_fast`) | at most 208 ps | line, extracted line | 138.2 | 178.0 | 107.0 | 180.2 | 114.2 | met |
 | Slowest band cell delay (`delay_slow`) | at least 417 ps | line, extracted line | 625.4 | 764.7 | 482.6 | 850.9 | 491.2 | met |
 | Adjacent band overlap (`band_overlap`) | at least 10 % | line, extracted line | 19.1 | 11.5 | 22.7 | 25.1 | 16.6 | met |
-| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, schematic | | 9.80 | | 10.01 | | met |
-| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, schematic | | 9.80 | | 10.01 | | missed, gates nothing |
+| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, extracted line | | 10.96 | | 10.41 | | met |
+| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, extracted line | | 10.96 | | 10.41 | | missed, gates nothing |
 | Loop locks (`lock_typical`, `lock`) | 1 | loop, model settling and transistor run, extracted line | 1 | 1 | 1 | 1 | 1 | met |
 | Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 15.6 | 3.5 | 15.3 | 13.3 | 0.4 | met |
 | Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.94 | 0.31 | 1.48 | 0.79 | 0.67 | met |
@@ -180,6 +180,23 @@ cycle, so it is deterministic jitter plus the step noise of the edge times
 (about 1 ps). Random jitter is an estimate that comes with the noise
 budget. In the spacing rows every
 one of the 30 samples at each slow corner must hold.
+
+The spacing bench runs the extracted line open loop with its tap and
+detector buffers at 600 MHz, sets vc for D = T by interpolation from three
+short transients, and takes the worst adjacent spacing, the wrap gap from
+tap8 to the next tap1 included. The loop bench gives the same error closed
+loop, without mismatch, where the wrap gap carries the static phase error:
+
+| Spacing error at 600 MHz, extracted line | ss | ss_cold |
+|---|---|---|
+| Open loop, 30 mismatch samples: worst / mean / sigma, % | 10.96 / 5.20 / 1.91 | 10.41 / 5.09 / 1.94 |
+| Samples over the 6 % stretch goal | 6 of 30 | 6 of 30 |
+| Closed loop, no mismatch (loop bench), % | 5.1 | 9.3 |
+| Static phase error (loop bench), ps | 3.5 | 13.3 |
+
+`make spacing-tail` runs the same bench with 300 samples at each slow
+corner and summarises them with `kotlane/tail.py`. It was not run to its
+end on the extracted line, so the tail is not recorded yet.
 
 The loop rows take the specification's two runs at every corner, because
 the full transistor run from a preset start, about 200 cycles, took over 40
@@ -432,9 +449,10 @@ built parts:
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits; `kotlane.spice` is the analog top and `vcdl.spice` the line |
 | `rtl/` | the control logic `kotlane_ctrl`, one SystemVerilog module a file |
+| `layout/` | the Magic script that draws the line; the GDS and extraction are built under `build/` and never committed |
 | `model/` | the loop model's Verilog-A line and reference clock, its deck template, the d_cosim wrapper of the logic and the fitted typical parameters |
 | `benches/` | ngspice testbenches, the model, logic and reset benches, the block measurements of the fit (`benches/fit/`), and the crossings configuration and script |
 | `kotlane/` | measurement, fit, model and plotting code |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations (`kotlane.toml`, the loop; `vcdl.toml`, the drawn line), the locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written here and `tests/faults/` the planted faults |
 | `doc/` | design review, design failures, the crossings note and plots |
