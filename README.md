@@ -348,7 +348,9 @@ Two commands do all the set-up on a fresh machine and run the main job, the
 loop bench at the typical corner (the model's settling and the transistor
 run), which prints its figures and writes `doc/plots/lock_tt.png`. On a
 fresh clone of commit 9a287fe with an empty HOME it took 8.3 minutes and
-exited 0:
+exited 0. The target now builds the drawn line's GDS first, because the
+loop simulates its extraction; that path was not tried again on a fresh
+clone.
 
 ```
 make setup loop
@@ -378,32 +380,38 @@ scratch ngspice run of one W=0.35, L=20 resistor at ff read 125.20 kOhm at
 -40 C and 125.17 kOhm at 125 C. The line bias uses it only in ratios and
 for amplifier tails.
 
-CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run`
-whole on every configuration in `signoff/` (only `signoff/kotlane.toml` so
-far), and prints `signoff/pending`. On a clean clone with an empty HOME the
-run of commit 02411c3 ended in SIGNOFF OPEN, with only the rows of
-`signoff/pending` failing, and passed in 40.7 minutes on 8 cores (224
-CPU-minutes). Its sign-off spent 22.9 minutes on the benches and 17.5 on
-the planted faults, which run after them. After a tidy-up of the loop bench's
-code, the same check on commit 84f6d0d also ended in SIGNOFF OPEN and exited
-0 in 39.4 minutes (220 CPU-minutes), with the same figures in every row of
-the tables here.
+CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout,
+then runs `signoff run` whole on both configurations in `signoff/` at once,
+and prints `signoff/pending`. On a clean clone with an empty HOME the run of
+commit 43fecfe ended in SIGNOFF PASS for the drawn line and SIGNOFF OPEN for
+the loop, with only the rows of `signoff/pending` failing, and passed in
+59.7 minutes on 8 cores (342 CPU-minutes). The loop's sign-off spent about
+37 minutes on the benches and 22 on the planted faults, which run one after
+another after them; the drawn line's took about 11 minutes beside it. Short
+scratch runs of the spacing bench shared the machine during that run (about
+15 CPU-minutes in all), as they did during the run of 6fca95c before it
+(54.3 minutes, 281 CPU-minutes, which failed only on one unsettled spacing
+sample). A run with the drawn line's sign-off at a lower priority timed out
+on its line bench and was stopped.
 
 | Bench | Runs | Wall time of each run with every core busy, minutes |
 |---|---|---|
-| loop | 5 | 8.9 to 10.6, of which the transistor runs took 4.3 to 5.0 CPU-minutes |
-| model | 5 | 6.3 to 7.5 |
+| loop | 5 | 10.6 to 14.5, of which the transistor runs took 5.1 to 7.0 CPU-minutes |
+| model | 5 | 8.1 to 9.7 |
 | logic | 1 | 6.8 |
-| spacing | 60 | 0.8 to 1.2 (52 together) |
+| spacing | 60 | 1.4 to 3.6 (121 together) |
+| line | 5 | 4.8 to 7.3 |
 | pump | 5 | 2.1 to 2.6 |
-| clocks | 5 | 1.8 to 2.5 |
-| line | 5 | 1.7 to 2.3 |
+| clocks | 5 | 1.2 to 1.8 |
 | detector | 5 | 1.2 to 1.4 |
 | bias | 5 | 0.1 |
 | reset | 1 | under 0.1 |
-| fault decoder_band_swap (line) | 5 | 1.3 to 2.0 |
-| fault lock_without_order_ok (logic) | 1 | 6.7 |
-| fault pump_double_current (model) | 5 | 5.1 to 6.5, over 17.5 minutes |
+| line of `signoff/vcdl.toml` (extracted and schematic) | 5 | 7.8 to 10.2 |
+| DRC, LVS and extraction of the drawn line | 1 | under 0.5 |
+| fault decoder_band_swap (line) | 5 | 2.0 to 2.8 |
+| fault lock_without_order_ok (logic) | 1 | 6.1 |
+| fault pump_double_current (model) | 5 | 6.8 to 8.4 |
+| fault layout_load_open (LVS of the drawn line) | 1 | under 0.2 |
 
 `make crossings` took 46 minutes on 3 cores (107 CPU-minutes) before the
 block benches were cut, and `make tuning` about 30 minutes on one core of a
@@ -436,9 +444,11 @@ built parts:
   10 %, down from 13.4 % on the schematic with its wire estimates.
 - The crossings (`doc/crossings.md`) ran on the schematic before the line
   was drawn and were not repeated on the extracted line.
-- CI took about 40 minutes on a clean clone, under the 60-minute limit but
-  over the aim of 30. The planted pump fault reruns the model bench at every
-  corner after all other benches and sets the last 18 minutes.
+- CI took 59.7 minutes on a clean clone, just under the 60-minute limit
+  and far over the aim of 30. The extracted line made the line, spacing and
+  loop benches slower than on the schematic, and the spacing bench's longer
+  settling added more. The planted faults still run one after another after
+  every bench (22 minutes).
 - The logic bench ran cfg_clk at 10 MHz for 20 us only, under half a
   watchdog period, and the 400 MHz reference with a 25 MHz cfg_clk of the
   first review was not run.
