@@ -449,6 +449,9 @@ built parts:
   loop benches slower than on the schematic, and the spacing bench's longer
   settling added more. The planted faults still run one after another after
   every bench (22 minutes).
+- The logic bench's typical parameters (`model/params_tt.json`) were
+  fitted on the schematic line before it was drawn and were not refitted on
+  the extracted line with `make params`.
 - The logic bench ran cfg_clk at 10 MHz for 20 us only, under half a
   watchdog period, and the 400 MHz reference with a 25 MHz cfg_clk of the
   first review was not run.
