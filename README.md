@@ -99,17 +99,19 @@ the inverter and its three band switches on the signal row, the starving and
 fixed PMOS above in one n-well, the NMOS pair below, and each stage's three
 MIM loads under its own switches. The inverter devices and band switches are
 two fingers around one drain on mid or out, because every femtofarad on
-those nodes costs about 6 ps a cell at ss_cold. vcp and vbp run the length of the row
+those nodes costs about 6 ps a cell at ss_cold (scratch runs of the line
+bench on earlier extractions of the drawn line). vcp and vbp run the length of the row
 on metal2 between vdd shields, vcn and vbn between vss shields, and bt1 to
 bt3 beside the signal row. Every line node has the same bridge to the next
 cell and the same stub to the point where its tap and detector buffers
 connect, where its port is labelled.
 
-The block is 134.0 by 26.5 um; the LVS run of `signoff/vcdl.toml` gives an
-area of 3551 um2, 262 devices and 18 ports matched, and 834.9 fF of
-extracted wiring (Magic, capacitance only). Of that, each line node carries
-2.6 fF and each mid node 2.5 fF; the shields put about 60 fF on each bias
-line.
+The block is 134.0 by 26.5 um; the LVS run of `signoff/vcdl.toml` in the CI
+run of 43fecfe gives an area of 3551 um2 with 262 devices and 18 ports
+matched, and a `--only drc,lvs,pex` run on the same layout gave 834.9 fF of
+extracted wiring (Magic, capacitance only). Summed per net from that
+extraction, each line node carries 2.6 fF and each mid node 2.5 fF, and
+the shields put about 60 fF on each bias line.
 
 ![Drawn line](doc/plots/layout_vcdl.png)
 
