@@ -107,8 +107,8 @@ cell and the same stub to the point where its tap and detector buffers
 connect, where its port is labelled.
 
 The block is 134.0 by 26.5 um; the LVS run of `signoff/vcdl.toml` in the CI
-run of 43fecfe gives an area of 3551 um2 with 262 devices and 18 ports
-matched, and a `--only drc,lvs,pex` run on the same layout gave 834.9 fF of
+run of 43fecfe gives an area of 3551 um2, and a `--only drc,lvs,pex` run on
+the same layout matched 262 devices and 18 ports and gave 834.9 fF of
 extracted wiring (Magic, capacitance only). Summed per net from that
 extraction, each line node carries 2.6 fF and each mid node 2.5 fF, and
 the shields put about 60 fF on each bias line.
