@@ -1,3 +1,4 @@
+import copy
 import os
 import re
 import subprocess
@@ -11,6 +12,7 @@ from kotlane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic_tb.sv"
+WATCHDOG_BENCH = ROOT / "benches" / "watchdog_tb.sv"
 RTL = ROOT / "rtl"
 PARAMS = ROOT / "model" / "params_tt.json"
 
@@ -22,10 +24,18 @@ DRIFT_SUPPLY = 0.05
 DRIFT_TEMP = 40.0
 ABOVE_MARGIN = 0.05       # V above the high trip for the above-range reference
 ABOVE_LIMIT = 1500 * MHZ
+# The band-edge case moves both inner trips inwards by this much, about two sigma of the
+# low trip's mismatch (9.4 mV), because the typical tables leave no gap between the bands'
+# inner ranges.
+TRIP_MISMATCH = 0.020
 
-# Reference frequency of each select code of the bench; code 5 is set from the fit
+# Reference frequency of each select code of the bench; codes 5 and 6 are set from the fit
 SELECT = {0: 0.0, 1: 200 * MHZ, 2: 300 * MHZ, 3: 450 * MHZ, 4: 600 * MHZ}
 ABOVE_CODE = 5
+EDGE_CODE = 6
+
+# Skew of every synchroniser in the benches (see rtl/sync.sv)
+DEFINES = ["KOTLANE_SYNC_SKEW"]
 
 
 @dataclass(frozen=True)
@@ -36,6 +46,7 @@ class Case:
     stop_cfg_cycles: int   # simulation limit; the bench ends the run earlier when done
     fastest: float         # highest reference of the case, sets the time step
     band_at: float = 0.0   # reference whose band the search rules give for the bench to check
+    edge: bool = False     # band-edge reference, with the inner trips moved by TRIP_MISMATCH
 
 
 CASES = (
@@ -48,11 +59,17 @@ CASES = (
     Case("step_300_600", 6, 100, 1200, 600 * MHZ, 600 * MHZ),
     Case("forced_2t", 7, 100, 1200, 600 * MHZ),
     Case("restarts", 8, 200, 30000, 300 * MHZ, 300 * MHZ),
-    Case("watchdog_10", 9, 10, 300, 600 * MHZ, 600 * MHZ),
-    Case("watchdog_200", 10, 200, 2600, 600 * MHZ, 600 * MHZ),
+    Case("band_edge", 9, 100, 800, 0.0, edge=True),
+    Case("ctrl_writes", 10, 200, 12000, 450 * MHZ),
     Case("drift_300", 11, 100, 1200, 300 * MHZ, 300 * MHZ),
     Case("drift_600", 12, 100, 1200, 600 * MHZ, 600 * MHZ),
+    Case("vc_low_late", 13, 100, 600, 600 * MHZ, 600 * MHZ),
+    Case("relock_low", 14, 100, 1000, 600 * MHZ, 600 * MHZ),
 )
+
+# Watchdog cases on the RTL alone: cfg_clk in MHz and whether the reference stops
+WATCHDOG_CASES = (("watchdog_10_running", 10, 0), ("watchdog_10_stopped", 10, 1),
+                  ("watchdog_200_running", 200, 0), ("watchdog_200_stopped", 200, 1))
 
 
 class LogicError(Exception):
@@ -191,6 +208,43 @@ def above_range_frequency(params):
     raise LogicError(f"band 0 reaches every reference up to {ABOVE_LIMIT / MHZ:g} MHz below the high trip")
 
 
+def kept_band(params, fref):
+    """Band that the model's search rules keep, from either form of model.search_band."""
+    found = model.search_band(params, fref)
+    return found.band if hasattr(found, "band") else found[0]
+
+
+def narrowed(params, shift=TRIP_MISMATCH):
+    """Parameters with both inner trips and their releases moved inwards by shift."""
+    result = copy.deepcopy(params)
+    trips = result["trips_v"]
+    for key in ("in_low", "in_low_release"):
+        trips[key] += shift
+    for key in ("in_high", "in_high_release"):
+        trips[key] -= shift
+    return result
+
+
+def edge_reference(params):
+    """Middle of the widest gap between one band's inner range and the next slower band's."""
+    fits = model.fit_bands(params)
+    trips = params["trips_v"]
+    gaps = []
+    for band in range(len(fits) - 1):
+        slow_end = 1.0 / float(fits[band].line_delay(trips["in_low"]))
+        fast_end = 1.0 / float(fits[band + 1].line_delay(trips["in_high"]))
+        if slow_end > fast_end:
+            gaps.append((slow_end / fast_end, (slow_end * fast_end) ** 0.5, band))
+    if not gaps:
+        raise LogicError("the bands' inner ranges overlap everywhere: no band-edge reference")
+    _, fref, band = max(gaps)
+    for other, fit in enumerate(fits):
+        vc = fit.lock_vc(1.0 / fref, params["vdd"])
+        if vc is not None and trips["in_low"] <= vc <= trips["in_high"]:
+            raise LogicError(f"band {other} holds {fref / MHZ:.1f} MHz inside the inner pair")
+    return fref, band + 1
+
+
 def tables_text(params):
     """The model's tables with a coarser edge step, which the logic's flags do not need finer."""
     text = model.tables_text(params, model.fit_bands(params))
@@ -216,8 +270,13 @@ wrdata logic.txt v(vc) v(delay) v(freq_ref) v(band0) v(band1) v(park_a) v(lock_m
 
 
 def write_case(run_dir, params, case, library, select):
-    fastest = case.fastest or select[ABOVE_CODE]
-    band = model.search_band(params, case.band_at)[0] if case.band_at else 0
+    if case.edge:
+        params = narrowed(params)
+        fastest = band_at = select[EDGE_CODE]
+    else:
+        fastest = case.fastest or select[ABOVE_CODE]
+        band_at = case.band_at
+    band = kept_band(params, band_at) if band_at else 0
     stop = case.stop_cfg_cycles / (case.cfg_mhz * MHZ)
     deck = model.write_deck(run_dir, params, Reference(select, fastest),
                             BenchPins(library, case.number, band, case.cfg_mhz * MHZ), stop * fastest, 0.0)
@@ -244,7 +303,8 @@ def build(run_dir):
     wrapper = folder / "logic_tb.v"
     wrapper.unlink(missing_ok=True)
     wrapper.symlink_to(BENCH)
-    (folder / "options.vc").write_text("--top-module logic_tb\n--build-jobs 1\n")
+    defines = "".join(f"-D{name}\n" for name in DEFINES)
+    (folder / "options.vc").write_text(f"--top-module logic_tb\n--build-jobs 1\n{defines}")
     # vlnggen looks for --timing among its own arguments, not in the options file.
     command = ["ngspice", "--", "vlnggen", "--timing", "-f", "options.vc", wrapper.name, *map(str, sources)]
     try:
@@ -256,6 +316,35 @@ def build(run_dir):
     if result.returncode != 0 or not library.is_file():
         raise LogicError(f"vlnggen did not build the bench (see {folder / 'vlnggen.log'})")
     return library
+
+
+def run_watchdog(run_dir):
+    """The watchdog cases in Icarus, without the loop model; yields (name, verdict, cpu seconds)."""
+    folder = run_dir / "watchdog"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted(RTL.glob("*.sv"))
+    if not WATCHDOG_BENCH.is_file():
+        raise LogicError(f"no {WATCHDOG_BENCH.name}")
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", *(f"-D{name}" for name in DEFINES),
+               "-o", "watchdog.vvp", str(WATCHDOG_BENCH), *map(str, sources)]
+    output = tool(command, folder, "iverilog.log")
+    if re.search(r"\b(error|sorry)\b", output, re.I):
+        raise LogicError(f"iverilog reported: {output.strip()[:400]}")
+    for name, cfg_mhz, stop in WATCHDOG_CASES:
+        start = model.cpu_seconds()
+        log = tool(["vvp", "-n", "watchdog.vvp", f"+cfg_mhz={cfg_mhz}", f"+stop={stop}"], folder, f"{name}.log")
+        yield name, parse_log(log, name), model.cpu_seconds() - start
+
+
+def tool(command, folder, log):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise LogicError(f"{command[0]} not found: {error}") from None
+    (folder / log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LogicError(f"{command[0]} exited {result.returncode} (see {folder / log})")
+    return result.stdout + result.stderr
 
 
 def run_case(run_dir, params, case, library, select):
@@ -279,8 +368,11 @@ def run_case(run_dir, params, case, library, select):
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="kotlane_logic_")).resolve()
     params = model.load_params(PARAMS)
-    select = {**SELECT, ABOVE_CODE: above_range_frequency(params)}
+    edge, edge_band = edge_reference(narrowed(params))
+    select = {**SELECT, ABOVE_CODE: above_range_frequency(params), EDGE_CODE: edge}
     print(f"above_range_mhz = {select[ABOVE_CODE] / MHZ:g}")
+    print(f"band_edge_mhz = {edge / MHZ:.2f}")
+    print(f"band_edge_band = {edge_band}")
 
     start = model.cpu_seconds()
     model.compile_models(run_dir)
@@ -288,14 +380,19 @@ def main():
     print(f"build_cpu_s = {model.cpu_seconds() - start:.1f}")
 
     failures = []
-    for case in CASES:
-        verdict, cost = run_case(run_dir, params, case, library, select)
-        print(f"case_{case.name} = {int(verdict.passed)}")
+
+    def report(name, verdict, cost):
+        print(f"case_{name} = {int(verdict.passed)}")
         for key, value in verdict.notes.items():
-            print(f"{case.name}_{key} = {value}")
-        print(f"{case.name}_cpu_s = {cost:.1f}")
+            print(f"{name}_{key} = {value}")
+        print(f"{name}_cpu_s = {cost:.1f}")
         if not verdict.passed:
-            failures.append(f"{case.name}: {verdict.reason}")
+            failures.append(f"{name}: {verdict.reason}")
+
+    for case in CASES:
+        report(case.name, *run_case(run_dir, params, case, library, select))
+    for name, verdict, cost in run_watchdog(run_dir):
+        report(name, verdict, cost)
     print(f"cpu_s = {model.cpu_seconds() - start:.1f}")
     print(f"failures = {len(failures)}")
     for line in failures:

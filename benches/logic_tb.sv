@@ -12,10 +12,12 @@ module logic_tb (
   localparam logic [2:0] REF_450     = 3'd3;
   localparam logic [2:0] REF_600     = 3'd4;
   localparam logic [2:0] REF_ABOVE   = 3'd5;   // beyond band 0 of the fitted line
+  localparam logic [2:0] REF_EDGE    = 3'd6;   // between two bands' inner ranges
 
   // REGISTERS
-  localparam logic [1:0] CTRL   = 2'd0;
-  localparam logic [1:0] STATUS = 2'd1;
+  localparam logic [1:0] CTRL    = 2'd0;
+  localparam logic [1:0] STATUS  = 2'd1;
+  localparam logic [1:0] LOCKCFG = 2'd2;
 
   // LIMITS
   // Lock within 3 us, in control cycles of each reference
@@ -30,6 +32,11 @@ module logic_tb (
   localparam int RESTARTS = 20;
   localparam int RESTART_SPAN = 400;      // cfg_clk cycles, random delay before each write
   localparam int DRIFT_CYCLES = 450;      // cfg_clk cycles at 100 MHz, one 4 us drift period
+  localparam int CTRL_WRITES = 20;
+  localparam int CTRL_SPAN = 200;         // cfg_clk cycles, random delay before each write
+  localparam int FORCE_LIMIT = 16;        // control cycles from a forcing write to band 3
+  localparam int WINDOW = 16;             // control cycles of the search window at reset
+  localparam int LATE_CYCLES = 6;         // control cycles of the late vc_low
 
   // PINS
   logic       clk_ctl, cfg_clk;
@@ -46,6 +53,7 @@ module logic_tb (
   logic [7:0] cfg_wdata = 8'h00;
   logic [2:0] ref_select = REF_STOPPED;
   logic       drift = 1'b0;
+  logic       vc_low_forced = 1'b0;   // monitor flag overridden by the bench
   logic       done = 1'b0;
   logic       pass = 1'b0;
 
@@ -56,7 +64,8 @@ module logic_tb (
   assign dout = {pass, done, drift, ref_select, fail, lock, pd_en, park, band};
 
   kotlane_ctrl dut (
-    .clk_ctl, .rst_n, .early, .late, .order_ok, .vc_low, .vc_high, .vc_in_low, .vc_in_high,
+    .clk_ctl, .rst_n, .early, .late, .order_ok, .vc_low(vc_low || vc_low_forced), .vc_high,
+    .vc_in_low, .vc_in_high,
     .band, .park, .pd_en, .lock, .fail,
     .cfg_clk, .cfg_we, .cfg_addr, .cfg_wdata, .cfg_rdata
   );
@@ -326,13 +335,17 @@ module logic_tb (
     int cycles;
     int order_low;
     logic [7:0] status;
+    logic [7:0] data;
     start(REF_300);
     expect_lock("lock_ctl_cycles", LOCK_300, locked);
     if (!locked)
       return;
     write_reg(CTRL, 8'h3D);   // band 3 forced, preset start
     write_reg(CTRL, 8'h3F);   // and restart, which keeps vc
-    repeat (4) @(posedge clk_ctl);
+    data = 8'h02;
+    for (cycles = 0; cycles < HOLD && data[1]; cycles++)
+      read_reg(CTRL, data);
+    repeat (2) @(posedge clk_ctl);
     expect_lock("forced_lock_ctl_cycles", LOCK_300, locked);
     check(band == 2'd3 && !park, $sformatf("band %0d park %b at 300 MHz (band 3 released expected)", band, park));
     if (!locked)
@@ -424,18 +437,6 @@ module logic_tb (
       hold_lock();
   endtask
 
-  task automatic no_false_loss(input int cfg_cycles);
-    bit locked;
-    start(REF_600);
-    expect_lock("lock_ctl_cycles", LOCK_600, locked);
-    if (!locked)
-      return;
-    watch_cfg(cfg_cycles);
-    check(seen(REF_LOST) == 0, $sformatf("ref_lost read in %0d cfg_clk cycles", seen(REF_LOST)));
-    check(seen(LOCK_DROP) == 0 && lock, "lock dropped with the reference running");
-    check(seen(LOL) == 0, "lol set with the reference running");
-  endtask
-
   task automatic drift_case(input logic [2:0] reference, input int limit);
     bit locked;
     start(reference);
@@ -450,6 +451,166 @@ module logic_tb (
     check(seen(LOCK_DROP) == 0 && lock, "lock dropped during the drift");
     check(seen(LOL) == 0, "lol set during the drift");
     check(seen(OUTSIDE) == 0, "vc outside the outer window during the drift");
+  endtask
+
+  // Only one band holds this reference, and only outside the inner pair.
+  task automatic band_edge();
+    bit locked;
+    logic [7:0] status;
+    start(REF_EDGE);
+    expect_lock("lock_ctl_cycles", SEARCH_LIMIT, locked);
+    if (!locked)
+      return;
+    hold_lock();
+    read_reg(STATUS, status);
+    note("status", int'(status));
+    check(status[7], $sformatf("STATUS %h without margin_low at the band edge", status));
+  endtask
+
+  // A restart with band 3 forced and preset, written at a random point of a search. From
+  // the control edge that takes the restart on, the line must be released in band 3.
+  task automatic ctrl_writes();
+    bit locked;
+    bit taken;
+    int delay;
+    int cycles;
+    int starts = 0;
+    logic [2:0] lock_field;
+    logic [2:0] loss_field;
+    logic [7:0] status;
+    logic [7:0] lockcfg;
+    logic [7:0] data;
+    start(REF_450);
+    expect_lock("lock_ctl_cycles", LOCK_450, locked);
+    if (!locked)
+      return;
+
+    for (int write = 0; write < CTRL_WRITES; write++) begin
+      write_reg(CTRL, 8'h03);
+      data = 8'h02;
+      for (cycles = 0; cycles < CTRL_SPAN && data[1]; cycles++)
+        read_reg(CTRL, data);
+      check(data == 8'h01, $sformatf("write %0d: CTRL %h after the restart (01 expected)", write, data));
+      draw(CTRL_SPAN, delay);
+      repeat (delay) @(negedge cfg_clk);
+      write_reg(CTRL, 8'h3F);
+
+      // LOCKCFG flips every bit of both fields, and the control domain must never hold a mix.
+      lock_field = write % 2 == 0 ? 3'd4 : 3'd3;
+      loss_field = write % 2 == 0 ? 3'd5 : 3'd2;
+      write_reg(LOCKCFG, {2'b00, loss_field, lock_field});
+
+      // Sampled on the falling edge, clear of the control domain's own updates
+      taken = 1'b0;
+      for (cycles = 0; cycles < FORCE_LIMIT; cycles++) begin
+        @(negedge clk_ctl);
+        if (taken)
+          check(band == 2'd3 && !park && pd_en,
+                $sformatf("write %0d after %0d cfg_clk cycles: band %0d park %b pd_en %b after the restart",
+                          write, delay, band, park, pd_en));
+        taken = taken || dut.restart;
+        check(dut.log2_lock == lock_field || dut.log2_lock == (lock_field ^ 3'd7),
+              $sformatf("write %0d: log2 L %0d in the control domain", write, dut.log2_lock));
+        check(dut.log2_loss == loss_field || dut.log2_loss == (loss_field ^ 3'd7),
+              $sformatf("write %0d: log2 M %0d in the control domain", write, dut.log2_loss));
+      end
+      check(taken, $sformatf("write %0d: no restart reached the control domain", write));
+      check(dut.log2_lock == lock_field && dut.log2_loss == loss_field,
+            $sformatf("write %0d: LOCKCFG not taken by the control domain", write));
+      read_reg(STATUS, status);
+      check(status[4:3] == 2'd3, $sformatf("write %0d: STATUS %h (band 3 expected)", write, status));
+      read_reg(LOCKCFG, lockcfg);
+      check(lockcfg == {2'b00, loss_field, lock_field}, $sformatf("write %0d: LOCKCFG reads %h", write, lockcfg));
+      if (taken && band == 2'd3 && !park && status[4:3] == 2'd3)
+        starts++;
+    end
+    note("band3_starts", starts);
+  endtask
+
+  // A kept band waiting for lock meets vc_low, forced on the flag after the window has closed.
+  task automatic vc_low_late();
+    int cycles;
+    int lock_rises = 0;
+    logic [7:0] status;
+    start(REF_600);
+    repeat (4) @(posedge cfg_clk);
+    write_reg(LOCKCFG, 8'h15);   // L = 32, so the kept band waits long enough
+    cycles = 0;
+    while (!(band == expected_band && !park) && cycles < SEARCH_LIMIT) begin
+      @(posedge clk_ctl);
+      cycles++;
+    end
+    check(band == expected_band && !park, $sformatf("band %0d never released", expected_band));
+    if (reason != "")
+      return;
+    repeat (WINDOW + 6) @(posedge clk_ctl);
+    check(band == expected_band && !park && pd_en && !lock,
+          $sformatf("band %0d park %b pd_en %b lock %b after the window (band %0d kept expected)",
+                    band, park, pd_en, lock, expected_band));
+
+    vc_low_forced = 1'b1;
+    cycles = 0;
+    while (band == expected_band && cycles < 2 * LATE_CYCLES) begin
+      @(posedge clk_ctl);
+      cycles++;
+      lock_rises += lock;
+      if (cycles == LATE_CYCLES)
+        vc_low_forced = 1'b0;
+    end
+    vc_low_forced = 1'b0;
+    note("move_ctl_cycles", cycles);
+    check(band == expected_band + 2'd1 && park,
+          $sformatf("band %0d park %b after the late vc_low (band %0d parked expected)",
+                    band, park, expected_band + 1));
+    check(lock_rises == 0, "lock asserted in the kept band");
+    read_reg(STATUS, status);
+    check(!status[6], $sformatf("STATUS %h with lol set, but no lock was lost", status));
+  endtask
+
+  // A reference step down pulls vc under the low trip while locked, and the search goes on
+  // from the next slower band.
+  task automatic relock_low();
+    bit locked;
+    int cycles;
+    int low_at_loss;
+    logic [1:0] lost_band;
+    logic [7:0] status;
+    start(REF_600);
+    expect_lock("lock_ctl_cycles", LOCK_600, locked);
+    if (!locked)
+      return;
+    write_reg(LOCKCFG, 8'h23);   // M = 16, so the loss comes after vc has crossed the trip
+    watch_ctl(16);
+    lost_band = band;
+
+    @(negedge cfg_clk);
+    ref_select = REF_450;
+    // vc_low is taken while lock still shows, because the park at the loss lifts vc at once.
+    cycles = 0;
+    low_at_loss = 0;
+    while (lock && cycles < HOLD) begin
+      low_at_loss = int'(vc_low);
+      @(posedge clk_ctl);
+      cycles++;
+    end
+    note("unlock_ctl_cycles", cycles);
+    note("vc_low_at_loss", low_at_loss);
+    check(!lock, $sformatf("lock held %0d control cycles after the step to 450 MHz", cycles));
+    check(low_at_loss == 1, "lock lost without vc_low");
+
+    mark();
+    cycles = 0;
+    while (!lock && cycles < LOCK_450) begin
+      @(posedge clk_ctl);
+      cycles++;
+      check(band == lost_band + 2'd1,
+            $sformatf("band %0d during the relock from band %0d (band %0d only expected)",
+                      band, lost_band, lost_band + 1));
+    end
+    note("relock_ctl_cycles", cycles);
+    check(lock, $sformatf("no relock within %0d control cycles", LOCK_450));
+    read_reg(STATUS, status);
+    check(status[6], $sformatf("STATUS %h without lol after the loss", status));
   endtask
 
   // CASE SELECTION
@@ -467,10 +628,12 @@ module logic_tb (
       6:  name = "step_300_600";
       7:  name = "forced_2t";
       8:  name = "restarts";
-      9:  name = "watchdog_10";
-      10: name = "watchdog_200";
+      9:  name = "band_edge";
+      10: name = "ctrl_writes";
       11: name = "drift_300";
       12: name = "drift_600";
+      13: name = "vc_low_late";
+      14: name = "relock_low";
       default: name = $sformatf("unknown_%0d", number);
     endcase
 
@@ -484,10 +647,12 @@ module logic_tb (
       6:  frequency_step();
       7:  forced_harmonic();
       8:  restarts();
-      9:  no_false_loss(200);    // 20 us at 10 MHz
-      10: no_false_loss(1600);   // three watchdog periods at 200 MHz, and more
+      9:  band_edge();
+      10: ctrl_writes();
       11: drift_case(REF_300, LOCK_300);
       12: drift_case(REF_600, LOCK_600);
+      13: vc_low_late();
+      14: relock_low();
       default: check(1'b0, "no such case");
     endcase
 

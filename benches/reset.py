@@ -12,7 +12,8 @@ RTL = ROOT / "rtl"
 # Every scenario of the testbench, in its order
 SCENARIOS = (
     "park", "trial", "band1", "band2", "band3", "kept", "locked", "loss_of_lock",
-    "fail", "fail_high", "forced_band", "preset_start", "reference_loss", "disabled",
+    "fail", "fail_high", "forced_band", "preset_start", "reference_loss", "returned",
+    "returned_kept", "margin_low", "handshake", "disabled",
 )
 FIGURES = (
     "enum_states", "enum_states_reset", "states_reset", "states_failed",

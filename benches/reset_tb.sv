@@ -365,6 +365,43 @@ module reset_tb;
     reset_in("reference_loss", "LOCKED", reached, 4.0 * CTL_PERIOD);
     ctl_running = 1'b1;
 
+    // Band 1 left on vc_in_low alone and band 2 above the high trip: back to band 1
+    begin_scenario(BELOW_LOW, INNER_LOW, ABOVE_HIGH, MIDDLE);
+    early = 1'b1;
+    wait_state("RETURN", 1, reached);
+    reset_in("returned", "RETURN", reached, 2.0 * CTL_PERIOD);
+
+    // The returned band kept with its memory set, held off lock by early
+    begin_scenario(BELOW_LOW, INNER_LOW, ABOVE_HIGH, MIDDLE);
+    early = 1'b1;
+    wait_state("KEPT", 1, reached);
+    if (reached && dut.u_start.fallback !== 1'b1)
+      fault("band 1 kept after the return without its memory");
+    reset_in("returned_kept", "KEPT", reached, 10.0 * CTL_PERIOD);
+
+    // Band 2 kept above the inner high trip locks with margin_low
+    begin_scenario(BELOW_LOW, BELOW_LOW, INNER_HIGH, MIDDLE);
+    wait_state("LOCKED", 2, reached);
+    if (reached) begin
+      repeat (4) @(posedge cfg_clk);
+      read_reg(2'd1, data);
+      if (data[7] !== 1'b1)
+        fault($sformatf("STATUS %h without margin_low", data));
+    end
+    reset_in("margin_low", "LOCKED", reached, 4.0 * CTL_PERIOD);
+
+    // A LOCKCFG write still crossing when reset comes
+    begin_scenario(MIDDLE, MIDDLE, MIDDLE, MIDDLE);
+    wait_state("LOCKED", 0, reached);
+    if (reached) begin
+      write_reg(2'd2, 8'h2C);
+      #(0.5);
+      reached = dut.u_regs.pending === 1'b1;
+      if (!reached)
+        fault("no configuration transfer in flight after the write");
+    end
+    reset_in("handshake", "LOCKED", reached, 0.3 * CTL_PERIOD);
+
     // Disabled, parked until enable returns
     begin_scenario(MIDDLE, MIDDLE, MIDDLE, MIDDLE);
     wait_state("TRIAL", 0, reached);

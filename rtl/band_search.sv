@@ -6,12 +6,15 @@ module band_search (
   input  logic       kept,         // band kept by the search, lock not yet found
   input  logic [1:0] band,
   input  logic [3:0] log2_window,
+  input  logic       fallback,     // band - 1 was left on vc_in_low alone
   input  logic       vc_low,
   input  logic       vc_high,
   input  logic       vc_in_low,
   input  logic       vc_in_high,
   output logic       slower,       // next slower band, or fail from band 3
+  output logic       inner_low,    // slower because vc ended the window under the inner pair
   output logic       above_range,
+  output logic       back,         // park, return to band - 1 and keep it
   output logic       keep
 );
 
@@ -35,8 +38,9 @@ module band_search (
 
   assign window_last = 17'((18'd1 << log2_window) - 18'd1);
   assign wait_last   = 17'((18'd1 << ({1'b0, log2_window} + 5'd2)) - 18'd1);
-  assign window_end  = trial && count == window_last;
-  assign timeout     = kept && count == wait_last;
+  // Compared with >= so that a smaller W written during a trial still ends it.
+  assign window_end  = trial && count >= window_last;
+  assign timeout     = kept && count >= wait_last;
 
   // VERDICTS
   // vc_low ends the band at any time before lock, also after the window has closed,
@@ -44,17 +48,23 @@ module band_search (
   // has not locked within 4 W cycles ends the same way.
   always_comb begin
     slower      = ((trial || kept) && vc_low) || timeout;
+    inner_low   = 1'b0;
     above_range = 1'b0;
+    back        = 1'b0;
     keep        = 1'b0;
     if (window_end && !vc_low) begin
-      if (band == 2'd0 && vc_high)
+      if (band == 2'd0 && vc_high) begin
         above_range = 1'b1;
-      else if (band != 2'd0 && vc_in_high)
+      end else if (band != 2'd0 && vc_high && fallback) begin
+        back = 1'b1;
+      end else if (band != 2'd0 && vc_in_high) begin
         keep = 1'b1;   // above the inner pair, but the faster band before it has run out
-      else if (band != 2'd3 && vc_in_low)
-        slower = 1'b1;
-      else
+      end else if (band != 2'd3 && vc_in_low) begin
+        slower    = 1'b1;
+        inner_low = 1'b1;
+      end else begin
         keep = 1'b1;
+      end
     end
   end
 

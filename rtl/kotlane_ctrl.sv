@@ -26,7 +26,7 @@ module kotlane_ctrl #(
   // Reset values of the fields that cross into clk_ctl (L = 8, M = 4, W = 16)
   localparam logic [14:0] FIELDS_INIT = {CTRL_INIT[0], CTRL_INIT[2], CTRL_INIT[4:3], CTRL_INIT[5],
                                          3'd3, 3'd2, 4'd4};
-  localparam logic [4:0]  STATUS_INIT = {CTRL_INIT[2] ? CTRL_INIT[4:3] : 2'd0, 3'b000};
+  localparam logic [5:0]  STATUS_INIT = {1'b0, CTRL_INIT[2] ? CTRL_INIT[4:3] : 2'd0, 3'b000};
 
   logic        rst_ctl_n;
   logic        rst_cfg_n;
@@ -35,23 +35,23 @@ module kotlane_ctrl #(
   logic        early_sync, late_sync, order_ok_sync, vc_low_sync, vc_high_sync, vc_in_low_sync;
   logic        vc_in_high_sync;
 
-  logic [14:0] fields_cfg;
-  logic [14:0] fields_sent;
+  logic [14:0] config_word;
+  logic        config_restart, config_req, config_req_ctl, config_ack, config_ack_cfg, config_take;
   logic [14:0] fields_ctl;
   logic        enable, force_en, preset;
   logic [1:0]  band_force;
   logic [2:0]  log2_lock, log2_loss;
   logic [3:0]  log2_window;
+  logic        restart;
 
-  logic        restart_req, restart_req_ctl, restart_ack, restart_ack_cfg, restart;
   logic        ref_toggle, ref_toggle_cfg;
   logic [3:0]  ref_count;
   logic        lol_toggle, lol_toggle_cfg;
-  logic        lock_ctl, fail_high, lock_mask;
-  logic [4:0]  status_cfg;
+  logic        lock_ctl, fail_high, margin_low, lock_mask;
+  logic [5:0]  status_cfg;
 
-  logic        trial, kept, waiting, locked;
-  logic        slower, above_range, keep, found, lost;
+  logic        trial, kept, waiting, locked, fallback;
+  logic        slower, inner_low, above_range, back, keep, found, lost;
 
   // RESET SYNCHRONISERS
   sync u_rst_ctl (.clk(clk_ctl), .rst_n(rst_n), .d(1'b1), .q(rst_ctl_n));
@@ -67,42 +67,45 @@ module kotlane_ctrl #(
           vc_in_high_sync} = flags;
 
   // CONFIGURATION INTO CLK_CTL
-  // The reset values pass straight while the register domain is in reset. In hardware the
-  // registers hold them then anyway, but a two-state co-simulation with cfg_clk stopped never
-  // resets that domain, and CTRL_INIT must still act there.
-  assign fields_sent = rst_cfg_n ? fields_cfg : FIELDS_INIT;
+  // The word is taken whole when its toggle arrives, and the restart that came with it acts
+  // on the next edge, when the new fields are already in place. While the register domain
+  // is in reset no toggle arrives, so the reset values hold also in a two-state
+  // co-simulation that never clocks that domain.
+  sync u_config_req (.clk(clk_ctl), .rst_n(rst_ctl_n), .d(config_req), .q(config_req_ctl));
+  sync u_config_ack (.clk(cfg_clk), .rst_n(rst_cfg_n), .d(config_ack), .q(config_ack_cfg));
+  assign config_take = config_req_ctl != config_ack;
 
-  sync #(.WIDTH(15), .INIT(FIELDS_INIT)) u_fields (
-    .clk(clk_ctl), .rst_n(rst_ctl_n), .d(fields_sent), .q(fields_ctl)
-  );
-  assign {enable, force_en, band_force, preset, log2_lock, log2_loss, log2_window} = fields_ctl;
-
-  // RESTART HANDSHAKE
-  sync u_restart_req (.clk(clk_ctl), .rst_n(rst_ctl_n), .d(restart_req), .q(restart_req_ctl));
-  sync u_restart_ack (.clk(cfg_clk), .rst_n(rst_cfg_n), .d(restart_ack), .q(restart_ack_cfg));
-  assign restart = restart_req_ctl != restart_ack;
-
-  // CONTROL-DOMAIN TOGGLES
+  // CONTROL-DOMAIN REGISTERS
   // ref_toggle flips every 16 control cycles for the watchdog, lol_toggle once a loss of lock.
   always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
     if (!rst_ctl_n) begin
-      restart_ack <= 1'b0;
-      ref_count   <= '0;
-      ref_toggle  <= 1'b0;
-      lol_toggle  <= 1'b0;
+      fields_ctl <= FIELDS_INIT;
+      restart    <= 1'b0;
+      config_ack <= 1'b0;
+      ref_count  <= '0;
+      ref_toggle <= 1'b0;
+      lol_toggle <= 1'b0;
     end else begin
-      restart_ack <= restart_req_ctl;
-      ref_count   <= ref_count + 4'd1;
+      if (config_take)
+        fields_ctl <= config_word;
+      restart    <= config_take && config_restart;
+      config_ack <= config_req_ctl;
+      ref_count  <= ref_count + 4'd1;
       if (ref_count == 4'd15)
         ref_toggle <= !ref_toggle;
       if (lost)
         lol_toggle <= !lol_toggle;
     end
   end
+  assign {enable, force_en, band_force, preset, log2_lock, log2_loss, log2_window} = fields_ctl;
+
+  // One-sided margin, reported while locked with vc outside the inner pair
+  assign margin_low = lock_ctl && (vc_in_low_sync || vc_in_high_sync);
 
   // STATUS INTO CFG_CLK
-  sync #(.WIDTH(5), .INIT(STATUS_INIT)) u_status (
-    .clk(cfg_clk), .rst_n(rst_cfg_n), .d({band, fail_high, fail, lock_ctl}), .q(status_cfg)
+  sync #(.WIDTH(6), .INIT(STATUS_INIT)) u_status (
+    .clk(cfg_clk), .rst_n(rst_cfg_n), .d({margin_low, band, fail_high, fail, lock_ctl}),
+    .q(status_cfg)
   );
   sync u_lol (.clk(cfg_clk), .rst_n(rst_cfg_n), .d(lol_toggle), .q(lol_toggle_cfg));
   sync u_ref (.clk(cfg_clk), .rst_n(rst_cfg_n), .d(ref_toggle), .q(ref_toggle_cfg));
@@ -111,17 +114,17 @@ module kotlane_ctrl #(
   start_ctrl #(.CTRL_INIT(CTRL_INIT)) u_start (
     .clk(clk_ctl), .rst_n(rst_ctl_n),
     .enable, .force_en, .band_force, .preset, .restart,
-    .slower, .above_range, .keep, .found, .lost,
-    .trial, .kept, .waiting, .locked,
+    .slower, .inner_low, .above_range, .back, .keep, .found, .lost, .vc_low(vc_low_sync),
+    .trial, .kept, .waiting, .locked, .fallback,
     .band, .park, .pd_en, .lock(lock_ctl), .fail, .fail_high
   );
 
   band_search u_search (
     .clk(clk_ctl), .rst_n(rst_ctl_n),
-    .trial, .kept, .band, .log2_window,
+    .trial, .kept, .band, .log2_window, .fallback,
     .vc_low(vc_low_sync), .vc_high(vc_high_sync), .vc_in_low(vc_in_low_sync),
     .vc_in_high(vc_in_high_sync),
-    .slower, .above_range, .keep
+    .slower, .inner_low, .above_range, .back, .keep
   );
 
   lock_detect u_lock (
@@ -135,13 +138,10 @@ module kotlane_ctrl #(
   // REGISTER DOMAIN
   kotlane_regs #(.CTRL_INIT(CTRL_INIT)) u_regs (
     .cfg_clk, .rst_n(rst_cfg_n), .cfg_we, .cfg_addr, .cfg_wdata, .cfg_rdata,
-    .enable(fields_cfg[14]), .force_en(fields_cfg[13]), .band_force(fields_cfg[12:11]),
-    .preset(fields_cfg[10]), .log2_lock(fields_cfg[9:7]), .log2_loss(fields_cfg[6:4]),
-    .log2_window(fields_cfg[3:0]),
-    .restart_req, .restart_ack(restart_ack_cfg),
+    .config_word, .config_restart, .config_req, .config_ack(config_ack_cfg),
     .status_band(status_cfg[4:3]), .status_fail_high(status_cfg[2]), .status_fail(status_cfg[1]),
-    .status_lock(status_cfg[0]), .lol_toggle(lol_toggle_cfg), .ref_toggle(ref_toggle_cfg),
-    .lock_mask
+    .status_lock(status_cfg[0]), .status_margin_low(status_cfg[5]),
+    .lol_toggle(lol_toggle_cfg), .ref_toggle(ref_toggle_cfg), .lock_mask
   );
 
   // The mask is a cfg_clk register, so the pin drops on a reference loss without clk_ctl.

@@ -1,6 +1,8 @@
 import importlib.util
 import json
+import math
 import shutil
+from types import SimpleNamespace
 import subprocess
 from pathlib import Path
 
@@ -111,6 +113,85 @@ def test_band_0_reaching_every_reference_is_refused():
     fast["bands"][0]["cell_ps"] = [value / 4 for value in fast["bands"][0]["cell_ps"]]
     with pytest.raises(logic.LogicError, match="reaches every reference"):
         logic.above_range_frequency(fast)
+
+
+# BAND-EDGE REFERENCE
+# Cell delays of A exp(-0.6 vc) ps, which the band fit follows exactly, with the inner trips
+# at 0.7 and 1.2 V: a band's inner range spans a ratio of exp(0.3) = 1.35.
+GRID = [0.55, 0.7, 0.85, 1.0, 1.15, 1.3, 1.45]
+
+
+def exponential(scales):
+    result = params()
+    for band, scale in zip(result["bands"], scales):
+        band["vc"] = list(GRID)
+        band["cell_ps"] = [scale * math.exp(-0.6 * vc) for vc in GRID]
+    result["trips_v"].update(in_low=0.7, in_low_release=0.72, in_high=1.2, in_high_release=1.18)
+    return result
+
+
+def middle(scales, band):
+    slow_end = 1 / (8e-12 * scales[band] * math.exp(-0.6 * 0.7))
+    fast_end = 1 / (8e-12 * scales[band + 1] * math.exp(-0.6 * 1.2))
+    return math.sqrt(slow_end * fast_end)
+
+
+@pytest.mark.parametrize("scales, band", [
+    ([200, 280, 400, 549], 2),   # ratio 1.43 between bands 1 and 2, 1.37 between 2 and 3
+    ([200, 280, 392, 568], 3),   # ratio 1.40 between bands 1 and 2, 1.45 between 2 and 3
+])
+def test_edge_reference_takes_the_widest_gap(scales, band):
+    fref, kept = logic.edge_reference(exponential(scales))
+    assert kept == band
+    assert fref == pytest.approx(middle(scales, band - 1), rel=1e-6)
+
+
+def test_overlapping_inner_ranges_have_no_edge():
+    with pytest.raises(logic.LogicError, match="overlap everywhere"):
+        logic.edge_reference(exponential([200, 260, 338, 439]))   # ratio 1.30
+
+
+def test_narrowing_moves_the_inner_trips_only():
+    before = params()
+    after = logic.narrowed(before, 0.02)
+    trips, old = after["trips_v"], before["trips_v"]
+    assert trips["in_low"] == pytest.approx(old["in_low"] + 0.02)
+    assert trips["in_low_release"] == pytest.approx(old["in_low_release"] + 0.02)
+    assert trips["in_high"] == pytest.approx(old["in_high"] - 0.02)
+    assert trips["in_high_release"] == pytest.approx(old["in_high_release"] - 0.02)
+    for key in ("low", "low_release", "high", "high_release"):
+        assert trips[key] == old[key]
+    assert before["trips_v"] == params()["trips_v"]
+
+
+@pytest.mark.parametrize("answer", [(2, 0.9), SimpleNamespace(band=2, vc=0.9, one_sided=False, returned=False)])
+def test_kept_band_from_either_search(monkeypatch, answer):
+    monkeypatch.setattr(logic.model, "search_band", lambda *arguments: answer)
+    assert logic.kept_band(params(), 450e6) == 2
+
+
+# WATCHDOG ON THE RTL
+
+def test_watchdog_cases_pass(tmp_path):
+    results = list(logic.run_watchdog(tmp_path))
+    assert [name for name, _, _ in results] == [name for name, _, _ in logic.WATCHDOG_CASES]
+    for name, verdict, _ in results:
+        assert verdict.passed, (name, verdict.reason)
+    stopped = dict((name, verdict) for name, verdict, _ in results)["watchdog_10_stopped"]
+    assert 480 <= stopped.notes["unlock_cfg_cycles"] <= 516
+
+
+def test_watchdog_without_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic.LogicError, match="iverilog not found"):
+        list(logic.run_watchdog(tmp_path))
+
+
+def test_watchdog_case_without_verdict_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "WATCHDOG_CASES", (("watchdog_10_running", 10, 0),))
+    monkeypatch.setattr(logic, "tool", lambda command, folder, log: "case watchdog_10_running x = 1\n")
+    with pytest.raises(logic.LogicError, match="no verdict"):
+        list(logic.run_watchdog(tmp_path))
 
 
 # RUN

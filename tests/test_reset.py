@@ -22,7 +22,9 @@ def test_clean_log_passes_with_every_state():
     assert list(states) == list(reset.SCENARIOS)
     assert states["fail_high"] == ("FAIL_HIGH", "pass")
     assert states["reference_loss"] == ("LOCKED", "pass")
-    assert figures == {"enum_states": 7, "enum_states_reset": 7, "states_reset": 14,
+    assert states["returned"] == ("RETURN", "pass")
+    assert states["handshake"] == ("LOCKED", "pass")
+    assert figures == {"enum_states": 8, "enum_states_reset": 8, "states_reset": 18,
                        "states_failed": 0, "wrong_values": 0, "other_errors": 0, "unknowns": 0}
     assert errors == []
     assert reset.problems(states, figures) == []
@@ -42,17 +44,17 @@ def test_unreached_state_fails_the_bench():
     states, figures, _ = parse("reset_unreached.log")
     found = reset.problems(states, figures)
     assert any("band3 never reached TRIAL" in problem for problem in found)
-    assert any("states_reset = 13" in problem for problem in found)
+    assert any("states_reset = 17" in problem for problem in found)
 
 
 def test_wrong_values_and_missing_states_fail_the_bench():
     states, figures, _ = parse("reset_clean.log")
     del states["kept"]
-    figures = dict(figures, wrong_values=2, enum_states_reset=6)
+    figures = dict(figures, wrong_values=2, enum_states_reset=7)
     found = reset.problems(states, figures)
     assert "scenario kept missing" in found
     assert "wrong_values = 2" in found
-    assert "6 of 7 states reset in" in found
+    assert "7 of 8 states reset in" in found
 
 
 # BROKEN LOGS
@@ -94,5 +96,5 @@ def test_bench_runs_clean(tmp_path, monkeypatch, capsys):
     assert reset.main() == 0
     printed = capsys.readouterr().out
     assert "unknowns = 0" in printed
-    assert "states_reset = 14" in printed
+    assert "states_reset = 18" in printed
     assert (tmp_path / "reset.log").is_file()
