@@ -9,15 +9,59 @@ from kotlane.tuning import TuningError, figures, read_table, slowdown_pct
 DECK = bench.ROOT / "benches" / "line.sp"
 INCLUDES = 8
 
+# FASTEST POINT ONLY
+# The sign-off row needs band 0 at the window's fast end, so the band loop and the
+# point loop of the line bench are cut to their first pass. The monitor runs stay,
+# because they set that end.
+CUTS = {
+    "foreach band 0 1 2 3\n": "foreach band 0\n",
+    "  while index < points\n": "  while index < 1\n",
+}
 
-def band_table(run_dir, view):
-    """Band ends of the line bench on the drawn line's netlist or on its schematic."""
+
+def fast_deck_text():
+    text = DECK.read_text()
+    for old, new in CUTS.items():
+        if text.count(old) != 1:
+            raise MeasureError(f"{DECK.name}: no single '{old.strip()}' to cut the run to band 0's fast end")
+        text = text.replace(old, new)
+    return text
+
+
+def read_fast_end(path):
+    """Window end and cell delay of band 0's fast end, the one point of a cut run."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    if not lines or lines[0] != ["band", "vc", "delay_ps"]:
+        raise MeasureError(f"{path}: no 'band vc delay_ps' header")
+    if len(lines) != 2 or len(lines[1]) != 3 or lines[1][0] != "0":
+        raise MeasureError(f"{path}: expected one point of band 0, found {len(lines) - 1} lines")
+    try:
+        vc, delay = float(lines[1][1]), float(lines[1][2])
+    except ValueError:
+        raise MeasureError(f"{path}: not a measured point: {' '.join(lines[1])}") from None
+    if not (0 < vc < 2 and 0 < delay < 1e4):
+        raise MeasureError(f"{path}: point out of range: vc {vc} V, {delay} ps")
+    return vc, delay
+
+
+def compare_mode():
+    text = os.environ.get("SIGNOFF_COMPARE", "0")
+    try:
+        return float(text) != 0
+    except ValueError:
+        raise MeasureError(f"compare={text!r} is not a number") from None
+
+
+def run(run_dir, view, text):
     folder = Path(run_dir) / view
     folder.mkdir(exist_ok=True)
-    deck = bench.write_run_deck(folder, "line.sp", DECK.read_text(), INCLUDES, DECK.name,
-                                netlist=(view == "extracted"))
+    deck = bench.write_run_deck(folder, "line.sp", text, INCLUDES, DECK.name, netlist=(view == "extracted"))
     bench.simulate(folder, deck, "line.log")
-    return read_table(folder / "line_table.txt")
+    return folder / "line_table.txt"
 
 
 def main():
@@ -26,18 +70,23 @@ def main():
         print("vcdl_line: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        extracted = band_table(run_dir, "extracted")
-        schematic = band_table(run_dir, "schematic")
-        result = figures(extracted)
-        slowdown = slowdown_pct(extracted, schematic)
+        # EXTRACTED AGAINST SCHEMATIC
+        # Outside sign-off (--at compare=1): every band end on both netlists.
+        if compare_mode():
+            extracted = read_table(run(run_dir, "extracted", DECK.read_text()))
+            schematic = read_table(run(run_dir, "schematic", DECK.read_text()))
+            result = figures(extracted)
+            for (band, end), value in slowdown_pct(extracted, schematic).items():
+                result[f"slowdown_band{band}_{end}_pct"] = value
+        else:
+            vc, delay = read_fast_end(run(run_dir, "extracted", fast_deck_text()))
+            result = {"delay_min_ps": delay, "vc_fast_v": vc}
     except (MeasureError, TuningError) as error:
         print(f"vcdl_line: {error}", file=sys.stderr)
         return 1
 
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
-    for (band, end), value in slowdown.items():
-        print(f"slowdown_band{band}_{end}_pct = {value:.3g}")
     return 0
 
 
