@@ -1,16 +1,19 @@
-kotlane tap spacing at 600 MHz at fixed control voltages, one mismatch sample
+kotlane tap spacing at 600 MHz near D = T, one mismatch sample
 
 .include spice/vcdl.spice
 
 .param tref={1/600e6}
 .param band0=0
 .param band1=0
-.param resume=0
-.csparam resume={resume}
+.param vcfirst=0
+.param slope=0
+.csparam vcfirst={vcfirst}
+.csparam slope={slope}
+.csparam vhalf={vdd/2}
 
 * SUPPLIES AND CONTROL
 Vdd vdd 0 {vdd}
-Vvc vc 0 0.9
+Vvc vc 0 {vcfirst}
 Vband0 band0 0 {band0*vdd}
 Vband1 band1 0 {band1*vdd}
 
@@ -18,8 +21,7 @@ Vband1 band1 0 {band1*vdd}
 Xbias vc vcn vcp vbn vbp vdd 0 vcdl_bias
 
 * REFERENCE PATH
-* A measure run starts at a reference edge, so its pulse has no lead.
-Vref ref 0 pulse(0 {vdd} {2e-10*(1 - resume)} 50p 50p {tref/2 - 50p} {tref})
+Vref ref 0 pulse(0 {vdd} 0.2n 50p 50p {tref/2 - 50p} {tref})
 Rref ref ref_r 100
 Xdrv ref_r 0 0 vdd vdd ref_in sky130_fd_sc_hd__clkbuf_4
 Xrx ref_in line_in clk_ref vdd 0 ref_rx
@@ -69,33 +71,73 @@ Xpfd_fb fb_pd 0 0 vdd vdd fb_pd_b sky130_fd_sc_hd__inv_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save n0 n8 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
+save vc n0 n8 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 
-* RUNS
-* The bias amplifiers take seven to nine cycles to settle, longest on the extracted
-* line at ss, and only two edges after that are measured. A settling run (resume = 0)
-* therefore takes 50 steps a period and ends exactly at the rising edge of reference
-* cycle 8, where wrnodev writes every node voltage. A measure run (resume = 1) starts
-* from those voltages through .ic and takes 200 steps a period (25 a cell delay) for
-* 2.75 periods, just past the tap1 edge that closes the wrap of edge 9. The script sets
-* the control voltages and adds the .ic file.
+* Each new tran makes a new plot, so the values that the points share are kept in
+* shell variables.
+set vc_a = $&vcfirst
+set slope = $&slope
+set vhalf = $&vhalf
+
+* STEP CONTROL
+* Every point starts from the operating point, settles to reference edge 8 and is
+* measured at edge 9, with reference edges at 0.2 ns + k T. With nostepsizelimit set
+* the maximum step is a fiftieth of the run and the local error alone sets the step
+* (about 65 a period). ngspice reads the flag again on resume, so from edge 8 on the
+* run takes 200 steps a period (25 a cell delay). Coarse edges are up to 10 ps off and
+* are never measured.
 let tref = 1/600e6
-if resume
-  let tstep = tref/200
-  let tstop = 2.75*tref
-else
-  let tstep = tref/50
-  let tstop = 8*tref + 0.2n
-end
-foreach control 0.9
-  alter vvc dc = $control
-  tran $&tstep $&tstop 0 $&tstep
-  if resume
-    wrdata spacing_{$control}.txt v(n0) v(n8) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
-  else
-    wrnodev state_{$control}.ic
-  end
-  destroy all
+let tstep = tref/200
+let fine = 8*tref + 0.2n
+let tstop = 10.6*tref + 0.2n
+
+* POINT A AT THE TABLE VC
+set nostepsizelimit
+stop when time > $&fine
+tran $&tstep $&tstop
+delete all
+unset nostepsizelimit
+resume
+meas tran in_a when v(n0)=$vhalf rise=10
+meas tran out_a when v(n8)=$vhalf rise=10
+let miss = out_a - in_a - tref
+set miss_a = $&miss
+wrdata spacing_a.txt v(vc) v(n0) v(n8) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
+
+* POINT B AT THE FIRST-ORDER VC FOR D = T
+let vc = ($vc_a) - ($miss_a)/($slope)
+set vc_b = $&vc
+alter vvc dc = $vc_b
+set nostepsizelimit
+stop when time > $&fine
+tran $&tstep $&tstop
+delete all
+unset nostepsizelimit
+resume
+meas tran in_b when v(n0)=$vhalf rise=10
+meas tran out_b when v(n8)=$vhalf rise=10
+let miss = out_b - in_b - tref
+set miss_b = $&miss
+wrdata spacing_b.txt v(vc) v(n0) v(n8) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
+
+* POINT C WHEN B MISSES BY MORE THAN 1 %
+* The secant through A and B sets vc.
+let far = abs(($miss_b)) gt 0.01*tref
+if far
+  let vc = ($vc_b) - ($miss_b)*(($vc_b) - ($vc_a))/(($miss_b) - ($miss_a))
+  set vc_c = $&vc
+  alter vvc dc = $vc_c
+set nostepsizelimit
+stop when time > $&fine
+tran $&tstep $&tstop
+delete all
+unset nostepsizelimit
+resume
+meas tran in_c when v(n0)=$vhalf rise=10
+meas tran out_c when v(n8)=$vhalf rise=10
+let miss = out_c - in_c - tref
+set miss_c = $&miss
+wrdata spacing_c.txt v(vc) v(n0) v(n8) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 end
 .endc
 .end

@@ -1,7 +1,3 @@
-import math
-import re
-from pathlib import Path
-
 import numpy as np
 
 from kotlane import measure
@@ -17,22 +13,52 @@ class NotBracketed(MeasureError):
 
 # EDGES OF ONE RUN
 
-def read_edges(path, vdd, stop):
-    """Rising edges at vdd/2 of n0, n8 and the taps in a wrdata file that must reach stop."""
+def _read_wave(path, stop):
     wave = measure.read_wrdata(path)
-    t = wave["time"]
-    if t[-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"{path}: run ends at {t[-1]:g} s, before its stop time {stop:g} s")
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: run ends at {wave['time'][-1]:g} s, before its stop time {stop:g} s")
+    return wave
+
+
+def _edges(wave, path, vdd):
     edges = {}
     for net in NETS:
         column = f"v({net})"
         if column not in wave:
             raise MeasureError(f"{path}: no column {column}")
         try:
-            edges[net] = measure.crossings(t, wave[column], vdd / 2, "rise")
+            edges[net] = measure.crossings(wave["time"], wave[column], vdd / 2, "rise")
         except MeasureError as error:
             raise MeasureError(f"{path}: {net}: {error}") from None
     return edges
+
+
+def read_edges(path, vdd, stop):
+    """Rising edges at vdd/2 of n0, n8 and the taps in a wrdata file that must reach stop."""
+    return _edges(_read_wave(path, stop), path, vdd)
+
+
+def read_run(path, vdd, stop):
+    """Edges as read_edges, and the time and v(vc) columns of the run."""
+    wave = _read_wave(path, stop)
+    if "v(vc)" not in wave:
+        raise MeasureError(f"{path}: no column v(vc)")
+    return _edges(wave, path, vdd), (np.asarray(wave["time"]), np.asarray(wave["v(vc)"]))
+
+
+def control_in(control, start, end, tolerance=1e-6):
+    """vc through a window of the run, which must hold one value there."""
+    time, vc = control
+    inside = vc[(time >= start) & (time <= end)]
+    if inside.size == 0:
+        raise MeasureError(f"no samples of vc from {start:g} to {end:g} s")
+    if not np.all(np.isfinite(inside)):
+        raise MeasureError(f"vc is NaN or infinite from {start:g} to {end:g} s")
+    if inside.max() - inside.min() > tolerance:
+        raise MeasureError(
+            f"vc moves from {inside.min():.6f} to {inside.max():.6f} V between {start:g} and {end:g} s"
+        )
+    return float(np.mean(inside))
 
 
 # Start of the one-period window that holds a net's edge, after the n0 edge that made
@@ -95,55 +121,6 @@ def delay_step(edges, index, period):
     return line_delay(edges, index, period) - line_delay(edges, index - 1, period)
 
 
-# SAVED NODE VOLTAGES
-
-def read_state(path, time):
-    """Node voltages of a wrnodev file, which must be recorded at time."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
-
-    recorded = None
-    voltages = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        stamp = re.match(r"\*\s*Recorded at simulation time:\s*(\S+)\s*$", line)
-        if stamp:
-            recorded = _number(stamp.group(1), path, number)
-            continue
-        if line.startswith("*"):
-            continue
-        node = re.match(r"\.ic v\((\S+)\) = (\S+)\s*$", line)
-        if not node:
-            raise MeasureError(f"{path}: line {number} is not a node voltage: {line.strip()}")
-        if node.group(1) in voltages:
-            raise MeasureError(f"{path}: node {node.group(1)} repeats at line {number}")
-        voltages[node.group(1)] = _number(node.group(2), path, number)
-    if recorded is None:
-        raise MeasureError(f"{path}: no recording time")
-    # wrnodev prints six digits.
-    if abs(recorded - time) > 1e-5 * time:
-        raise MeasureError(f"{path}: recorded at {recorded:g} s, not at {time:g} s")
-    if not voltages:
-        raise MeasureError(f"{path}: no node voltages")
-    return voltages
-
-
-def _number(text, path, number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{path}: line {number} has a non-numeric value {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}: line {number} holds a NaN or infinite value")
-    return value
-
-
 # ONE PERIOD OF LINE DELAY
 
 def _sorted_points(points):
@@ -164,40 +141,27 @@ def _sorted_points(points):
     return vc, delay, np.array([row[2] for row in rows])
 
 
-def at_period(points, period):
-    """Control voltage and tap spacings where the line delay is one period.
+def to_period(points, period, near):
+    """Control voltage, tap spacings and delay slope where the line delay is one period.
 
-    points holds (vc, delay, spacings) of each run. The two runs that bracket the
-    period are interpolated linearly.
+    points holds (vc, delay, spacings) of each run. The two runs nearest the period are
+    interpolated linearly, or extrapolated when the nearer one is within near times the
+    period.
     """
     vc, delay, spacing = _sorted_points(points)
-    above = np.flatnonzero((delay[:-1] >= period) & (delay[1:] <= period))
-    if above.size == 0:
+    nearest = np.sort(np.argsort(np.abs(delay - period), kind="stable")[:2])
+    low, high = int(nearest[0]), int(nearest[1])
+    bracketed = delay[low] >= period >= delay[high]
+    if not bracketed and np.min(np.abs(delay[[low, high]] - period)) > near * period:
         raise NotBracketed(
-            f"line delays {delay.min():g} to {delay.max():g} s do not bracket the period {period:g} s"
+            f"line delays {delay.min():g} to {delay.max():g} s neither bracket the period {period:g} s "
+            f"nor come within {near * 100:g} % of it"
         )
-    k = int(above[0])
-    share = (delay[k] - period) / (delay[k] - delay[k + 1])
-    return float(vc[k] + share * (vc[k + 1] - vc[k])), spacing[k] + share * (spacing[k + 1] - spacing[k])
-
-
-def next_control(points, period, least_step, reach=1.5):
-    """Control voltage for one more run, past the period on the far side of the runs.
-
-    The line is extrapolated from the two runs nearest the period, and the step from
-    the nearer one is stretched by reach and is at least least_step.
-    """
-    vc, delay, _ = _sorted_points(points)
-    if delay[-1] > period:
-        near, far = -1, -2
-    elif delay[0] < period:
-        near, far = 0, 1
-    else:
-        raise MeasureError("the runs already bracket the period")
-    slope = (delay[near] - delay[far]) / (vc[near] - vc[far])
-    step = (period - delay[near]) / slope
-    step = math.copysign(max(abs(step) * reach, least_step), step)
-    return float(vc[near] + step)
+    share = (delay[low] - period) / (delay[low] - delay[high])
+    slope = (delay[high] - delay[low]) / (vc[high] - vc[low])
+    return (float(vc[low] + share * (vc[high] - vc[low])),
+            spacing[low] + share * (spacing[high] - spacing[low]),
+            float(slope))
 
 
 # FIGURES

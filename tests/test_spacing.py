@@ -8,13 +8,13 @@ import pytest
 from kotlane.measure import MeasureError
 from kotlane.spacing import (
     NotBracketed,
-    at_period,
+    control_in,
     delay_step,
     figures,
     line_point,
-    next_control,
     read_edges,
-    read_state,
+    read_run,
+    to_period,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +46,7 @@ def edges_for(errors_pct, scale, cycles=4):
 def figures_for(errors_pct):
     points = [(0.7, *line_point(edges_for(errors_pct, 1.03), 1, PERIOD)),
               (0.9, *line_point(edges_for(errors_pct, 0.99), 1, PERIOD))]
-    vc, pairs = at_period(points, PERIOD)
+    vc, pairs, _ = to_period(points, PERIOD, 0.01)
     assert vc == pytest.approx(0.85, abs=1e-9)
     return pairs, figures(pairs, PERIOD)
 
@@ -63,8 +63,9 @@ def test_known_runs_give_known_figures():
     assert points[0][1] == pytest.approx(1.02 * PERIOD, abs=1e-16)
     assert points[1][1] == pytest.approx(0.98 * PERIOD, abs=1e-16)
 
-    vc, pairs = at_period(points, PERIOD)
+    vc, pairs, slope = to_period(points, PERIOD, 0.01)
     assert vc == pytest.approx(0.83, abs=1e-6)
+    assert slope == pytest.approx(-0.04 * PERIOD / 0.06, rel=1e-6)
     errors = (pairs / NOMINAL - 1) * 100
     np.testing.assert_allclose(errors, [6, -2, 1, 0, -1, 3, -4, -3], atol=1e-4)
 
@@ -183,110 +184,107 @@ def test_missing_n0_edge_fails():
         line_point(edges, 2, PERIOD)
 
 
-# SAVED NODE VOLTAGES
+# CONTROL VOLTAGE OF A RUN
+# spacing_control.txt is spacing_slow.txt with vc at 0.80 V, stepped to 0.86 V at 5 ns.
 
-SAVED_AT = 6 * PERIOD + 0.2e-9
-
-
-def test_state_is_read():
-    state = read_state(CASES / "spacing_state.ic", SAVED_AT)
-    assert len(state) == 9
-    assert state["vc"] == pytest.approx(0.769)
-    assert state["n8"] == pytest.approx(0.000150332)
+def test_control_is_read_in_its_window():
+    edges, control = read_run(CASES / "spacing_control.txt", VDD, STOP)
+    np.testing.assert_allclose(edges["tap3"], read_edges(CASES / "spacing_slow.txt", VDD, STOP)["tap3"])
+    assert control_in(control, 0.0, 4.9e-9) == pytest.approx(0.80, abs=1e-9)
+    assert control_in(control, 5.1e-9, STOP) == pytest.approx(0.86, abs=1e-9)
 
 
-def test_state_at_another_time_fails():
-    with pytest.raises(MeasureError, match="recorded at 1.02e-08 s"):
-        read_state(CASES / "spacing_state.ic", 7 * PERIOD + 0.2e-9)
+def test_control_step_in_window_fails():
+    _, control = read_run(CASES / "spacing_control.txt", VDD, STOP)
+    with pytest.raises(MeasureError, match="vc moves from 0.800000 to 0.860000"):
+        control_in(control, 4.0e-9, 6.0e-9)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (".ic v(vcp) = 1.12365", ".ic v(vcp) = 1.12.365", "non-numeric"),
-    (".ic v(vcp) = 1.12365", ".ic v(vcp) = nan", "NaN"),
-    (".ic v(vcp) = 1.12365", "v(vcp) 1.12365", "not a node voltage"),
-    (".ic v(vcn) = 0.866235", ".ic v(vcp) = 0.866235", "repeats"),
-    ("* Recorded at simulation time: 1.02e-08\n", "", "no recording time"),
-])
-def test_garbled_state_fails(tmp_path, old, new, message):
-    text = (CASES / "spacing_state.ic").read_text()
-    assert text.count(old) == 1
-    (tmp_path / "state.ic").write_text(text.replace(old, new))
-    with pytest.raises(MeasureError, match=message):
-        read_state(tmp_path / "state.ic", SAVED_AT)
+def test_control_window_past_the_run_fails():
+    _, control = read_run(CASES / "spacing_control.txt", VDD, STOP)
+    with pytest.raises(MeasureError, match="no samples of vc"):
+        control_in(control, 2 * STOP, 3 * STOP)
 
 
-def test_missing_or_empty_state_fails(tmp_path):
-    with pytest.raises(MeasureError, match="no such file"):
-        read_state(tmp_path / "state.ic", SAVED_AT)
-    (tmp_path / "state.ic").write_text("* Recorded at simulation time: 1.02e-08\n")
-    with pytest.raises(MeasureError, match="no node voltages"):
-        read_state(tmp_path / "state.ic", SAVED_AT)
+def test_run_without_control_fails():
+    with pytest.raises(MeasureError, match="no column v\\(vc\\)"):
+        read_run(CASES / "spacing_slow.txt", VDD, STOP)
 
 
-# BRACKETING T
+# ONE PERIOD OF LINE DELAY
 
-def test_unbracketed_runs_fail():
-    points = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1, PERIOD)),
-              (0.8, *line_point(edges_for([0] * 7, 1.04), 1, PERIOD))]
+def point(vc, scale, errors=(0,) * 7):
+    return (vc, *line_point(edges_for(list(errors), scale), 1, PERIOD))
+
+
+def test_point_near_the_period_is_extrapolated():
+    errors = [4, -2, 1, 0, -1, 3, -3]
+    for points in ([point(0.80, 1.05), point(0.85, 1.004, errors)],
+                   [point(0.85, 1.004, errors), point(0.80, 1.05)]):
+        vc, pairs, slope = to_period(points, PERIOD, 0.01)
+        assert vc == pytest.approx(0.85 + 0.05 * 0.004 / 0.046, abs=1e-9)
+        assert slope == pytest.approx(-0.046 * PERIOD / 0.05, rel=1e-9)
+
+
+def test_two_nearest_points_are_used():
+    far, below, above = point(0.70, 1.07), point(0.84, 0.99), point(0.80, 1.01)
+    for points in ([far, below, above], [above, below, far]):
+        vc, _, slope = to_period(points, PERIOD, 0.01)
+        assert vc == pytest.approx(0.82, abs=1e-9)
+        assert slope == pytest.approx(-0.02 * PERIOD / 0.04, rel=1e-9)
+
+
+def test_points_far_from_the_period_fail():
     with pytest.raises(NotBracketed):
-        at_period(points, PERIOD)
-
-
-def test_next_control_goes_past_the_period():
-    slow = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1, PERIOD)),
-            (0.8, *line_point(edges_for([0] * 7, 1.04), 1, PERIOD))]
-    assert next_control(slow, PERIOD, 0.05) == pytest.approx(1.1, abs=1e-9)
-    fast = [(0.7, *line_point(edges_for([0] * 7, 0.96), 1, PERIOD)),
-            (0.8, *line_point(edges_for([0] * 7, 0.94), 1, PERIOD))]
-    assert next_control(fast, PERIOD, 0.05) == pytest.approx(0.4, abs=1e-9)
-    near = [(0.7, *line_point(edges_for([0] * 7, 1.06), 1, PERIOD)),
-            (0.8, *line_point(edges_for([0] * 7, 1.001), 1, PERIOD))]
-    assert next_control(near, PERIOD, 0.05) == pytest.approx(0.85, abs=1e-9)
+        to_period([point(0.7, 1.06), point(0.8, 1.02)], PERIOD, 0.01)
+    with pytest.raises(NotBracketed):
+        to_period([point(0.9, 0.97), point(0.8, 0.985)], PERIOD, 0.01)
 
 
 def test_delay_rising_with_vc_fails():
-    points = [(0.7, *line_point(edges_for([0] * 7, 0.98), 1, PERIOD)),
-              (0.8, *line_point(edges_for([0] * 7, 1.02), 1, PERIOD))]
     with pytest.raises(MeasureError, match="does not fall"):
-        at_period(points, PERIOD)
+        to_period([point(0.7, 0.98), point(0.8, 1.02)], PERIOD, 0.01)
 
 
-# DECKS
-
-def test_settling_deck_runs_every_control(tmp_path, kit):
-    text = bench.write_deck(tmp_path, 0, ["0.7690", "0.8390", "0.9090"], "settle.sp").read_text()
-    assert ".param resume=0\n" in text
-    assert "foreach control 0.7690 0.8390 0.9090\n" in text
-    assert "state_" not in text.split(".control\n")[0]
+def test_one_point_fails():
+    with pytest.raises(MeasureError, match="at least two"):
+        to_period([point(0.8, 1.0)], PERIOD, 0.01)
 
 
-def test_measure_deck_starts_from_its_state(tmp_path, kit):
-    text = bench.write_deck(tmp_path, 1, ["0.8390"], "measure.sp", "state_0.8390.ic").read_text()
-    assert ".param resume=1\n" in text
+# DECK
+
+def test_deck_takes_band_and_first_point(tmp_path, kit):
+    text = bench.write_deck(tmp_path, 1, 0.851, -0.9e-9).read_text()
     assert ".param band0=1\n" in text
-    assert "\n.include state_0.8390.ic\n.control\n" in text
-    assert "foreach control 0.8390\n" in text
+    assert ".param vcfirst=0.8510\n" in text
+    assert ".param slope=-9.0000e-10\n" in text
 
 
 def test_deck_counts_match_the_script():
     text = bench.DECK.read_text()
-    assert f"let tstop = {bench.SETTLE_CYCLES}*tref + {bench.LEAD * 1e9:g}n\n" in text
-    assert f"let tstop = {bench.MEASURE_CYCLES}*tref\n" in text
-    assert f"pulse(0 {{vdd}} {{{bench.LEAD:g}*(1 - resume)}}" in text
+    assert f"let fine = {bench.FINE}*tref + {bench.LEAD * 1e9:g}n\n" in text
+    assert f"let tstop = {bench.STOP}*tref + {bench.LEAD * 1e9:g}n\n" in text
+    assert text.count(f"rise={bench.EDGE + 1}\n") == 6
+    assert f"gt {bench.NEAR}*tref\n" in text
+    assert f"pulse(0 {{vdd}} {bench.LEAD * 1e9:g}n " in text
 
 
 # BAND TABLE
 
 def test_band_table_holds_t_over_8():
     for corner in ("ss", "ss_cold"):
-        band, vc_first = bench.choose_band(corner, PERIOD)
+        band, vc_first, slope = bench.choose_band(corner, PERIOD)
         assert band in range(4)
         assert 0.5 < vc_first < 1.3
+        assert -2e-9 < slope < -0.5e-9
 
 
 def test_band_that_misses_t_is_refused(monkeypatch):
-    monkeypatch.setitem(bench.BANDS, "ss", (1, 224.4, 1.207, 300.0, 0.566, 0.9))
+    monkeypatch.setitem(bench.BANDS, "ss", (1, 224.4, 1.207, 300.0, 0.566, 0.9, -900.0))
     with pytest.raises(MeasureError, match="does not hold"):
+        bench.choose_band("ss", PERIOD)
+    monkeypatch.setitem(bench.BANDS, "ss", (0, 178.0, 1.208, 249.1, 0.565, 0.851, 900.0))
+    with pytest.raises(MeasureError, match="must be negative"):
         bench.choose_band("ss", PERIOD)
     with pytest.raises(MeasureError, match="no band"):
         bench.choose_band("tt", PERIOD)
