@@ -11,8 +11,12 @@ from kotlane.measure import MeasureError
 
 # RUN LENGTHS
 # Search runs from reset, in reference cycles. They hold the lock-time limit of 3 us
-# at 300 MHz with margin, and a cold start at 600 MHz that takes as long.
+# at 300 MHz with margin, and a cold start at 600 MHz that takes as long. A run that
+# locks ends once the lock has held for HOLD_CYCLES control cycles; one that never
+# locks runs to its full length.
 SEARCH_CYCLES = {300e6: 1500, 600e6: 1800}
+SWEEP_CYCLES = 1800
+HOLD_CYCLES = 32
 
 
 def read_params(run_dir, corner, params_file, drift_runs=True):
@@ -47,8 +51,8 @@ def line_figures(run_dir, params):
 
 def table_band(folder, params, fref):
     """Band by the search rules applied to the fitted tables, and vc settled in it."""
-    band, vc = model.search_band(params, fref)
-    return band, model.settle(folder, params, fref, band, vc)["vc"]
+    choice = model.search_band(params, fref)
+    return choice.band, model.settle(folder, params, fref, choice.band, choice.vc)["vc"]
 
 
 DRIFT_START = 2.0e-6      # after the lock from reset, which takes under 1.5 us
@@ -57,23 +61,56 @@ DRIFT_SUPPLY = 0.05
 DRIFT_TEMP = 40.0
 
 
-def drift_held(folder, params, fref, library):
-    """1 when the logic's lock, once asserted from reset, holds through the drift."""
+def drift_held(folder, params, fref, library, start=DRIFT_START, name=None):
+    """1 when the logic's lock, once asserted from reset, holds through the drift from start."""
+    name = name or f"drift{fref / 1e6:g}"
     vdd = params["vdd"]
     sign = 1.0 if params["supply_pct_per_pct"] * params["tc_ppm_per_k"] >= 0 else -1.0
-    times = [0.0, DRIFT_START, DRIFT_START + DRIFT_TIME / 4, DRIFT_START + 3 * DRIFT_TIME / 4,
-             DRIFT_START + DRIFT_TIME]
+    times = [0.0, start, start + DRIFT_TIME / 4, start + 3 * DRIFT_TIME / 4, start + DRIFT_TIME]
     shape = [0.0, 0.0, 1.0, -1.0, 0.0]
     stimulus = model.Stimulus(fref, vsup=[(t, vdd * (1 + DRIFT_SUPPLY * x)) for t, x in zip(times, shape)],
                               dtemp=[(t, sign * DRIFT_TEMP * x) for t, x in zip(times, shape)])
-    cycles = int(round((DRIFT_START + DRIFT_TIME + 0.2e-6) * fref))
-    wave, cost = model.run(folder / f"drift{fref / 1e6:g}", params, stimulus,
-                           model.Logic(Path(library).resolve()), cycles, 0.0)
-    model.costs[f"drift{fref / 1e6:g}"] = cost
+    cycles = int(round((start + DRIFT_TIME + 0.2e-6) * fref))
+    wave, cost = model.run(folder / name, params, stimulus, model.Logic(Path(library).resolve()), cycles, 0.0)
+    model.costs[name] = cost
     t, lock = wave["time"], wave["v(lock_m)"]
-    before = (t > DRIFT_START - 0.2e-6) & (t < DRIFT_START)
-    during = t >= DRIFT_START
+    before = (t > start - 0.2e-6) & (t < start)
+    during = t >= start
     return int(bool(np.all(lock[before] > 0.5) and np.all(lock[during] > 0.5)))
+
+
+def band_edge_sweep(folder, params, library):
+    """Searches from reset at the band edges of the fitted tables, and the drift case at the
+    locked reference with the least margin. Returns figures and note lines."""
+    results = {}
+    for fref in model.sweep_references(params):
+        results[fref] = model.search(folder, params, fref, library, SWEEP_CYCLES, name=f"sweep{fref / 1e6:.2f}",
+                                     hold_cycles=HOLD_CYCLES)
+    sweep = model.sweep_figures(params, results)
+    figures = {"sweep_count": sweep["count"], "sweep_misses": len(sweep["misses"]),
+               "sweep_one_sided": sweep["one_sided"], "sweep_band_disagree": len(sweep["disagree"]),
+               "sweep_margin_bit_disagree": len(sweep["bit_disagree"])}
+    notes = []
+    if sweep["misses"]:
+        notes.append("sweep misses at " + ", ".join(f"{fref / 1e6:.2f}" for fref in sweep["misses"]) + " MHz")
+    for fref, found, expected in sweep["disagree"]:
+        notes.append(f"band at {fref / 1e6:.2f} MHz: logic {'no lock' if found is None else found}, "
+                     f"search rules {'no band' if expected is None else expected}")
+    for fref in sweep["bit_disagree"]:
+        notes.append(f"margin_low at {fref / 1e6:.2f} MHz differs from the monitor flags")
+    if sweep["margin_v"] is None:
+        return figures, notes
+
+    # DRIFT AT THE LEAST MARGIN
+    # The edge search can take longer than the fixed drift start, so the ramp waits for
+    # its lock.
+    fref = sweep["margin_fref"]
+    release = model.RESET_CYCLES * 8 / fref
+    start = max(DRIFT_START, release + results[fref]["lock"] + 0.5e-6)
+    figures["sweep_margin_mv"] = sweep["margin_v"] * 1e3
+    figures["drift_edge_mhz"] = fref / 1e6
+    figures["drift_edge_held"] = drift_held(folder, params, fref, library, start, "drift_edge")
+    return figures, notes
 
 
 SETTLE_RUN_CYCLES = 900   # preset start to lock flag, about 0.6 us at every corner
@@ -206,7 +243,7 @@ def main(argv=None):
         name = f"{fref / 1e6:g}"
         result = None
         if library is not None:
-            result = model.search(folder, params, fref, library, SEARCH_CYCLES[fref])
+            result = model.search(folder, params, fref, library, SEARCH_CYCLES[fref], hold_cycles=HOLD_CYCLES)
             if fref == 600e6:
                 figures["cold600_locked"] = result["locked"]
             if result["lock"] is None or result["fail"]:
@@ -230,6 +267,15 @@ def main(argv=None):
     if library is not None and not args.loop:
         for fref in frequencies:
             figures[f"drift{fref / 1e6:g}_held"] = drift_held(folder, params, fref, library)
+
+    # BAND-EDGE SWEEP
+    if library is not None and not args.loop:
+        sweep, sweep_notes = band_edge_sweep(folder, params, library)
+        figures.update(sweep)
+        notes += sweep_notes
+        if "sweep_margin_mv" not in sweep:
+            failures.append("no swept search locked, so the sweep has no margin or drift case")
+        model.costs["sweep"] = sum(model.costs.pop(name) for name in list(model.costs) if name.startswith("sweep"))
 
     # BANDWIDTH
     for fref in () if args.loop else frequencies:
@@ -262,6 +308,9 @@ def main(argv=None):
     for name, seconds in model.costs.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_model_s = {sum(model.costs.values()):.1f}")
+    details_file = run_dir / "fit_details.json"
+    if not args.params and details_file.is_file():
+        print(f"cpu_fit_s = {sum(json.loads(details_file.read_text())['cpu_s'].values()):.1f}")
     for note in notes:
         print(f"model: {note}")
     if library is None:

@@ -4,6 +4,7 @@ import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -22,7 +23,7 @@ TRIPS = ["low", "low_release", "high", "high_release",
          "in_low", "in_low_release", "in_high", "in_high_release"]
 OUTPUTS = ["time", "v(theta_ref)", "v(phase8)", "v(delay)", "v(vc)", "v(band0)", "v(band1)",
            "v(park_a)", "v(pd_en_m)", "v(early_m)", "v(late_m)", "v(order_ok_m)", "v(vc_low_m)",
-           "v(vc_high_m)", "v(vc_in_low_m)", "v(vc_in_high_m)", "v(lock_m)", "v(fail_m)", "v(rdata)"]
+           "v(vc_high_m)", "v(vc_in_low_m)", "v(vc_in_high_m)", "v(lock_m)", "v(fail_m)", "v(rdata)", "v(held)"]
 
 FIT_TOLERANCE = 0.015     # largest relative error of a band's cubic against its table
 PARK_TAU = 4e-9           # park switch, vc from 0.5 to 1.7 V in about 10 ns as the lf block
@@ -30,6 +31,7 @@ SAMPLES_PER_CYCLE = 20    # written samples; edges are taken from the phases, no
 CTRL_CLK = 100e6          # cfg_clk of the logic
 RESET_CYCLES = 3          # clk_ctl cycles with rst_n low
 MEASURED_CYCLES = 32
+STATUS = 1                # register address
 
 costs = {}                # CPU seconds of each simulation or build, by its folder name
 
@@ -200,27 +202,122 @@ def pump_current(params, vc):
     return (up + dn) / 2 * 1e-6
 
 
+class BandChoice(NamedTuple):
+    band: int
+    vc: float
+    one_sided: bool       # locked with vc_in_low or vc_in_high set (margin_low)
+    returned: bool        # kept on the way back from the slower band
+
+
+def settled_flags(vc, trips):
+    """Monitor flags at a vc reached by falling from vdd, as (low, in_low, in_high, high)."""
+    return (vc < trips["low"], vc < trips["in_low"], vc > trips["in_high_release"], vc > trips["high_release"])
+
+
 def search_band(params, fref):
     """Band and vc that the band search keeps, by its rules applied to the fitted tables.
 
-    The search parks in band 0 and lets vc fall from vdd. A band is exhausted when its
-    lock point lies below the low trip, and bands 0 to 2 are also left when it lies below
-    the inner low trip. A reference that band 0 cannot reach even parked, or reaches only
-    above the high trip, fails high.
+    Each trial is judged on the flags at the band's lock point, which vc reaches by falling
+    from vdd after park. A band too slow to reach the reference holds vc at vdd, and one
+    too fast pulls it to ground.
     """
     period = 1.0 / fref
     vdd = params["vdd"]
     trips = params["trips_v"]
-    for band, fit in enumerate(fit_bands(params)):
-        vc = fit.lock_vc(period, vdd)
-        if band == 0 and (vc is None and fit.line_delay(vdd) > period or vc is not None and vc > trips["high"]):
+    fits = fit_bands(params)
+
+    def lock_point(band):
+        vc = fits[band].lock_vc(period, vdd)
+        if vc is None:
+            return vdd if fits[band].line_delay(vdd) > period else 0.0
+        return vc
+
+    band, fallback, returned = 0, False, False
+    while True:
+        vc = lock_point(band)
+        low, in_low, in_high, high = settled_flags(vc, trips)
+
+        # TRIAL OR WAIT
+        if low:
+            ends = True
+        elif returned:
+            ends = high
+        elif band == 0 and high:
             raise MeasureError(f"{fref / 1e6:g} MHz is above the range: band 0 stays above the high trip")
-        if vc is None or vc < trips["low"]:
+        elif fallback and high:
+            band, returned = band - 1, True
             continue
-        if band < BANDS - 1 and vc < trips["in_low"]:
+        elif band > 0 and in_high:
+            ends = high
+        elif band < BANDS - 1 and in_low:
+            band, fallback = band + 1, True
             continue
-        return band, vc
-    raise MeasureError(f"{fref / 1e6:g} MHz is below the range: band 3 is exhausted")
+        else:
+            ends = False
+        if not ends:
+            return BandChoice(band, vc, in_low or in_high, returned)
+
+        # NEXT SLOWER BAND
+        if band == BANDS - 1 and low:
+            raise MeasureError(f"{fref / 1e6:g} MHz is below the range: band 3 is exhausted")
+        if band == BANDS - 1:
+            raise MeasureError(f"{fref / 1e6:g} MHz fails: band 3 is kept above the high release until its timeout")
+        band, fallback, returned = band + 1, False, False
+
+
+def sweep_references(params, low=300e6, high=600e6, spread=0.005, merge=0.002, extra=(533e6,)):
+    """References at the band edges of the fitted tables, 0.5 % either side of each edge.
+
+    At each boundary the edges are where the faster band's lock point meets its inner low
+    and low trips, and where the slower band's meets its inner high and high releases.
+    """
+    trips = params["trips_v"]
+    fits = fit_bands(params)
+    edges = []
+    for band in range(BANDS - 1):
+        edges += [1.0 / float(fits[band].line_delay(trips[name])) for name in ("in_low", "low")]
+        edges += [1.0 / float(fits[band + 1].line_delay(trips[name])) for name in ("in_high_release", "high_release")]
+    candidates = [edge * (1 + side * spread) for edge in edges for side in (-1, 1)] + list(extra)
+    references = []
+    for fref in sorted(f for f in candidates if low <= f <= high):
+        if references and fref <= references[-1] * (1 + merge):
+            continue
+        references.append(fref)
+    return references
+
+
+def sweep_figures(params, results):
+    """Misses, least margin and one-sided locks over searches from reset at swept references,
+    and the references where the logic's band differs from search_band's.
+
+    results maps each reference to its search figures. A miss ends without the lock flag
+    held and vc inside the outer trips. One-sided locks are read from STATUS bit 7
+    (margin_low), and those that differ from the monitor flags are listed.
+    """
+    if not results:
+        raise MeasureError("no swept searches")
+    trips = params["trips_v"]
+    figures = {"count": len(results), "misses": [], "margin_v": None, "margin_fref": None,
+               "one_sided": 0, "disagree": [], "bit_disagree": []}
+    for fref, result in sorted(results.items()):
+        try:
+            expected = search_band(params, fref).band
+        except MeasureError:
+            expected = None
+        found = result["band"] if result["locked"] else None
+        if found != expected:
+            figures["disagree"].append((fref, found, expected))
+        if not result["locked"]:
+            figures["misses"].append(fref)
+            continue
+        margin = min(result["vc"] - trips["low"], trips["high"] - result["vc"])
+        if figures["margin_v"] is None or margin < figures["margin_v"]:
+            figures["margin_v"], figures["margin_fref"] = margin, fref
+        bit = result["status"] >> 7 & 1
+        figures["one_sided"] += bit
+        if bit != result["one_sided"]:
+            figures["bit_disagree"].append(fref)
+    return figures
 
 
 def loop_estimate(params, fit, vc, fref):
@@ -358,6 +455,7 @@ class Logic:
     ctrl_init: int = 0x01
     writes: list = field(default_factory=list)
     reads: list = field(default_factory=list)
+    idle_address: int = 0   # address on the bus between accesses, so rdata shows that register
 
     def bus(self, vdd):
         """PWL sources and bridges of cfg_we, cfg_addr and cfg_wdata for the accesses."""
@@ -365,6 +463,10 @@ class Logic:
         names = ["we", "addr0", "addr1"] + [f"wdata{k}" for k in range(8)]
         # Keys count cfg_clk cycles, each write from a falling edge to the next.
         steps = {name: {} for name in names}
+        if self.idle_address not in range(4):
+            raise MeasureError(f"idle address must be 0 to 3, got {self.idle_address!r}")
+        idle = {name: 0 for name in names}
+        idle.update(addr0=self.idle_address & 1, addr1=self.idle_address >> 1 & 1)
         last = -1
         accesses = [(time, address, data, 1) for time, address, data in self.writes]
         accesses += [(time, address, 0, 0) for time, address in self.reads]
@@ -379,11 +481,11 @@ class Logic:
                       **{f"wdata{k}": data >> k & 1 for k in range(8)}}
             for name, value in values.items():
                 steps[name][first] = value
-                steps[name].setdefault(first + 1, 0)
+                steps[name].setdefault(first + 1, idle[name])
         lines = []
         for name in names:
-            level = 0
-            pairs = ["0 0"]
+            level = idle[name]
+            pairs = [f"0 {num(level * vdd)}"]
             for index in sorted(steps[name]):
                 if steps[name][index] != level:
                     time = (index + 0.5) * cycle
@@ -446,8 +548,11 @@ def tables_text(params, fits):
     return "\n".join(card) + "\n"
 
 
-def write_deck(run_dir, params, stimulus, controls, cycles, vc_start):
-    """Deck, tables and pieces of one run in run_dir; returns the deck's path."""
+def write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles=0):
+    """Deck, tables and pieces of one run in run_dir; returns the deck's path.
+
+    With hold_cycles the run stops once lock has been held for that many control cycles.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = params["vdd"]
@@ -464,6 +569,7 @@ def write_deck(run_dir, params, stimulus, controls, cycles, vc_start):
         "vc_start": vc_start,
         "tstep": period / SAMPLES_PER_CYCLE,
         "tstop": cycles * period,
+        "hold_rate": 1.0 / (hold_cycles * 8 * period) if hold_cycles else 0.0,
     }
     values.update({f"trip_{key}": trips[key] for key in TRIPS})
     text = bench.set_params(TEMPLATE.read_text(), {k: num(v) for k, v in values.items()}, TEMPLATE.name)
@@ -524,13 +630,13 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(run_dir, params, stimulus, controls, cycles, vc_start):
+def run(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles=0):
     """Simulate one deck in its own folder run_dir; returns its waveforms and CPU seconds.
 
     The OSDI files are compiled once into the parent folder and linked from there.
     """
     run_dir = Path(run_dir)
-    deck = write_deck(run_dir, params, stimulus, controls, cycles, vc_start)
+    deck = write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles)
     if not all((run_dir.parent / path.with_suffix(".osdi").name).is_file() for path in VERILOG_A):
         compile_models(run_dir.parent)
     for source_file in VERILOG_A:
@@ -540,17 +646,21 @@ def run(run_dir, params, stimulus, controls, cycles, vc_start):
     start = cpu_seconds()
     bench.simulate(run_dir, deck, "ngspice.log")
     cost = cpu_seconds() - start
-    wave = read_run(run_dir / "model.txt", cycles / stimulus.fref)
+    wave = read_run(run_dir / "model.txt", cycles / stimulus.fref, bool(hold_cycles))
     return wave, cost
 
 
-def read_run(path, stop):
+def read_run(path, stop, held_stop=False):
+    """Waveforms of a run, which must reach stop unless it ended on its held-lock count."""
     wave = measure.read_wrdata(path)
     missing = [name for name in OUTPUTS if name not in wave]
     if missing:
         raise MeasureError(f"{path}: no column {missing[0]}")
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"{path}: run ends at {wave['time'][-1]:g} s, before {stop:g} s")
+    end = wave["time"][-1]
+    if held_stop and end < stop * (1 - 1e-6) and wave["v(held)"][-1] > 1:
+        return wave
+    if end < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: run ends at {end:g} s, before {stop:g} s")
     return wave
 
 
@@ -795,12 +905,14 @@ def bandwidth(run_dir, params, fref, band, vc, name=None):
     return {"bw": minus_3db(freqs, gains), "freqs": freqs, "gains": gains}
 
 
-def search(run_dir, params, fref, library, cycles, vc_start=0.0, ctrl_init=0x01, name=None):
-    """Logic from reset with the line parked by it. Returns lock time after reset release
-    (None without lock), lock and fail at the end, and the band and vc over the last cycles."""
+def search(run_dir, params, fref, library, cycles, vc_start=0.0, ctrl_init=0x01, name=None, hold_cycles=0):
+    """Logic from reset with the line parked by it, STATUS on the read bus. Returns lock time
+    after reset release (None without lock), lock and fail at the end, and the band and vc
+    over the last cycles. With hold_cycles the run ends once lock has held that long."""
     name = name or f"search{fref / 1e6:g}"
-    wave = _simulate(run_dir, name, params, Stimulus(fref), Logic(Path(library).resolve(), ctrl_init),
-                     cycles, vc_start)
+    logic = Logic(Path(library).resolve(), ctrl_init, idle_address=STATUS)
+    wave, cost = run(Path(run_dir) / name, params, Stimulus(fref), logic, cycles, vc_start, hold_cycles)
+    costs[name] = cost
     return search_figures(wave, params, fref)
 
 
@@ -820,10 +932,14 @@ def search_figures(wave, params, fref):
         raise MeasureError(f"the band still moves in the last {MEASURED_CYCLES} cycles")
     held = bool(np.all(wave["v(lock_m)"][end] > 0.5))
     inside = bool(np.all((vc > trips["low"]) & (vc < trips["high"])))
+    one_sided = wave["v(vc_in_low_m)"][-1] > 0.5 or wave["v(vc_in_high_m)"][-1] > 0.5
     return {
         "lock": None if lock_at is None else lock_at - release,
         "locked": int(held and inside and lock_at is not None),
         "fail": int(wave["v(fail_m)"][-1] > 0.5),
         "band": int(band0[0]) + 2 * int(band1[0]),
         "vc": float(vc.mean()),
+        "one_sided": int(held and one_sided),
+        "status": int(round(float(wave["v(rdata)"][-1]))),
+        "end": float(t[-1]),
     }

@@ -21,6 +21,7 @@ pre_osdi phase_clock.osdi
 .param trip_in_high=0
 .param trip_in_high_release=0
 .param vc_start=0
+.param hold_rate=0
 .param tstep=0
 .param tstop=0
 
@@ -119,16 +120,25 @@ adiv ref_d clk_ctl divide8
 amonitor [pd_en early late order_ok vc_low vc_high vc_in_low vc_in_high lock fail]
 + [pd_en_m early_m late_m order_ok_m vc_low_m vc_high_m vc_in_low_m vc_in_high_m lock_m fail_m] monitor_dac
 
+* HELD LOCK COUNT
+* held rises by hold_rate a second while lock is asserted and drains within a few ns when
+* lock drops. The run stops once held passes 1, after a set count of held control cycles.
+* With hold_rate 0 it runs to tstop.
+bheld 0 held i={v(lock_m) > 0.5 ? hold_rate : -1e9*v(held)}
+cheld held 0 1
+
 .ic v(vc)={vc_start}
 .options interp
 .tran {tstep} {tstop}
 
 .control
 set num_threads=1
+stop when v(held) > 1
 run
 set wr_singlescale
 set wr_vecnames
 wrdata model.txt v(theta_ref) v(phase8) v(delay) v(vc) v(band0) v(band1) v(park_a) v(pd_en_m) v(early_m)
 + v(late_m) v(order_ok_m) v(vc_low_m) v(vc_high_m) v(vc_in_low_m) v(vc_in_high_m) v(lock_m) v(fail_m) v(rdata)
++ v(held)
 .endc
 .end

@@ -81,11 +81,13 @@ def test_band_fit_refuses_a_table_a_cubic_cannot_follow(params):
 
 
 def test_search_rule_picks_known_bands(params):
-    band600, vc600 = model.search_band(params, 600e6)
-    band300, vc300 = model.search_band(params, 300e6)
-    assert (band600, band300) == (1, 3)
-    assert vc600 == pytest.approx(0.918, abs=0.005)
-    assert vc300 == pytest.approx(1.004, abs=0.005)
+    at600 = model.search_band(params, 600e6)
+    at300 = model.search_band(params, 300e6)
+    assert (at600.band, at300.band) == (1, 3)
+    assert at600.vc == pytest.approx(0.918, abs=0.005)
+    assert at300.vc == pytest.approx(1.004, abs=0.005)
+    assert not (at600.one_sided or at600.returned or at300.one_sided or at300.returned)
+    assert model.search_band(params, 600e6)[0] == 1
 
 
 def test_search_rule_leaves_a_band_without_drift_margin(params):
@@ -100,6 +102,93 @@ def test_search_rule_fails_outside_the_range(params):
         model.search_band(params, 1.2e9)
     with pytest.raises(MeasureError, match="below"):
         model.search_band(params, 150e6)
+
+
+# SEARCH RULE ON SYNTHETIC BANDS
+# Each band's cell delay is exponential in vc and meets T at 500 MHz at the vc given for
+# it. Trips of the tt case: low 0.597, in_low 0.7, in_high_release 1.18, high_release 1.27.
+
+def placed(params, lock_points, fref=500e6):
+    edited = copy.deepcopy(params)
+    cell = 1 / fref / 8 / PS
+    vc = np.linspace(0.4, 1.6, 7)
+    for band, point in zip(edited["bands"], lock_points):
+        band["vc"] = list(vc)
+        band["cell_ps"] = list(cell * np.exp(point - vc))
+    return edited
+
+
+@pytest.mark.parametrize("points, band, one_sided, returned", [
+    ([0.90, 1.40, 1.70, 2.00], 0, False, False),
+    ([1.22, 1.60, 1.90, 2.20], 0, True, False),      # band 0 in its high gap is kept
+    ([0.65, 1.00, 1.40, 1.80], 1, False, False),
+    ([0.65, 1.22, 1.60, 1.90], 1, True, False),      # low gap, then high gap: kept above the inner pair
+    ([0.65, 1.29, 1.60, 1.90], 0, True, True),       # low gap, then above the high release: return
+    ([0.65, 1.90, 2.00, 2.10], 0, True, True),       # the slower band cannot reach T at all
+    ([0.30, 0.65, 1.29, 1.60], 1, True, True),
+    ([0.20, 0.30, 0.65, 1.29], 2, True, True),
+    ([0.20, 0.30, 0.50, 0.65], 3, True, False),      # band 3 is kept below the inner low trip
+    ([0.55, 1.22, 1.60, 1.90], 1, True, False),      # band 0 left on vc_low, band 1 in its high gap
+])
+def test_search_rule_on_synthetic_bands(params, points, band, one_sided, returned):
+    choice = model.search_band(placed(params, points), 500e6)
+    assert (choice.band, choice.one_sided, choice.returned) == (band, one_sided, returned)
+    assert choice.vc == pytest.approx(points[band], abs=1e-4)
+
+
+def test_no_return_without_the_fallback_memory(params):
+    # Band 0 is left on vc_low, so band 1 above the high release is kept and times out,
+    # and so do bands 2 and 3 after it.
+    with pytest.raises(MeasureError, match="timeout"):
+        model.search_band(placed(params, [0.55, 1.29, 1.60, 1.90]), 500e6)
+
+
+def test_a_kept_band_that_times_out_moves_on(params):
+    # Tables out of order, so that the band after the timeout can lock.
+    choice = model.search_band(placed(params, [0.55, 1.29, 1.00, 1.90]), 500e6)
+    assert (choice.band, choice.returned, choice.one_sided) == (2, False, False)
+    with pytest.raises(MeasureError, match="timeout"):
+        model.search_band(placed(params, [0.55, 1.29, 1.40, 1.50]), 500e6)
+
+
+@pytest.mark.parametrize("points, match", [
+    ([1.29, 1.60, 1.90, 2.20], "above"),
+    ([1.90, 2.00, 2.10, 2.20], "above"),
+    ([0.20, 0.30, 0.40, 0.55], "below"),
+])
+def test_search_rule_out_of_range_on_synthetic_bands(params, points, match):
+    with pytest.raises(MeasureError, match=match):
+        model.search_band(placed(params, points), 500e6)
+
+
+# BAND-EDGE REFERENCES
+
+def scaled(params, cells_at_zero):
+    """Bands with cell delay c exp(-vc) ps."""
+    edited = copy.deepcopy(params)
+    vc = np.linspace(0.4, 1.6, 7)
+    for band, cell in zip(edited["bands"], cells_at_zero):
+        band["vc"] = list(vc)
+        band["cell_ps"] = list(cell * np.exp(-vc))
+    return edited
+
+
+def test_sweep_references_of_a_known_table(params):
+    # Edges in MHz: band 1 in_low 599.33 and low 540.67, band 2 in_high_release 691.83 and
+    # high_release 756.98, band 2 in_low 428.09 and low 386.19, band 3 in_high_release
+    # 494.17 and high_release 540.70; the rest lie above 600 MHz.
+    references = model.sweep_references(scaled(params, [300.0, 420.0, 588.0, 823.2]))
+    expected = [384.26, 388.13, 425.95, 430.23, 491.69, 496.64, 533.0, 537.97, 543.38, 596.33]
+    np.testing.assert_allclose(np.array(references) / 1e6, expected, rtol=0, atol=0.01)
+
+
+def test_sweep_references_merge_and_keep_to_the_range(params):
+    table = scaled(params, [300.0, 420.0, 588.0, 823.2])
+    references = model.sweep_references(table, extra=(250e6, 533e6, 533.9e6, 535e6))
+    megahertz = np.round(np.array(references) / 1e6, 2)
+    assert 533.0 in megahertz and 535.0 in megahertz
+    assert 533.9 not in megahertz and 250.0 not in megahertz
+    assert np.all(np.diff(megahertz) > 0)
 
 
 def test_first_order_estimate(params):
@@ -250,13 +339,16 @@ def test_gains_of_a_known_run():
 
 # LOCK FROM RESET
 
-def search_run(params, lock_at=1.2e-6, stop=3e-6, vc=0.95, band=1, fail=0.0, band_moves=False):
+def search_run(params, lock_at=1.2e-6, stop=3e-6, vc=0.95, band=1, fail=0.0, band_moves=False, in_low=0.0):
     t = np.arange(0, stop, T / 20)
     vdd = params["vdd"]
     band0 = np.full_like(t, (band & 1) * vdd)
     if band_moves:
         band0[-10:] = vdd - band0[-10:]
     return {
+        "v(vc_in_low_m)": np.full_like(t, in_low),
+        "v(vc_in_high_m)": np.zeros_like(t),
+        "v(rdata)": np.full_like(t, 0x89 if lock_at else 0.0),
         "time": t,
         "v(lock_m)": np.interp(t, [lock_at - 50 * PS, lock_at + 50 * PS], [0, 1]) if lock_at else 0 * t,
         "v(vc)": np.full_like(t, vc),
@@ -272,6 +364,8 @@ def test_search_figures_of_a_locked_run(params):
     assert figures["lock"] == pytest.approx(1.2e-6 - release, abs=1e-12)
     assert (figures["locked"], figures["fail"], figures["band"]) == (1, 0, 2)
     assert figures["vc"] == pytest.approx(0.95)
+    assert (figures["one_sided"], figures["status"]) == (0, 0x89)
+    assert model.search_figures(search_run(params, vc=0.65, in_low=1.0), params, FREF)["one_sided"] == 1
 
 
 def test_search_without_lock(params):
@@ -336,6 +430,32 @@ def test_run_file_that_stops_early_fails(tmp_path):
         model.read_run(tmp_path / "model.txt", 2e-8)
 
 
+def test_run_ended_by_its_held_count(tmp_path):
+    t = np.linspace(0, 1e-8, 5)
+    columns = {name: np.zeros(5) for name in model.OUTPUTS}
+    columns["time"] = t
+    columns["v(held)"] = np.array([0, 0, 0.4, 0.8, 1.001])
+    np.savetxt(tmp_path / "model.txt", np.column_stack(list(columns.values())), header=" ".join(columns),
+               comments="")
+    assert model.read_run(tmp_path / "model.txt", 2e-8, held_stop=True)["time"][-1] == pytest.approx(1e-8)
+    with pytest.raises(MeasureError, match="before"):
+        model.read_run(tmp_path / "model.txt", 2e-8)
+    columns["v(held)"][-1] = 0.9
+    np.savetxt(tmp_path / "model.txt", np.column_stack(list(columns.values())), header=" ".join(columns),
+               comments="")
+    with pytest.raises(MeasureError, match="before"):
+        model.read_run(tmp_path / "model.txt", 2e-8, held_stop=True)
+
+
+def test_held_count_sets_its_rate(tmp_path, params):
+    model.write_deck(tmp_path / "plain", params, model.Stimulus(FREF), model.Forced(1), 10, 0.9)
+    deck = model.write_deck(tmp_path / "held", params, model.Stimulus(FREF), model.Forced(1), 10, 0.9, 16)
+    assert ".param hold_rate=0\n" in (tmp_path / "plain" / "model_run.sp").read_text()
+    # 16 control cycles of eight reference cycles at 600 MHz
+    assert ".param hold_rate=4687500\n" in deck.read_text()
+    assert "stop when v(held) > 1" in deck.read_text()
+
+
 def test_deck_pieces_are_written(tmp_path, params):
     deck = model.write_deck(tmp_path, params, model.Stimulus(FREF), model.Forced(1), 10, 0.9)
     text = deck.read_text()
@@ -368,6 +488,15 @@ def test_register_accesses_take_one_cfg_clk_edge_each(tmp_path):
     assert lines["vcfg_wdata5"].endswith("pwl(0 0 4.5e-08 0 4.501e-08 1.8 5.5e-08 1.8 5.501e-08 0)")
     assert lines["vcfg_wdata2"].endswith("pwl(0 0 4.5e-08 0 4.501e-08 1.8 5.5e-08 1.8 5.501e-08 0)")
     assert lines["vcfg_wdata1"].endswith("pwl(0 0 3.5e-08 0 3.501e-08 1.8 4.5e-08 1.8 4.501e-08 0)")
+
+
+def test_idle_address_shows_status(tmp_path):
+    lines = {line.split()[0]: line for line in model.Logic(tmp_path / "logic.so", idle_address=1).bus(1.8)}
+    assert lines["vcfg_addr0"] == "vcfg_addr0 cfg_addr0_a 0 pwl(0 1.8)"
+    assert lines["vcfg_addr1"] == "vcfg_addr1 cfg_addr1_a 0 pwl(0 0)"
+    logic = model.Logic(tmp_path / "logic.so", writes=[(30e-9, 2, 0x1B)], idle_address=1)
+    lines = {line.split()[0]: line for line in logic.bus(1.8)}
+    assert lines["vcfg_addr0"] == "vcfg_addr0 cfg_addr0_a 0 pwl(0 1.8 3.5e-08 1.8 3.501e-08 0 4.5e-08 0 4.501e-08 1.8)"
 
 
 @pytest.mark.parametrize("accesses", [
@@ -408,3 +537,44 @@ def test_osdi_cards_open_with_a_space(params):
     text = model.tables_text(other, model.fit_bands(other))
     assert ".model line vcdl_line( vdd=1.71 " in text
     assert ".model reference_clock phase_clock( vdd=1.71)" in text
+
+
+# SWEEP FIGURES
+
+def swept(vc, band=1, locked=1, one_sided=0, status=None):
+    if status is None:
+        status = (band << 3 | locked) | (one_sided << 7)
+    return {"locked": locked, "band": band, "vc": vc, "one_sided": one_sided, "status": status, "lock": 1e-6}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_margin_takes_the_nearest_outer_trip(params, order):
+    # low 0.597 and high 1.3: 0.62 is 23 mV inside, 1.29 is 10 mV inside.
+    vcs = [0.62, 1.29][::order]
+    results = {600e6: swept(vcs[0]), 590e6: swept(vcs[1])}
+    figures = model.sweep_figures(params, results)
+    assert figures["margin_v"] == pytest.approx(0.010)
+    assert figures["margin_fref"] == (590e6 if order == 1 else 600e6)
+
+
+def test_sweep_counts_misses_and_band_disagreements(params):
+    # The tt case keeps band 1 at 600 MHz and band 3 at 300 MHz.
+    results = {600e6: swept(0.918), 300e6: swept(1.0, band=3, locked=0), 310e6: swept(1.05, band=2)}
+    figures = model.sweep_figures(params, results)
+    assert figures["count"] == 3
+    assert figures["misses"] == [300e6]
+    assert [case[0] for case in figures["disagree"]] == [300e6, 310e6]
+    assert figures["disagree"][0] == (300e6, None, 3)
+
+
+def test_sweep_one_sided_from_status(params):
+    results = {600e6: swept(0.918, one_sided=1), 590e6: swept(0.9, one_sided=0, status=0x89),
+               580e6: swept(0.9, one_sided=1, status=0x09), 570e6: swept(0.9)}
+    figures = model.sweep_figures(params, results)
+    assert figures["one_sided"] == 2
+    assert figures["bit_disagree"] == [580e6, 590e6]
+
+
+def test_sweep_without_searches_fails(params):
+    with pytest.raises(MeasureError):
+        model.sweep_figures(params, {})
