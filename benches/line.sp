@@ -1,4 +1,4 @@
-kotlane delay line: band table over the monitor's window, fixed current ratio and vc input capacitance
+kotlane delay line: band table over the monitor's outer and inner windows, fixed current ratio and vc input capacitance
 
 .include spice/vcdl.spice
 .include spice/vcdl_cell.spice
@@ -128,45 +128,79 @@ echo "vc_cap_ff = $&cin_ff"
 * The line is idle here. The reference's first edge is moved past the runs, because a
 * pulse source held at 0 V still cuts the step at each of its edge times, which took
 * these runs to four times the steps.
-* vc falls from park over 2 us to find the two trip points that bound the window
-* roughly. It then falls from park through each of them at 65 mV/us, as in a search,
-* over 120 mV around the rough value. The whole line is in the matrix, so the slow
-* ramps are kept short.
+* vc falls from park over 2 us to find the four trip points that bound the outer and
+* inner windows roughly. It then falls from park through them at 65 mV/us, as in a
+* search, from 60 mV above the rough high release to 60 mV below the rough inner high
+* release, and likewise over the inner low and low trips. Each inner trip lies about
+* 0.1 V inside its outer one, so one slow segment serves each pair. The whole line is
+* in the matrix, so the slow ramps are kept short.
 alter @vref[pulse] = [ 0 0 1 50p 50p 20n 40n ]
-save mon_vc vc_low vc_high
+save mon_vc vc_low vc_high vc_in_low vc_in_high
 tran 5n 2.3u 0 5n
 let coarse_low = -1
 let coarse_high = -1
+let coarse_in_low = -1
+let coarse_in_high = -1
 meas tran coarse_high find v(mon_vc) when v(vc_high)=$threshold fall=1
+meas tran coarse_in_high find v(mon_vc) when v(vc_in_high)=$threshold fall=1
+meas tran coarse_in_low find v(mon_vc) when v(vc_in_low)=$threshold rise=1
 meas tran coarse_low find v(mon_vc) when v(vc_low)=$threshold rise=1
 set coarse_low_text = "$&coarse_low"
 set coarse_high_text = "$&coarse_high"
+set coarse_in_low_text = "$&coarse_in_low"
+set coarse_in_high_text = "$&coarse_in_high"
 destroy all
 let coarse_low = $coarse_low_text
 let coarse_high = $coarse_high_text
+let coarse_in_low = $coarse_in_low_text
+let coarse_in_high = $coarse_in_high_text
 set monitor_ok = 0
-if coarse_low > 0.3 & coarse_high > coarse_low + 0.2
-  let slow = 0.12 / 65e3
+let ordered = 0
+if coarse_low > 0.3 & coarse_in_low > coarse_low + 0.03
+  if coarse_in_high > coarse_in_low + 0.2 & coarse_high > coarse_in_high + 0.03
+    let ordered = 1
+  end
+end
+if ordered = 1
   let v1 = coarse_high + 0.06
-  let v2 = coarse_high - 0.06
-  let v3 = coarse_low + 0.06
+  let v2 = coarse_in_high - 0.06
+  let v3 = coarse_in_low + 0.06
   let v4 = coarse_low - 0.06
-  let t2 = 0.5e-6 + slow
+  let t2 = 0.5e-6 + (v1 - v2) / 65e3
   let t3 = t2 + 0.3e-6
-  let t4 = t3 + slow
+  let t4 = t3 + (v3 - v4) / 65e3
   let t5 = t4 + 0.2e-6
   alter @vmon[pwl] = [ 0 1.6 0.3e-6 1.6 0.5e-6 $&v1 $&t2 $&v2 $&t3 $&v3 $&t4 $&v4 $&t5 $&v4 ]
   tran 5n $&t5 0 5n
   let low_trip = -1
   let high_release = -1
+  let in_low_trip = -1
+  let in_high_release = -1
   meas tran high_release find v(mon_vc) when v(vc_high)=$threshold fall=1
+  meas tran in_high_release find v(mon_vc) when v(vc_in_high)=$threshold fall=1
+  meas tran in_low_trip find v(mon_vc) when v(vc_in_low)=$threshold rise=1
   meas tran low_trip find v(mon_vc) when v(vc_low)=$threshold rise=1
-  if low_trip > 0.3 & high_release > low_trip
+  let ordered = 0
+  if low_trip > 0.3 & in_low_trip > low_trip
+    if in_high_release > in_low_trip & high_release > in_high_release
+      let ordered = 1
+    end
+  end
+  if ordered = 1
     set monitor_ok = 1
     echo "low_trip_v = $&low_trip"
+    echo "in_low_trip_v = $&in_low_trip"
+    echo "in_high_release_v = $&in_high_release"
     echo "high_release_v = $&high_release"
+    echo "trip vc" > line_window.txt
+    echo "low $&low_trip" >> line_window.txt
+    echo "in_low $&in_low_trip" >> line_window.txt
+    echo "in_high_release $&in_high_release" >> line_window.txt
+    echo "high_release $&high_release" >> line_window.txt
     set window_low = "$&low_trip"
     set window_high = "$&high_release"
+    set window_in_low = "$&in_low_trip"
+    set window_in_high = "$&in_high_release"
   end
   destroy all
 end
@@ -175,19 +209,27 @@ alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 20n 40n ]
 * BAND ENDS
 * Each point is a transient over the first rising edge from a settled DC state, so
 * n8 pairs with the n0 edge that caused it. The bands are taken at the window's two
-* ends, fastest point first. A run stops at the first n8 edge, so its stop time is
-* only a bound that follows from the delay before it. ngspice reports that stop as an
-* interrupted run after a convergence message, which is expected. A point whose n8
-* edge falls past its stop time is run once more with four times the time. Vectors
-* that must outlive a run are set after its destroy.
-* The step limit starts at 5 ps in band 0, which moved every band end by 0.12 ps or
-* less against 2 ps, at tt and ss_cold.
+* ends, fastest point first, and then at the inner high release and the inner low
+* trip. A run stops at the first n8 edge, so its stop time is only a bound that
+* follows from the delay before it. ngspice reports that stop as an interrupted run
+* after a convergence message, which is expected. A point whose n8 edge falls past
+* its stop time is run once more with four times the time, but its failed measure
+* stays in the log and fails the run, so the bound allows a point four times slower
+* than the one before it (band 3 spans up to 2.4 at ss_cold). Vectors that must
+* outlive a run are set after its destroy.
+* The step limit starts at 10 ps in band 0. Against 5 ps it moved band 0's points by
+* 0.1 ps and band 3's by 0.4 ps at ss, and 5 ps moved every band end by 0.12 ps or less
+* against 2 ps at tt and ss_cold.
 save n0 n8
 if $monitor_ok = 0
   echo "monitor trip points not found" > line_table.txt
+  echo "monitor trip points not found" > line_window.txt
 else
 echo "band vc delay_ps" > line_table.txt
 let points = $sample_count
+let inner_high_index = points
+let inner_low_index = points + 1
+let total = points + 2
 let last_ps = 150
 foreach band 0 1 2 3
   let code = $band
@@ -195,12 +237,18 @@ foreach band 0 1 2 3
   let level1 = $supply * floor(code / 2)
   alter vband0 dc = $&level0
   alter vband1 dc = $&level1
-  let tstep_point = 5e-12 * 1.4 ^ code
+  let tstep_point = 1e-11 * 1.4 ^ code
   let index = 0
-  while index < points
+  while index < total
     let control = $window_high - ($window_high - $window_low) * index / (points - 1)
+    if index = inner_high_index
+      let control = $window_in_high
+    end
+    if index = inner_low_index
+      let control = $window_in_low
+    end
     alter vvc dc = $&control
-    let tstop_point = 1e-9 + 20e-12 * last_ps
+    let tstop_point = 1e-9 + 32e-12 * last_ps
     let attempt = 0
     let cell_ps = -1
     while attempt < 2

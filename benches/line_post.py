@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from kotlane.tuning import TuningError, figures, read_table
+from kotlane.tuning import TuningError, figures, inner_figures, read_table, read_window
 
 
 def main():
@@ -11,7 +11,9 @@ def main():
         print("line_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        result = figures(read_table(Path(folder) / "line_table.txt"))
+        table = read_table(Path(folder) / "line_table.txt")
+        result = figures(table)
+        result.update(inner_figures(table, read_window(Path(folder) / "line_window.txt")))
     except TuningError as error:
         print(f"line_post: {error}", file=sys.stderr)
         return 1

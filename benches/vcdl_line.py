@@ -15,7 +15,7 @@ INCLUDES = 8
 # because they set that end.
 CUTS = {
     "foreach band 0 1 2 3\n": "foreach band 0\n",
-    "  while index < points\n": "  while index < 1\n",
+    "  while index < total\n": "  while index < 1\n",
 }
 
 

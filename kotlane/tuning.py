@@ -116,6 +116,88 @@ def figures(table):
     return result
 
 
+# INNER WINDOW
+
+TRIPS = ("low", "in_low", "in_high_release", "high_release")    # ascending in vc
+TRIP_MATCH = 1e-4         # largest difference between a trip and its table point, V
+
+
+def read_window(path):
+    """Return {trip: vc} from a 'trip vc' file with each of TRIPS once, in ascending vc."""
+    path = Path(path)
+    window = {}
+    for number, fields in _records(path, ["trip", "vc"]):
+        if len(fields) != 2:
+            raise TuningError(f"{path}: line {number} has {len(fields)} fields, not 2")
+        name = fields[0]
+        if name not in TRIPS:
+            raise TuningError(f"{path}: line {number} names no trip: {' '.join(fields)}")
+        if name in window:
+            raise TuningError(f"{path}: line {number} repeats trip {name}")
+        try:
+            vc = float(fields[1])
+        except ValueError:
+            raise TuningError(f"{path}: line {number} is not a trip voltage: {' '.join(fields)}") from None
+        if not math.isfinite(vc):
+            raise TuningError(f"{path}: line {number} holds an invalid value")
+        window[name] = vc
+    return check_window(window, str(path))
+
+
+def check_window(window, name="window"):
+    missing = [trip for trip in TRIPS if trip not in window]
+    if missing:
+        raise TuningError(f"{name}: no {', '.join(missing)} trip")
+    levels = [window[trip] for trip in TRIPS]
+    if any(high <= low for low, high in zip(levels, levels[1:])):
+        order = " < ".join(TRIPS)
+        raise TuningError(f"{name}: trips are not in the order {order}")
+    return dict(window)
+
+
+def delay_at(table, band, vc):
+    """Delay of band at a control voltage that the table holds as a measured point."""
+    points, delays = table[band]
+    index = int(np.argmin(np.abs(points - vc)))
+    if abs(points[index] - vc) > TRIP_MATCH:
+        raise TuningError(f"band {band} has no point at {vc:g} V")
+    return float(delays[index])
+
+
+def inner_ranges(table, window):
+    """{band: (delay at the inner high release, delay at the inner low trip)}."""
+    window = check_window(window)
+    result = {}
+    for band in range(BANDS):
+        fast = delay_at(table, band, window["in_high_release"])
+        slow = delay_at(table, band, window["in_low"])
+        if not fast < slow:
+            raise TuningError(f"band {band} is not slower at the inner low trip ({fast:g} against {slow:g} ps)")
+        result[band] = (fast, slow)
+    return result
+
+
+def inner_overlaps_pct(table, window):
+    """Overlap of bands b and b+1 between the inner trips, as a share of the wider inner range."""
+    ranges = inner_ranges(table, window)
+    result = []
+    for band in range(BANDS - 1):
+        faster, slower = ranges[band], ranges[band + 1]
+        wider = max(faster[1] - faster[0], slower[1] - slower[0])
+        result.append(100.0 * (faster[1] - slower[0]) / wider)
+    return result
+
+
+def inner_figures(table, window):
+    overlaps = inner_overlaps_pct(table, window)
+    result = {"inner_overlap_pct": min(overlaps)}
+    for band, value in enumerate(overlaps):
+        result[f"inner_overlap{band}{band + 1}_pct"] = value
+    for band, (fast, slow) in inner_ranges(table, window).items():
+        result[f"band{band}_inner_min_ps"], result[f"band{band}_inner_max_ps"] = fast, slow
+    return result
+
+
 # EXTRACTED AGAINST SCHEMATIC
 
 WINDOW_MATCH = 5e-3       # largest difference of a window end between two runs, V

@@ -52,8 +52,8 @@ XRF vf vss vss sky130_fd_pr__res_high_po w=0.69 l=254 $ about 3.1 times XRC: in 
 XMTF tf nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA tail
 XMF1 lf vf tf vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, vfix is mid-rail
 XMF2 vbp vfix tf vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMF1
-XML5 lf lf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-XML6 vbp lf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML5
+XML9 lf lf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+XML10 vbp lf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML9
 XMFC vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the fixed current
 XMFN vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, unit of the cell's fixed NMOS
 cw_vfix vfix vss 1f $ wire estimate

@@ -184,3 +184,22 @@ def test_skew_model_lints_cleanly():
                           "kotlane_ctrl", *RTL)
     assert status == 0, output
     assert "%Warning" not in output and "%Error" not in output, output
+
+
+# HARMONIC CHECK IN THE LOCK DETECTOR
+# A line that pairs its edges for 2T shows no early or late, so only order_ok keeps it
+# from locking.
+def test_lock_needs_order_ok(tmp_path):
+    bench = ROOT / "tests" / "cases" / "lock_detect_tb.sv"
+    status, output = tool("iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(tmp_path / "lock.vvp"),
+                          str(bench), str(ROOT / "rtl" / "lock_detect.sv"))
+    assert status == 0, output
+    status, output = tool("vvp", "-n", str(tmp_path / "lock.vvp"))
+    assert status == 0, output
+    lines = output.strip().splitlines()
+    assert lines and lines[-1] == "done", output
+    counts = dict(re.fullmatch(r"(\w+) = (\d+)", line).groups() for line in lines[:-1])
+    assert int(counts["found_without_order_ok"]) == 0, "lock found with order_ok low"
+    assert int(counts["found_with_order_ok"]) == 1, output
+    assert int(counts["lost_with_order_ok"]) == 0, output
+    assert int(counts["lost_without_order_ok"]) >= 1, "lock kept with order_ok low"

@@ -7,8 +7,11 @@ import pytest
 from kotlane.tuning import (
     TuningError,
     figures,
+    inner_figures,
+    inner_overlaps_pct,
     overlaps_pct,
     read_table,
+    read_window,
     slowdown_pct,
     table_from_points,
     worst_overlap_pct,
@@ -115,6 +118,108 @@ def test_band_outside_window():
     points[2] = [(0.6, 300.0), (1.3, 200.0), (1.4, 190.0)]
     with pytest.raises(TuningError, match="outside the window"):
         table_from_points(points)
+
+
+# INNER WINDOW
+# The known table's band b runs from 150 * 1.4^b * exp(0.1 g_b) ps at the inner high
+# release (1.2 V) to 150 * 1.4^b * exp(0.6 g_b) ps at the inner low trip (0.7 V).
+
+def inner_range(band):
+    low = 150 * 1.4 ** band
+    return low * math.exp(0.1 * gain_of(band)), low * math.exp(0.6 * gain_of(band))
+
+
+def test_known_inner_overlap():
+    table = read_table(CASES / "tuning_exponential.txt")
+    result = inner_figures(table, read_window(CASES / "tuning_window.txt"))
+    expected = []
+    for band in range(3):
+        faster, slower = inner_range(band), inner_range(band + 1)
+        wider = max(faster[1] - faster[0], slower[1] - slower[0])
+        expected.append(100 * (faster[1] - slower[0]) / wider)
+    assert [result[f"inner_overlap{band}{band + 1}_pct"] for band in range(3)] == pytest.approx(expected, rel=1e-3)
+    assert result["inner_overlap_pct"] == pytest.approx(min(expected), rel=1e-3)
+    assert result["band2_inner_min_ps"] == pytest.approx(inner_range(2)[0], rel=1e-4)
+    assert result["band2_inner_max_ps"] == pytest.approx(inner_range(2)[1], rel=1e-4)
+    # every pair is far under its outer overlap, so the outer ends cannot stand in
+    for inner, outer in zip(expected, overlaps_pct(table)):
+        assert inner < outer - 10
+
+
+INNER = {"low": 0.6, "in_low": 0.7, "in_high_release": 1.2, "high_release": 1.3}
+
+
+def inner_of(ranges):
+    """Inner range of each linear band of linear_table: one seventh in from each end."""
+    return [(low + (high - low) / 7, high - (high - low) / 7) for low, high in ranges]
+
+
+def expected_inner(ranges):
+    inner = inner_of(ranges)
+    result = []
+    for band in range(3):
+        faster, slower = inner[band], inner[band + 1]
+        wider = max(faster[1] - faster[0], slower[1] - slower[0])
+        result.append(100 * (faster[1] - slower[0]) / wider)
+    return result
+
+
+def test_worst_inner_overlap_first_pair():
+    ranges = [(100, 200), (170, 300), (220, 400), (330, 500)]
+    expected = expected_inner(ranges)
+    assert expected[0] < expected[2] < expected[1]
+    result = inner_figures(linear_table(ranges), INNER)
+    assert result["inner_overlap_pct"] == pytest.approx(expected[0])
+    assert inner_overlaps_pct(linear_table(ranges), INNER) == pytest.approx(expected)
+
+
+def test_worst_inner_overlap_last_pair():
+    ranges = [(100, 200), (160, 300), (220, 400), (370, 500)]
+    expected = expected_inner(ranges)
+    assert expected[2] < expected[0] < expected[1]
+    assert inner_figures(linear_table(ranges), INNER)["inner_overlap_pct"] == pytest.approx(expected[2])
+
+
+def test_swapped_inner_trips():
+    with pytest.raises(TuningError, match="not in the order"):
+        read_window(CASES / "tuning_window_swapped.txt")
+
+
+def test_inner_range_needs_the_slow_end_slower():
+    table = linear_table([(100, 200), (170, 300), (220, 400), (330, 500)])
+    swapped = dict(INNER, in_low=1.2, in_high_release=0.7)
+    with pytest.raises(TuningError, match="not in the order"):
+        inner_figures(table, swapped)
+    points = {band: [(0.6, 300.0), (0.7, 280.0), (1.2, 200.0), (1.3, 190.0)] for band in range(4)}
+    points[1] = [(0.6, 300.0), (0.7, 200.0), (1.2, 280.0), (1.3, 190.0)]
+    with pytest.raises(TuningError, match="band 1 is not slower at the inner low trip"):
+        inner_figures(table_from_points(points), INNER)
+
+
+def test_missing_inner_trip():
+    with pytest.raises(TuningError, match="no in_high_release trip"):
+        read_window(CASES / "tuning_window_missing.txt")
+
+
+def test_garbled_inner_trip():
+    with pytest.raises(TuningError, match="not a trip voltage"):
+        read_window(CASES / "tuning_window_garbled.txt")
+
+
+def test_monitor_not_found():
+    with pytest.raises(TuningError, match="header"):
+        read_window(CASES / "tuning_window_no_monitor.txt")
+
+
+def test_missing_window_file(tmp_path):
+    with pytest.raises(TuningError, match="no such file"):
+        read_window(tmp_path / "line_window.txt")
+
+
+def test_table_without_inner_points():
+    table = table_from_points({band: [(0.6, 300.0 + band), (1.3, 200.0 + band)] for band in range(4)})
+    with pytest.raises(TuningError, match="band 0 has no point at 1.2 V"):
+        inner_figures(table, INNER)
 
 
 # EXTRACTED SLOWDOWN

@@ -36,7 +36,7 @@ def test_cut_deck_runs_one_point():
     assert "  while index < 1\n" in text
     full = vcdl_line.DECK.read_text()
     assert text.replace("foreach band 0\n", "foreach band 0 1 2 3\n").replace(
-        "while index < 1\n", "while index < points\n") == full
+        "while index < 1\n", "while index < total\n") == full
 
 
 @pytest.mark.parametrize("value, expected", [("1.0", True), ("0.0", False), ("0", False)])
