@@ -55,10 +55,18 @@ def table_band(folder, params, fref):
     return choice.band, model.settle(folder, params, fref, choice.band, choice.vc)["vc"]
 
 
-DRIFT_START = 2.0e-6      # after the lock from reset, which takes under 1.5 us
+DRIFT_START = 2.0e-6      # earliest start of the ramp, after most locks from reset
 DRIFT_TIME = 3.0e-6
 DRIFT_SUPPLY = 0.05
 DRIFT_TEMP = 40.0
+
+
+def drift_start(fref, lock):
+    """Start of the drift ramp: DRIFT_START, or later when the search from reset locks
+    late, so that the ramp always starts half a microsecond into the lock it found."""
+    if lock is None:
+        return DRIFT_START
+    return max(DRIFT_START, model.RESET_CYCLES * 8 / fref + lock + 0.5e-6)
 
 
 def drift_held(folder, params, fref, library, start=DRIFT_START, name=None):
@@ -102,14 +110,11 @@ def band_edge_sweep(folder, params, library):
         return figures, notes
 
     # DRIFT AT THE LEAST MARGIN
-    # The edge search can take longer than the fixed drift start, so the ramp waits for
-    # its lock.
     fref = sweep["margin_fref"]
-    release = model.RESET_CYCLES * 8 / fref
-    start = max(DRIFT_START, release + results[fref]["lock"] + 0.5e-6)
     figures["sweep_margin_mv"] = sweep["margin_v"] * 1e3
     figures["drift_edge_mhz"] = fref / 1e6
-    figures["drift_edge_held"] = drift_held(folder, params, fref, library, start, "drift_edge")
+    figures["drift_edge_held"] = drift_held(folder, params, fref, library, drift_start(fref, results[fref]["lock"]),
+                                            "drift_edge")
     return figures, notes
 
 
@@ -238,7 +243,7 @@ def main(argv=None):
     # The transistor loop needs only the 600 MHz search and the model's step response, and
     # the model's own rows are judged from the model bench.
     frequencies = (600e6,) if args.loop else (600e6, 300e6)
-    found, failures = {}, []
+    found, lock_times, failures = {}, {}, []
     for fref in frequencies:
         name = f"{fref / 1e6:g}"
         result = None
@@ -256,6 +261,7 @@ def main(argv=None):
                 figures["lock_us"] = result["lock"] * 1e6
         if result is not None and result["locked"]:
             found[fref] = (result["band"], result["vc"])
+            lock_times[fref] = result["lock"]
         else:
             found[fref] = table_band(folder, params, fref)
             notes.append(f"band{name} and vc{name} come from the search rules applied to the fitted tables")
@@ -266,7 +272,8 @@ def main(argv=None):
     # which both move the line the same way, after lock from reset with the search.
     if library is not None and not args.loop:
         for fref in frequencies:
-            figures[f"drift{fref / 1e6:g}_held"] = drift_held(folder, params, fref, library)
+            start = drift_start(fref, lock_times.get(fref))
+            figures[f"drift{fref / 1e6:g}_held"] = drift_held(folder, params, fref, library, start)
 
     # BAND-EDGE SWEEP
     if library is not None and not args.loop:
