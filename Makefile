@@ -1,10 +1,30 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/kotlane.toml
 SIM := build/signoff/kotlane.sim
+CORNER ?= tt
+LOCK_PLOT = $(if $(filter tt,$(CORNER)),doc/plots/lock_tt.png,build/lock_$(CORNER).png)
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: setup test loop line tuning benches crossings behavioural params layout layout-plot spacing-tail signoff ci
+.PHONY: help setup test loop line line-compare tuning benches crossings behavioural params layout layout-plot spacing-tail signoff ci
+
+# Targets with their cost on 8 cores; bench targets take CORNER (tt, ss, ff, ss_cold, ff_hot)
+help:
+	@echo "make setup          Python packages of requirements.txt (under a minute)"
+	@echo "make test           pytest of the measurement code (about 2 minutes)"
+	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (8 to 13 minutes)"
+	@echo "make line           line bench at CORNER on the drawn line (about 5 minutes)"
+	@echo "make line-compare   drawn line against its schematic, every band end at five corners"
+	@echo "make benches        block benches at CORNER (about 6 minutes)"
+	@echo "make layout         GDS of the drawn line (one second)"
+	@echo "make layout-plot    picture of the drawn line"
+	@echo "make params         refit model/params_tt.json from the block benches at tt (about 5 minutes)"
+	@echo "make behavioural    the loop model alone on model/params_tt.json (about 5 minutes)"
+	@echo "make tuning         line bench with eight points a band at tt, tuning plot (about 30 minutes)"
+	@echo "make crossings      block benches at the crossings of the ranges (about 50 minutes on 3 cores)"
+	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 600 CPU-minutes)"
+	@echo "make signoff        signoff run of the loop's configuration (about 40 minutes)"
+	@echo "make ci             the whole CI job (.ci/run)"
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -12,19 +32,23 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Typical-corner loop bench: the model's settling and the transistor run from lock. The
-# plot is drawn whenever the run left its data, and the target then exits with the run's
-# own status.
+# Loop bench at CORNER: the model's settling and the transistor run from lock. The plot
+# is drawn whenever the run left its data, and the target then exits with the run's own
+# status. Only the typical corner's plot goes into doc/plots.
 loop: layout
-	@status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt || status=$$?; \
-	run=$(SIM).loop/spec/loop/tt; \
+	@status=0; $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	run=$(SIM).loop/spec/loop/$(CORNER); \
 	if [ -f $$run/lock.csv ] && [ -f $$run/hold.csv ]; then \
-	  $(PYTHON) -m kotlane.plot_lock $$run/lock.csv $$run/hold.csv doc/plots/lock_tt.png || status=1; \
+	  $(PYTHON) -m kotlane.plot_lock $$run/lock.csv $$run/hold.csv $(LOCK_PLOT) || status=1; \
 	fi; exit $$status
 
 # Line bench at the window's ends, as sign-off runs it
 line: layout
-	$(SIGNOFF) sim $(CONFIG) line --corner tt
+	$(SIGNOFF) sim $(CONFIG) line --corner $(CORNER)
+
+# Extracted line against its schematic, every band end at the five corners, outside sign-off
+line-compare: layout
+	$(SIGNOFF) sim signoff/vcdl.toml line --at compare=1 --out build/line_compare
 
 # Tuning curves: the line bench with eight points a band, about 30 minutes
 tuning: layout
@@ -35,7 +59,7 @@ tuning: layout
 
 benches: layout
 	for bench in buffers detector clocks pump bias monitor; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # Block benches at the crossings, outside CI. The script rewrites doc/crossings.md.
 crossings: layout

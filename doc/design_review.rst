@@ -372,7 +372,8 @@ Review of the revision
      - ``line`` bench (``supply208_pct_per_pct``, ``tc208_ppm_per_k`` and
        the 417 ps pair). The figures give a drift of 7 to 10 % of delay,
        more than twice the overlaps hold, so the budget does not close
-       yet and stands in ``signoff/pending`` with the search's rule.
+       yet. It stands in ``signoff/pending`` as the line bench's
+       ``inner_overlap`` row (see TR-2).
    * - RV-3
      - The logic cannot apply the margin with two flags, and a supply-only
        drift run cannot see it.
@@ -452,3 +453,136 @@ first drawn line and from the CI runs on the extracted line.
        higher at 600 MHz.
      - ``model`` and ``loop`` benches at all five corners; every loop
        row holds.
+
+Third review: the loop on the extracted line
+--------------------------------------------
+
+The third review ran the landed design at 10d73f0 outside CI: the model's
+search from reset at band-edge references, long transistor runs from the
+preset, a fast supply step and a clean-clone CI run with its CPU time.
+Findings TR-4 to TR-6 and RV3-2 to RV3-4 concern the model's agreement
+with the transistors and the supply step, and come with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Test or run
+   * - TR-1
+     - ss, extracted line, the RTL from reset: no lock at 533 to 538 MHz
+       and 386 to 390 MHz. The faster band holds D = T only under its inner
+       low trip, so the search leaves it, and the slower band needs vc above
+       the high release, where it never locks.
+     - serious
+     - A trial that ends with vc_high set, after the faster band was left on
+       vc_in_low alone, parks and returns to that band and keeps it without
+       a second trial. STATUS bit 7 (``margin_low``) reports a lock outside
+       the inner pair. The memory clears when the returned band fails, so
+       the search cannot cycle. The Python search rules follow the RTL.
+     - ``model`` bench at every corner: searches from reset at the band
+       edges of the corner's own fit and at 533 MHz (``band_edge_search``,
+       ``band_edge_rules``, ``band_edge_margin_bit``), and the drift case
+       at the locked reference with the least margin (``drift_hold_edge``).
+       ``logic`` bench case ``band_edge``. RTL tests of the rule in
+       ``tests/test_rtl.py``, and tests of the Python rules in both orders.
+   * - TR-2
+     - No band holds D = T inside the inner pair over 375 to 391 and 519
+       to 538 MHz at ss, and in narrower gaps at tt and ff_hot. The inner
+       overlap was -20.7 % at ss.
+     - serious
+     - Not fixed yet. A smaller fixed share fell short. Taking one fixed
+       replica current out of the controlled current reaches the overlap at
+       every corner, but its band-edge search misses two references at tt,
+       so it is not taken (design failure note on the inner overlap). The
+       search's return to the faster band keeps the loop locking there in
+       the meantime.
+     - ``line`` bench at every corner (``inner_overlap``, at least 2 %,
+       listed in ``signoff/pending`` with its figure, and
+       ``delay_slow_margin``, at least 435 ps, met).
+   * - TR-3
+     - The clean-clone CI run used 353 CPU-minutes, about three hours on
+       two cores against CI's two-hour limit.
+     - serious
+     - Shorter runs with every row, corner, sample and fault kept: the
+       spacing bench takes two settled points in one ngspice session, the
+       drawn line's bench takes band 0's fast end only, searches that lock
+       end by count, and the faults rerun one corner or an RTL test.
+     - ``/usr/bin/time`` over ``.ci/run`` on a clean clone, with the budget
+       by bench in the README.
+   * - TR-7
+     - A single CTRL write of 0x3F over 0x01 could start band 0, and a
+       LOCKCFG write could give mixed fields for a cycle. With a skew
+       model in the synchronisers the old RTL started 13 of 20 such writes
+       in band 3.
+     - moderate
+     - The fields and the restart cross as one word on one toggle with an
+       acknowledge, and the restart acts one edge after the word is taken.
+       A write of the fields alone uses the same handshake.
+     - ``logic`` bench case ``ctrl_writes`` (20 writes at random phases with
+       cfg_clk at 200 MHz) and the RTL test of the crossing.
+   * - TR-8
+     - No bench forced a vc_low after the search window.
+     - moderate
+     - None needed in the RTL. The bench overrides the monitor flag once
+       the window has closed.
+     - ``logic`` bench case ``vc_low_late``: the search moves on from the
+       kept band.
+   * - TR-9
+     - The 10 MHz watchdog case ran 20 us against a 51.2 us timeout.
+     - minor
+     - The watchdog runs in an RTL bench without the loop model, 640
+       cfg_clk cycles at 10 and at 200 MHz, with the reference running and
+       stopped.
+     - Icarus cases of the ``logic`` bench, counted in its failures.
+   * - TR-10
+     - After a loss of lock on vc_low the search restarted from band 0.
+     - minor
+     - A loss of lock with vc_low set continues with the next slower band
+       (band 3 fails). Any other loss restarts from band 0 or from the
+       forced band.
+     - ``logic`` bench case ``relock_low`` and the RTL test of the relock
+       band.
+   * - TR-11
+     - Records: two devices each named XML5 and XML6 in the line bias, the
+       drift budget's open row missing from the pending list, the README's
+       search rule and held cycles, and logic parameters fitted before the
+       line was drawn.
+     - minor
+     - Every device has its own name, the README says what the search
+       keeps and that 15 of the 18 cycles before the step are measured, and
+       the typical parameters are refitted on the extracted line by ``make
+       params``. The drift budget's open row is ``inner_overlap`` in
+       ``signoff/pending``.
+     - ``line`` and ``model`` benches; ``make params``.
+
+Review of the revision after the drawn line
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Test or run
+   * - RV3-1
+     - Shrinking the band steps cannot give the inner overlap without
+       taking band 3's slow end at ff under 417 ps.
+     - serious
+     - A wider range within each band, from the line bias, at the price of
+       line gain. The attempt that reached it raised bandwidth_300 at
+       ff_hot from 13.6 to 18.4 MHz, and was not taken (TR-2).
+     - ``line`` bench (``delay_slow_margin``, at least 435 ps at every
+       corner) and the ``model`` bench's bandwidth rows.
+   * - RV3-5
+     - 180 CPU-minutes does not hold the runs that stay.
+     - serious
+     - A budget of 200 CPU-minutes, written bench by bench in the README,
+       and the model fault moved off the whole model bench.
+     - ``/usr/bin/time`` over ``.ci/run`` on a clean clone.

@@ -22,8 +22,9 @@ inner pair of trip points.
 
 The control logic (`rtl/`, SystemVerilog) parks the line in its fastest band
 at minimum delay, releases it and searches the bands from fast to slow. A
-band is kept only if vc settles inside the monitor's inner pair, so the
-locked loop has room to drift with supply and temperature. Lock and loss of
+band is kept where vc settles inside the monitor's inner pair, so the locked
+loop has room to drift with supply and temperature, and otherwise where it
+holds D = T with margin on one side only, which STATUS reports. Lock and loss of
 lock follow the window sampler, the harmonic check and the outer trips. A
 register block on its own clock carries the configuration, a restart
 handshake and a reference-loss watchdog.
@@ -36,31 +37,69 @@ handshake and a reference-loss watchdog.
  vc ─┬─ lf: 1 pF cap_mim_m3_1, park switch to vdd
      ├─► vcdl_bias ─► vcn, vcp (controlled), vbn, vbp (fixed) ─► line
      └─► vc_mon ─► vc_low, vc_high, vc_in_low, vc_in_high
- ref_pd, fb_pd, tap2, tap5 ─► sampler ─► early, late, order_ok, pd_en
+ ref_pd, fb_pd, tap2, tap5, pd_en_a ─► sampler ─► early, late, order_ok, pd_en (to pfd)
  cgm_bias ─► pump, buffer and monitor bias
- kotlane_ctrl ─► band[1:0], park, pd_en_a; lock, fail; cfg_clk register bus
+ kotlane_ctrl ─► band (band0, band1), park, pd_en (pd_en_a); lock, fail; cfg_clk register bus
 ```
+
+The logic's `band[1:0]` drives the analog top's `band0` and `band1`, and its
+`pd_en` drives the top's `pd_en_a`, which the sampler retimes on `ref_pd`
+into the detector's own `pd_en`.
+
+## Quick start
+
+The project needs the tools listed under Tools below, all of which are on
+the design machine. Two commands do all the set-up on a fresh clone and
+run the main job, the loop bench at the typical corner (the model's
+settling and the transistor run), which prints its figures and writes
+`doc/plots/lock_tt.png`:
+
+```
+make setup loop
+```
+
+The tests of the measurement code:
+
+```
+make setup test
+```
+
+`make help` lists every target with its cost. The bench targets take a
+corner, for example `make loop CORNER=ss_cold` (tt, ss, ff, ss_cold or
+ff_hot). A fresh clone of commit 10d73f0 with an empty HOME ran both
+commands with exit 0 in 12.8 minutes on a loaded machine (267 tests).
 
 ## Control logic
 
 `kotlane_ctrl` runs on `clk_ctl`, the reference divided by eight, and its
 registers on `cfg_clk` (10 to 200 MHz). Every crossing between the two goes
-through two-flop synchronisers, and a restart crosses as a toggle with an
-acknowledge. After reset the line parks for four control cycles, then each
-band gets a trial of W control cycles. vc_low at any time before lock moves
-the search to the next slower band, and so does a vc under the inner low
-trip at the end of the window (bands 0 to 2) or a kept band that has not
-locked after 4 W cycles. vc_low in band 3 reports a reference below range,
-and vc_high at the end of band 0's window one above range. Lock needs early,
-late and both outer flags low and `order_ok` high for L control cycles, and
-M bad cycles drop it, set the sticky `lol` bit and restart the search. When
-the control clock stops for 512 cfg_clk cycles, `ref_lost` clears the lock
-pin at once and a restart waits for the reference.
+through two-flop synchronisers. The configuration fields and a restart cross
+together as one word with a toggle and an acknowledge, and the control
+domain takes the word whole, so no control edge sees a restart without its
+fields. After reset the line parks for four control cycles, then each band
+gets a trial of W control cycles. vc_low at any time before lock moves the
+search to the next slower band, and so does a vc under the inner low trip
+at the end of the window (bands 0 to 2) or a kept band that has not locked
+after 4 W cycles. A band whose window ends above the inner high trip is
+kept (bands 1 to 3), because the faster band before it has run out. A band
+whose window ends with vc_high set, after the faster band before it was
+left under the inner low trip alone, parks and returns to that band, which
+is kept without a second trial. That memory clears when the returned band
+ends on vc_low or its timeout, so the search cannot cycle between two
+bands. vc_low in band 3 reports a reference below range, and vc_high at the
+end of band 0's window one above range. Lock needs early, late and both
+outer flags low and `order_ok` high for L control cycles. `margin_low` is
+set while the loop is locked with vc outside the inner pair. M bad cycles
+drop the lock and set the sticky `lol` bit. After a loss with vc_low set the
+search continues with the next slower band, and after any other loss it
+restarts from band 0. A forced band restarts in itself. When the control
+clock stops for 512 cfg_clk cycles, `ref_lost` clears the lock pin at once
+and a restart waits for the reference.
 
 | Address | Register | Fields |
 |---|---|---|
 | 0 | CTRL | bit 0 enable (reset 1), bit 1 restart (reads 1 until acknowledged), bit 2 band_force_en, bits 4:3 band_force, bit 5 preset_start |
-| 1 | STATUS | bit 0 lock, bit 1 fail, bit 2 fail_high, bits 4:3 band, bit 5 ref_lost, bit 6 lol (write 1 to clear) |
+| 1 | STATUS | bit 0 lock, bit 1 fail, bit 2 fail_high, bits 4:3 band, bit 5 ref_lost, bit 6 lol (write 1 to clear), bit 7 margin_low |
 | 2 | LOCKCFG | bits 2:0 log2 L (reset 3), bits 5:3 log2 M (reset 2) |
 | 3 | SEARCHCFG | bits 3:0 log2 W (reset 4) |
 
@@ -86,6 +125,24 @@ bench then searches from reset at 300 and 600 MHz, ramps supply and
 temperature while locked, and sweeps a phase modulation for the bandwidth.
 The loop bench fits and searches the same way and goes on to the loop's two
 runs in the band that the model's search kept (see Results).
+
+The model bench also searches from reset at the band edges of the corner's
+own fitted tables. At each boundary between adjacent bands the edges are
+the references at which the faster band's lock point meets its inner low
+trip and its low trip, and at which the slower band's meets its inner high
+release and its high release. Each edge gives a reference 0.5 % to either
+side. References are kept between 300 and 600 MHz, 533 MHz is added, and
+references within 0.2 % of each other are merged, which gives 13 to 17 a
+corner. A search that locks ends once the lock has held for 32 control
+cycles, and one that does not runs its full 1800 reference cycles and
+counts as a miss. The bench prints the misses, the smallest distance of a
+locked vc from an outer trip, the number of locks with margin_low set (read
+from STATUS and checked against the monitor flags), and the references at
+which the logic's band differs from the Python search rules
+(`kotlane.model.search_band`). The drift case is repeated at the locked
+reference with the least margin. Every drift ramp starts half a
+microsecond after the lock that its own search from reset finds, and no
+earlier than 2 us.
 
 ## Drawn line
 
@@ -120,12 +177,16 @@ The picture is drawn from the built GDS by `make layout-plot`
 colours).
 
 `signoff/vcdl.toml` judges the line alone: DRC in the kit's KLayout deck and
-Magic's full rules, LVS, extraction, and the fastest band of the extracted
-line at the five corners, in a bench with its real loads (tap and detector
-buffers, the line bias and the monitor as schematics). The same bench runs
-the line on its schematic and prints the extraction's slowdown of each band
-at both ends of the monitor's window. The extracted line is 14 to 20 %
-slower than its schematic (CI run of 6fca95c):
+Magic's full rules, LVS, extraction, and band 0's fast end on the extracted
+line at the five corners. The bench keeps the line's real loads (tap and
+detector buffers, the line bias and the monitor as schematics). The
+monitor's runs set the end of the window, and only that one point of the
+band table is simulated. `make line-compare` runs the same bench with
+`--at compare=1`, which takes every band end on the extracted line and on
+its schematic and prints the extraction's slowdown of each band. The
+extracted line is 14 to 20 % slower than its schematic (CI run of 6fca95c,
+when the sign-off bench still ran both netlists); `make line-compare` has
+not been run since:
 
 | Extracted over schematic, fast end / slow end, % | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -214,9 +275,11 @@ the logic through d_cosim and 5.2 without it. Each figure names its run.
 - The transistor run is the whole transistor deck with the logic's pins
   held at their locked levels through kit buffers, started at the vc where
   the fitted line gives D = T. The detector is released after six cycles,
-  while the line bias settles from its DC state, then 18 cycles are held,
-  the reference steps by 100 ps and 16 cycles of response follow (44
-  cycles).
+  while the line bias settles from its DC state, and the reference steps
+  by 100 ps 18 detector cycles later, after which 16 cycles of response
+  follow (44 cycles). The first three detector cycles after release are
+  left out, so 15 held cycles are measured before the step (the bench's
+  `hold_cycles`).
 - A seven-cycle transistor run from the preset start gives the first
   detector event after release.
 
@@ -345,24 +408,6 @@ Verilog, Yosys, Magic, KLayout's Python module and the SKY130 kit under
 signoff/vcdl.toml` (the drawn line) are the project's sign-off. Each last
 line is the verdict, and only `SIGNOFF PASS` is signed off. Python 3 with NumPy,
 Matplotlib and pytest runs the measurements and plots (`requirements.txt`).
-
-Two commands do all the set-up on a fresh machine and run the main job, the
-loop bench at the typical corner (the model's settling and the transistor
-run), which prints its figures and writes `doc/plots/lock_tt.png`. On a
-fresh clone of commit 9a287fe with an empty HOME it took 8.3 minutes and
-exited 0. The target now builds the drawn line's GDS first, because the
-loop simulates its extraction; that path was not tried again on a fresh
-clone.
-
-```
-make setup loop
-```
-
-The tests of the measurement code:
-
-```
-make setup test
-```
 
 `make layout` builds the drawn line's GDS, and every target that simulates
 the loop's configuration builds it first. `make layout-plot` draws its
