@@ -33,6 +33,8 @@ TRIP_MISMATCH = 0.020
 SELECT = {0: 0.0, 1: 200 * MHZ, 2: 300 * MHZ, 3: 450 * MHZ, 4: 600 * MHZ}
 ABOVE_CODE = 5
 EDGE_CODE = 6
+RELOCK_CODE = 7
+RELOCK_SHARE = 0.95       # relock reference against the one at the 600 MHz band's low trip
 
 # Skew of every synchroniser in the benches (see rtl/sync.sv)
 DEFINES = ["KOTLANE_SYNC_SKEW"]
@@ -225,6 +227,22 @@ def narrowed(params, shift=TRIP_MISMATCH):
     return result
 
 
+def relock_reference(params):
+    """A reference 5 % under the one at which the band kept at 600 MHz meets its low trip,
+    so a step to it from a lock at 600 MHz pulls vc under that trip, and the next slower
+    band holds it inside the outer trips."""
+    fits = model.fit_bands(params)
+    trips = params["trips_v"]
+    band = kept_band(params, 600 * MHZ)
+    if band == len(fits) - 1:
+        raise LogicError("600 MHz is kept in band 3, which has no slower band to relock in")
+    fref = RELOCK_SHARE / float(fits[band].line_delay(trips["low"]))
+    vc = fits[band + 1].lock_vc(1.0 / fref, params["vdd"])
+    if vc is None or not trips["low"] < vc < trips["high"]:
+        raise LogicError(f"band {band + 1} does not hold {fref / MHZ:.1f} MHz inside the outer trips")
+    return fref
+
+
 def edge_reference(params):
     """Middle of the widest gap between one band's inner range and the next slower band's."""
     fits = model.fit_bands(params)
@@ -369,10 +387,12 @@ def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="kotlane_logic_")).resolve()
     params = model.load_params(PARAMS)
     edge, edge_band = edge_reference(narrowed(params))
-    select = {**SELECT, ABOVE_CODE: above_range_frequency(params), EDGE_CODE: edge}
+    select = {**SELECT, ABOVE_CODE: above_range_frequency(params), EDGE_CODE: edge,
+              RELOCK_CODE: relock_reference(params)}
     print(f"above_range_mhz = {select[ABOVE_CODE] / MHZ:g}")
     print(f"band_edge_mhz = {edge / MHZ:.2f}")
     print(f"band_edge_band = {edge_band}")
+    print(f"relock_mhz = {select[RELOCK_CODE] / MHZ:.2f}")
 
     start = model.cpu_seconds()
     model.compile_models(run_dir)

@@ -13,6 +13,7 @@ module logic_tb (
   localparam logic [2:0] REF_600     = 3'd4;
   localparam logic [2:0] REF_ABOVE   = 3'd5;   // beyond band 0 of the fitted line
   localparam logic [2:0] REF_EDGE    = 3'd6;   // between two bands' inner ranges
+  localparam logic [2:0] REF_RELOCK  = 3'd7;   // under the 600 MHz band's low trip
 
   // REGISTERS
   localparam logic [1:0] CTRL    = 2'd0;
@@ -584,7 +585,7 @@ module logic_tb (
     lost_band = band;
 
     @(negedge cfg_clk);
-    ref_select = REF_450;
+    ref_select = REF_RELOCK;
     // vc_low is taken while lock still shows, because the park at the loss lifts vc at once.
     cycles = 0;
     low_at_loss = 0;
@@ -595,7 +596,7 @@ module logic_tb (
     end
     note("unlock_ctl_cycles", cycles);
     note("vc_low_at_loss", low_at_loss);
-    check(!lock, $sformatf("lock held %0d control cycles after the step to 450 MHz", cycles));
+    check(!lock, $sformatf("lock held %0d control cycles after the step down", cycles));
     check(low_at_loss == 1, "lock lost without vc_low");
 
     mark();

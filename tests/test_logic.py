@@ -146,6 +146,28 @@ def test_edge_reference_takes_the_widest_gap(scales, band):
     assert fref == pytest.approx(middle(scales, band - 1), rel=1e-6)
 
 
+# RELOCK REFERENCE
+# With scales 200, 280, 392 and 568, 600 MHz needs vc 0.49 V in band 1, under the low trip,
+# and 1.05 V in band 2, which keeps it.
+def test_relock_reference_under_the_600_band():
+    scales = [200, 280, 392, 568]
+    tables = exponential(scales)
+    low = tables["trips_v"]["low"]
+    assert logic.kept_band(tables, 600e6) == 2
+    expected = 0.95 / (8e-12 * scales[2] * math.exp(-0.6 * low))
+    assert logic.relock_reference(tables) == pytest.approx(expected, rel=1e-6)
+
+
+def test_relock_reference_needs_a_slower_band():
+    with pytest.raises(logic.LogicError, match="no slower band"):
+        logic.relock_reference(exponential([60, 90, 130, 392]))
+
+
+def test_relock_reference_the_next_band_must_hold():
+    with pytest.raises(logic.LogicError, match="does not hold"):
+        logic.relock_reference(exponential([200, 280, 392, 2000]))
+
+
 def test_overlapping_inner_ranges_have_no_edge():
     with pytest.raises(logic.LogicError, match="overlap everywhere"):
         logic.edge_reference(exponential([200, 260, 338, 439]))   # ratio 1.30
