@@ -8,22 +8,23 @@ PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: help setup test loop line line-compare tuning benches crossings behavioural params layout layout-plot spacing-tail signoff ci
 
-# Targets with their cost on 8 cores; bench targets take CORNER (tt, ss, ff, ss_cold, ff_hot)
+# Targets and their cost; bench targets take CORNER (tt, ss, ff, ss_cold or ff_hot)
 help:
-	@echo "make setup          Python packages of requirements.txt (under a minute)"
-	@echo "make test           pytest of the measurement code (about 2 minutes)"
-	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (8 to 13 minutes)"
-	@echo "make line           line bench at CORNER on the drawn line (about 5 minutes)"
-	@echo "make line-compare   drawn line against its schematic, every band end at five corners"
-	@echo "make benches        block benches at CORNER (about 6 minutes)"
-	@echo "make layout         GDS of the drawn line (one second)"
-	@echo "make layout-plot    picture of the drawn line"
-	@echo "make params         refit model/params_tt.json from the block benches at tt (about 5 minutes)"
-	@echo "make behavioural    the loop model alone on model/params_tt.json (about 5 minutes)"
-	@echo "make tuning         line bench with eight points a band at tt, tuning plot (about 30 minutes)"
-	@echo "make crossings      block benches at the crossings of the ranges (about 50 minutes on 3 cores)"
-	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 600 CPU-minutes)"
-	@echo "make signoff        signoff run of the loop's configuration (about 40 minutes)"
+	@echo "Costs are CPU-minutes of single runs on a loaded 8-core machine; bench targets take CORNER."
+	@echo "make setup          Python packages of requirements.txt"
+	@echo "make test           pytest of the measurement code (under a minute)"
+	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (about 12)"
+	@echo "make line           line bench at CORNER on the drawn line (4 to 6)"
+	@echo "make line-compare   drawn line against its schematic, every band end at five corners (not timed)"
+	@echo "make benches        block benches at CORNER (not timed)"
+	@echo "make layout         GDS of the drawn line (seconds)"
+	@echo "make layout-plot    picture of the drawn line (seconds)"
+	@echo "make params         refit model/params_tt.json, the model bench at tt (about 13)"
+	@echo "make behavioural    the loop model alone on model/params_tt.json (not timed)"
+	@echo "make tuning         line bench with ten points a band at tt, tuning plot (about 30, not timed since)"
+	@echo "make crossings      block benches at the crossings of the ranges (107 when last run)"
+	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 540)"
+	@echo "make signoff        signoff run of the loop's configuration"
 	@echo "make ci             the whole CI job (.ci/run)"
 
 setup:
@@ -93,7 +94,7 @@ layout-plot: layout
 	$(PYTHON_EXE) kotlane/plot_layout.py build/gds/vcdl.gds doc/plots/layout_vcdl.png vcdl
 
 # Tap spacing tail: 300 mismatch samples at each slow corner on the extracted line,
-# about 600 CPU-minutes, summarised per corner against the row and its stretch goal
+# about 540 CPU-minutes at 0.9 a sample, summarised per corner against the row and its stretch goal
 spacing-tail: layout
 	-$(SIGNOFF) sim $(CONFIG) spacing --corner ss,ss_cold --samples 300 --out build/spacing_tail
 	$(PYTHON) -m kotlane.tail build/spacing_tail/spec/values.csv tap_spacing 12 6 | tee build/spacing_tail/tail.txt
