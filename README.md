@@ -203,7 +203,7 @@ model is fitted from the extracted line's measured gain at each corner.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` on commit 43fecfe, at the five corners of the limits:
+signoff/kotlane.toml` in the clean-clone CI run of commit c70dc82, at the five corners of the limits:
 tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
 kit's high resistor and capacitor corner, ff and ff_hot the low one. The
@@ -217,11 +217,11 @@ each corner, described below the table.
 
 | Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, extracted line | 138.2 | 178.0 | 107.0 | 180.2 | 114.2 | met |
-| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, extracted line | 625.4 | 764.7 | 482.6 | 850.9 | 491.2 | met |
-| Adjacent band overlap (`band_overlap`) | at least 10 % | line, extracted line | 19.1 | 11.5 | 22.7 | 25.1 | 16.6 | met |
-| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, extracted line | | 10.96 | | 10.41 | | met |
-| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, extracted line | | 10.96 | | 10.41 | | missed, gates nothing |
+| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, extracted line | 138.3 | 178.1 | 107.2 | 180.3 | 114.4 | met |
+| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, extracted line | 625.8 | 765.0 | 482.9 | 851.1 | 491.5 | met |
+| Adjacent band overlap (`band_overlap`) | at least 10 % | line, extracted line | 19.0 | 11.4 | 22.6 | 25.0 | 16.5 | met |
+| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, extracted line | | 10.93 | | 10.40 | | met |
+| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, extracted line | | 10.93 | | 10.40 | | missed, gates nothing |
 | Loop locks (`lock_typical`, `lock`) | 1 | loop, model settling and transistor run, extracted line | 1 | 1 | 1 | 1 | 1 | met |
 | Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 15.6 | 3.5 | 15.3 | 13.3 | 0.4 | met |
 | Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.94 | 0.31 | 1.48 | 0.79 | 0.67 | met |
@@ -245,14 +245,23 @@ budget. In the spacing rows every
 one of the 30 samples at each slow corner must hold.
 
 The spacing bench runs the extracted line open loop with its tap and
-detector buffers at 600 MHz, sets vc for D = T by interpolation from three
-short transients, and takes the worst adjacent spacing, the wrap gap from
-tap8 to the next tap1 included. The loop bench gives the same error closed
-loop, without mismatch, where the wrap gap carries the static phase error:
+detector buffers at 600 MHz and takes the worst adjacent spacing at D = T,
+the wrap gap from tap8 to the next tap1 included. It finds D = T in one
+ngspice session with two settled points: point A runs at the band table's
+vc and point B at the vc that A's measured delay gives to first order, both
+from the operating point with coarse steps to reference edge 8 and 200
+steps a period for edge 9. Each spacing is interpolated between A and B to
+D = T, and a third point is run when B misses T by more than 1 %. In
+scratch runs outside CI it agreed within 0.003 points with a run at the
+sample's own D = T at ss sample 3 and ss_cold sample 2, where the
+three-run bench that it replaces was 0.06 and 0.13 points off, and it costs
+about 0.9 CPU-minutes a sample against 1.5. The loop bench gives the same
+error closed loop, without mismatch, where the wrap gap carries the static
+phase error:
 
 | Spacing error at 600 MHz, extracted line | ss | ss_cold |
 |---|---|---|
-| Open loop, 30 mismatch samples: worst / mean / sigma, % | 10.96 / 5.20 / 1.91 | 10.41 / 5.09 / 1.94 |
+| Open loop, 30 mismatch samples: worst / mean / sigma, % | 10.93 / 5.20 / 1.91 | 10.40 / 5.08 / 1.94 |
 | Samples over the 6 % stretch goal | 6 of 30 | 6 of 30 |
 | Closed loop, no mismatch (loop bench), % | 5.1 | 9.3 |
 | Static phase error (loop bench), ps | 3.5 | 13.3 |
@@ -326,7 +335,12 @@ The project's own rows, from the same run:
 
 | Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fastest band, margin for drift (`delay_fast_margin`) | at most 185 ps | line, extracted line | 138.2 | 178.0 | 107.0 | 180.2 | 114.2 | met |
+| Fastest band, margin for drift (`delay_fast_margin`) | at most 185 ps | line, extracted line | 138.3 | 178.1 | 107.2 | 180.3 | 114.4 | met |
+| Slowest band, margin for drift (`delay_slow_margin`) | at least 435 ps | line, extracted line | 625.8 | 765.0 | 482.9 | 851.1 | 491.5 | met |
+| Overlap between the inner trips (`inner_overlap`) | at least 2 % | line, extracted line | -7.9 | -20.7 | -2.1 | 0.9 | -13.0 | missed, pending |
+| Band-edge searches without lock (`band_edge_search`) | 0 | model | 0 of 17 | 0 of 17 | 0 of 10 | 0 of 17 | 0 of 13 | met |
+| Band-edge bands against the Python rules, margin_low against the flags (`band_edge_rules`, `band_edge_margin_bit`) | 0, 0 | model | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| Drift at the band edge with the least margin (`drift_hold_edge`) | 1 | model | 1 | 0 | 1 | 1 | 1 | missed at ss, pending |
 | Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.74 | (-0.99) | (-0.56) | (-1.38) | (-0.07) | missed, pending |
 | Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.23 | (-0.29) | (0.07) | (-0.53) | (0.42) | met |
 | Cold start at 600 MHz (`cold_start_600`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
@@ -337,6 +351,8 @@ The project's own rows, from the same run:
 | Window sampler, early / late (`window_early`, `window_late`) | 50 to 208 ps | clocks, schematic | 91 / 91 | 135 / 132 | 70 / 68 | 132 / 127 | 73 / 77 | met |
 | Harmonic check at T and 2T | 1 and 0 | clocks, schematic | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | Constant-gm output (`bias_current`) | 7.5 to 14 uA | bias, schematic | 10.07 | 10.10 | 10.06 | 8.44 | 11.96 | met |
+| Band overlap at tt, for the decoder fault (`band_overlap_typical`) | at least 10 % | line, extracted line | 19.0 | | | | | met |
+| Bandwidth at 300 MHz at ff_hot, for the pump fault (`bandwidth_300_fast`) | 2 to 20 MHz | model | | | | | 13.6 | met |
 
 The drift rows lock the model from reset with the search, then ramp the
 supply over plus and minus 5 % and the temperature over plus and minus
@@ -352,24 +368,38 @@ Model figures from the same run (model bench):
 |---|---|---|---|---|---|
 | Band and vc kept by the search at 600 MHz | 1, 0.988 V | 0, 0.836 V | 2, 1.141 V | 0, 0.914 V | 2, 1.269 V |
 | Band and vc kept by the search at 300 MHz | 3, 1.027 V | 2, 0.774 V | 3, 0.754 V | 2, 0.836 V | 3, 0.787 V |
+| Band-edge sweep: locks with margin_low / smallest distance of vc from an outer trip | 4 / 84 mV | 9 / 49 mV | 1 / 110 mV | 0 / 100 mV | 4 / 48 mV |
+| Band-edge sweep: reference of the edge drift case, MHz | 337.4 | 382.8 | 440.9 | 493.3 | 426.5 |
 | First-order bandwidth estimate at 600 / 300 MHz, MHz | 4.51 / 5.30 | 3.81 / 5.51 | 5.21 / 9.49 | 3.78 / 5.29 | 5.24 / 9.82 |
 | Cold start to lock at 600 MHz | 0.57 us | 0.40 us | 0.79 us | 0.40 us | 0.79 us |
 | Relative line gain at 208 / 417 ps, per V | 0.59 / 0.63 | 0.54 / 0.77 | 0.96 / 1.03 | 0.62 / 0.94 | 0.76 / 0.94 |
 | Temperature coefficient of delay at 208 / 417 ps, ppm/K | -5 / 104 | -49 / -185 | -553 / -460 | -586 / -718 | 518 / 344 |
 
-The logic bench runs thirteen cases on the model with the typical corner's
-fitted parameters: lock from reset at 300, 450 and 600 MHz, a 200 MHz
-reference that must fail (with cfg_clk at 200 MHz), a 950 MHz reference
-above range, a reference that stops while locked, a step from 300 to
-600 MHz while locked, band 3 forced at 600 MHz, 20 restart writes at random
-phases, cfg_clk at 10 and 200 MHz with no false reference loss (20 us and
-8 us), and supply and temperature ramped while locked at 300 and 600 MHz.
-All thirteen pass. At 10 MHz the 20 us run is under half a watchdog period,
-so it shows the toggle being seen but not a full timeout. The reset test
-asserts reset in each of the fourteen states that it walks (seven states of
-the start machine, with bands, forced and preset starts, loss of lock and
-reference loss), checks every output and all four read addresses for x and
-z, and counts no unknown output.
+The logic bench runs fifteen cases on the model with the typical corner's
+fitted parameters (refitted on the drawn line by `make params`) and four
+watchdog cases on the RTL alone in Icarus. The model cases are lock from
+reset at 300, 450 and 600 MHz, a 200 MHz reference that must fail (with
+cfg_clk at 200 MHz), a 950 MHz reference above range, a reference that
+stops while locked, a step from 300 to 600 MHz while locked, band 3 forced
+at 600 MHz, 20 restart writes at random phases, a band edge (337.82 MHz,
+locked in band 3 with margin_low set), 20 single CTRL writes of 0x3F over
+0x01 that must each start in band 3, supply and temperature ramped while
+locked at 300 and 600 MHz, a vc_low forced after the search window, and a
+step down to 419.97 MHz while locked at 600 MHz, which must lose lock with
+vc_low set and relock in the next slower band. The typical tables leave no
+gap between inner ranges, so the band-edge case moves both inner trips
+inwards by 20 mV, about two sigma of the low trip's mismatch, and takes the
+middle of the widest gap. The logic bench and the watchdog bench define
+`KOTLANE_SYNC_SKEW`, under which every synchroniser takes a changed bit one
+cycle late at random with a fixed seed, so that the crossings meet their
+own skew in simulation. The watchdog cases run 640 cfg_clk cycles at 10 and
+at 200 MHz with the reference running (no `ref_lost`) and stopped (the lock
+pin cleared after 515 and 481 cfg_clk cycles). All nineteen pass in the CI
+run of c70dc82. The reset test asserts reset in every state of the start
+machine in 18 scenarios, with bands, forced and preset starts, a returned
+band, margin_low, a handshake in flight, loss of lock and reference loss,
+checks every output and all four read addresses for x and z, and counts no
+unknown output.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
@@ -396,8 +426,10 @@ passes its self-checking bench around the model and its reset test in
 Icarus. The line with its coarse band is drawn, passes DRC and LVS, and
 its extraction runs in every line, spacing, model and loop bench, where
 every other block is its schematic with junction areas and estimated wire
-loads. The logic's flow, the noise budget and the datasheet come later, and
-their rows stand in `signoff/pending`.
+loads. The search from reset locks at every band edge of each corner's
+fitted tables and at 533 MHz at all five corners. The logic's flow, the
+noise budget and the datasheet come later, and their rows stand in
+`signoff/pending`.
 
 ## Tools
 
@@ -429,36 +461,31 @@ for amplifier tails.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout,
 then runs `signoff run` whole on both configurations in `signoff/` at once,
-and prints `signoff/pending`. On a clean clone with an empty HOME the run of
-commit 43fecfe ended in SIGNOFF PASS for the drawn line and SIGNOFF OPEN for
-the loop, with only the rows of `signoff/pending` failing, and passed in
-59.7 minutes on 8 cores (342 CPU-minutes). The loop's sign-off spent about
-37 minutes on the benches and 22 on the planted faults, which run one after
-another after them; the drawn line's took about 11 minutes beside it. Short
-scratch runs of the spacing bench shared the machine during that run (about
-15 CPU-minutes in all), as they did during the run of 6fca95c before it
-(54.3 minutes, 281 CPU-minutes, which failed only on one unsettled spacing
-sample). A run with the drawn line's sign-off at a lower priority timed out
-on its line bench and was stopped.
+and prints `signoff/pending`. On a clean clone of commit c70dc82 with
+`../shared` beside it and an empty HOME, on an otherwise idle 8-core
+machine, it ended in SIGNOFF PASS for the drawn line and SIGNOFF OPEN for
+the loop, with only the rows of `signoff/pending` failing, and exited 0 in
+45.9 minutes. `/usr/bin/time` over the whole run gave 258.7 CPU-minutes
+(252.4 user, 6.4 system). That is down from 353 on 10d73f0, but over the
+budget of 200, so two cores would take about 130 minutes, over CI's
+two-hour limit.
 
-| Bench | Runs | Wall time of each run with every core busy, minutes |
-|---|---|---|
-| loop | 5 | 10.6 to 14.5, of which the transistor runs took 5.1 to 7.0 CPU-minutes |
-| model | 5 | 8.1 to 9.7 |
-| logic | 1 | 6.8 |
-| spacing | 60 | 1.4 to 3.6 (121 together) |
-| line | 5 | 4.8 to 7.3 |
-| pump | 5 | 2.1 to 2.6 |
-| clocks | 5 | 1.2 to 1.8 |
-| detector | 5 | 1.2 to 1.4 |
-| bias | 5 | 0.1 |
-| reset | 1 | under 0.1 |
-| line of `signoff/vcdl.toml` (extracted and schematic) | 5 | 7.8 to 10.2 |
-| DRC, LVS and extraction of the drawn line | 1 | under 0.5 |
-| fault decoder_band_swap (line) | 5 | 2.0 to 2.8 |
-| fault lock_without_order_ok (logic) | 1 | 6.1 |
-| fault pump_double_current (model) | 5 | 6.8 to 8.4 |
-| fault layout_load_open (LVS of the drawn line) | 1 | under 0.2 |
+| Bench | Runs | CPU-minutes each | In all | Source of the figure |
+|---|---|---|---|---|
+| loop | 5 | 11.2 to 14.6 (fit 3.9 to 5.3) | 62 | the bench's own cpu lines in the CI run |
+| model | 5 | 11.1 to 13.8 (fit 5.3 to 7.3, sweep 2.0 to 3.6) | 64 | the bench's own cpu lines in the CI run |
+| spacing | 60 | 0.9 to 1.05 | about 57 | scratch runs of 3 to 35 samples |
+| line | 5 | 3.5 to 5.7 | about 22 | scratch runs of the same bench |
+| line of `signoff/vcdl.toml` (band 0's fast end) | 5 | 1.2 to 1.3 | about 6.5 | scratch runs (156 s of wall time in the CI run) |
+| logic | 1 | 5.8 | 5.8 | scratch run of the same bench |
+| pump, clocks, detector, bias, reset | 21 | | not measured | |
+| faults (decoder at tt, pump at ff_hot, the lock detector's RTL test, the layout's LVS) | 4 | | about 10 | 604 s of wall time in the CI run, one after another |
+| whole CI | | | 258.7 | `/usr/bin/time` |
+
+The loop and model benches each fit the model at their corner (benches
+share no results), so the fit, 4 to 7 CPU-minutes a corner, is paid ten
+times, and the transistor runs take 6 to 8 CPU-minutes of each loop bench.
+These are where the next cuts must come from.
 
 `make crossings` took 46 minutes on 3 cores (107 CPU-minutes) before the
 block benches were cut, and `make tuning` about 30 minutes on one core of a
@@ -471,37 +498,40 @@ Everything that is not met or not built yet stands in
 the logic's flow, the noise budget and the datasheet, these are open on the
 built parts:
 
+- CI costs 258.7 CPU-minutes on a clean clone against the budget of 200
+  (see Tools). No row, corner, sample or fault was dropped to cut it.
+- Adjacent bands do not overlap between the monitor's inner trips at four
+  corners (`inner_overlap`, -20.7 % at ss). Two attempts on the line bias
+  are recorded in `doc/failures/vcdl-inner-overlap.md`. The second reaches
+  9.3 % or more at every corner, but its band-edge search missed two
+  references at tt in a scratch run, so it was not taken, and the third
+  attempt has not been made. Until then the search's return to the faster
+  band keeps every band-edge reference locked, with margin on one side
+  only where no band holds it inside the inner pair.
+- At ss the drift case at the band edge with the least margin (382.8 MHz,
+  band 2 kept 48.6 mV under the high trip) loses lock (`drift_hold_edge`).
+  It needs the inner overlap above.
 - The line loses 0.74 % of delay for 1 % more supply at the 600 MHz lock
   point at tt on the extracted line, against the project's 0.5 %
-  (`supply_sensitivity_600`).
-  The model's drift rows hold the lock with it at every corner, because the
-  search keeps a band only with vc inside the inner trip pair.
-- A vc_low that comes after the search window moves the search on in the
-  logic, but no bench case forces one yet (`review_vc_low_late`).
+  (`supply_sensitivity_600`). The model's drift rows hold the lock with it
+  at every corner, where the search keeps a band inside the inner pair or,
+  in bands 1 to 3, above it.
 - At the crossings (`doc/crossings.md`) band overlap falls to 4.9 % at ss
   with res and cap low, the constant-gm output leaves its 7.5 to 14 uA row
   at ss with res and cap low and at ff with them high, and the detector's
   reset pulse, timed by R*C, leaves its 150 to 200 ps row at four of the
-  five crossings (127.9 to 242.7 ps). The pump and monitor benches at the
-  crossings ran before the pump's cut to 50 uA and the monitor's inner
-  pair, and were not repeated since.
+  five crossings (127.9 to 242.7 ps). The crossings ran on the schematic
+  before the line was drawn, and the pump and monitor benches there before
+  the pump's cut to 50 uA and the monitor's inner pair. None was repeated
+  since.
 - The static phase error meets its row, but the plan's target of 10 ps is
   missed at tt (15.6 ps), ff (15.3 ps) and ss_cold (13.3 ps).
-- Band overlap on the extracted line is 11.5 % at ss against the row's
-  10 %, down from 13.4 % on the schematic with its wire estimates.
-- The crossings (`doc/crossings.md`) ran on the schematic before the line
-  was drawn and were not repeated on the extracted line.
-- CI took 59.7 minutes on a clean clone, just under the 60-minute limit
-  and far over the aim of 30. The extracted line made the line, spacing and
-  loop benches slower than on the schematic, and the spacing bench's longer
-  settling added more. The planted faults still run one after another after
-  every bench (22 minutes).
-- The logic bench's typical parameters (`model/params_tt.json`) were
-  fitted on the schematic line before it was drawn and were not refitted on
-  the extracted line with `make params`.
-- The logic bench ran cfg_clk at 10 MHz for 20 us only, under half a
-  watchdog period, and the 400 MHz reference with a 25 MHz cfg_clk of the
-  first review was not run.
+- Band overlap on the extracted line is 11.4 % at ss against the row's
+  10 %.
+- The 400 MHz reference with a 25 MHz cfg_clk of the first review was not
+  run.
+- `make line-compare`, `make tuning` and `make spacing-tail` were not run
+  on the present benches.
 
 ## Layout of the repository
 
