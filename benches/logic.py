@@ -211,9 +211,8 @@ def above_range_frequency(params):
 
 
 def kept_band(params, fref):
-    """Band that the model's search rules keep, from either form of model.search_band."""
-    found = model.search_band(params, fref)
-    return found.band if hasattr(found, "band") else found[0]
+    """Band that the model's search rules keep."""
+    return model.search_band(params, fref).band
 
 
 def narrowed(params, shift=TRIP_MISMATCH):

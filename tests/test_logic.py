@@ -2,7 +2,6 @@ import importlib.util
 import json
 import math
 import shutil
-from types import SimpleNamespace
 import subprocess
 from pathlib import Path
 
@@ -186,8 +185,8 @@ def test_narrowing_moves_the_inner_trips_only():
     assert before["trips_v"] == params()["trips_v"]
 
 
-@pytest.mark.parametrize("answer", [(2, 0.9), SimpleNamespace(band=2, vc=0.9, one_sided=False, returned=False)])
-def test_kept_band_from_either_search(monkeypatch, answer):
+def test_kept_band_follows_the_search_rules(monkeypatch):
+    answer = logic.model.BandChoice(band=2, vc=0.9, one_sided=False, returned=False)
     monkeypatch.setattr(logic.model, "search_band", lambda *arguments: answer)
     assert logic.kept_band(params(), 450e6) == 2
 
