@@ -39,8 +39,8 @@ pre_osdi phase_clock.osdi
 .param gate=1p
 .param release=320p
 .model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={gate} fall_delay={gate})
-.model pfd_flop d_dff(clk_delay={detector_delay - 2*gate} set_delay={gate} reset_delay={gate}
-+ rise_delay={gate} fall_delay={gate} ic=0)
+.model detector_input d_buffer(rise_delay={detector_delay - 3*gate} fall_delay={detector_delay - 3*gate})
+.model enable_input d_buffer(rise_delay={detector_delay - 3*gate} fall_delay={gate})
 .model flop d_dff(clk_delay={gate} set_delay={gate} reset_delay={gate} rise_delay={gate} fall_delay={gate} ic=0)
 .model enable_flop d_dff(clk_delay={release - 2*gate} set_delay={gate} reset_delay={gate} rise_delay={gate}
 + fall_delay={gate} ic=0)
@@ -65,10 +65,17 @@ aclocks [ref_pd n8 tap2 tap5] [ref_d fb_d tap2_d tap5_d] clock_adc
 * DETECTOR
 * The reset pulse is the AND delay plus the OR and flop reset, as the fitted pulse at
 * zero skew. The enable holds both flops in reset.
-aup one ref_d NULL reset up NULL pfd_flop
-adn one fb_d NULL reset dn NULL pfd_flop
+* The detector delay sits ahead of the flops, and the enable's release is delayed as much,
+* so that a reference edge that meets the enable's clear is dropped. A d_dff acts on its
+* reset only when the reset changes, so an output still in its clock delay at the clear
+* landed after it and held the flop set through the whole park.
+adelay_ref ref_d ref_late detector_input
+adelay_fb fb_d fb_late detector_input
+adelay_en pd_en pd_en_late enable_input
+aup one ref_late NULL reset up NULL flop
+adn one fb_late NULL reset dn NULL flop
 aboth [up dn] both reset_and
-areset [both ~pd_en] reset gate_or
+areset [both ~pd_en_late] reset gate_or
 apump_in [up dn] [up_a dn_a] switch_dac
 
 * LOOP CAPACITOR AND PARK
