@@ -24,17 +24,24 @@ DRIFT_SUPPLY = 0.05
 DRIFT_TEMP = 40.0
 ABOVE_MARGIN = 0.05       # V above the high trip for the above-range reference
 ABOVE_LIMIT = 1500 * MHZ
-# The band-edge case moves both inner trips inwards by this much, about two sigma of the
-# low trip's mismatch (9.4 mV), because the typical tables leave no gap between the bands'
-# inner ranges.
+BELOW_SHARE = 0.8         # below-range reference against the one at band 3's low trip
+# The band-edge case moves both inner trips inwards by at least this much, about two sigma
+# of the low trip's mismatch (9.4 mV). Where the typical tables leave no gap with room at
+# that, the trips are moved further, by the least whole millivolt that opens one.
 TRIP_MISMATCH = 0.020
+EDGE_ROOM = 0.010         # V between each band's lock point and its moved inner trip
+EDGE_SHIFT_LIMIT = 0.200
 
-# Reference frequency of each select code of the bench; codes 5 and 6 are set from the fit
-SELECT = {0: 0.0, 1: 200 * MHZ, 2: 300 * MHZ, 3: 450 * MHZ, 4: 600 * MHZ}
+# Reference frequency of each select code of the bench; codes 1 and 5 to 9 are set from the fit
+SELECT = {0: 0.0, 2: 300 * MHZ, 3: 450 * MHZ, 4: 600 * MHZ}
+BELOW_CODE = 1
 ABOVE_CODE = 5
 EDGE_CODE = 6
 RELOCK_CODE = 7
+FORCED_CODE = 8
+HARMONIC_CODE = 9
 RELOCK_SHARE = 0.95       # relock reference against the one at the 600 MHz band's low trip
+SELECT_BITS = 4
 
 # Skew of every synchroniser in the benches (see rtl/sync.sv)
 DEFINES = ["KOTLANE_SYNC_SKEW"]
@@ -46,27 +53,27 @@ class Case:
     number: int            # case pins of the bench
     cfg_mhz: float
     stop_cfg_cycles: int   # simulation limit; the bench ends the run earlier when done
-    fastest: float         # highest reference of the case, sets the time step
-    band_at: float = 0.0   # reference whose band the search rules give for the bench to check
-    edge: bool = False     # band-edge reference, with the inner trips moved by TRIP_MISMATCH
+    fastest: int           # select code of the highest reference of the case, sets the time step
+    band_at: int | None = None   # select code whose band the search rules give for the bench to check
+    edge: bool = False     # band-edge reference, with the inner trips moved inwards
 
 
 CASES = (
-    Case("lock_300", 0, 100, 800, 300 * MHZ, 300 * MHZ),
-    Case("lock_450", 1, 100, 800, 450 * MHZ, 450 * MHZ),
-    Case("lock_600", 2, 100, 800, 600 * MHZ, 600 * MHZ),
-    Case("below_range", 3, 200, 5000, 200 * MHZ),
-    Case("above_range", 4, 100, 800, 0.0),
-    Case("reference_stop", 5, 100, 2200, 600 * MHZ, 600 * MHZ),
-    Case("step_300_600", 6, 100, 1200, 600 * MHZ, 600 * MHZ),
-    Case("forced_2t", 7, 100, 1200, 600 * MHZ),
-    Case("restarts", 8, 200, 30000, 300 * MHZ, 300 * MHZ),
-    Case("band_edge", 9, 100, 800, 0.0, edge=True),
-    Case("ctrl_writes", 10, 200, 12000, 450 * MHZ),
-    Case("drift_300", 11, 100, 1200, 300 * MHZ, 300 * MHZ),
-    Case("drift_600", 12, 100, 1200, 600 * MHZ, 600 * MHZ),
-    Case("vc_low_late", 13, 100, 600, 600 * MHZ, 600 * MHZ),
-    Case("relock_low", 14, 100, 1000, 600 * MHZ, 600 * MHZ),
+    Case("lock_300", 0, 100, 800, 2, 2),
+    Case("lock_450", 1, 100, 800, 3, 3),
+    Case("lock_600", 2, 100, 800, 4, 4),
+    Case("below_range", 3, 200, 8000, BELOW_CODE),
+    Case("above_range", 4, 100, 800, ABOVE_CODE),
+    Case("reference_stop", 5, 100, 2200, 4, 4),
+    Case("step_300_600", 6, 100, 1200, 4, 4),
+    Case("forced_2t", 7, 100, 2000, HARMONIC_CODE),
+    Case("restarts", 8, 200, 30000, 2, 2),
+    Case("band_edge", 9, 100, 800, EDGE_CODE, EDGE_CODE, edge=True),
+    Case("ctrl_writes", 10, 200, 12000, 3),
+    Case("drift_300", 11, 100, 1200, 2, 2),
+    Case("drift_600", 12, 100, 1200, 4, 4),
+    Case("vc_low_late", 13, 100, 600, 4, 4),
+    Case("relock_low", 14, 100, 1000, 4, 4),
 )
 
 # Watchdog cases on the RTL alone: cfg_clk in MHz and whether the reference stops
@@ -140,12 +147,14 @@ class Reference:
         for code in codes:
             ghz = num(self.select[code] / 1e9)
             points += [f"{num(code - 0.4)}, {ghz}", f"{num(code + 0.4)}, {ghz}"]
+        bits = [f"sel{bit}" for bit in range(SELECT_BITS)]
+        weighted = " + ".join(f"{1 << bit}*v({name}_a)" for bit, name in enumerate(bits))
         triangle = "pwl(v(drift_phase), 0, 0, 0.25, 1, 0.75, -1, 1, 0)"
         return "\n".join([
             "* REFERENCE",
             ".model select_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=10p)",
-            "aselect [sel0 sel1 sel2 drift] [sel0_a sel1_a sel2_a drift_a] select_dac",
-            f"bfreq_set freq_set 0 v={{pwl(v(sel0_a) + 2*v(sel1_a) + 4*v(sel2_a), {', '.join(points)})}}",
+            f"aselect [{' '.join(bits)} drift] [{' '.join(bit + '_a' for bit in bits)} drift_a] select_dac",
+            f"bfreq_set freq_set 0 v={{pwl({weighted}, {', '.join(points)})}}",
             "rfreq freq_set freq_slow 1k",
             f"cfreq freq_slow 0 {num(FREQUENCY_TAU / 1e3)}",
             "* Below 0.1 MHz the reference is stopped outright, so that no model keeps bounding",
@@ -180,8 +189,8 @@ class BenchPins:
         pins = [(self.band >> 1) & 1, self.band & 1] + [(self.number >> bit) & 1 for bit in (3, 2, 1, 0)]
         din = ["one" if pin else "zero" for pin in pins] + [
             "vc_in_high", "vc_in_low", "vc_high", "vc_low", "order_ok", "late", "early", "cfg_clk", "clk_ctl"]
-        dout = ["pass", "done", "drift", "sel2", "sel1", "sel0", "fail", "lock", "pd_en_a", "park",
-                "band1_d", "band0_d"]
+        selects = [f"sel{bit}" for bit in reversed(range(SELECT_BITS))]
+        dout = ["pass", "done", "drift", *selects, "fail", "lock", "pd_en_a", "park", "band1_d", "band0_d"]
         return "\n".join([
             "* LOGIC BENCH",
             f".model logic_bench d_cosim simulation=\"{self.library}\" delay=1p",
@@ -215,7 +224,7 @@ def kept_band(params, fref):
     return model.search_band(params, fref).band
 
 
-def narrowed(params, shift=TRIP_MISMATCH):
+def narrowed(params, shift):
     """Parameters with both inner trips and their releases moved inwards by shift."""
     result = copy.deepcopy(params)
     trips = result["trips_v"]
@@ -242,24 +251,91 @@ def relock_reference(params):
     return fref
 
 
-def edge_reference(params):
-    """Middle of the widest gap between one band's inner range and the next slower band's."""
+def below_reference(params):
+    """A reference 20 % under the one that band 3 holds at its low trip, which the search must fail."""
+    fits = model.fit_bands(params)
+    fref = BELOW_SHARE / float(fits[-1].line_delay(params["trips_v"]["low"]))
+    try:
+        choice = model.search_band(params, fref)
+    except MeasureError as error:
+        if "below the range" in str(error):
+            return fref
+        raise LogicError(f"{fref / MHZ:.1f} MHz: {error}") from None
+    raise LogicError(f"the search rules keep {fref / MHZ:.1f} MHz in band {choice.band} at {choice.vc:.3f} V")
+
+
+def forced_reference(params):
+    """Middle of the part of band 3's inner range that band 2's inner range does not reach.
+
+    The search keeps it in band 3 with margin on both sides, so forcing band 3 there keeps vc
+    and a step to twice the reference leaves the line at 2T.
+    """
+    fits = model.fit_bands(params)
+    trips = params["trips_v"]
+    slow_end = 1.0 / float(fits[-1].line_delay(trips["in_low"]))
+    fast_end = min(1.0 / float(fits[-1].line_delay(trips["in_high"])),
+                   1.0 / float(fits[-2].line_delay(trips["in_low"])))
+    if fast_end <= slow_end:
+        raise LogicError("band 2's inner range covers band 3's")
+    fref = (slow_end * fast_end) ** 0.5
+    choice = model.search_band(params, fref)
+    if choice.band != len(fits) - 1 or choice.one_sided:
+        raise LogicError(f"the search rules keep {fref / MHZ:.1f} MHz in band {choice.band}"
+                         f"{' with margin_low' if choice.one_sided else ''}, not in band 3")
+    return fref
+
+
+def edge_gaps(params):
+    """(room in V, gap ratio, middle reference, slower band) of each gap between one band's
+    inner range and the next slower band's. The room is the least distance from either
+    band's lock point at the middle to the inner trip it lies beyond."""
     fits = model.fit_bands(params)
     trips = params["trips_v"]
     gaps = []
     for band in range(len(fits) - 1):
         slow_end = 1.0 / float(fits[band].line_delay(trips["in_low"]))
         fast_end = 1.0 / float(fits[band + 1].line_delay(trips["in_high"]))
-        if slow_end > fast_end:
-            gaps.append((slow_end / fast_end, (slow_end * fast_end) ** 0.5, band))
+        if slow_end <= fast_end:
+            continue
+        fref = (slow_end * fast_end) ** 0.5
+        faster = fits[band].lock_vc(1.0 / fref, params["vdd"])
+        slower = fits[band + 1].lock_vc(1.0 / fref, params["vdd"])
+        if faster is None or slower is None:
+            continue
+        room = min(trips["in_low"] - faster, slower - trips["in_high"])
+        gaps.append((room, slow_end / fast_end, fref, band + 1))
+    return gaps
+
+
+def edge_shift(params):
+    """Least inward move of the inner trips, TRIP_MISMATCH or more in whole millivolts, that
+    leaves a gap between adjacent inner ranges with EDGE_ROOM at its middle."""
+    start = round(TRIP_MISMATCH * 1000)
+    for millivolts in range(start, round(EDGE_SHIFT_LIMIT * 1000) + 1):
+        shift = millivolts / 1000
+        if any(room >= EDGE_ROOM for room, *_ in edge_gaps(narrowed(params, shift))):
+            return shift
+    raise LogicError(f"no gap with {EDGE_ROOM * 1000:g} mV of room with the inner trips moved "
+                     f"{EDGE_SHIFT_LIMIT * 1000:g} mV inwards")
+
+
+def edge_reference(params):
+    """Middle of the widest gap with room, which only the slower band holds, with margin_low."""
+    gaps = [gap for gap in edge_gaps(params) if gap[0] >= EDGE_ROOM]
     if not gaps:
-        raise LogicError("the bands' inner ranges overlap everywhere: no band-edge reference")
-    _, fref, band = max(gaps)
+        raise LogicError(f"no gap between the bands' inner ranges with {EDGE_ROOM * 1000:g} mV of room")
+    _, _, fref, band = max(gaps, key=lambda gap: gap[1])
+    fits = model.fit_bands(params)
+    trips = params["trips_v"]
     for other, fit in enumerate(fits):
         vc = fit.lock_vc(1.0 / fref, params["vdd"])
         if vc is not None and trips["in_low"] <= vc <= trips["in_high"]:
             raise LogicError(f"band {other} holds {fref / MHZ:.1f} MHz inside the inner pair")
-    return fref, band + 1
+    choice = model.search_band(params, fref)
+    if choice.band != band or not choice.one_sided:
+        raise LogicError(f"the search rules keep {fref / MHZ:.1f} MHz in band {choice.band}"
+                         f"{' with' if choice.one_sided else ' without'} margin_low, band {band} with it expected")
+    return fref, band
 
 
 def tables_text(params):
@@ -286,14 +362,11 @@ wrdata logic.txt v(vc) v(delay) v(freq_ref) v(band0) v(band1) v(park_a) v(lock_m
 """
 
 
-def write_case(run_dir, params, case, library, select):
+def write_case(run_dir, params, case, library, select, shift):
     if case.edge:
-        params = narrowed(params)
-        fastest = band_at = select[EDGE_CODE]
-    else:
-        fastest = case.fastest or select[ABOVE_CODE]
-        band_at = case.band_at
-    band = kept_band(params, band_at) if band_at else 0
+        params = narrowed(params, shift)
+    fastest = select[case.fastest]
+    band = kept_band(params, select[case.band_at]) if case.band_at is not None else 0
     stop = case.stop_cfg_cycles / (case.cfg_mhz * MHZ)
     deck = model.write_deck(run_dir, params, Reference(select, fastest),
                             BenchPins(library, case.number, band, case.cfg_mhz * MHZ), stop * fastest, 0.0)
@@ -364,9 +437,9 @@ def tool(command, folder, log):
     return result.stdout + result.stderr
 
 
-def run_case(run_dir, params, case, library, select):
+def run_case(run_dir, params, case, library, select, shift):
     case_dir = run_dir / case.name
-    deck = write_case(case_dir, params, case, library, select)
+    deck = write_case(case_dir, params, case, library, select, shift)
     for osdi in ("vcdl_line.osdi", "phase_clock.osdi"):
         (case_dir / osdi).unlink(missing_ok=True)
         (case_dir / osdi).symlink_to(run_dir / osdi)
@@ -385,13 +458,22 @@ def run_case(run_dir, params, case, library, select):
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="kotlane_logic_")).resolve()
     params = model.load_params(PARAMS)
-    edge, edge_band = edge_reference(narrowed(params))
-    select = {**SELECT, ABOVE_CODE: above_range_frequency(params), EDGE_CODE: edge,
-              RELOCK_CODE: relock_reference(params)}
+    shift = edge_shift(params)
+    edge, edge_band = edge_reference(narrowed(params, shift))
+    forced = forced_reference(params)
+    select = {**SELECT, BELOW_CODE: below_reference(params), ABOVE_CODE: above_range_frequency(params),
+              EDGE_CODE: edge, RELOCK_CODE: relock_reference(params), FORCED_CODE: forced,
+              HARMONIC_CODE: 2 * forced}
+    print(f"below_range_mhz = {select[BELOW_CODE] / MHZ:.2f}")
     print(f"above_range_mhz = {select[ABOVE_CODE] / MHZ:g}")
     print(f"band_edge_mhz = {edge / MHZ:.2f}")
     print(f"band_edge_band = {edge_band}")
+    print(f"band_edge_trip_shift_mv = {shift * 1000:g}")
+    if shift > TRIP_MISMATCH:
+        print(f"band_edge: the inner trips are moved {shift * 1000:g} mV inwards, past their "
+              f"{TRIP_MISMATCH * 1000:g} mV mismatch, because the typical line leaves no gap with room")
     print(f"relock_mhz = {select[RELOCK_CODE] / MHZ:.2f}")
+    print(f"forced_mhz = {forced / MHZ:.2f}")
 
     start = model.cpu_seconds()
     model.compile_models(run_dir)
@@ -409,7 +491,7 @@ def main():
             failures.append(f"{name}: {verdict.reason}")
 
     for case in CASES:
-        report(case.name, *run_case(run_dir, params, case, library, select))
+        report(case.name, *run_case(run_dir, params, case, library, select, shift))
     for name, verdict, cost in run_watchdog(run_dir):
         report(name, verdict, cost)
     print(f"cpu_s = {model.cpu_seconds() - start:.1f}")

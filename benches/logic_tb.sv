@@ -1,19 +1,21 @@
 // Self-checking bench of kotlane_ctrl around the loop model, co-simulated by ngspice d_cosim.
 module logic_tb (
   input  logic [14:0] din,
-  output logic [11:0] dout
+  output logic [12:0] dout
 );
 
   // REFERENCE SELECT
   // The frequency of each code is set on the ngspice side.
-  localparam logic [2:0] REF_STOPPED = 3'd0;
-  localparam logic [2:0] REF_200     = 3'd1;
-  localparam logic [2:0] REF_300     = 3'd2;
-  localparam logic [2:0] REF_450     = 3'd3;
-  localparam logic [2:0] REF_600     = 3'd4;
-  localparam logic [2:0] REF_ABOVE   = 3'd5;   // beyond band 0 of the fitted line
-  localparam logic [2:0] REF_EDGE    = 3'd6;   // between two bands' inner ranges
-  localparam logic [2:0] REF_RELOCK  = 3'd7;   // under the 600 MHz band's low trip
+  localparam logic [3:0] REF_STOPPED  = 4'd0;
+  localparam logic [3:0] REF_BELOW    = 4'd1;   // under band 3's low trip
+  localparam logic [3:0] REF_300      = 4'd2;
+  localparam logic [3:0] REF_450      = 4'd3;
+  localparam logic [3:0] REF_600      = 4'd4;
+  localparam logic [3:0] REF_ABOVE    = 4'd5;   // beyond band 0 of the fitted line
+  localparam logic [3:0] REF_EDGE     = 4'd6;   // between two bands' inner ranges
+  localparam logic [3:0] REF_RELOCK   = 4'd7;   // under the 600 MHz band's low trip
+  localparam logic [3:0] REF_BAND3    = 4'd8;   // inside band 3's inner range only
+  localparam logic [3:0] REF_HARMONIC = 4'd9;   // twice REF_BAND3
 
   // REGISTERS
   localparam logic [1:0] CTRL    = 2'd0;
@@ -52,7 +54,7 @@ module logic_tb (
   logic       cfg_we = 1'b0;
   logic [1:0] cfg_addr = STATUS;
   logic [7:0] cfg_wdata = 8'h00;
-  logic [2:0] ref_select = REF_STOPPED;
+  logic [3:0] ref_select = REF_STOPPED;
   logic       drift = 1'b0;
   logic       vc_low_forced = 1'b0;   // monitor flag overridden by the bench
   logic       done = 1'b0;
@@ -170,7 +172,7 @@ module logic_tb (
   endtask
 
   // SEQUENCE STEPS
-  task automatic start(input logic [2:0] reference);
+  task automatic start(input logic [3:0] reference);
     ref_select = reference;
     repeat (8) @(posedge clk_ctl);
     @(negedge cfg_clk);
@@ -216,7 +218,7 @@ module logic_tb (
   endtask
 
   // CASES
-  task automatic lock_from_reset(input logic [2:0] reference, input int limit);
+  task automatic lock_from_reset(input logic [3:0] reference, input int limit);
     bit locked;
     start(reference);
     expect_lock("lock_ctl_cycles", limit, locked);
@@ -227,7 +229,7 @@ module logic_tb (
   task automatic below_range();
     int cycles;
     logic [7:0] status;
-    start(REF_200);
+    start(REF_BELOW);
     wait_fail(cycles);
     note("fail_ctl_cycles", cycles);
     check(fail, $sformatf("no failure within %0d control cycles", SEARCH_LIMIT));
@@ -329,16 +331,17 @@ module logic_tb (
           $sformatf("lock held for %0d control cycles with order_ok low", harmonic_worst));
   endtask
 
-  // Band 3 is forced at its 300 MHz lock point and kept through the step to 600 MHz, where
-  // the line delay is 2T and only the harmonic check holds lock off.
+  // Band 3 is forced at its lock point and kept through the step to twice the reference,
+  // where the line delay is 2T and only the harmonic check holds lock off.
   task automatic forced_harmonic();
     bit locked;
     int cycles;
     int order_low;
     logic [7:0] status;
     logic [7:0] data;
-    start(REF_300);
+    start(REF_BAND3);
     expect_lock("lock_ctl_cycles", LOCK_300, locked);
+    check(band == 2'd3, $sformatf("locked in band %0d before the forcing write (band 3 expected)", band));
     if (!locked)
       return;
     write_reg(CTRL, 8'h3D);   // band 3 forced, preset start
@@ -348,20 +351,21 @@ module logic_tb (
       read_reg(CTRL, data);
     repeat (2) @(posedge clk_ctl);
     expect_lock("forced_lock_ctl_cycles", LOCK_300, locked);
-    check(band == 2'd3 && !park, $sformatf("band %0d park %b at 300 MHz (band 3 released expected)", band, park));
+    check(band == 2'd3 && !park, $sformatf("band %0d park %b after the forcing write (band 3 released expected)",
+                                           band, park));
     if (!locked)
       return;
     watch_ctl(16);
 
     @(negedge cfg_clk);
-    ref_select = REF_600;
+    ref_select = REF_HARMONIC;
     cycles = 0;
     while (lock && cycles < HOLD) begin
       @(posedge clk_ctl);
       cycles++;
     end
     note("unlock_ctl_cycles", cycles);
-    check(!lock, $sformatf("lock held %0d control cycles after the step to 600 MHz", cycles));
+    check(!lock, $sformatf("lock held %0d control cycles after the step to twice the reference", cycles));
 
     mark();
     order_low = 0;
@@ -371,8 +375,9 @@ module logic_tb (
         order_low++;
     end
     note("order_low_cycles", order_low);
-    check(seen(LOCK_RISE) == 0 && !lock, "lock asserted in band 3 at 600 MHz");
-    check(band == 2'd3 && !park, $sformatf("band %0d park %b at 600 MHz (band 3 released expected)", band, park));
+    check(seen(LOCK_RISE) == 0 && !lock, "lock asserted in band 3 at twice the reference");
+    check(band == 2'd3 && !park, $sformatf("band %0d park %b at twice the reference (band 3 released expected)",
+                                           band, park));
     check(order_low == HOLD, $sformatf("order_ok high in %0d of the last %0d control cycles: no 2T pairing",
                                        HOLD - order_low, HOLD));
     read_reg(STATUS, status);
@@ -438,7 +443,7 @@ module logic_tb (
       hold_lock();
   endtask
 
-  task automatic drift_case(input logic [2:0] reference, input int limit);
+  task automatic drift_case(input logic [3:0] reference, input int limit);
     bit locked;
     start(reference);
     expect_lock("lock_ctl_cycles", limit, locked);

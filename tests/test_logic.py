@@ -71,6 +71,8 @@ def test_bench_pins_most_significant_first():
     pins = text.split("abench [", 1)[1].split("]", 1)[0].split()
     assert pins[:6] == ["zero", "one", "zero", "one", "one", "zero"]
     assert pins[-2:] == ["cfg_clk", "clk_ctl"]
+    outputs = text.split("+ [", 1)[1].split("]", 1)[0].split()
+    assert outputs[2:8] == ["drift", "sel3", "sel2", "sel1", "sel0", "fail"]
     assert "pulse(0 1.8 0 10p 10p 4.99e-09 1e-08)" in text
 
 
@@ -80,6 +82,13 @@ def test_reference_table_maps_each_code():
     values = [float(value) for value in table.split(",")[1:]]
     pairs = list(zip(values[0::2], values[1::2]))
     assert pairs == [(-0.4, 0), (0.4, 0), (1.6, 0.3), (2.4, 0.3), (3.6, 0.6), (4.4, 0.6)]
+
+
+def test_reference_select_weights_four_bits():
+    text = logic.Reference({0: 0.0, 9: 420e6}, 420e6).text(1.8)
+    assert "aselect [sel0 sel1 sel2 sel3 drift] [sel0_a sel1_a sel2_a sel3_a drift_a] select_dac" in text
+    assert "pwl(1*v(sel0_a) + 2*v(sel1_a) + 4*v(sel2_a) + 8*v(sel3_a), " in text
+    assert "8.6, 0.42, 9.4, 0.42" in text
 
 
 def test_tables_get_the_edge_step_after_a_space():
@@ -168,8 +177,78 @@ def test_relock_reference_the_next_band_must_hold():
 
 
 def test_overlapping_inner_ranges_have_no_edge():
-    with pytest.raises(logic.LogicError, match="overlap everywhere"):
+    with pytest.raises(logic.LogicError, match="no gap"):
         logic.edge_reference(exponential([200, 260, 338, 439]))   # ratio 1.30
+
+
+def test_gap_without_room_is_no_edge():
+    # Ratios near 1.36 leave gaps near 1.0075, whose middles lie 6 mV beyond each inner trip
+    scales = [200, 272, 370, 503]
+    rooms = [math.log(slower / faster / math.exp(0.3)) / 1.2 for faster, slower in zip(scales, scales[1:])]
+    gaps = logic.edge_gaps(exponential(scales))
+    assert [room for room, *_ in gaps] == pytest.approx(rooms, rel=1e-6)
+    assert [band for *_, band in gaps] == [1, 2, 3]
+    with pytest.raises(logic.LogicError, match="10 mV of room"):
+        logic.edge_reference(exponential(scales))
+
+
+# Moved by s, a pair of ratio R leaves a gap of R exp(-0.6 (0.5 - 2 s)), with ln(gap) / 1.2 of
+# room. 10 mV of room needs s = (0.312 - ln R) / 1.2, which is 39.7 mV at R = 1.3027 and
+# 41.4 mV at R = 1.30.
+@pytest.mark.parametrize("scales, band", [
+    ([200, 260, 337, 439], 3),          # 1.3027 between bands 2 and 3
+    ([200, 260.54, 338.70, 440.31], 1),   # 1.3027 between bands 0 and 1
+])
+def test_edge_shift_opens_a_gap_with_room(scales, band):
+    tables = exponential(scales)
+    assert logic.edge_shift(tables) == pytest.approx(0.040)
+    gaps = logic.edge_gaps(logic.narrowed(tables, 0.039))
+    assert max(room for room, *_ in gaps) < logic.EDGE_ROOM
+    fref, kept = logic.edge_reference(logic.narrowed(tables, 0.040))
+    assert kept == band
+    assert fref == pytest.approx(math.sqrt(1 / (8e-12 * scales[band - 1] * math.exp(-0.6 * 0.74))
+                                           / (8e-12 * scales[band] * math.exp(-0.6 * 1.16))), rel=1e-6)
+
+
+def test_edge_shift_stays_at_the_mismatch_with_a_gap():
+    assert logic.edge_shift(exponential([200, 280, 400, 549])) == pytest.approx(logic.TRIP_MISMATCH)
+
+
+def test_edge_shift_has_a_limit():
+    with pytest.raises(logic.LogicError, match="no gap"):
+        logic.edge_shift(exponential([200, 201, 202, 203]))
+
+
+# BELOW-RANGE AND FORCED-BAND REFERENCES
+
+def test_below_reference_under_band_3_low_trip():
+    tables = exponential([200, 280, 392, 568])
+    expected = 0.8 / (8e-12 * 568 * math.exp(-0.6 * tables["trips_v"]["low"]))
+    assert logic.below_reference(tables) == pytest.approx(expected, rel=1e-6)
+
+
+def test_below_reference_of_a_rising_table_fails():
+    tables = exponential([200, 280, 392, 568])
+    tables["bands"][3]["cell_ps"] = sorted(tables["bands"][3]["cell_ps"])
+    with pytest.raises(logic.MeasureError, match="band 3"):
+        logic.below_reference(tables)
+
+
+@pytest.mark.parametrize("scales, faster", [
+    ([200, 280, 392, 568], (568, 1.2)),   # band 2's inner range ends above band 3's
+    ([200, 260, 338, 439], (338, 0.7)),   # band 2's inner range reaches into band 3's
+])
+def test_forced_reference_inside_band_3_only(scales, faster):
+    slow_end = 1 / (8e-12 * scales[3] * math.exp(-0.6 * 0.7))
+    fast_end = 1 / (8e-12 * faster[0] * math.exp(-0.6 * faster[1]))
+    fref = logic.forced_reference(exponential(scales))
+    assert fref == pytest.approx(math.sqrt(slow_end * fast_end), rel=1e-6)
+    assert logic.kept_band(exponential(scales), fref) == 3
+
+
+def test_forced_reference_needs_band_3_of_its_own():
+    with pytest.raises(logic.LogicError, match="covers band 3"):
+        logic.forced_reference(exponential([200, 280, 392, 392]))
 
 
 def test_narrowing_moves_the_inner_trips_only():
