@@ -59,7 +59,7 @@ tuning: layout
 	fi; exit $$status
 
 benches: layout
-	for bench in buffers detector clocks pump bias monitor; do \
+	for bench in buffers detector clocks pump pump_pulses bias monitor; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # Block benches at the crossings, outside CI. The script rewrites doc/crossings.md.

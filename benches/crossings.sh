@@ -153,7 +153,7 @@ def read_bench(bench):
     for crossing in crossings:
         if crossing in failures:
             continue
-        for name in ("run.log", "post.log"):
+        for name in ("run.log", "post.log", "command.log"):
             path = out / bench / "spec" / bench / crossing / name
             if not path.exists():
                 continue

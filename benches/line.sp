@@ -13,6 +13,18 @@ kotlane delay line: band table over the monitor's outer and inner windows, fixed
 * points sets the samples a band: 2 takes the window's ends, more give the tuning curves.
 .param points=2
 Vpoints points_set 0 {points}
+* trips=1 takes the window from the four trip parameters, measured by the caller on the
+* monitor alone, and leaves out this deck's own monitor runs.
+.param trips=0
+.param low_trip=0
+.param in_low_trip=0
+.param in_high_release=0
+.param high_release=0
+Vtrips trips_set 0 {trips}
+Vlow_trip low_trip_set 0 {low_trip}
+Vin_low_trip in_low_trip_set 0 {in_low_trip}
+Vin_high_release in_high_release_set 0 {in_high_release}
+Vhigh_release high_release_set 0 {high_release}
 Vdd vdd 0 {vdd}
 Vline vddl 0 {vdd}
 Vbias vddb 0 {vdd}
@@ -93,6 +105,9 @@ Vhold_nf hold_nf 0 {vdd/2}
 Vhold_pc hold_pc 0 {vdd/2}
 Vhold_pf hold_pf 0 {vdd/2}
 
+* KLU gives the same edges as the default solver in less time.
+.options klu
+
 .control
 set num_threads=1
 
@@ -100,6 +115,16 @@ set num_threads=1
 alter vvc dc = 0.6
 op
 let samples = v(points_set)
+let given = v(trips_set)
+let given_low = v(low_trip_set)
+let given_in_low = v(in_low_trip_set)
+let given_in_high = v(in_high_release_set)
+let given_high = v(high_release_set)
+set trips_given = "$&given"
+set given_low = "$&given_low"
+set given_in_low = "$&given_in_low"
+set given_in_high = "$&given_in_high"
+set given_high = "$&given_high"
 let vsup = v(vdd)
 let half = 0.5 * vsup
 set supply = "$&vsup"
@@ -133,61 +158,22 @@ echo "vc_cap_ff = $&cin_ff"
 * search, from 60 mV above the rough high release to 60 mV below the rough inner high
 * release, and likewise over the inner low and low trips. Each inner trip lies about
 * 0.1 V inside its outer one, so one slow segment serves each pair. The whole line is
-* in the matrix, so the slow ramps are kept short.
-alter @vref[pulse] = [ 0 0 1 50p 50p 20n 40n ]
-save mon_vc vc_low vc_high vc_in_low vc_in_high
-tran 5n 2.3u 0 5n
-let coarse_low = -1
-let coarse_high = -1
-let coarse_in_low = -1
-let coarse_in_high = -1
-meas tran coarse_high find v(mon_vc) when v(vc_high)=$threshold fall=1
-meas tran coarse_in_high find v(mon_vc) when v(vc_in_high)=$threshold fall=1
-meas tran coarse_in_low find v(mon_vc) when v(vc_in_low)=$threshold rise=1
-meas tran coarse_low find v(mon_vc) when v(vc_low)=$threshold rise=1
-set coarse_low_text = "$&coarse_low"
-set coarse_high_text = "$&coarse_high"
-set coarse_in_low_text = "$&coarse_in_low"
-set coarse_in_high_text = "$&coarse_in_high"
-destroy all
-let coarse_low = $coarse_low_text
-let coarse_high = $coarse_high_text
-let coarse_in_low = $coarse_in_low_text
-let coarse_in_high = $coarse_in_high_text
-set monitor_ok = 0
-let ordered = 0
-if coarse_low > 0.3 & coarse_in_low > coarse_low + 0.03
-  if coarse_in_high > coarse_in_low + 0.2 & coarse_high > coarse_in_high + 0.03
-    let ordered = 1
-  end
-end
-if ordered = 1
-  let v1 = coarse_high + 0.06
-  let v2 = coarse_in_high - 0.06
-  let v3 = coarse_in_low + 0.06
-  let v4 = coarse_low - 0.06
-  let t2 = 0.5e-6 + (v1 - v2) / 65e3
-  let t3 = t2 + 0.3e-6
-  let t4 = t3 + (v3 - v4) / 65e3
-  let t5 = t4 + 0.2e-6
-  alter @vmon[pwl] = [ 0 1.6 0.3e-6 1.6 0.5e-6 $&v1 $&t2 $&v2 $&t3 $&v3 $&t4 $&v4 $&t5 $&v4 ]
-  tran 5n $&t5 0 5n
-  let low_trip = -1
-  let high_release = -1
-  let in_low_trip = -1
-  let in_high_release = -1
-  meas tran high_release find v(mon_vc) when v(vc_high)=$threshold fall=1
-  meas tran in_high_release find v(mon_vc) when v(vc_in_high)=$threshold fall=1
-  meas tran in_low_trip find v(mon_vc) when v(vc_in_low)=$threshold rise=1
-  meas tran low_trip find v(mon_vc) when v(vc_low)=$threshold rise=1
-  let ordered = 0
+* in the matrix, so the slow ramps are kept short. The line bench measures the trips on
+* the monitor alone and gives them to this deck, which is much cheaper; the tuning,
+* crossings and drawn-line runs still take them here.
+if $trips_given > 0.5
+  destroy all
+  let low_trip = $given_low
+  let in_low_trip = $given_in_low
+  let in_high_release = $given_in_high
+  let high_release = $given_high
+  set monitor_ok = 0
   if low_trip > 0.3 & in_low_trip > low_trip
     if in_high_release > in_low_trip & high_release > in_high_release
-      let ordered = 1
+      set monitor_ok = 1
     end
   end
-  if ordered = 1
-    set monitor_ok = 1
+  if $monitor_ok = 1
     echo "low_trip_v = $&low_trip"
     echo "in_low_trip_v = $&in_low_trip"
     echo "in_high_release_v = $&in_high_release"
@@ -202,7 +188,77 @@ if ordered = 1
     set window_in_low = "$&in_low_trip"
     set window_in_high = "$&in_high_release"
   end
+else
+  alter @vref[pulse] = [ 0 0 1 50p 50p 20n 40n ]
+  save mon_vc vc_low vc_high vc_in_low vc_in_high
+  tran 5n 2.3u 0 5n
+  let coarse_low = -1
+  let coarse_high = -1
+  let coarse_in_low = -1
+  let coarse_in_high = -1
+  meas tran coarse_high find v(mon_vc) when v(vc_high)=$threshold fall=1
+  meas tran coarse_in_high find v(mon_vc) when v(vc_in_high)=$threshold fall=1
+  meas tran coarse_in_low find v(mon_vc) when v(vc_in_low)=$threshold rise=1
+  meas tran coarse_low find v(mon_vc) when v(vc_low)=$threshold rise=1
+  set coarse_low_text = "$&coarse_low"
+  set coarse_high_text = "$&coarse_high"
+  set coarse_in_low_text = "$&coarse_in_low"
+  set coarse_in_high_text = "$&coarse_in_high"
   destroy all
+  let coarse_low = $coarse_low_text
+  let coarse_high = $coarse_high_text
+  let coarse_in_low = $coarse_in_low_text
+  let coarse_in_high = $coarse_in_high_text
+  set monitor_ok = 0
+  let ordered = 0
+  if coarse_low > 0.3 & coarse_in_low > coarse_low + 0.03
+    if coarse_in_high > coarse_in_low + 0.2 & coarse_high > coarse_in_high + 0.03
+      let ordered = 1
+    end
+  end
+  if ordered = 1
+    let v1 = coarse_high + 0.06
+    let v2 = coarse_in_high - 0.06
+    let v3 = coarse_in_low + 0.06
+    let v4 = coarse_low - 0.06
+    let t2 = 0.5e-6 + (v1 - v2) / 65e3
+    let t3 = t2 + 0.3e-6
+    let t4 = t3 + (v3 - v4) / 65e3
+    let t5 = t4 + 0.2e-6
+    alter @vmon[pwl] = [ 0 1.6 0.3e-6 1.6 0.5e-6 $&v1 $&t2 $&v2 $&t3 $&v3 $&t4 $&v4 $&t5 $&v4 ]
+    tran 5n $&t5 0 5n
+    let low_trip = -1
+    let high_release = -1
+    let in_low_trip = -1
+    let in_high_release = -1
+    meas tran high_release find v(mon_vc) when v(vc_high)=$threshold fall=1
+    meas tran in_high_release find v(mon_vc) when v(vc_in_high)=$threshold fall=1
+    meas tran in_low_trip find v(mon_vc) when v(vc_in_low)=$threshold rise=1
+    meas tran low_trip find v(mon_vc) when v(vc_low)=$threshold rise=1
+    let ordered = 0
+    if low_trip > 0.3 & in_low_trip > low_trip
+      if in_high_release > in_low_trip & high_release > in_high_release
+        let ordered = 1
+      end
+    end
+    if ordered = 1
+      set monitor_ok = 1
+      echo "low_trip_v = $&low_trip"
+      echo "in_low_trip_v = $&in_low_trip"
+      echo "in_high_release_v = $&in_high_release"
+      echo "high_release_v = $&high_release"
+      echo "trip vc" > line_window.txt
+      echo "low $&low_trip" >> line_window.txt
+      echo "in_low $&in_low_trip" >> line_window.txt
+      echo "in_high_release $&in_high_release" >> line_window.txt
+      echo "high_release $&high_release" >> line_window.txt
+      set window_low = "$&low_trip"
+      set window_high = "$&high_release"
+      set window_in_low = "$&in_low_trip"
+      set window_in_high = "$&in_high_release"
+    end
+    destroy all
+  end
 end
 alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 20n 40n ]
 

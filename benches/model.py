@@ -79,7 +79,8 @@ def drift_held(folder, params, fref, library, start=DRIFT_START, name=None):
     stimulus = model.Stimulus(fref, vsup=[(t, vdd * (1 + DRIFT_SUPPLY * x)) for t, x in zip(times, shape)],
                               dtemp=[(t, sign * DRIFT_TEMP * x) for t, x in zip(times, shape)])
     cycles = int(round((start + DRIFT_TIME + 0.2e-6) * fref))
-    wave, cost = model.run(folder / name, params, stimulus, model.Logic(Path(library).resolve()), cycles, 0.0)
+    wave, cost = model.run(folder / name, params, stimulus, model.Logic(Path(library).resolve()), cycles, 0.0,
+                           fine_step=model.SEARCH_FINE_STEP)
     model.costs[name] = cost
     t, lock = wave["time"], wave["v(lock_m)"]
     before = (t > start - 0.2e-6) & (t < start)
@@ -208,29 +209,62 @@ def transistor_loop(run_dir, folder, params, fits, band, vdd):
     return figures
 
 
+def report(run_dir, figures, notes=(), failures=(), fitted=True):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for name, seconds in model.costs.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_model_s = {sum(model.costs.values()):.1f}")
+    details_file = run_dir / "fit_details.json"
+    if fitted and details_file.is_file():
+        print(f"cpu_fit_s = {sum(json.loads(details_file.read_text())['cpu_s'].values()):.1f}")
+    for note in notes:
+        print(f"model: {note}")
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+
+
+def bandwidth_only(run_dir, folder, params, figures, fitted, fref=300e6):
+    """The bandwidth at fref without the logic, as a short bench for the model's rows."""
+    band, vc = table_band(folder, params, fref)
+    result = model.bandwidth(folder, params, fref, band, vc)
+    name = f"{fref / 1e6:g}"
+    figures.update({f"band{name}": band, f"vc{name}": vc, f"bw{name}_mhz": result["bw"] / 1e6})
+    report(run_dir, figures, [f"band{name} and vc{name} come from the search rules applied to the fitted tables"],
+           fitted=fitted)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="kotlane loop model at one corner")
     parser.add_argument("--params", help="model parameters (JSON) in place of the block measurements")
     parser.add_argument("--run-dir", help="run folder, when not run by signoff")
     parser.add_argument("--loop", action="store_true",
                         help="go on to the transistor loop at 600 MHz and compare it with the model")
+    parser.add_argument("--bandwidth", action="store_true",
+                        help="only the 300 MHz bandwidth, in the band and at the vc of the search rules")
     args = parser.parse_args(argv)
+    if args.loop and args.bandwidth:
+        parser.error("--loop and --bandwidth are separate benches")
 
     run_dir = Path(args.run_dir or os.environ["SIGNOFF_DIR"])
     run_dir.mkdir(parents=True, exist_ok=True)
     corner = {"name": os.environ.get("SIGNOFF_CORNER", "tt"),
               "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
               "temp": float(os.environ.get("SIGNOFF_TEMP", "27"))}
-    # The transistor loop ramps neither supply nor temperature, so it skips the drift runs.
-    params = read_params(run_dir, corner, args.params, drift_runs=not args.loop)
+    # The transistor loop and the bandwidth alone ramp neither supply nor temperature, so
+    # they skip the drift runs.
+    params = read_params(run_dir, corner, args.params, drift_runs=not (args.loop or args.bandwidth))
     fits = model.fit_bands(params)
-    line = {} if args.loop else line_figures(run_dir, params)
+    line = {} if args.loop or args.bandwidth else line_figures(run_dir, params)
 
     folder = run_dir / "model"
     folder.mkdir(exist_ok=True)
     model.compile_models(folder)
     notes = []
     figures = {"table_fit_pct": max(fit.error for fit in fits) * 100, **line}
+    if args.bandwidth:
+        return bandwidth_only(run_dir, folder, params, figures, fitted=not args.params)
     try:
         library = model.build_logic(folder)
     except MeasureError as error:
@@ -310,20 +344,9 @@ def main(argv=None):
             raise MeasureError(f"the transistor loop needs the logic: {missing}")
         figures.update(transistor_loop(run_dir, folder, params, fits, found[600e6][0], corner["vdd"]))
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    for name, seconds in model.costs.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_model_s = {sum(model.costs.values()):.1f}")
-    details_file = run_dir / "fit_details.json"
-    if not args.params and details_file.is_file():
-        print(f"cpu_fit_s = {sum(json.loads(details_file.read_text())['cpu_s'].values()):.1f}")
-    for note in notes:
-        print(f"model: {note}")
     if library is None:
         failures.append(f"no lock time or cold start: {missing}")
-    for failure in failures:
-        print(f"model: {failure}", file=sys.stderr)
+    report(run_dir, figures, notes, failures, fitted=not args.params)
     return 1 if failures else 0
 
 

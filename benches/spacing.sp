@@ -83,20 +83,27 @@ set vhalf = $&vhalf
 * Every point starts from the operating point, settles to reference edge 8 and is
 * measured at edge 9, with reference edges at 0.2 ns + k T. With nostepsizelimit set
 * the maximum step is a fiftieth of the run and the local error alone sets the step
-* (about 65 a period). ngspice reads the flag again on resume, so from edge 8 on the
-* run takes 200 steps a period (25 a cell delay). Coarse edges are up to 10 ps off and
-* are never measured.
+* (about 65 a period). ngspice reads the flag again on resume, so from half a period
+* before edge 8 the run takes 200 steps a period (25 a cell delay). Coarse edges are up
+* to 10 ps off and are never measured.
+* The coarse part also runs at a relative tolerance of 0.005, which the option command
+* sets at once and the fine part puts back to the default 0.001. On six samples of the
+* CI run at ss and ss_cold it moved the figure by 0.008 points or less and took a fifth
+* off the run. The fine part starts half a period early, because at edge 8 the coarse
+* part's error still showed as 1.7 ps between edges 8 and 9.
 let tref = 1/600e6
 let tstep = tref/200
-let fine = 8*tref + 0.2n
+let fine = 7.5*tref + 0.2n
 let tstop = 10.6*tref + 0.2n
 
 * POINT A AT THE TABLE VC
 set nostepsizelimit
+option reltol=0.005
 stop when time > $&fine
 tran $&tstep $&tstop
 delete all
 unset nostepsizelimit
+option reltol=0.001
 resume
 meas tran in_a when v(n0)=$vhalf rise=10
 meas tran out_a when v(n8)=$vhalf rise=10
@@ -109,10 +116,12 @@ let vc = ($vc_a) - ($miss_a)/($slope)
 set vc_b = $&vc
 alter vvc dc = $vc_b
 set nostepsizelimit
+option reltol=0.005
 stop when time > $&fine
 tran $&tstep $&tstop
 delete all
 unset nostepsizelimit
+option reltol=0.001
 resume
 meas tran in_b when v(n0)=$vhalf rise=10
 meas tran out_b when v(n8)=$vhalf rise=10
@@ -128,10 +137,12 @@ if far
   set vc_c = $&vc
   alter vvc dc = $vc_c
 set nostepsizelimit
+option reltol=0.005
 stop when time > $&fine
 tran $&tstep $&tstop
 delete all
 unset nostepsizelimit
+option reltol=0.001
 resume
 meas tran in_c when v(n0)=$vhalf rise=10
 meas tran out_c when v(n8)=$vhalf rise=10

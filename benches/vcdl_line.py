@@ -2,25 +2,25 @@ import os
 import sys
 from pathlib import Path
 
-from kotlane import bench
+from kotlane import bench, fit
 from kotlane.measure import MeasureError
-from kotlane.tuning import TuningError, figures, read_table, slowdown_pct
+from kotlane.tuning import TuningError, deck_window, figures, read_table, slowdown_pct
 
 DECK = bench.ROOT / "benches" / "line.sp"
 INCLUDES = 8
 
 # FASTEST POINT ONLY
 # The sign-off row needs band 0 at the window's fast end, so the band loop and the
-# point loop of the line bench are cut to their first pass. The monitor runs stay,
-# because they set that end.
+# point loop of the line bench are cut to their first pass. The monitor's high release
+# sets that end, and it is measured on the monitor alone, as in the loop's line bench.
 CUTS = {
     "foreach band 0 1 2 3\n": "foreach band 0\n",
     "  while index < total\n": "  while index < 1\n",
 }
 
 
-def fast_deck_text():
-    text = DECK.read_text()
+def fast_deck_text(trips):
+    text = bench.set_params(DECK.read_text(), {"trips": 1, **deck_window(trips)}, DECK.name)
     for old, new in CUTS.items():
         if text.count(old) != 1:
             raise MeasureError(f"{DECK.name}: no single '{old.strip()}' to cut the run to band 0's fast end")
@@ -79,7 +79,10 @@ def main():
             for (band, end), value in slowdown_pct(extracted, schematic).items():
                 result[f"slowdown_band{band}_{end}_pct"] = value
         else:
-            vc, delay = read_fast_end(run(run_dir, "extracted", fast_deck_text()))
+            folder = Path(run_dir) / "extracted"
+            folder.mkdir(exist_ok=True)
+            trips = fit.monitor_trips(fit.Runner(folder), float(os.environ["SIGNOFF_VDD"]))
+            vc, delay = read_fast_end(run(run_dir, "extracted", fast_deck_text(trips)))
             result = {"delay_min_ps": delay, "vc_fast_v": vc}
     except (MeasureError, TuningError) as error:
         print(f"vcdl_line: {error}", file=sys.stderr)

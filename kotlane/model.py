@@ -31,6 +31,10 @@ SAMPLES_PER_CYCLE = 20    # written samples; edges are taken from the phases, no
 CTRL_CLK = 100e6          # cfg_clk of the logic
 RESET_CYCLES = 3          # clk_ctl cycles with rst_n low
 MEASURED_CYCLES = 32
+# Edge step of the searches and drift runs, which read flags, bands and vc. Against the
+# models' own 0.1 ps, a search at tt locked in the same cycle with vc 0.3 mV apart, in a
+# third of the time. Responses and bandwidths keep 0.1 ps.
+SEARCH_FINE_STEP = 1e-12
 STATUS = 1                # register address
 
 costs = {}                # CPU seconds of each simulation or build, by its folder name
@@ -524,18 +528,19 @@ class Logic:
 
 # DECK AND RUN
 
-def tables_text(params, fits):
+def tables_text(params, fits, fine_step=None):
     vdd = params["vdd"]
     # ngspice drops an OSDI model's first parameter when it follows the parenthesis
     # directly, so every card opens with a space.
-    card = [f".model line vcdl_line( vdd={num(vdd)} bias_tau={num(params['bias_tau_ns'] * 1e-9)}",
+    step = "" if fine_step is None else f" fine_step={num(fine_step)}"
+    card = [f".model line vcdl_line( vdd={num(vdd)}{step} bias_tau={num(params['bias_tau_ns'] * 1e-9)}",
             f"+ supply={num(params['supply_pct_per_pct'])} tc={num(params['tc_ppm_per_k'] * 1e-6)}"]
     for k, (fit, name) in enumerate(zip(fits, "abcd")):
         c = fit.coefficients
         card.append(f"+ lo{k}={num(fit.lo)} hi{k}={num(fit.hi)} {name}0={num(c[0])} {name}1={num(c[1])} "
                     f"{name}2={num(c[2])} {name}3={num(c[3])}")
     card[-1] += ")"
-    card.append(f".model reference_clock phase_clock( vdd={num(vdd)})")
+    card.append(f".model reference_clock phase_clock( vdd={num(vdd)}{step})")
 
     # The pump tables reach zero current at the rail that each side cannot pass.
     pump = params["pump"]
@@ -548,10 +553,11 @@ def tables_text(params, fits):
     return "\n".join(card) + "\n"
 
 
-def write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles=0):
+def write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles=0, fine_step=None):
     """Deck, tables and pieces of one run in run_dir; returns the deck's path.
 
     With hold_cycles the run stops once lock has been held for that many control cycles.
+    fine_step, when given, is the edge step of the line and reference models in seconds.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -574,7 +580,7 @@ def write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycle
     values.update({f"trip_{key}": trips[key] for key in TRIPS})
     text = bench.set_params(TEMPLATE.read_text(), {k: num(v) for k, v in values.items()}, TEMPLATE.name)
     (run_dir / "stimulus.sp").write_text(stimulus.text(vdd))
-    (run_dir / "tables.sp").write_text(tables_text(params, fit_bands(params)))
+    (run_dir / "tables.sp").write_text(tables_text(params, fit_bands(params), fine_step))
     (run_dir / "controls.sp").write_text(controls.text(vdd, period))
     deck = run_dir / "model_run.sp"
     deck.write_text(text)
@@ -630,13 +636,13 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles=0):
+def run(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles=0, fine_step=None):
     """Simulate one deck in its own folder run_dir; returns its waveforms and CPU seconds.
 
     The OSDI files are compiled once into the parent folder and linked from there.
     """
     run_dir = Path(run_dir)
-    deck = write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles)
+    deck = write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycles, fine_step)
     if not all((run_dir.parent / path.with_suffix(".osdi").name).is_file() for path in VERILOG_A):
         compile_models(run_dir.parent)
     for source_file in VERILOG_A:
@@ -911,7 +917,8 @@ def search(run_dir, params, fref, library, cycles, vc_start=0.0, ctrl_init=0x01,
     over the last cycles. With hold_cycles the run ends once lock has held that long."""
     name = name or f"search{fref / 1e6:g}"
     logic = Logic(Path(library).resolve(), ctrl_init, idle_address=STATUS)
-    wave, cost = run(Path(run_dir) / name, params, Stimulus(fref), logic, cycles, vc_start, hold_cycles)
+    wave, cost = run(Path(run_dir) / name, params, Stimulus(fref), logic, cycles, vc_start, hold_cycles,
+                     SEARCH_FINE_STEP)
     costs[name] = cost
     return search_figures(wave, params, fref)
 

@@ -155,6 +155,23 @@ def check_window(window, name="window"):
     return dict(window)
 
 
+# Line deck parameters of each trip, for a window measured on the monitor alone
+DECK_WINDOW = {"low_trip": "low", "in_low_trip": "in_low", "in_high_release": "in_high_release",
+               "high_release": "high_release"}
+
+
+def deck_window(trips):
+    """The line deck's window parameters from the monitor's trips, which must be in order."""
+    window = {}
+    for trip in TRIPS:
+        value = trips.get(trip)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TuningError(f"monitor trip {trip}: {value!r}")
+        window[trip] = float(value)
+    check_window(window, "monitor trips")
+    return {param: f"{window[trip]:.6f}" for param, trip in DECK_WINDOW.items()}
+
+
 def delay_at(table, band, vc):
     """Delay of band at a control voltage that the table holds as a measured point."""
     points, delays = table[band]

@@ -332,6 +332,16 @@ def test_monitor_deck_follows_the_netlist(tmp_path, monkeypatch):
     assert "vc_in_low" not in runner.text.split(".control")[1]
 
 
+def test_monitor_deck_without_the_block_in_the_netlist_takes_its_schematic(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt vcdl in out vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    runner = DryRunner(tmp_path)
+    with pytest.raises(Composed):
+        fit.monitor_trips(runner, 1.8)
+    assert "Xmon vc vc_low vc_high vc_in_low vc_in_high imon vdd 0 vc_mon\n" in runner.text
+
+
 # PLACEHOLDERS AND EXIT
 
 def test_missing_inner_pair_makes_the_cli_fail(tmp_path, monkeypatch, capsys):

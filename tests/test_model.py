@@ -537,6 +537,13 @@ def test_osdi_cards_open_with_a_space(params):
     text = model.tables_text(other, model.fit_bands(other))
     assert ".model line vcdl_line( vdd=1.71 " in text
     assert ".model reference_clock phase_clock( vdd=1.71)" in text
+    assert "fine_step" not in text
+
+
+def test_search_edge_step_reaches_both_models(params):
+    text = model.tables_text(params, model.fit_bands(params), 1e-12)
+    assert ".model line vcdl_line( vdd=1.8 fine_step=1e-12 " in text
+    assert ".model reference_clock phase_clock( vdd=1.8 fine_step=1e-12)" in text
 
 
 # SWEEP FIGURES

@@ -269,6 +269,15 @@ def test_deck_counts_match_the_script():
     assert f"pulse(0 {{vdd}} {bench.LEAD * 1e9:g}n " in text
 
 
+def test_every_fine_part_restores_the_tolerance():
+    lines = bench.DECK.read_text().splitlines()
+    coarse = [k for k, line in enumerate(lines) if line == "set nostepsizelimit"]
+    fine = [k for k, line in enumerate(lines) if line == "unset nostepsizelimit"]
+    assert len(coarse) == len(fine) == 3
+    assert all(lines[k + 1] == "option reltol=0.005" for k in coarse)
+    assert all(lines[k + 1] == "option reltol=0.001" for k in fine)
+
+
 # BAND TABLE
 
 def test_band_table_holds_t_over_8():

@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from kotlane import bench
 from kotlane.measure import MeasureError
+from kotlane.tuning import deck_window
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -29,12 +31,17 @@ def test_bad_table_fails(name, message):
         vcdl_line.read_fast_end(CASES / name)
 
 
+TRIPS = {"low": 0.5958, "in_low": 0.6969, "in_high_release": 1.1668, "high_release": 1.271}
+
+
 def test_cut_deck_runs_one_point():
-    text = vcdl_line.fast_deck_text()
+    text = vcdl_line.fast_deck_text(TRIPS)
     assert "foreach band 0\n" in text
     assert "foreach band 0 1 2 3" not in text
     assert "  while index < 1\n" in text
-    full = vcdl_line.DECK.read_text()
+    assert ".param trips=1\n" in text
+    assert ".param high_release=1.271000\n" in text
+    full = bench.set_params(vcdl_line.DECK.read_text(), {"trips": 1, **deck_window(TRIPS)}, "line.sp")
     assert text.replace("foreach band 0\n", "foreach band 0 1 2 3\n").replace(
         "while index < 1\n", "while index < total\n") == full
 

@@ -1,5 +1,9 @@
 kotlane fit: monitor trip points
 
+* Blocks that the sign-off netlist does not carry come from their schematics.
+.include spice/vc_mon.spice
+.include spice/cgm_bias.spice
+
 * SUPPLY AND BIAS
 Vsup vdd 0 {vdd}
 Xbias icp iugb imon vdd 0 cgm_bias
