@@ -22,8 +22,8 @@ NEAR = 0.01               # B within this share of T needs no point C, as in the
 # bench without mismatch (vc_at_t_v and slope_ps_v in its output).
 #            band  fast_ps  vc_fast  slow_ps  vc_slow  vc_first  slope_ps_v
 BANDS = {
-    "ss":      (0,   178.0,   1.208,   249.1,   0.565,   0.851,   -900.0),
-    "ss_cold": (0,   180.2,   1.208,   280.2,   0.564,   0.930,   -1000.0),
+    "ss":      (0,   176.2,   1.208,   288.3,   0.565,   0.897,   -1100.7),
+    "ss_cold": (0,   177.7,   1.208,   341.0,   0.564,   0.957,   -1379.4),
 }
 
 

@@ -370,10 +370,11 @@ Review of the revision
        supply sensitivity and the temperature coefficient at both lock
        points at every corner.
      - ``line`` bench (``supply208_pct_per_pct``, ``tc208_ppm_per_k`` and
-       the 417 ps pair). The figures give a drift of 7 to 10 % of delay,
-       more than twice the overlaps hold, so the budget does not close
-       yet. It stands in ``signoff/pending`` as the line bench's
-       ``inner_overlap`` row (see TR-2).
+       the 417 ps pair). The figures give a drift of 7 to 10 % of delay.
+       With the third bias of TR-2 adjacent bands overlap by 8.9 % or more
+       between the inner trips at every corner (``inner_overlap``), and the
+       ``model`` bench's drift runs at 300 and 600 MHz and at the band edge
+       with the least margin hold lock at every corner.
    * - RV-3
      - The logic cannot apply the margin with two flags, and a supply-only
        drift run cannot see it.
@@ -494,23 +495,30 @@ with the transistors and the supply step, and come with that work.
        to 538 MHz at ss, and in narrower gaps at tt and ff_hot. The inner
        overlap was -20.7 % at ss.
      - serious
-     - Not fixed yet. A smaller fixed share fell short. Taking one fixed
-       replica current out of the controlled current reaches the overlap at
-       every corner, but its band-edge search misses two references at tt,
-       so it is not taken (design failure note on the inner overlap). The
-       search's return to the faster band keeps the loop locking there in
-       the meantime.
-     - ``line`` bench at every corner (``inner_overlap``, at least 2 %,
-       listed in ``signoff/pending`` with its figure, and
-       ``delay_slow_margin``, at least 435 ps, met).
+     - Fixed in the third attempt (design failure note on the inner
+       overlap). One fixed replica current is taken out of the controlled
+       current, and the bias amplifier's tails carry 20 uA, so the bias
+       pole is about 3 ns. A smaller fixed share fell short, and the second
+       attempt's band-edge misses came from a fault in the loop model's
+       detector (design failure note on the model detector held set) and
+       from the slower bias pole. The logic bench takes its below-range,
+       forced-band and band-edge references from the fitted tables.
+     - ``line`` bench at every corner (``inner_overlap``, at least 2 %, and
+       ``delay_slow_margin``, at least 435 ps), and the ``model`` bench's
+       band-edge sweep and ``drift_hold_edge`` at every corner.
    * - TR-3
      - The clean-clone CI run used 353 CPU-minutes, about three hours on
        two cores against CI's two-hour limit.
      - serious
      - Shorter runs with every row, corner, sample and fault kept: the
-       spacing bench takes two settled points in one ngspice session, the
-       drawn line's bench takes band 0's fast end only, searches that lock
-       end by count, and the faults rerun one corner or an RTL test.
+       spacing bench takes two settled points in one ngspice session with
+       a looser tolerance while it settles, the drawn line's bench takes
+       band 0's fast end only, searches that lock end by count and take
+       edges in 1 ps steps, the line benches measure the trips on the
+       monitor alone, the loop, table and line decks use KLU, the pump's
+       pulse run gates nothing and left CI, the faults rerun one corner of a
+       short bench or an RTL test, and the two configurations run one after
+       another (design failure note on the CI budget).
      - ``/usr/bin/time`` over ``.ci/run`` on a clean clone, with the budget
        by bench in the README.
    * - TR-7
@@ -555,8 +563,8 @@ with the transistors and the supply step, and come with that work.
      - Every device has its own name, the README says what the search
        keeps and that 15 of the 18 cycles before the step are measured, and
        the typical parameters are refitted on the extracted line by ``make
-       params``. The drift budget's open row is ``inner_overlap`` in
-       ``signoff/pending``.
+       params``. The drift budget's row is ``inner_overlap``, met since
+       the third bias of TR-2.
      - ``line`` and ``model`` benches; ``make params``.
 
 Review of the revision after the drawn line
@@ -576,13 +584,15 @@ Review of the revision after the drawn line
        taking band 3's slow end at ff under 417 ps.
      - serious
      - A wider range within each band, from the line bias, at the price of
-       line gain. The attempt that reached it raised bandwidth_300 at
-       ff_hot from 13.6 to 18.4 MHz, and was not taken (TR-2).
+       line gain. The third attempt raised bandwidth_300 at ff_hot from
+       13.6 to 16.6 MHz and at tt from 6.7 to 16.4 MHz (model bench,
+       scratch runs before it was taken, TR-2).
      - ``line`` bench (``delay_slow_margin``, at least 435 ps at every
        corner) and the ``model`` bench's bandwidth rows.
    * - RV3-5
      - 180 CPU-minutes does not hold the runs that stay.
      - serious
      - A budget of 200 CPU-minutes, written bench by bench in the README,
-       and the model fault moved off the whole model bench.
+       and the model fault moved off the whole model bench onto the short
+       ``bandwidth`` bench.
      - ``/usr/bin/time`` over ``.ci/run`` on a clean clone.

@@ -12,9 +12,12 @@ cell current follows the control voltage. That lowers the line gain and the
 line's sensitivity to noise on vc. Both currents are set by a voltage across
 a res_high_po resistor rather than by a threshold voltage: an amplifier forces
 vc across one resistor through a replica of the starving PMOS and drives the
-starving gates directly, and a second one forces vdd/2 across a resistor 3.1
+starving gates directly, and a second one forces vdd/2 across a resistor 3.9
 times longer for the fixed current, so neither current follows a threshold
-voltage. A two-bit switched load sets four geometric bands. The rest of the
+voltage. A copy of the fixed replica draws one fixed current out of the
+controlled branch, so the cell current follows vc almost in proportion and
+each band spans enough delay for adjacent bands to overlap between the
+monitor's inner trips. A two-bit switched load sets four geometric bands. The rest of the
 loop is plain: a dynamic phase-frequency detector, a 50 uA current-steering charge
 pump whose dummy node a unity-gain buffer holds at vc, a single 1 pF MIM
 capacitor, a constant-gm bias and a vc window monitor with an outer and an
@@ -124,7 +127,12 @@ the loop capacitor and the drift of the line at both lock points. The model
 bench then searches from reset at 300 and 600 MHz, ramps supply and
 temperature while locked, and sweeps a phase modulation for the bandwidth.
 The loop bench fits and searches the same way and goes on to the loop's two
-runs in the band that the model's search kept (see Results).
+runs in the band that the model's search kept (see Results). Searches and
+drift runs take the line's and the reference's edges in 1 ps steps, which
+is enough for flags, bands and vc, and all other runs in 0.1 ps steps. The
+`bandwidth` bench is the model bench cut to the fit without drift runs and
+the 300 MHz bandwidth in the band of the search rules, and the pump fault
+reruns it in place of the whole model bench.
 
 The model bench also searches from reset at the band edges of the corner's
 own fitted tables. At each boundary between adjacent bands the edges are
