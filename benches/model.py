@@ -229,10 +229,18 @@ def bandwidth_only(run_dir, folder, params, figures, fitted, fref=300e6):
     band, vc = table_band(folder, params, fref)
     result = model.bandwidth(folder, params, fref, band, vc)
     name = f"{fref / 1e6:g}"
-    figures.update({f"band{name}": band, f"vc{name}": vc, f"bw{name}_mhz": result["bw"] / 1e6})
-    report(run_dir, figures, [f"band{name} and vc{name} come from the search rules applied to the fitted tables"],
-           fitted=fitted)
+    figures.update({f"band{name}": band, f"vc{name}": vc, f"bw{name}_mhz": result["bw"] / 1e6,
+                    f"bw{name}_above_tones": int(result["above"])})
+    notes = [f"band{name} and vc{name} come from the search rules applied to the fitted tables"]
+    notes += above_note(name, result)
+    report(run_dir, figures, notes, fitted=fitted)
     return 0
+
+
+def above_note(name, result):
+    if not result["above"]:
+        return []
+    return [f"bw{name}: the gain stays above -3 dB up to the highest tone, so bw{name}_mhz is a lower bound"]
 
 
 def main(argv=None):
@@ -325,6 +333,8 @@ def main(argv=None):
         result = model.bandwidth(folder, params, fref, band, vc)
         beta, estimate = model.loop_estimate(params, fits[band], vc, fref)
         figures[f"bw{name}_mhz"] = result["bw"] / 1e6
+        figures[f"bw{name}_above_tones"] = int(result["above"])
+        notes += above_note(name, result)
         figures[f"bw{name}_first_order_mhz"] = estimate / 1e6
         figures[f"beta{name}"] = beta
         for fm, gain in zip(result["freqs"], result["gains"]):

@@ -906,9 +906,17 @@ def gains_of(wave, fref, freqs):
 
 
 def bandwidth(run_dir, params, fref, band, vc, name=None):
-    """-3 dB point in Hz of line delay against reference period, with the tones and their gains."""
+    """-3 dB point in Hz of line delay against reference period, with the tones and their gains.
+
+    Where the gain stays above -3 dB at every tone, the bandwidth is at least the highest
+    tone, which is returned with above set: it fails an upper limit and meets a lower one,
+    as the bandwidth itself would.
+    """
     freqs, gains = tone_gains(run_dir, params, fref, band, vc, name=name)
-    return {"bw": minus_3db(freqs, gains), "freqs": freqs, "gains": gains}
+    with np.errstate(divide="ignore", invalid="ignore"):
+        above = bool(np.all(20 * np.log10(measure._vector(gains, "gains")) >= -10 * np.log10(2)))
+    bw = float(freqs[-1]) if above else minus_3db(freqs, gains)
+    return {"bw": bw, "above": above, "freqs": freqs, "gains": gains}
 
 
 def search(run_dir, params, fref, library, cycles, vc_start=0.0, ctrl_init=0x01, name=None, hold_cycles=0):

@@ -585,3 +585,30 @@ def test_sweep_one_sided_from_status(params):
 def test_sweep_without_searches_fails(params):
     with pytest.raises(MeasureError):
         model.sweep_figures(params, {})
+
+
+# BANDWIDTH
+
+def fake_tones(monkeypatch, gains):
+    freqs = np.array([1e6, 3e6, 5e6, 7e6])
+    monkeypatch.setattr(model, "tone_gains", lambda *arguments, **keywords: (freqs, np.array(gains)))
+
+
+def test_bandwidth_between_tones(monkeypatch, params):
+    fake_tones(monkeypatch, [1.0, 0.9, 0.75, 0.6])
+    result = model.bandwidth(None, params, 300e6, 2, 0.9)
+    assert not result["above"]
+    assert 5e6 < result["bw"] < 7e6
+
+
+def test_bandwidth_above_the_tones_is_their_highest(monkeypatch, params):
+    fake_tones(monkeypatch, [1.0, 0.95, 0.9, 0.8])
+    result = model.bandwidth(None, params, 300e6, 2, 0.9)
+    assert result["above"]
+    assert result["bw"] == 7e6
+
+
+def test_bandwidth_with_a_zero_gain_fails(monkeypatch, params):
+    fake_tones(monkeypatch, [1.0, 0.0, 0.9, 0.8])
+    with pytest.raises(MeasureError):
+        model.bandwidth(None, params, 300e6, 2, 0.9)

@@ -385,19 +385,26 @@ Model figures from the same run (model bench):
 
 The logic bench runs fifteen cases on the model with the typical corner's
 fitted parameters (refitted on the drawn line by `make params`) and four
-watchdog cases on the RTL alone in Icarus. The model cases are lock from
-reset at 300, 450 and 600 MHz, a 200 MHz reference that must fail (with
-cfg_clk at 200 MHz), a 950 MHz reference above range, a reference that
-stops while locked, a step from 300 to 600 MHz while locked, band 3 forced
-at 600 MHz, 20 restart writes at random phases, a band edge (337.82 MHz,
+watchdog cases on the RTL alone in Icarus. Every reference that depends on
+the line is taken from the fitted tables. The model cases are lock from
+reset at 300, 450 and 600 MHz, a reference 20 % under the one that band 3
+holds at its low trip, which must fail (124.82 MHz, with cfg_clk at 200
+MHz), a reference above range (1000 MHz), a reference that stops while
+locked, a step from 300 to 600 MHz while locked, band 3 forced at a
+reference that only band 3 holds inside its inner trips (236.34 MHz) and
+then stepped to twice that reference, where the harmonic check must hold
+lock off, 20 restart writes at random phases, a band edge (323.90 MHz,
 locked in band 3 with margin_low set), 20 single CTRL writes of 0x3F over
 0x01 that must each start in band 3, supply and temperature ramped while
 locked at 300 and 600 MHz, a vc_low forced after the search window, and a
-step down to 419.97 MHz while locked at 600 MHz, which must lose lock with
+step down to 344.43 MHz while locked at 600 MHz, which must lose lock with
 vc_low set and relock in the next slower band. The typical tables leave no
 gap between inner ranges, so the band-edge case moves both inner trips
-inwards by 20 mV, about two sigma of the low trip's mismatch, and takes the
-middle of the widest gap. The logic bench and the watchdog bench define
+inwards by at least 20 mV, about two sigma of the low trip's mismatch, and
+further by the least whole millivolt that leaves a gap with 10 mV between
+each band's lock point and its moved trip (77 mV on the typical tables),
+and takes the middle of the widest such gap. The references are those of
+the logic bench in the CI run named under Results. The logic bench and the watchdog bench define
 `KOTLANE_SYNC_SKEW`, under which every synchroniser takes a changed bit one
 cycle late at random with a fixed seed, so that the crossings meet their
 own skew in simulation. The watchdog cases run 640 cfg_clk cycles at 10 and

@@ -10,7 +10,7 @@ We also measured that the start-up file of the sign-off command (`ngbehavior=hsa
 
 Fix:
 - The pump bench keeps the DC sweep. The pulses and park run is its own bench, `pump_pulses`, which no row uses, so sign-off leaves it out and `make benches` runs it.
-- A short bench, `bandwidth`, fits the blocks without the drift runs and gives the 300 MHz bandwidth at the band and vc of the search rules. The row `bandwidth_300_fast` is read from it, so the pump fault reruns about 3 CPU-minutes. It gave 13.64 MHz at ff_hot as the model bench did, and 27.1 MHz with the fault.
+- A short bench, `bandwidth`, fits the blocks without the drift runs and gives the 300 MHz bandwidth at the band and vc of the search rules. The row `bandwidth_300_fast` is read from it, so the pump fault reruns about 3 CPU-minutes. On the first bias it gave 13.64 MHz at ff_hot as the model bench did, and 27.1 MHz with the fault.
 - KLU in the loop deck, the fit's table deck and the line bench (same figures at tt to the last printed digit).
 - The drift runs of the fit take a 4 ps step limit in place of 2 ps. The supply term moved by 1e-4 %/% and the temperature term by 3 % at tt.
 - CI runs the configurations one after another.
