@@ -10,20 +10,20 @@ PYTHON_EXE ?= $(PYTHON)
 
 # Targets and their cost; bench targets take CORNER (tt, ss, ff, ss_cold or ff_hot)
 help:
-	@echo "Costs are CPU-minutes of single runs on a loaded 8-core machine; bench targets take CORNER."
+	@echo "Costs are CPU-minutes of single runs in the CI run of 5580080 unless marked; bench targets take CORNER."
 	@echo "make setup          Python packages of requirements.txt"
 	@echo "make test           pytest of the measurement code (under a minute)"
-	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (about 12)"
-	@echo "make line           line bench at CORNER on the drawn line (4 to 6)"
+	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (7 to 9)"
+	@echo "make line           line bench at CORNER on the drawn line (2 to 8)"
 	@echo "make line-compare   drawn line against its schematic, every band end at five corners (not timed)"
 	@echo "make benches        block benches at CORNER (not timed)"
 	@echo "make layout         GDS of the drawn line (seconds)"
 	@echo "make layout-plot    picture of the drawn line (seconds)"
-	@echo "make params         refit model/params_tt.json, the model bench at tt (about 13)"
+	@echo "make params         refit model/params_tt.json, the model bench at tt (about 7)"
 	@echo "make behavioural    the loop model alone on model/params_tt.json (not timed)"
-	@echo "make tuning         line bench with ten points a band at tt, tuning plot (about 30, not timed since)"
+	@echo "make tuning         line bench with eight points a band and the inner pair at tt, tuning plot (about 5)"
 	@echo "make crossings      block benches at the crossings of the ranges (107 when last run)"
-	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 540)"
+	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 400 at the CI cost a sample, not run)"
 	@echo "make signoff        signoff run of the loop's configuration"
 	@echo "make ci             the whole CI job (.ci/run)"
 
@@ -51,7 +51,7 @@ line: layout
 line-compare: layout
 	$(SIGNOFF) sim signoff/vcdl.toml line --at compare=1 --out build/line_compare
 
-# Tuning curves: the line bench with eight points a band, about 30 minutes
+# Tuning curves: the line bench with eight points a band, about 5 CPU-minutes
 tuning: layout
 	@status=0; $(SIGNOFF) sim $(CONFIG) line --corner tt --at points=8 --out build/tuning || status=$$?; \
 	if [ -f build/tuning/spec/line/tt_points_8.0/line_table.txt ]; then \

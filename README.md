@@ -120,7 +120,7 @@ line-bias pole, the supply sensitivity and the temperature coefficient.
 XSPICE carries the detector, the sampler, the divider and the monitor, a
 behavioural source the pump's fitted currents, and the logic runs through
 d_cosim (Verilator). `kotlane/fit.py` measures the blocks on transistors at
-the corner in about two CPU-minutes: line delay against vc in each band,
+the corner in three to five CPU-minutes: line delay against vc in each band,
 pump currents against vc, the detector's reset pulse and delay, the bias
 pole from a vc step, the monitor's four trip pairs, the sampler's window,
 the loop capacitor and the drift of the line at both lock points. The model
@@ -140,7 +140,7 @@ the references at which the faster band's lock point meets its inner low
 trip and its low trip, and at which the slower band's meets its inner high
 release and its high release. Each edge gives a reference 0.5 % to either
 side. References are kept between 300 and 600 MHz, 533 MHz is added, and
-references within 0.2 % of each other are merged, which gives 13 to 17 a
+references within 0.2 % of each other are merged, which gives 12 to 16 a
 corner. A search that locks ends once the lock has held for 32 control
 cycles, and one that does not runs its full 1800 reference cycles and
 counts as a miss. The bench prints the misses, the smallest distance of a
@@ -188,7 +188,8 @@ colours).
 Magic's full rules, LVS, extraction, and band 0's fast end on the extracted
 line at the five corners. The bench keeps the line's real loads (tap and
 detector buffers, the line bias and the monitor as schematics). The
-monitor's runs set the end of the window, and only that one point of the
+monitor's high release, measured on the monitor alone as in the loop's
+line bench, sets the end of the window, and only that one point of the
 band table is simulated. `make line-compare` runs the same bench with
 `--at compare=1`, which takes every band end on the extracted line and on
 its schematic and prints the extraction's slowdown of each band. The
@@ -211,7 +212,7 @@ model is fitted from the extracted line's measured gain at each corner.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` in the clean-clone CI run of commit c70dc82, at the five corners of the limits:
+signoff/kotlane.toml` in the clean-clone CI run of commit 5580080, at the five corners of the limits:
 tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
 kit's high resistor and capacitor corner, ff and ff_hot the low one. The
@@ -225,25 +226,26 @@ each corner, described below the table.
 
 | Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, extracted line | 138.3 | 178.1 | 107.2 | 180.3 | 114.4 | met |
-| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, extracted line | 625.8 | 765.0 | 482.9 | 851.1 | 491.5 | met |
-| Adjacent band overlap (`band_overlap`) | at least 10 % | line, extracted line | 19.0 | 11.4 | 22.6 | 25.0 | 16.5 | met |
-| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, extracted line | | 10.93 | | 10.40 | | met |
-| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, extracted line | | 10.93 | | 10.40 | | missed, gates nothing |
+| Fastest band cell delay (`delay_fast`) | at most 208 ps | line, extracted line | 136.6 | 176.2 | 105.8 | 177.7 | 113.1 | met |
+| Slowest band cell delay (`delay_slow`) | at least 417 ps | line, extracted line | 801.1 | 958.8 | 624.0 | 1120.0 | 606.3 | met |
+| Adjacent band overlap (`band_overlap`) | at least 10 % | line, extracted line | 35.95 | 30.58 | 38.33 | 40.82 | 33.45 | met |
+| Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, extracted line | | 9.75 | | 9.58 | | met |
+| Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, extracted line | | 9.75 | | 9.58 | | missed, gates nothing |
 | Loop locks (`lock_typical`, `lock`) | 1 | loop, model settling and transistor run, extracted line | 1 | 1 | 1 | 1 | 1 | met |
-| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 15.6 | 3.5 | 15.3 | 13.3 | 0.4 | met |
-| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.94 | 0.31 | 1.48 | 0.79 | 0.67 | met |
-| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, extracted line | 3.78 | (3.30) | (4.40) | (3.10) | (4.89) | met at tt |
-| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, extracted line | 1.08 | 1.24 | 2.13 | 2.60 | 2.76 | met |
-| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 5.52 | 4.62 | 5.99 | 4.38 | 6.42 | met |
-| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 6.73 | 7.29 | 12.53 | 6.66 | 13.64 | met |
-| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.49 | 1.25 | 1.42 | 1.31 | 1.42 | met |
+| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 14.8 | 2.7 | 10.3 | 13.0 | 1.8 | met |
+| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.58 | 0.47 | 1.15 | 1.19 | 0.93 | met |
+| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, extracted line | 3.81 | (3.33) | (4.14) | (3.13) | (4.71) | met at tt |
+| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, extracted line | 1.44 | 2.18 | 2.36 | 3.80 | 3.66 | met |
+| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 6.59 | 5.81 | 14.26 | 5.30 | 15.27 | met |
+| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 16.45 | 9.08 | 16.07 | 7.90 | 16.62 | met |
+| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.23 | 1.28 | 1.44 | 1.57 | 1.42 | met |
 | Logic bench around the model (`logic_bench`) | 0 failures | logic, RTL and typical model | 0 | | | | | met |
 | Unknown outputs after reset (`logic_reset`) | 0 | reset, RTL in Icarus | 0 | | | | | met |
 | Random jitter, flow | | | | | | | | not built |
 
 The band rows are taken between the vc monitor's own trip points, measured
-in the same run: the low trip and the high release are 0.596 and 1.271 V at
+in the same bench on the monitor alone, on a ramp at the slew rate of a
+search: the low trip and the high release are 0.596 and 1.271 V at
 tt, 0.565 and 1.208 V at ss and ss_cold, and 0.627 and 1.334 V at ff and
 ff_hot. Power is a row at tt only, and the other corners are shown in
 parentheses. Ripple jitter comes from a noiseless run at 100 steps a
@@ -257,22 +259,24 @@ detector buffers at 600 MHz and takes the worst adjacent spacing at D = T,
 the wrap gap from tap8 to the next tap1 included. It finds D = T in one
 ngspice session with two settled points: point A runs at the band table's
 vc and point B at the vc that A's measured delay gives to first order, both
-from the operating point with coarse steps to reference edge 8 and 200
-steps a period for edge 9. Each spacing is interpolated between A and B to
+from the operating point with coarse steps at a relative tolerance of 0.005
+to half a period before reference edge 8, and 200 steps a period at the
+default 0.001 from there to edge 9. Each spacing is interpolated between A and B to
 D = T, and a third point is run when B misses T by more than 1 %. In
 scratch runs outside CI it agreed within 0.003 points with a run at the
 sample's own D = T at ss sample 3 and ss_cold sample 2, where the
-three-run bench that it replaces was 0.06 and 0.13 points off, and it costs
-about 0.9 CPU-minutes a sample against 1.5. The loop bench gives the same
+three-run bench that it replaces was 0.06 and 0.13 points off. The looser
+coarse tolerance moved six samples of the CI run of c70dc82 by 0.008
+points or less, and a sample costs 0.5 to 0.8 CPU-minutes. The loop bench gives the same
 error closed loop, without mismatch, where the wrap gap carries the static
 phase error:
 
 | Spacing error at 600 MHz, extracted line | ss | ss_cold |
 |---|---|---|
-| Open loop, 30 mismatch samples: worst / mean / sigma, % | 10.93 / 5.20 / 1.91 | 10.40 / 5.08 / 1.94 |
-| Samples over the 6 % stretch goal | 6 of 30 | 6 of 30 |
-| Closed loop, no mismatch (loop bench), % | 5.1 | 9.3 |
-| Static phase error (loop bench), ps | 3.5 | 13.3 |
+| Open loop, 30 mismatch samples: worst / mean / sigma, % | 9.75 / 5.70 / 1.71 | 9.58 / 5.59 / 1.65 |
+| Samples over the 6 % stretch goal | 13 of 30 | 8 of 30 |
+| Closed loop, no mismatch (loop bench), % | 4.9 | 8.7 |
+| Static phase error (loop bench), ps | 2.7 | 13.0 |
 
 `make spacing-tail` runs the same bench with 300 samples at each slow
 corner and summarises them with `kotlane/tail.py`. It was not run to its
@@ -318,21 +322,21 @@ both from the same preset.
 
 | Loop figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Band kept by the model's search | 1 | 0 | 2 | 0 | 2 |
-| Settling run (model): preset vc, V | 1.176 | 1.038 | 1.325 | 1.087 | 1.461 |
-| Settling run (model): release to lock flag, us | 0.20 | 0.19 | 0.19 | 0.19 | 0.19 |
-| Settling run (model): vc at lock, V | 0.988 | 0.836 | 1.141 | 0.914 | 1.269 |
-| Transistor run: preset vc, V | 0.991 | 0.838 | 1.145 | 0.919 | 1.272 |
-| Transistor run: tap8 error at the first and last held cycle, ps | -15.7, 1.5 | 13.7, 9.6 | -32.8, -8.0 | 11.0, 15.3 | -49.7, -26.5 |
-| Transistor run: vc change in a cycle per ps of error, uV | 46.8 | 49.9 | 45.5 | 63.5 | 51.6 |
+| Band kept by the model's search | 1 | 0 | 1 | 0 | 1 |
+| Settling run (model): preset vc, V | 1.165 | 1.042 | 0.882 | 1.081 | 0.918 |
+| Settling run (model): release to lock flag, us | 0.19 | 0.19 | 0.18 | 0.19 | 0.18 |
+| Settling run (model): vc at lock, V | 1.015 | 0.885 | 0.801 | 0.944 | 0.822 |
+| Transistor run: preset vc, V | 1.018 | 0.886 | 0.803 | 0.948 | 0.822 |
+| Transistor run: tap8 error at the first and last held cycle, ps | -14.2, 5.5 | 13.5, 8.7 | -2.5, 11.5 | 11.7, 14.8 | -3.6, 0.5 |
+| Transistor run: vc change in a cycle per ps of error, uV | 47.8 | 50.2 | 48.6 | 63.3 | 57.8 |
 | Transistor run: right count and correction sign | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| Transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 5.6 | 5.1 | 3.6 | 9.3 | 5.7 |
-| Peak of the step response, transistors / model, ps | 4.64 / 3.65 | 3.13 / 3.08 | 5.45 / 4.45 | 5.53 / 3.16 | 5.89 / 4.27 |
+| Transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 6.3 | 4.9 | 6.6 | 8.7 | 2.6 |
+| Peak of the step response, transistors / model, ps | 5.47 / 5.19 | 4.22 / 4.36 | 10.66 / 9.70 | 8.21 / 4.46 | 8.93 / 9.21 |
 | First detector event after release is a down pulse (short transistor run) | 1 | 1 | 1 | 1 | 1 |
 
-The transistor run's tap8 error is still settling when the step comes, at
-about 5 % a cycle at four corners, so the spacing error over its last cycles carries a wrap
-gap of 11.4, 9.6, 6.7, 17.0 and -10.6 ps at the five corners. Before the
+The transistor run's tap8 error is still settling when the step comes, so
+the spacing error over its last cycles carries a wrap gap of 13.4, 8.2,
+11.8, 15.7 and 1.7 ps at the five corners. Before the
 line was drawn the transistors' static phase error was larger than the
 model's at tt, ff and ss_cold (3.2, 4.4 and 5.6 ps in the model bench's step
 runs), so the loop model's detector and pump do not carry the whole offset
@@ -343,14 +347,14 @@ The project's own rows, from the same run:
 
 | Row | Limit | Bench, netlist | tt | ss | ff | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fastest band, margin for drift (`delay_fast_margin`) | at most 185 ps | line, extracted line | 138.3 | 178.1 | 107.2 | 180.3 | 114.4 | met |
-| Slowest band, margin for drift (`delay_slow_margin`) | at least 435 ps | line, extracted line | 625.8 | 765.0 | 482.9 | 851.1 | 491.5 | met |
-| Overlap between the inner trips (`inner_overlap`) | at least 2 % | line, extracted line | -7.9 | -20.7 | -2.1 | 0.9 | -13.0 | missed, pending |
-| Band-edge searches without lock (`band_edge_search`) | 0 | model | 0 of 17 | 0 of 17 | 0 of 10 | 0 of 17 | 0 of 13 | met |
+| Fastest band, margin for drift (`delay_fast_margin`) | at most 185 ps | line, extracted line | 136.6 | 176.2 | 105.8 | 177.7 | 113.1 | met |
+| Slowest band, margin for drift (`delay_slow_margin`) | at least 435 ps | line, extracted line | 801.1 | 958.8 | 624.0 | 1120.0 | 606.3 | met |
+| Overlap between the inner trips (`inner_overlap`) | at least 2 % | line, extracted line | 17.35 | 8.92 | 21.09 | 24.30 | 12.77 | met |
+| Band-edge searches without lock (`band_edge_search`) | 0 | model | 0 of 16 | 0 of 16 | 0 of 13 | 0 of 12 | 0 of 15 | met |
 | Band-edge bands against the Python rules, margin_low against the flags (`band_edge_rules`, `band_edge_margin_bit`) | 0, 0 | model | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| Drift at the band edge with the least margin (`drift_hold_edge`) | 1 | model | 1 | 0 | 1 | 1 | 1 | missed at ss, pending |
-| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.74 | (-0.99) | (-0.56) | (-1.38) | (-0.07) | missed, pending |
-| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.23 | (-0.29) | (0.07) | (-0.53) | (0.42) | met |
+| Drift at the band edge with the least margin (`drift_hold_edge`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
+| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.63 | (-0.83) | (-0.19) | (-1.19) | (0.21) | missed, pending |
+| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, extracted line | 0.30 | (-0.02) | (0.50) | (-0.29) | (0.75) | met |
 | Cold start at 600 MHz (`cold_start_600`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
 | Lock holds through supply and temperature drift (`drift_hold_600`, `drift_hold_300`) | 1 | model | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | Detector reset pulse (`detector_pulse`) | 150 to 200 ps | detector, schematic | 178.3 | 186.9 | 163.5 | 177.8 | 162.5 | met |
@@ -359,8 +363,8 @@ The project's own rows, from the same run:
 | Window sampler, early / late (`window_early`, `window_late`) | 50 to 208 ps | clocks, schematic | 91 / 91 | 135 / 132 | 70 / 68 | 132 / 127 | 73 / 77 | met |
 | Harmonic check at T and 2T | 1 and 0 | clocks, schematic | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | Constant-gm output (`bias_current`) | 7.5 to 14 uA | bias, schematic | 10.07 | 10.10 | 10.06 | 8.44 | 11.96 | met |
-| Band overlap at tt, for the decoder fault (`band_overlap_typical`) | at least 10 % | line, extracted line | 19.0 | | | | | met |
-| Bandwidth at 300 MHz at ff_hot, for the pump fault (`bandwidth_300_fast`) | 2 to 20 MHz | model | | | | | 13.6 | met |
+| Band overlap at tt, for the decoder fault (`band_overlap_typical`) | at least 10 % | line, extracted line | 35.95 | | | | | met |
+| Bandwidth at 300 MHz at ff_hot, for the pump fault (`bandwidth_300_fast`) | 2 to 20 MHz | bandwidth (model, band from the search rules) | | | | | 16.60 | met |
 
 The drift rows lock the model from reset with the search, then ramp the
 supply over plus and minus 5 % and the temperature over plus and minus
@@ -374,14 +378,14 @@ Model figures from the same run (model bench):
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Band and vc kept by the search at 600 MHz | 1, 0.988 V | 0, 0.836 V | 2, 1.141 V | 0, 0.914 V | 2, 1.269 V |
-| Band and vc kept by the search at 300 MHz | 3, 1.027 V | 2, 0.774 V | 3, 0.754 V | 2, 0.836 V | 3, 0.787 V |
-| Band-edge sweep: locks with margin_low / smallest distance of vc from an outer trip | 4 / 84 mV | 9 / 49 mV | 1 / 110 mV | 0 / 100 mV | 4 / 48 mV |
-| Band-edge sweep: reference of the edge drift case, MHz | 337.4 | 382.8 | 440.9 | 493.3 | 426.5 |
-| First-order bandwidth estimate at 600 / 300 MHz, MHz | 4.51 / 5.30 | 3.81 / 5.51 | 5.21 / 9.49 | 3.78 / 5.29 | 5.24 / 9.82 |
-| Cold start to lock at 600 MHz | 0.57 us | 0.40 us | 0.79 us | 0.40 us | 0.79 us |
-| Relative line gain at 208 / 417 ps, per V | 0.59 / 0.63 | 0.54 / 0.77 | 0.96 / 1.03 | 0.62 / 0.94 | 0.76 / 0.94 |
-| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -5 / 104 | -49 / -185 | -553 / -460 | -586 / -718 | 518 / 344 |
+| Band and vc kept by the search at 600 MHz | 1, 1.015 V | 0, 0.885 V | 1, 0.801 V | 0, 0.944 V | 1, 0.822 V |
+| Band and vc kept by the search at 300 MHz | 2, 0.713 V | 2, 0.840 V | 3, 0.853 V | 2, 0.886 V | 3, 0.876 V |
+| Band-edge sweep: locks with margin_low / smallest distance of vc from an outer trip | 0 / 104 mV | 0 / 100 mV | 0 / 108 mV | 0 / 99 mV | 0 / 109 mV |
+| Band-edge sweep: reference of the edge drift case, MHz | 429.7 | 350.1 | 377.6 | 433.4 | 377.1 |
+| First-order bandwidth estimate at 600 / 300 MHz, MHz | 5.84 / 12.72 | 5.04 / 7.39 | 11.56 / 12.84 | 4.88 / 6.98 | 11.61 / 12.69 |
+| Cold start to lock at 600 MHz | 0.67 us | 0.40 us | 0.54 us | 0.40 us | 0.52 us |
+| Relative line gain at 208 / 417 ps, per V | 1.27 / 1.52 | 0.64 / 1.09 | 1.35 / 1.42 | 0.86 / 1.93 | 1.18 / 1.08 |
+| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -488 / -470 | -45 / -186 | -542 / -456 | -568 / -1574 | 435 / 280 |
 
 The logic bench runs fifteen cases on the model with the typical corner's
 fitted parameters (refitted on the drawn line by `make params`) and four
@@ -410,7 +414,7 @@ cycle late at random with a fixed seed, so that the crossings meet their
 own skew in simulation. The watchdog cases run 640 cfg_clk cycles at 10 and
 at 200 MHz with the reference running (no `ref_lost`) and stopped (the lock
 pin cleared after 515 and 481 cfg_clk cycles). All nineteen pass in the CI
-run of c70dc82. The reset test asserts reset in every state of the start
+run of 5580080. The reset test asserts reset in every state of the start
 machine in 18 scenarios, with bands, forced and preset starts, a returned
 band, margin_low, a handshake in flight, loss of lock and reference loss,
 checks every output and all four read addresses for x and z, and counts no
@@ -422,10 +426,10 @@ unknown output.
 
 The lock transient shows both runs of the loop bench at tt in the same CI run: the
 model's settling from the preset start and the transistor run with its step. The
-tuning curves come from `make tuning` on commit c90f41e (tt), on the line's
-schematic with its wire estimates before the line was drawn; the extracted
-line is 14 to 20 % slower in every band (see Drawn line), and the sweep was
-not repeated on it.
+tuning curves come from `make tuning` on commit 5580080 at tt, on the
+extracted line with the line bias of the third inner-overlap attempt,
+between the monitor's low trip and high release, with the inner trips'
+points included.
 
 ## Status
 
@@ -475,36 +479,40 @@ scratch ngspice run of one W=0.35, L=20 resistor at ff read 125.20 kOhm at
 for amplifier tails.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout,
-then runs `signoff run` whole on both configurations in `signoff/` at once,
-and prints `signoff/pending`. On a clean clone of commit c70dc82 with
-`../shared` beside it and an empty HOME, on an otherwise idle 8-core
-machine, it ended in SIGNOFF PASS for the drawn line and SIGNOFF OPEN for
-the loop, with only the rows of `signoff/pending` failing, and exited 0 in
-45.9 minutes. `/usr/bin/time` over the whole run gave 258.7 CPU-minutes
-(252.4 user, 6.4 system). That is down from 353 on 10d73f0, but over the
-budget of 200, so two cores would take about 130 minutes, over CI's
-two-hour limit.
+then runs `signoff run` whole on the two configurations in `signoff/`, one
+after another, and prints `signoff/pending`. On a clean clone of commit
+5580080 with `../shared` beside it and an empty HOME, on an otherwise idle
+8-core machine, it ended in SIGNOFF PASS for the drawn line and SIGNOFF
+OPEN for the loop, with only the rows of `signoff/pending` failing, and
+exited 0 in 27.4 minutes. `/usr/bin/time` over the whole run gave 171.3
+CPU-minutes (167.2 user, 4.1 system) against the budget of 200, so two
+cores would take about 86 minutes. The run before it, of 10f6ce3, took
+27.2 minutes and 173.0 CPU-minutes and failed only its pump fault (see
+`doc/failures/model-bandwidth-300-fast.md`). The cuts from the 258.7
+CPU-minutes of c70dc82 are described in `doc/failures/ci-cpu-budget.md`.
 
-| Bench | Runs | CPU-minutes each | In all | Source of the figure |
-|---|---|---|---|---|
-| loop | 5 | 11.2 to 14.6 (fit 3.9 to 5.3) | 62 | the bench's own cpu lines in the CI run |
-| model | 5 | 11.1 to 13.8 (fit 5.3 to 7.3, sweep 2.0 to 3.6) | 64 | the bench's own cpu lines in the CI run |
-| spacing | 60 | 0.9 to 1.05 | about 57 | scratch runs of 3 to 35 samples |
-| line | 5 | 3.5 to 5.7 | about 22 | scratch runs of the same bench |
-| line of `signoff/vcdl.toml` (band 0's fast end) | 5 | 1.2 to 1.3 | about 6.5 | scratch runs (156 s of wall time in the CI run) |
-| logic | 1 | 5.8 | 5.8 | scratch run of the same bench |
-| pump, clocks, detector, bias, reset | 21 | | not measured | |
-| faults (decoder at tt, pump at ff_hot, the lock detector's RTL test, the layout's LVS) | 4 | | about 10 | 604 s of wall time in the CI run, one after another |
-| whole CI | | | 258.7 | `/usr/bin/time` |
+| Bench | Runs | CPU-minutes each | In all |
+|---|---|---|---|
+| loop | 5 | 7.4 to 9.2 (fit 2.9 to 3.5, transistor runs 3.6 to 4.8) | 40.2 |
+| model | 5 | 6.9 to 7.6 (fit 3.9 to 4.9, band-edge sweep 1.0 to 1.4) | 35.7 |
+| spacing | 60 | 0.55 to 0.78 | 41.5 |
+| line | 5 | 2.1 to 8.2 (ss_cold, where band 3 reaches 1.1 ns) | 18.7 |
+| line of `signoff/vcdl.toml` (band 0's fast end) | 5 | 0.5 to 1.9 | 4.1 |
+| bandwidth (ff_hot) | 1 | 3.0 | 3.0 |
+| logic | 1 | 6.3 | 6.3 |
+| clocks, detector, bias, pump, reset | 21 | 0.01 to 2.4 | 16.4 |
+| faults (decoder on the line bench at tt, pump on the bandwidth bench at ff_hot, the lock detector's RTL test, the layout's LVS), at once | 4 | 0.01 to 2.8 | about 5 |
+| whole CI | | | 171.3 |
 
-The loop and model benches each fit the model at their corner (benches
-share no results), so the fit, 4 to 7 CPU-minutes a corner, is paid ten
-times, and the transistor runs take 6 to 8 CPU-minutes of each loop bench.
-These are where the next cuts must come from.
+The loop and model figures are the benches' own cpu lines. The others are
+each run's time from its command or deck to its log in the same run, where
+signoff kept no more simulations than cores, so they stand for CPU time;
+`make test`, the layout and the netlists take the rest. The bench that no
+row uses, `pump_pulses` (the pump's pulses and park), runs with `make
+benches` and not in CI.
 
 `make crossings` took 46 minutes on 3 cores (107 CPU-minutes) before the
-block benches were cut, and `make tuning` about 30 minutes on one core of a
-loaded machine.
+block benches were cut, and `make tuning` 5.3 CPU-minutes on commit 5580080.
 
 ## Open items
 
@@ -513,24 +521,16 @@ Everything that is not met or not built yet stands in
 the logic's flow, the noise budget and the datasheet, these are open on the
 built parts:
 
-- CI costs 258.7 CPU-minutes on a clean clone against the budget of 200
-  (see Tools). No row, corner, sample or fault was dropped to cut it.
-- Adjacent bands do not overlap between the monitor's inner trips at four
-  corners (`inner_overlap`, -20.7 % at ss). Two attempts on the line bias
-  are recorded in `doc/failures/vcdl-inner-overlap.md`. The second reaches
-  9.3 % or more at every corner, but its band-edge search missed two
-  references at tt in a scratch run, so it was not taken, and the third
-  attempt has not been made. Until then the search's return to the faster
-  band keeps every band-edge reference locked, with margin on one side
-  only where no band holds it inside the inner pair.
-- At ss the drift case at the band edge with the least margin (382.8 MHz,
-  band 2 kept 48.6 mV under the high trip) loses lock (`drift_hold_edge`).
-  It needs the inner overlap above.
-- The line loses 0.74 % of delay for 1 % more supply at the 600 MHz lock
+- The line loses 0.63 % of delay for 1 % more supply at the 600 MHz lock
   point at tt on the extracted line, against the project's 0.5 %
   (`supply_sensitivity_600`). The model's drift rows hold the lock with it
-  at every corner, where the search keeps a band inside the inner pair or,
-  in bands 1 to 3, above it.
+  at every corner and at every band edge's least margin.
+- With the wider bands of the third inner-overlap bias the search keeps
+  300 MHz at tt in band 2 at 0.713 V, 16 mV above the inner low trip. The
+  logic bench's drift case at 300 MHz holds lock but counts 297 samples
+  with vc under the inner low trip (`drift_300_inner_trip_samples`, CI run
+  of 5580080). The model's 300 MHz bandwidth rose to 16.4 MHz at tt and
+  16.6 MHz at ff_hot against the 20 MHz limit.
 - At the crossings (`doc/crossings.md`) band overlap falls to 4.9 % at ss
   with res and cap low, the constant-gm output leaves its 7.5 to 14 uA row
   at ss with res and cap low and at ff with them high, and the detector's
@@ -540,13 +540,11 @@ built parts:
   the pump's cut to 50 uA and the monitor's inner pair. None was repeated
   since.
 - The static phase error meets its row, but the plan's target of 10 ps is
-  missed at tt (15.6 ps), ff (15.3 ps) and ss_cold (13.3 ps).
-- Band overlap on the extracted line is 11.4 % at ss against the row's
-  10 %.
+  missed at tt (14.8 ps), ff (10.3 ps) and ss_cold (13.0 ps).
 - The 400 MHz reference with a 25 MHz cfg_clk of the first review was not
   run.
-- `make line-compare`, `make tuning` and `make spacing-tail` were not run
-  on the present benches.
+- `make line-compare` and `make spacing-tail` were not run on the present
+  benches.
 
 ## Layout of the repository
 
