@@ -6,21 +6,18 @@ kotlane delay line: band table over the monitor's outer and inner windows, fixed
 .include spice/ref_rx.spice
 .include spice/tap_buf.spice
 .include spice/pd_buf.spice
-.include spice/vc_mon.spice
-.include spice/cgm_bias.spice
 
 * SUPPLIES AND CONTROLS
 * points sets the samples a band: 2 takes the window's ends, more give the tuning curves.
 .param points=2
 Vpoints points_set 0 {points}
-* trips=1 takes the window from the four trip parameters, measured by the caller on the
-* monitor alone, and leaves out this deck's own monitor runs.
-.param trips=0
+* The window's trips come from the monitor alone, measured by the script that runs this
+* deck on a ramp at the slew rate of a search. With the line in the matrix the same slow
+* ramp cost three times the rest of the bench.
 .param low_trip=0
 .param in_low_trip=0
 .param in_high_release=0
 .param high_release=0
-Vtrips trips_set 0 {trips}
 Vlow_trip low_trip_set 0 {low_trip}
 Vin_low_trip in_low_trip_set 0 {in_low_trip}
 Vin_high_release in_high_release_set 0 {in_high_release}
@@ -80,18 +77,6 @@ Xpd8 n8 fb_pd vdd 0 pd_buf
 Xpfd_ref ref_pd 0 0 vdd vdd ref_pd_b sky130_fd_sc_hd__inv_2
 Xpfd_fb fb_pd 0 0 vdd vdd fb_pd_b sky130_fd_sc_hd__inv_2
 
-* CONTROL WINDOW
-* The band ranges are taken between the monitor's own trip points, which follow vdd.
-* vc falls from park in a search, so the window is from the low trip to the high release.
-Vmon mon_vc 0 pwl(0 1.6 0.3u 1.6 2.3u 0.3)
-Vmonsup vddm 0 {vdd}
-Xmon mon_vc vc_low vc_high vc_in_low vc_in_high ibias_mon vddm 0 vc_mon
-Xcgm ibias_cp ibias_ugb ibias_mon vddm 0 cgm_bias
-Xld_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
-Xld_ugb ibias_ugb ibias_ugb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
-Xld_low vc_low 0 0 vddm vddm vc_low_b sky130_fd_sc_hd__inv_1
-Xld_high vc_high 0 0 vddm vddm vc_high_b sky130_fd_sc_hd__inv_1
-
 * CURRENT RATIO PROBES
 * A second bias feeds four static cells whose outputs are held at vdd/2, so one
 * stage 2 branch conducts in DC with either the fixed or the starving device cut off.
@@ -115,12 +100,10 @@ set num_threads=1
 alter vvc dc = 0.6
 op
 let samples = v(points_set)
-let given = v(trips_set)
 let given_low = v(low_trip_set)
 let given_in_low = v(in_low_trip_set)
 let given_in_high = v(in_high_release_set)
 let given_high = v(high_release_set)
-set trips_given = "$&given"
 set given_low = "$&given_low"
 set given_in_low = "$&given_in_low"
 set given_in_high = "$&given_in_high"
@@ -149,118 +132,35 @@ ac lin 1 1e6 1e6
 let cin_ff = 1e15 * abs(imag(i(vsense))) / (2 * pi * 1e6)
 echo "vc_cap_ff = $&cin_ff"
 
-* MONITOR TRIP POINTS
-* The line is idle here. The reference's first edge is moved past the runs, because a
-* pulse source held at 0 V still cuts the step at each of its edge times, which took
-* these runs to four times the steps.
-* vc falls from park over 2 us to find the four trip points that bound the outer and
-* inner windows roughly. It then falls from park through them at 65 mV/us, as in a
-* search, from 60 mV above the rough high release to 60 mV below the rough inner high
-* release, and likewise over the inner low and low trips. Each inner trip lies about
-* 0.1 V inside its outer one, so one slow segment serves each pair. The whole line is
-* in the matrix, so the slow ramps are kept short. The line bench measures the trips on
-* the monitor alone and gives them to this deck, which is much cheaper; the tuning,
-* crossings and drawn-line runs still take them here.
-if $trips_given > 0.5
-  destroy all
-  let low_trip = $given_low
-  let in_low_trip = $given_in_low
-  let in_high_release = $given_in_high
-  let high_release = $given_high
-  set monitor_ok = 0
-  if low_trip > 0.3 & in_low_trip > low_trip
-    if in_high_release > in_low_trip & high_release > in_high_release
-      set monitor_ok = 1
-    end
-  end
-  if $monitor_ok = 1
-    echo "low_trip_v = $&low_trip"
-    echo "in_low_trip_v = $&in_low_trip"
-    echo "in_high_release_v = $&in_high_release"
-    echo "high_release_v = $&high_release"
-    echo "trip vc" > line_window.txt
-    echo "low $&low_trip" >> line_window.txt
-    echo "in_low $&in_low_trip" >> line_window.txt
-    echo "in_high_release $&in_high_release" >> line_window.txt
-    echo "high_release $&high_release" >> line_window.txt
-    set window_low = "$&low_trip"
-    set window_high = "$&high_release"
-    set window_in_low = "$&in_low_trip"
-    set window_in_high = "$&in_high_release"
-  end
-else
-  alter @vref[pulse] = [ 0 0 1 50p 50p 20n 40n ]
-  save mon_vc vc_low vc_high vc_in_low vc_in_high
-  tran 5n 2.3u 0 5n
-  let coarse_low = -1
-  let coarse_high = -1
-  let coarse_in_low = -1
-  let coarse_in_high = -1
-  meas tran coarse_high find v(mon_vc) when v(vc_high)=$threshold fall=1
-  meas tran coarse_in_high find v(mon_vc) when v(vc_in_high)=$threshold fall=1
-  meas tran coarse_in_low find v(mon_vc) when v(vc_in_low)=$threshold rise=1
-  meas tran coarse_low find v(mon_vc) when v(vc_low)=$threshold rise=1
-  set coarse_low_text = "$&coarse_low"
-  set coarse_high_text = "$&coarse_high"
-  set coarse_in_low_text = "$&coarse_in_low"
-  set coarse_in_high_text = "$&coarse_in_high"
-  destroy all
-  let coarse_low = $coarse_low_text
-  let coarse_high = $coarse_high_text
-  let coarse_in_low = $coarse_in_low_text
-  let coarse_in_high = $coarse_in_high_text
-  set monitor_ok = 0
-  let ordered = 0
-  if coarse_low > 0.3 & coarse_in_low > coarse_low + 0.03
-    if coarse_in_high > coarse_in_low + 0.2 & coarse_high > coarse_in_high + 0.03
-      let ordered = 1
-    end
-  end
-  if ordered = 1
-    let v1 = coarse_high + 0.06
-    let v2 = coarse_in_high - 0.06
-    let v3 = coarse_in_low + 0.06
-    let v4 = coarse_low - 0.06
-    let t2 = 0.5e-6 + (v1 - v2) / 65e3
-    let t3 = t2 + 0.3e-6
-    let t4 = t3 + (v3 - v4) / 65e3
-    let t5 = t4 + 0.2e-6
-    alter @vmon[pwl] = [ 0 1.6 0.3e-6 1.6 0.5e-6 $&v1 $&t2 $&v2 $&t3 $&v3 $&t4 $&v4 $&t5 $&v4 ]
-    tran 5n $&t5 0 5n
-    let low_trip = -1
-    let high_release = -1
-    let in_low_trip = -1
-    let in_high_release = -1
-    meas tran high_release find v(mon_vc) when v(vc_high)=$threshold fall=1
-    meas tran in_high_release find v(mon_vc) when v(vc_in_high)=$threshold fall=1
-    meas tran in_low_trip find v(mon_vc) when v(vc_in_low)=$threshold rise=1
-    meas tran low_trip find v(mon_vc) when v(vc_low)=$threshold rise=1
-    let ordered = 0
-    if low_trip > 0.3 & in_low_trip > low_trip
-      if in_high_release > in_low_trip & high_release > in_high_release
-        let ordered = 1
-      end
-    end
-    if ordered = 1
-      set monitor_ok = 1
-      echo "low_trip_v = $&low_trip"
-      echo "in_low_trip_v = $&in_low_trip"
-      echo "in_high_release_v = $&in_high_release"
-      echo "high_release_v = $&high_release"
-      echo "trip vc" > line_window.txt
-      echo "low $&low_trip" >> line_window.txt
-      echo "in_low $&in_low_trip" >> line_window.txt
-      echo "in_high_release $&in_high_release" >> line_window.txt
-      echo "high_release $&high_release" >> line_window.txt
-      set window_low = "$&low_trip"
-      set window_high = "$&high_release"
-      set window_in_low = "$&in_low_trip"
-      set window_in_high = "$&in_high_release"
-    end
-    destroy all
+* CONTROL WINDOW
+* The band ranges are taken between the monitor's own trip points, which follow vdd.
+* vc falls from park in a search, so the window is from the low trip to the high release.
+destroy all
+let low_trip = $given_low
+let in_low_trip = $given_in_low
+let in_high_release = $given_in_high
+let high_release = $given_high
+set monitor_ok = 0
+if low_trip > 0.3 & in_low_trip > low_trip
+  if in_high_release > in_low_trip & high_release > in_high_release
+    set monitor_ok = 1
   end
 end
-alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 20n 40n ]
+if $monitor_ok = 1
+  echo "low_trip_v = $&low_trip"
+  echo "in_low_trip_v = $&in_low_trip"
+  echo "in_high_release_v = $&in_high_release"
+  echo "high_release_v = $&high_release"
+  echo "trip vc" > line_window.txt
+  echo "low $&low_trip" >> line_window.txt
+  echo "in_low $&in_low_trip" >> line_window.txt
+  echo "in_high_release $&in_high_release" >> line_window.txt
+  echo "high_release $&high_release" >> line_window.txt
+  set window_low = "$&low_trip"
+  set window_high = "$&high_release"
+  set window_in_low = "$&in_low_trip"
+  set window_in_high = "$&in_high_release"
+end
 
 * BAND ENDS
 * Each point is a transient over the first rising edge from a settled DC state, so
@@ -278,8 +178,8 @@ alter @vref[pulse] = [ 0 $supply 0.5n 50p 50p 20n 40n ]
 * against 2 ps at tt and ss_cold.
 save n0 n8
 if $monitor_ok = 0
-  echo "monitor trip points not found" > line_table.txt
-  echo "monitor trip points not found" > line_window.txt
+  echo "window trips missing or out of order" > line_table.txt
+  echo "window trips missing or out of order" > line_window.txt
 else
 echo "band vc delay_ps" > line_table.txt
 let points = $sample_count

@@ -17,7 +17,6 @@ RTL = ROOT / "rtl"
 PARAMS = ROOT / "model" / "params_tt.json"
 
 MHZ = 1e6
-FINE_STEP = "1p"          # edge step of the line and reference models
 FREQUENCY_TAU = 1e-9      # settling of the reference frequency after a select change
 DRIFT_PERIOD = 4e-6       # one triangle of supply and temperature, 450 cfg_clk cycles at 100 MHz
 DRIFT_SUPPLY = 0.05
@@ -338,18 +337,6 @@ def edge_reference(params):
     return fref, band
 
 
-def tables_text(params):
-    """The model's tables with a coarser edge step, which the logic's flags do not need finer."""
-    text = model.tables_text(params, model.fit_bands(params))
-    # The model's cards open with a space, because ngspice drops an OSDI model's first
-    # parameter when it follows the parenthesis directly.
-    for card in (".model line vcdl_line( ", ".model reference_clock phase_clock( "):
-        if text.count(card) != 1:
-            raise LogicError(f"model tables: no single '{card}' card")
-        text = text.replace(card, f"{card}fine_step={FINE_STEP} ")
-    return text
-
-
 RUN_BLOCK = re.compile(r"^\.control\n(?:(?!\.endc).)*?^run$.*?^\.endc\n", re.M | re.S)
 CONTROL = """.control
 set num_threads=1
@@ -369,8 +356,8 @@ def write_case(run_dir, params, case, library, select, shift):
     band = kept_band(params, select[case.band_at]) if case.band_at is not None else 0
     stop = case.stop_cfg_cycles / (case.cfg_mhz * MHZ)
     deck = model.write_deck(run_dir, params, Reference(select, fastest),
-                            BenchPins(library, case.number, band, case.cfg_mhz * MHZ), stop * fastest, 0.0)
-    (run_dir / "tables.sp").write_text(tables_text(params))
+                            BenchPins(library, case.number, band, case.cfg_mhz * MHZ), stop * fastest, 0.0,
+                            fine_step=model.SEARCH_FINE_STEP)
 
     # The run ends once the bench raises done, and keeps a few waveforms for a failing case.
     text = deck.read_text()

@@ -4,10 +4,8 @@ from pathlib import Path
 
 from kotlane import bench, fit
 from kotlane.measure import MeasureError
-from kotlane.tuning import TuningError, deck_window, figures, read_table, slowdown_pct
-
-DECK = bench.ROOT / "benches" / "line.sp"
-INCLUDES = 8
+from kotlane.tuning import (LINE_DECK, LINE_INCLUDES, TuningError, figures, line_deck_text, read_table,
+                            slowdown_pct)
 
 # FASTEST POINT ONLY
 # The sign-off row needs band 0 at the window's fast end, so the band loop and the
@@ -20,10 +18,10 @@ CUTS = {
 
 
 def fast_deck_text(trips):
-    text = bench.set_params(DECK.read_text(), {"trips": 1, **deck_window(trips)}, DECK.name)
+    text = line_deck_text(trips)
     for old, new in CUTS.items():
         if text.count(old) != 1:
-            raise MeasureError(f"{DECK.name}: no single '{old.strip()}' to cut the run to band 0's fast end")
+            raise MeasureError(f"{LINE_DECK.name}: no single '{old.strip()}' to cut the run to band 0's fast end")
         text = text.replace(old, new)
     return text
 
@@ -59,7 +57,8 @@ def compare_mode():
 def run(run_dir, view, text):
     folder = Path(run_dir) / view
     folder.mkdir(exist_ok=True)
-    deck = bench.write_run_deck(folder, "line.sp", text, INCLUDES, DECK.name, netlist=(view == "extracted"))
+    deck = bench.write_run_deck(folder, "line.sp", text, LINE_INCLUDES, LINE_DECK.name,
+                                netlist=(view == "extracted"))
     bench.simulate(folder, deck, "line.log")
     return folder / "line_table.txt"
 
@@ -70,18 +69,18 @@ def main():
         print("vcdl_line: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
+        # The window comes from the monitor alone, and serves both netlists.
+        trips = fit.monitor_trips(fit.Runner(run_dir), float(os.environ["SIGNOFF_VDD"]))
+
         # EXTRACTED AGAINST SCHEMATIC
         # Outside sign-off (--at compare=1): every band end on both netlists.
         if compare_mode():
-            extracted = read_table(run(run_dir, "extracted", DECK.read_text()))
-            schematic = read_table(run(run_dir, "schematic", DECK.read_text()))
+            extracted = read_table(run(run_dir, "extracted", line_deck_text(trips)))
+            schematic = read_table(run(run_dir, "schematic", line_deck_text(trips)))
             result = figures(extracted)
             for (band, end), value in slowdown_pct(extracted, schematic).items():
                 result[f"slowdown_band{band}_{end}_pct"] = value
         else:
-            folder = Path(run_dir) / "extracted"
-            folder.mkdir(exist_ok=True)
-            trips = fit.monitor_trips(fit.Runner(folder), float(os.environ["SIGNOFF_VDD"]))
             vc, delay = read_fast_end(run(run_dir, "extracted", fast_deck_text(trips)))
             result = {"delay_min_ps": delay, "vc_fast_v": vc}
     except (MeasureError, TuningError) as error:

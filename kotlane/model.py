@@ -31,9 +31,9 @@ SAMPLES_PER_CYCLE = 20    # written samples; edges are taken from the phases, no
 CTRL_CLK = 100e6          # cfg_clk of the logic
 RESET_CYCLES = 3          # clk_ctl cycles with rst_n low
 MEASURED_CYCLES = 32
-# Edge step of the searches and drift runs, which read flags, bands and vc. Against the
-# models' own 0.1 ps, a search at tt locked in the same cycle with vc 0.3 mV apart, in a
-# third of the time. Responses and bandwidths keep 0.1 ps.
+# Edge step of the searches, the drift runs and the logic bench's cases, which read flags,
+# bands and vc. Against the models' own 0.1 ps, a search at tt locked in the same cycle
+# with vc 0.3 mV apart, in a third of the time. Responses and bandwidths keep 0.1 ps.
 SEARCH_FINE_STEP = 1e-12
 STATUS = 1                # register address
 

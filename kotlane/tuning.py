@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kotlane import bench
+
 BANDS = 4
 MIN_POINTS = 2
 
@@ -155,9 +157,13 @@ def check_window(window, name="window"):
     return dict(window)
 
 
-# Line deck parameters of each trip, for a window measured on the monitor alone
+# LINE DECK
+# The deck's parameters of each trip, for a window measured on the monitor alone
 DECK_WINDOW = {"low_trip": "low", "in_low_trip": "in_low", "in_high_release": "in_high_release",
                "high_release": "high_release"}
+LINE_DECK = Path(__file__).resolve().parent.parent / "benches" / "line.sp"
+LINE_INCLUDES = 6         # block includes of the line deck
+POINTS = ".param points=2\n"   # the deck's default, two points a band
 
 
 def deck_window(trips):
@@ -170,6 +176,16 @@ def deck_window(trips):
         window[trip] = float(value)
     check_window(window, "monitor trips")
     return {param: f"{window[trip]:.6f}" for param, trip in DECK_WINDOW.items()}
+
+
+def line_deck_text(trips, points=None):
+    """The line deck with the monitor's window and, when given, the points a band."""
+    text = bench.set_params(LINE_DECK.read_text(), deck_window(trips), LINE_DECK.name)
+    if points is not None:
+        if text.count(POINTS) != 1:
+            raise TuningError(f"{LINE_DECK.name}: no single '{POINTS.strip()}'")
+        text = text.replace(POINTS, f".param points={points}\n")
+    return text
 
 
 def delay_at(table, band, vc):

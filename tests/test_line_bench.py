@@ -1,15 +1,9 @@
-import importlib.util
-from pathlib import Path
+import re
 
 import pytest
 
-from kotlane import bench, fit
-from kotlane.tuning import TuningError, deck_window
-
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("line_bench", ROOT / "benches" / "line.py")
-line = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(line)
+from kotlane import fit
+from kotlane.tuning import LINE_DECK, LINE_INCLUDES, TuningError, deck_window, line_deck_text
 
 TRIPS = {"low": 0.5958, "low_release": 0.6336, "high": 1.3059, "high_release": 1.271,
          "in_low": 0.6969, "in_low_release": 0.735, "in_high": 1.2048, "in_high_release": 1.1668}
@@ -20,12 +14,16 @@ def test_window_takes_the_search_side_of_each_pair():
                                   "in_high_release": "1.166800", "high_release": "1.271000"}
 
 
-def test_window_parameters_reach_the_deck():
-    text = bench.set_params(line.DECK.read_text(), {"trips": 1, **deck_window(TRIPS)}, line.DECK.name)
-    assert ".param trips=1\n" in text
+def test_window_and_points_reach_the_deck():
+    text = line_deck_text(TRIPS, "8")
     assert ".param low_trip=0.595800\n" in text
     assert ".param high_release=1.271000\n" in text
-    assert text.count(line.POINTS) == 1
+    assert ".param points=8\n" in text
+    assert ".param points=2\n" in line_deck_text(TRIPS)
+
+
+def test_deck_block_includes_match():
+    assert len(re.findall(r"^\.include spice/\S+$", LINE_DECK.read_text(), flags=re.M)) == LINE_INCLUDES
 
 
 def test_missing_inner_pair_fails():

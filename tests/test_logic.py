@@ -91,16 +91,12 @@ def test_reference_select_weights_four_bits():
     assert "8.6, 0.42, 9.4, 0.42" in text
 
 
-def test_tables_get_the_edge_step_after_a_space():
-    text = logic.tables_text(params())
-    assert ".model line vcdl_line( fine_step=1p vdd=1.8" in text
-    assert ".model reference_clock phase_clock( fine_step=1p vdd=1.8" in text
-
-
-def test_tables_without_a_card_are_refused(monkeypatch):
-    monkeypatch.setattr(logic.model, "tables_text", lambda *arguments: ".model line vcdl_line( vdd=1.8)\n")
-    with pytest.raises(logic.LogicError, match="phase_clock"):
-        logic.tables_text(params())
+def test_case_tables_take_the_search_edge_step(tmp_path):
+    select = {**logic.SELECT}
+    logic.write_case(tmp_path, params(), logic.CASES[0], tmp_path / "bench.so", select, logic.TRIP_MISMATCH)
+    text = (tmp_path / "tables.sp").read_text()
+    assert ".model line vcdl_line( vdd=1.8 fine_step=1e-12 " in text
+    assert ".model reference_clock phase_clock( vdd=1.8 fine_step=1e-12)" in text
 
 
 # ABOVE-RANGE REFERENCE

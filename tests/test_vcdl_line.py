@@ -3,9 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from kotlane import bench
 from kotlane.measure import MeasureError
-from kotlane.tuning import deck_window
+from kotlane.tuning import line_deck_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -39,9 +38,8 @@ def test_cut_deck_runs_one_point():
     assert "foreach band 0\n" in text
     assert "foreach band 0 1 2 3" not in text
     assert "  while index < 1\n" in text
-    assert ".param trips=1\n" in text
     assert ".param high_release=1.271000\n" in text
-    full = bench.set_params(vcdl_line.DECK.read_text(), {"trips": 1, **deck_window(TRIPS)}, "line.sp")
+    full = line_deck_text(TRIPS)
     assert text.replace("foreach band 0\n", "foreach band 0 1 2 3\n").replace(
         "while index < 1\n", "while index < total\n") == full
 

@@ -187,9 +187,9 @@ colours).
 `signoff/vcdl.toml` judges the line alone: DRC in the kit's KLayout deck and
 Magic's full rules, LVS, extraction, and band 0's fast end on the extracted
 line at the five corners. The bench keeps the line's real loads (tap and
-detector buffers, the line bias and the monitor as schematics). The
-monitor's high release, measured on the monitor alone as in the loop's
-line bench, sets the end of the window, and only that one point of the
+detector buffers and the line bias as schematics). The monitor's high
+release, measured on the monitor's schematic alone as in the loop's line
+bench, sets the end of the window, and only that one point of the
 band table is simulated. `make line-compare` runs the same bench with
 `--at compare=1`, which takes every band end on the extracted line and on
 its schematic and prints the extraction's slowdown of each band. The
