@@ -10,18 +10,18 @@ PYTHON_EXE ?= $(PYTHON)
 
 # Targets and their cost; bench targets take CORNER (tt, ss, ff, ss_cold or ff_hot)
 help:
-	@echo "Costs are CPU-minutes of single runs in the CI run of 5580080 unless marked; bench targets take CORNER."
+	@echo "Costs are CPU-minutes of single runs in the CI run of bdd3290 unless marked; bench targets take CORNER."
 	@echo "make setup          Python packages of requirements.txt"
 	@echo "make test           pytest of the measurement code (under a minute)"
-	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (7 to 9)"
-	@echo "make line           line bench at CORNER on the drawn line (2 to 8)"
+	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (8.6 to 10.6)"
+	@echo "make line           line bench at CORNER on the drawn line (1.3 to 5)"
 	@echo "make line-compare   drawn line against its schematic, every band end at five corners (not timed)"
 	@echo "make benches        block benches at CORNER (not timed)"
 	@echo "make layout         GDS of the drawn line (seconds)"
 	@echo "make layout-plot    picture of the drawn line (seconds)"
-	@echo "make params         refit model/params_tt.json, the model bench at tt (about 7)"
+	@echo "make params         refit model/params_tt.json, the model bench at tt (about 8)"
 	@echo "make behavioural    the loop model alone on model/params_tt.json (not timed)"
-	@echo "make tuning         line bench with eight points a band and the inner pair at tt, tuning plot (about 5)"
+	@echo "make tuning         line bench with eight points a band and the inner pair at tt, tuning plot (5.3 on 5580080)"
 	@echo "make crossings      block benches at the crossings of the ranges (107 when last run)"
 	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 400 at the CI cost a sample, not run)"
 	@echo "make signoff        signoff run of the loop's configuration"

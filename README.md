@@ -212,7 +212,7 @@ model is fitted from the extracted line's measured gain at each corner.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` in the clean-clone CI run of commit 5580080, at the five corners of the limits:
+signoff/kotlane.toml` in the clean-clone CI run of commit bdd3290 (the run of 5580080 gave the same 270 values), at the five corners of the limits:
 tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
 kit's high resistor and capacitor corner, ff and ff_hot the low one. The
@@ -414,7 +414,7 @@ cycle late at random with a fixed seed, so that the crossings meet their
 own skew in simulation. The watchdog cases run 640 cfg_clk cycles at 10 and
 at 200 MHz with the reference running (no `ref_lost`) and stopped (the lock
 pin cleared after 515 and 481 cfg_clk cycles). All nineteen pass in the CI
-run of 5580080. The reset test asserts reset in every state of the start
+run of bdd3290. The reset test asserts reset in every state of the start
 machine in 18 scenarios, with bands, forced and preset starts, a returned
 band, margin_low, a handshake in flight, loss of lock and reference loss,
 checks every output and all four read addresses for x and z, and counts no
@@ -481,28 +481,30 @@ for amplifier tails.
 CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout,
 then runs `signoff run` whole on the two configurations in `signoff/`, one
 after another, and prints `signoff/pending`. On a clean clone of commit
-5580080 with `../shared` beside it and an empty HOME, on an otherwise idle
+bdd3290 with `../shared` beside it and an empty HOME, on an otherwise idle
 8-core machine, it ended in SIGNOFF PASS for the drawn line and SIGNOFF
 OPEN for the loop, with only the rows of `signoff/pending` failing, and
-exited 0 in 27.4 minutes. `/usr/bin/time` over the whole run gave 171.3
-CPU-minutes (167.2 user, 4.1 system) against the budget of 200, so two
-cores would take about 86 minutes. The run before it, of 10f6ce3, took
-27.2 minutes and 173.0 CPU-minutes and failed only its pump fault (see
-`doc/failures/model-bandwidth-300-fast.md`). The cuts from the 258.7
-CPU-minutes of c70dc82 are described in `doc/failures/ci-cpu-budget.md`.
+exited 0 in 26.4 minutes. `/usr/bin/time` over the whole run gave 168.6
+CPU-minutes (164.2 user, 4.3 system) against the budget of 200, so two
+cores would take about 85 minutes. The run of 5580080 before it took 27.4
+minutes and 171.3 CPU-minutes, with the line decks still carrying the
+monitor, and the run of 10f6ce3 took 27.2 minutes and 173.0 CPU-minutes and
+failed only its pump fault (see `doc/failures/model-bandwidth-300-fast.md`).
+The cuts from the 258.7 CPU-minutes of c70dc82 are described in
+`doc/failures/ci-cpu-budget.md`.
 
 | Bench | Runs | CPU-minutes each | In all |
 |---|---|---|---|
-| loop | 5 | 7.4 to 9.2 (fit 2.9 to 3.5, transistor runs 3.6 to 4.8) | 40.2 |
-| model | 5 | 6.9 to 7.6 (fit 3.9 to 4.9, band-edge sweep 1.0 to 1.4) | 35.7 |
-| spacing | 60 | 0.55 to 0.78 | 41.5 |
-| line | 5 | 2.1 to 8.2 (ss_cold, where band 3 reaches 1.1 ns) | 18.7 |
-| line of `signoff/vcdl.toml` (band 0's fast end) | 5 | 0.5 to 1.9 | 4.1 |
-| bandwidth (ff_hot) | 1 | 3.0 | 3.0 |
-| logic | 1 | 6.3 | 6.3 |
-| clocks, detector, bias, pump, reset | 21 | 0.01 to 2.4 | 16.4 |
-| faults (decoder on the line bench at tt, pump on the bandwidth bench at ff_hot, the lock detector's RTL test, the layout's LVS), at once | 4 | 0.01 to 2.8 | about 5 |
-| whole CI | | | 171.3 |
+| loop | 5 | 8.6 to 10.6 (fit 3.1 to 4.1, transistor runs 4.3 to 5.5) | 46.4 |
+| model | 5 | 6.9 to 8.7 (fit 3.9 to 5.4, band-edge sweep 1.0 to 1.6) | 39.3 |
+| spacing | 60 | 0.46 to 0.82 | 38.8 |
+| line | 5 | 1.3 to 5.0 (ss_cold, where band 3 reaches 1.1 ns) | 11.4 |
+| line of `signoff/vcdl.toml` (band 0's fast end) | 5 | 0.35 to 0.76 | 2.4 |
+| bandwidth (ff_hot) | 1 | 2.6 | 2.6 |
+| logic | 1 | 6.0 | 6.0 |
+| clocks, detector, bias, pump, reset | 21 | 0.02 to 2.1 | 15.4 |
+| faults (decoder on the line bench at tt, pump on the bandwidth bench at ff_hot, the lock detector's RTL test, the layout's LVS), at once | 4 | 0.01 to 2.8 | about 4.5 |
+| whole CI | | | 168.6 |
 
 The loop and model figures are the benches' own cpu lines. The others are
 each run's time from its command or deck to its log in the same run, where
@@ -529,7 +531,7 @@ built parts:
   300 MHz at tt in band 2 at 0.713 V, 16 mV above the inner low trip. The
   logic bench's drift case at 300 MHz holds lock but counts 297 samples
   with vc under the inner low trip (`drift_300_inner_trip_samples`, CI run
-  of 5580080). The model's 300 MHz bandwidth rose to 16.4 MHz at tt and
+  of bdd3290). The model's 300 MHz bandwidth rose to 16.4 MHz at tt and
   16.6 MHz at ff_hot against the 20 MHz limit.
 - At the crossings (`doc/crossings.md`) band overlap falls to 4.9 % at ss
   with res and cap low, the constant-gm output leaves its 7.5 to 14 uA row

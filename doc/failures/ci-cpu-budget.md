@@ -14,7 +14,7 @@ Fix:
 - KLU in the loop deck, the fit's table deck and the line bench (same figures at tt to the last printed digit).
 - The drift runs of the fit take a 4 ps step limit in place of 2 ps. The supply term moved by 1e-4 %/% and the temperature term by 3 % at tt.
 - The model's searches, drift runs and logic bench cases take the line's and the reference's edges in 1 ps steps, as the logic bench already did. A search at tt locked in the same cycle with vc 0.3 mV apart in a third of the time, and the model bench at ff_hot gave bandwidths within 0.011 MHz and the lock time within 0.01 us of the CI run of c70dc82.
-- The line benches took the window from two slow monitor ramps inside the line deck, with the whole line in the matrix: 84 s of the coarse ramp alone at tt, and about two thirds of the bench. The trips now come from the fit's monitor deck on the monitor alone (about 17 s), which agreed with the old runs to 0.2 mV, and the line deck takes them as parameters. The line bench at tt fell from 440 to 140 CPU-seconds, with the same band ends and an inner overlap of -7.83 % against -7.88 %.
+- The line benches took the window from two slow monitor ramps inside the line deck, with the whole line in the matrix: 84 s of the coarse ramp alone at tt, and about two thirds of the bench. The trips now come from the fit's monitor deck on the monitor alone (about 17 s), which agreed with the old runs to 0.2 mV, and the line deck takes them as parameters, with its own monitor runs and instances removed. The line bench at tt fell from 440 to 140 CPU-seconds on the first bias, with the same band ends and an inner overlap of -7.83 % against -7.88 %, and to 101 s once the monitor left the deck (same figures).
 - The spacing bench settles at a relative tolerance of 0.005 and starts its fine part half a period earlier. Six samples of the CI run moved by 0.008 points or less, and a sample took about a fifth less time.
 - CI runs the configurations one after another.
 
