@@ -372,7 +372,8 @@ Review of the revision
      - ``line`` bench (``supply208_pct_per_pct``, ``tc208_ppm_per_k`` and
        the 417 ps pair). The figures give a drift of 7 to 10 % of delay.
        With the third bias of TR-2 adjacent bands overlap by 8.9 % or more
-       between the inner trips at every corner (``inner_overlap``), and the
+       between the inner trips at every corner (``inner_overlap``, line
+       bench on the extracted line, CI run of bdd3290), and the
        ``model`` bench's drift runs at 300 and 600 MHz and at the band edge
        with the least margin hold lock at every corner.
    * - RV-3
