@@ -1,8 +1,11 @@
+import fcntl
+import hashlib
 import json
 import math
 import os
 import re
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -443,12 +446,9 @@ def loop_cap(runner):
 
 # FIT
 
-def measure(run_dir, corner, drift_runs=True):
-    """Block parameters of the loop model at one corner, also written to run_dir/params.json.
-
-    corner holds the corner's name, vdd and temp. The decks include $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST, which carry the corner's models and the blocks.
-    """
+def blocks(run_dir, corner):
+    """The corner's block measurements that every loop bench needs, without the drift runs.
+    Returns params, details and the CPU seconds of each part."""
     run_dir = Path(run_dir)
     vdd = float(corner["vdd"])
     runner = Runner(run_dir)
@@ -458,23 +458,7 @@ def measure(run_dir, corner, drift_runs=True):
     bands = line_table(runner, vdd)
     band, vc = lock_point(bands, (trips["low"], trips["high_release"]), TARGET_PS)
     vc = round(vc, 3)
-    # Without the drift runs the model has no supply or temperature terms, which suits a
-    # run that ramps neither.
-    supply, tc = 0.0, 0.0
-    if drift_runs:
-        delay = line_drift(runner, vdd, band, vc)
-        supply, tc = drift(delay["nominal"], delay["supply_high"], delay["cold"])
-        details.update(drift_band=band, drift_vc_v=vc, drift_cell_ps=delay["nominal"],
-                       gain208_per_v=relative_gain(bands[band], vc))
-
-        # The 300 MHz lock point has its own drift, for the line's rows there.
-        slow_band, slow_vc = lock_point(bands, (trips["low"], trips["high_release"]), SLOW_TARGET_PS)
-        slow_vc = round(slow_vc, 3)
-        slow = line_drift(runner, vdd, slow_band, slow_vc, part="drift417")
-        slow_supply, slow_tc = drift(slow["nominal"], slow["supply_high"], slow["cold"])
-        details.update(drift417_band=slow_band, drift417_vc_v=slow_vc, drift417_cell_ps=slow["nominal"],
-                       supply417_pct_per_pct=round(slow_supply, 4), tc417_ppm_per_k=round(slow_tc, 2),
-                       gain417_per_v=relative_gain(bands[slow_band], slow_vc))
+    details.update(drift_band=band, drift_vc_v=vc)
 
     bias_vc, (tau, tau_n, tau_p) = bias_step(runner, vc)
     details.update(bias_vc_start_v=bias_vc, bias_tau_n_ns=tau_n * 1e9, bias_tau_p_ns=tau_p * 1e9)
@@ -497,11 +481,102 @@ def measure(run_dir, corner, drift_runs=True):
         "trips_v": {name: value if isinstance(value, str) else round(value, 4) for name, value in trips.items()},
         "window_ps": window(runner),
         "cap_f": loop_cap(runner),
-        "supply_pct_per_pct": round(supply, 4),
-        "tc_ppm_per_k": round(tc, 2),
+        "supply_pct_per_pct": 0.0,
+        "tc_ppm_per_k": 0.0,
     }
+    return {"params": params, "details": details, "cpu_s": runner.costs}
+
+
+# SHARED MEASUREMENTS
+# The model, loop and bandwidth benches run at the same corner on the same blocks, so the
+# first to start measures them and the others wait for its result under a file lock. The
+# key covers every input of the measurement, so a changed block, deck or fit starts anew.
+
+STORE = ROOT / "build" / "fit_store"
+STORE_SOURCES = ("kotlane/*.py", "benches/fit/*.sp")
+
+
+def netlist_text(path):
+    """A netlist without its comment lines, which name the bench that wrote it."""
+    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.startswith("*"))
+
+
+def store_key(corner):
+    digest = hashlib.sha256()
+    digest.update(json.dumps(corner, sort_keys=True).encode())
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        digest.update(netlist_text(os.environ[variable]).encode())
+    for pattern in STORE_SOURCES:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(path.name.encode() + path.read_bytes())
+    simulator = shutil.which("ngspice")
+    if simulator is None:
+        raise MeasureError("ngspice is not on PATH")
+    status = os.stat(simulator)
+    digest.update(f"{simulator} {status.st_size} {status.st_mtime_ns}".encode())
+    return f"{corner['name']}-{digest.hexdigest()[:20]}"
+
+
+def shared_blocks(run_dir, corner, store=None):
+    """blocks() of the corner, measured here or taken from the bench that measured it.
+    The record's 'measured_in' names the run folder that ran the decks."""
+    store = Path(store or STORE)
+    store.mkdir(parents=True, exist_ok=True)
+    key = store_key(corner)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        path = store / f"{key}.json"
+        if path.is_file():
+            try:
+                record = json.loads(path.read_text())
+                return {**record, "reused": True}
+            except json.JSONDecodeError as error:
+                raise MeasureError(f"{path}: stored block measurements cannot be read ({error})") from None
+        record = {**blocks(run_dir, corner), "measured_in": str(Path(run_dir).resolve())}
+        partial = path.with_suffix(".part")
+        partial.write_text(json.dumps(record, indent=2) + "\n")
+        partial.replace(path)
+    return {**record, "reused": False}
+
+
+def measure(run_dir, corner, drift_runs=True, store=None):
+    """Block parameters of the loop model at one corner, also written to run_dir/params.json.
+
+    corner holds the corner's name, vdd and temp. The decks include $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST, which carry the corner's models and the blocks. fit_details.json
+    books only the CPU time spent in this run folder.
+    """
+    run_dir = Path(run_dir)
+    vdd = float(corner["vdd"])
+    record = shared_blocks(run_dir, corner, store)
+    params, details = record["params"], dict(record["details"])
+    costs = {} if record["reused"] else dict(record["cpu_s"])
+    details["blocks_reused"] = int(record["reused"])
+
+    # Without the drift runs the model has no supply or temperature terms, which suits a
+    # run that ramps neither.
+    if drift_runs:
+        runner = Runner(run_dir)
+        bands, trips = params["bands"], params["trips_v"]
+        band, vc = details["drift_band"], details["drift_vc_v"]
+        delay = line_drift(runner, vdd, band, vc)
+        supply, tc = drift(delay["nominal"], delay["supply_high"], delay["cold"])
+        params.update(supply_pct_per_pct=round(supply, 4), tc_ppm_per_k=round(tc, 2))
+        details.update(drift_cell_ps=delay["nominal"], gain208_per_v=relative_gain(bands[band], vc))
+
+        # The 300 MHz lock point has its own drift, for the line's rows there.
+        slow_band, slow_vc = lock_point(bands, (trips["low"], trips["high_release"]), SLOW_TARGET_PS)
+        slow_vc = round(slow_vc, 3)
+        slow = line_drift(runner, vdd, slow_band, slow_vc, part="drift417")
+        slow_supply, slow_tc = drift(slow["nominal"], slow["supply_high"], slow["cold"])
+        details.update(drift417_band=slow_band, drift417_vc_v=slow_vc, drift417_cell_ps=slow["nominal"],
+                       supply417_pct_per_pct=round(slow_supply, 4), tc417_ppm_per_k=round(slow_tc, 2),
+                       gain417_per_v=relative_gain(bands[slow_band], slow_vc))
+        costs.update(runner.costs)
+
     (run_dir / "params.json").write_text(json.dumps(params, indent=2) + "\n")
-    (run_dir / "fit_details.json").write_text(json.dumps({"details": details, "cpu_s": runner.costs}, indent=2) + "\n")
+    record = {"details": details, "cpu_s": costs, "measured_in": record["measured_in"]}
+    (run_dir / "fit_details.json").write_text(json.dumps(record, indent=2) + "\n")
     return params
 
 
