@@ -6,7 +6,7 @@ LOCK_PLOT = $(if $(filter tt,$(CORNER)),doc/plots/lock_tt.png,build/lock_$(CORNE
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: help setup test loop line line-compare tuning benches crossings behavioural params layout layout-plot spacing-tail signoff ci
+.PHONY: help setup test loop supply-step line line-compare tuning benches crossings behavioural params layout layout-plot spacing-tail signoff ci
 
 # Targets and their cost; bench targets take CORNER (tt, ss, ff, ss_cold or ff_hot)
 help:
@@ -14,6 +14,7 @@ help:
 	@echo "make setup          Python packages of requirements.txt"
 	@echo "make test           pytest of the measurement code (under a minute)"
 	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (8.6 to 10.6)"
+	@echo "make supply-step    loop bench at CORNER with the supply stepped 5 % down and up after the step response (two loop benches, about 24)"
 	@echo "make line           line bench at CORNER on the drawn line (1.3 to 5)"
 	@echo "make line-compare   drawn line against its schematic, every band end at five corners (not timed)"
 	@echo "make benches        block benches at CORNER (not timed)"
@@ -42,6 +43,10 @@ loop: layout
 	if [ -f $$run/lock.csv ] && [ -f $$run/hold.csv ]; then \
 	  $(PYTHON) -m kotlane.plot_lock $$run/lock.csv $$run/hold.csv $(LOCK_PLOT) || status=1; \
 	fi; exit $$status
+
+# Supply steps of 5 % down and up in 10 ns on the whole transistor deck at CORNER, outside CI
+supply-step: layout
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at supply_step=-0.05,0.05 --out build/supply_step
 
 # Line bench at the window's ends, as sign-off runs it
 line: layout

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kotlane import bench, loop, model
+from kotlane import bench, loop, model, running
 from kotlane.measure import MeasureError
 
 # RUN LENGTHS
@@ -145,29 +145,70 @@ def settling_run(run_dir, folder, params, fits, band, vdd):
     return figures
 
 
-def model_response(folder, params, band, vhold, fref=loop.FREF):
-    """The model's tap8 error after the step less its error without the step, both runs
-    from the transistor run's preset, over the cycles that the transistor run compares."""
+def model_response(folder, params, band, vstart, fref=loop.FREF):
+    """The model's response to the step from the transistor run's band, preset vc and
+    cycles: vc read half a period after each reference edge and the tap8 error, each from
+    the run with the step less the run without it."""
     period = 1.0 / fref
     step_at = (loop.step_edge() - 0.25) * period
     cycles = loop.total_cycles() + 2
     runs = {}
     for name, step in (("hold_step", loop.STEP), ("hold_still", 0.0)):
         wave, cost = model.run(folder / name, params, model.Stimulus(fref, step=step, step_at=step_at),
-                               model.Forced(band), cycles, vhold)
+                               model.Forced(band), cycles, vstart)
         model.costs[name] = cost
-        _, times, errors = model._errors(wave, fref)
+        ref, times, errors = model._errors(wave, fref)
+        stepped = int(np.searchsorted(ref, step_at))
         first = int(np.searchsorted(times - period - errors, step_at))
-        if first + loop.RESPONSE_CYCLES > errors.size:
+        if stepped + loop.RESPONSE_CYCLES > ref.size or first + loop.RESPONSE_CYCLES > errors.size:
             raise MeasureError(f"{name}: {errors.size} cycles do not hold the response after the step")
-        runs[name] = errors[first:first + loop.RESPONSE_CYCLES]
-    return runs["hold_step"] - runs["hold_still"]
+        reads = ref[stepped:stepped + loop.RESPONSE_CYCLES] + period / 2
+        runs[name] = {"vc": np.interp(reads, wave["time"], wave["v(vc)"]),
+                      "error": errors[first:first + loop.RESPONSE_CYCLES]}
+    return {key: runs["hold_step"][key] - runs["hold_still"][key] for key in ("vc", "error")}
+
+
+def simulate_loop(run_dir, deck, name):
+    start = model.cpu_seconds()
+    bench.simulate(run_dir, deck, "ngspice.log")
+    model.costs[name] = model.cpu_seconds() - start
+
+
+def supply_step_share():
+    """Share of vdd of the supply step after the step response: SIGNOFF_SUPPLY_STEP when it
+    is set (0 for none), else loop.SUPPLY_STEP at tt alone."""
+    text = os.environ.get("SIGNOFF_SUPPLY_STEP")
+    if text is None:
+        return loop.SUPPLY_STEP if os.environ.get("SIGNOFF_CORNER", "tt") == "tt" else None
+    try:
+        share = float(text)
+    except ValueError:
+        raise MeasureError(f"supply_step must be a share of vdd, got {text!r}") from None
+    return share or None
+
+
+def stepped_window(run_dir, params, vdd, share):
+    """The sampler's window in s at the stepped supply: the fit's own at loop.SUPPLY_STEP,
+    otherwise measured here."""
+    window = params.get("window_step_ps") if share == loop.SUPPLY_STEP else None
+    if window is None:
+        from kotlane import fit
+        runner = fit.Runner(run_dir)
+        window = fit.window(runner, round(vdd * (1 + share), 4), fit.window_near(params["window_ps"], 1 + share),
+                            "window_supply")
+        model.costs["window_supply"] = runner.costs["window_supply"]
+    try:
+        sides = {side: float(window[side]) * 1e-12 for side in ("early", "late")}
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the window at the stepped supply needs 'early' and 'late': {window!r}") from None
+    return sides
 
 
 def transistor_loop(run_dir, folder, params, fits, band, vdd):
     """The specification's two runs: the model settles from a preset start with the logic,
-    and the whole transistor deck, started in lock in the same band, shows the right count
-    and a correction of the right sign, with its 100 ps step response against the model's."""
+    and the whole transistor deck, started at its static error in the same band, shows the
+    right count and a correction of the right sign, with its 100 ps step response against
+    the model's. At tt a supply step follows the response in the same deck."""
     period = 1.0 / loop.FREF
     figures = {"band": band}
 
@@ -180,32 +221,59 @@ def transistor_loop(run_dir, folder, params, fits, band, vdd):
     release_dir.mkdir(exist_ok=True)
     vpreset = figures["settle_vpreset_v"]
     deck = loop.write_deck(release_dir, band, vpreset, vdd, loop.RELEASE_RUN_CYCLES, None, loop.PRESET_RELEASE_EDGE)
-    start = model.cpu_seconds()
-    bench.simulate(release_dir, deck, "ngspice.log")
-    model.costs["release"] = model.cpu_seconds() - start
+    simulate_loop(release_dir, deck, "release")
     figures["first_event_dn"] = loop.evaluate_release(release_dir, vdd)
 
-    # TRANSISTORS FROM LOCK
-    vhold = loop.preset_vc(fits[band], period, vdd, loop.HOLD_ERROR)
+    # TRANSISTORS FROM THE FITTED D = T
+    # The fitted line misses the running line by tens of picoseconds, so a short run from
+    # the fitted lock point gives the charge balance that the main run is preset from.
+    probe_dir = run_dir / "probe"
+    probe_dir.mkdir(exist_ok=True)
+    vtable = loop.preset_vc(fits[band], period, vdd, loop.HOLD_ERROR)
+    deck = loop.write_deck(probe_dir, band, vtable, vdd, loop.probe_cycles(), None, loop.RELEASE_EDGE)
+    simulate_loop(probe_dir, deck, "probe")
+    probe = loop.evaluate_probe(probe_dir, vdd, period)
+    vhold = loop.represet_vc(fits[band], probe["vc"], probe["error"], probe["balance"], vdd, period)
+    figures.update(probe_vpreset_v=vtable, probe_error_ps=probe["error"] * 1e12,
+                   probe_balance_ps=probe["balance"] * 1e12, probe_pump_gain_uv_per_ps=probe["slope"] * 1e-6,
+                   hold_vpreset_v=vhold)
+
+    # TRANSISTORS FROM THE STATIC ERROR
+    share = supply_step_share()
+    supply = None if share is None else (loop.supply_start(period), share)
+    cycles = loop.total_cycles() + (0 if share is None else loop.SUPPLY_CYCLES)
     gain = float(fits[band].line_gain(vhold))
     window = min(params["window_ps"]["early"], params["window_ps"]["late"]) * 1e-12
-    deck = loop.write_deck(run_dir, band, vhold, vdd, loop.total_cycles(), loop.step_edge(), loop.RELEASE_EDGE)
-    start = model.cpu_seconds()
-    bench.simulate(run_dir, deck, "ngspice.log")
-    model.costs["transistors"] = model.cpu_seconds() - start
+    deck = loop.write_deck(run_dir, band, vhold, vdd, cycles, loop.step_edge(), loop.RELEASE_EDGE, period, supply)
+    simulate_loop(run_dir, deck, "transistors")
     hold, response = loop.evaluate(run_dir, vdd, gain, window, period)
     figures["hold_locked"] = hold.pop("locked")
     figures.update(hold)
-    figures["hold_vpreset_v"] = vhold
+    figures["model_spe_ps"] = model.model_spe(folder, params, band, vhold) * 1e12
     figures["locked"] = int(figures["settle_locked"] and figures["hold_locked"])
+    figures.update(cycles_release=loop.RELEASE_RUN_CYCLES, cycles_probe=loop.probe_cycles(), cycles_transistors=cycles)
 
     # AGREEMENT ON THE STEP
     expected = model_response(folder, params, band, vhold)
-    figures["agreement_pct"] = loop.agreement_pct(response, expected)
-    figures["step_peak_ps"] = float(response[np.argmax(np.abs(response))]) * 1e12
-    figures["model_step_peak_ps"] = float(expected[np.argmax(np.abs(expected))]) * 1e12
-    np.savetxt(run_dir / "step.csv", np.column_stack([np.arange(response.size), response, expected]),
-               header="cycle transistor_s model_s", fmt="%.6e")
+    figures["agreement_pct"], figures["agreement_vc_pct"], figures["agreement_sum_pct"] = \
+        loop.agreement_pct(response, expected)
+    for name, values in (("step", response), ("model_step", expected)):
+        figures[f"{name}_peak_ps"] = float(values["error"][np.argmax(np.abs(values["error"]))]) * 1e12
+        figures[f"{name}_vc_peak_mv"] = float(values["vc"][np.argmax(np.abs(values["vc"]))]) * 1e3
+    np.savetxt(run_dir / "step.csv",
+               np.column_stack([np.arange(loop.RESPONSE_CYCLES), response["vc"], expected["vc"], response["error"],
+                                expected["error"]]),
+               header="cycle transistor_vc_v model_vc_v transistor_error_s model_error_s", fmt="%.6e")
+
+    # SUPPLY STEP
+    if share is not None:
+        step = loop.evaluate_supply_step(run_dir, vdd, supply[0], period)
+        sides = stepped_window(run_dir, params, vdd, share)
+        side, margin = loop.supply_margin_pct(step["peak"], sides)
+        figures.update(supply_step_pct=share * 100, supply_step_peak_ps=step["peak"] * 1e12,
+                       supply_step_peak_cycle=step["cycle"], supply_step_window_ps=sides[side] * 1e12,
+                       supply_step_margin_pct=margin,
+                       supply_step_early=step["early"], supply_step_late=step["late"])
     return figures
 
 
@@ -278,6 +346,17 @@ def main(argv=None):
     figures = {"table_fit_pct": max(fit.error for fit in fits) * 100, **line}
     if args.bandwidth:
         return bandwidth_only(run_dir, folder, params, figures, fitted=not args.params)
+
+    # TABLES AGAINST THE RUNNING LINE
+    # The transistor line at the fitted lock points of 600 and 300 MHz. Parameters from a
+    # file come with no netlist to run.
+    if not args.loop and args.params:
+        notes.append("table_error not run: the parameters come from a file")
+    elif not args.loop:
+        errors, cost = running.table_error(run_dir, params)
+        figures.update(errors)
+        figures["cpu_table_error_s"] = cost
+
     try:
         library = model.build_logic(folder)
     except MeasureError as error:
@@ -352,6 +431,23 @@ def main(argv=None):
         figures["model_step_peak_ps"] = peak * 1e12
         figures["model_step_cycles_to_half"] = half
         figures["model_step_level_ps"] = errors[:model.MEASURED_CYCLES].mean() * 1e12
+
+    # SUPPLY STEP AT 600 MHZ
+    # A model figure to set beside the transistor loop's step at tt, gating nothing.
+    if not args.loop:
+        window = params.get("window_step_ps")
+        if window is None:
+            window = params["window_ps"]
+            notes.append("the supply step's margin takes the sampler's window at vdd, as the parameters "
+                         "hold none at the stepped supply")
+        step = model.supply_step_peak(*model.supply_step(folder, params, *found[600e6]), window)
+        figures["model_supply_step_peak_ps"] = step["peak_ps"]
+        figures["model_supply_step_margin_pct"] = step["margin_pct"]
+        figures["model_supply_step_before_ps"] = step["before_ps"]
+        figures.update({key: params[key] for key in ("supply_curve", "supply_fast_pct_per_pct", "supply_fast_tau_ns")})
+        if (run_dir / "fit_details.json").is_file():
+            details = json.loads((run_dir / "fit_details.json").read_text())["details"]
+            figures["supply_step_fit_pct"] = details["step_fit_error_pct"]
 
     # TRANSISTOR LOOP
     if args.loop:

@@ -462,8 +462,6 @@ Third review: the loop on the extracted line
 The third review ran the landed design at 10d73f0 outside CI: the model's
 search from reset at band-edge references, long transistor runs from the
 preset, a fast supply step and a clean-clone CI run with its CPU time.
-Findings TR-4 to TR-6 and RV3-2 to RV3-4 concern the model's agreement
-with the transistors and the supply step, and come with that work.
 
 .. list-table::
    :header-rows: 1
@@ -522,6 +520,50 @@ with the transistors and the supply step, and come with that work.
        another (design failure note on the CI budget).
      - ``/usr/bin/time`` over ``.ci/run`` on a clean clone, with the budget
        by bench in the README.
+   * - TR-4
+     - The model's agreement row divided the largest difference of the two
+       tap8 step responses by the 100 ps step. A DLL's response is one
+       cycle of error and a tail of about 5 ps, so any model with a tail
+       under 20 ps passed; the peaks were 21 to 43 % of the transistors'.
+     - serious
+     - ``agreement_pct`` is the worse of two parts over 32 cycles after the
+       step, each the largest difference as a share of the transistors'
+       largest response: vc read once a cycle between the pump's pulses,
+       and the tap8 error summed over the cycles. Each response is taken
+       less its own run's trend. The transistor run starts settled (RV3-4).
+       Where the model misses, the model is mended and each attempt is
+       recorded (design failure note on the model's step response).
+     - ``loop`` bench at every corner (``model_agreement``). It now fails
+       at four corners and stands in the pending list with three attempts.
+   * - TR-5
+     - The model's line came from one edge out of the DC state, up to 5 %
+       off the running line, and its detector and pump carried no offset,
+       so its static phase error was 3 to 9 ps short of the transistors'.
+     - serious
+     - The fit scales its DC table by the running line's delay at four
+       points (design failure note on the line tables), measures the
+       detector and pump's charge per cycle against error on transistors,
+       and delays the model's feedback input by the skew that puts its zero
+       of charge on the transistors' offset. The search rules take the lock
+       point at D = T plus that offset.
+     - ``model`` bench at every corner (``table_error``, at most 1 %, the
+       running transistor line at the fitted D = T at 600 and 300 MHz), and
+       the ``loop`` bench's ``model_spe_ps`` beside ``spe_signed_ps``.
+   * - TR-6
+     - A 5 % supply step in 10 ns at tt took the tap8 error to 86.4 ps
+       against a 90.2 ps window. The model took supply as an instant static
+       factor with constant trips and windows, and its comparators switched
+       at once where the monitor's take 15 to 30 ns at a search's slew.
+     - moderate
+     - The loop bench steps the whole transistor deck at tt after the step
+       response and judges the peak against the window at the stepped
+       supply. The model's line has a curvature and a high-pass supply term
+       fitted on the running transistor line, its monitor trips follow the
+       supply, and each comparator carries its delay at 4 mV/ns.
+     - ``loop`` bench at tt (``supply_step_margin``, at least 20 %), the
+       ``model`` bench's ``model_supply_step_peak_ps`` at every corner
+       (gates nothing), and ``make supply-step`` for the step up and the
+       other corners (not run).
    * - TR-7
      - A single CTRL write of 0x3F over 0x01 could start band 0, and a
        LOCKCFG write could give mixed fields for a cycle. With a skew
@@ -590,6 +632,28 @@ Review of the revision after the drawn line
        scratch runs before it was taken, TR-2).
      - ``line`` bench (``delay_slow_margin``, at least 435 ps at every
        corner) and the ``model`` bench's bandwidth rows.
+   * - RV3-2
+     - A supply-step row at tt could not be met, and a model row could not
+       fail, because the model gave about 52 ps where the transistors gave
+       86.4 ps.
+     - serious
+     - The row is judged on the whole transistor deck at tt; the model's
+       figure is printed at every corner and gates nothing.
+     - ``loop`` bench at tt (``supply_step_margin``), ``model`` bench.
+   * - RV3-3
+     - 20 % of a single-cycle tap8 peak is about 0.6 ps at ss, under the
+       deck's edge-time noise.
+     - moderate
+     - Agreement on vc once a cycle and on the summed tap8 error (TR-4).
+     - ``loop`` bench at every corner.
+   * - RV3-4
+     - A 1 % table leaves up to 16.7 ps, which takes 26 to 37 cycles to
+       settle to 3 ps.
+     - moderate
+     - One re-preset from the charge balance of a 25-cycle first transistor
+       run, through the fitted line. Both runs release the detector after
+       ten cycles, once the line has rung out of its DC state.
+     - ``loop`` bench at every corner (``start_offset_ps``).
    * - RV3-5
      - 180 CPU-minutes does not hold the runs that stay.
      - serious

@@ -11,16 +11,26 @@ DECK = ROOT / "benches" / "loop.sp"
 FREF = 600e6              # must match the deck
 EDGE = 50e-12             # reference source edges
 PRESET_ERROR = 150e-12    # line delay short of T at the start of the settling run
-HOLD_ERROR = 0.0          # line delay short of T at the start of the transistor run
+HOLD_ERROR = 0.0          # line delay short of T at the start of the first transistor run
 STEP = 100e-12            # phase step of the reference, edges delayed
-RELEASE_EDGE = 6          # pd_en_a rises half a period after this reference edge
+RELEASE_EDGE = 10         # pd_en_a rises half a period after this reference edge
 PRESET_RELEASE_EDGE = 2   # the same in the short run from the preset start
 START_CYCLES = 2          # detector cycles after release left out of every figure
 HOLD_CYCLES = 18          # detector cycles from release to the step
-RESPONSE_CYCLES = 16      # cycles of step response compared with the model
-TAIL_CYCLES = 3
+RESPONSE_CYCLES = 32      # cycles of step response compared with the model
+TAIL_CYCLES = 2
 RELEASE_RUN_CYCLES = 7    # the short run from the preset start, for the first detector event
-SPACING_CYCLES = 8         # last cycles of the run that give the tap spacing
+PROBE_CYCLES = 10         # detector cycles of the first run from lock that give its charge balance
+SPACING_CYCLES = 8        # last cycles of the response that give the tap spacing
+# Settling ratio a cycle of the trends: 0.98 at the 2 MHz floor of the bandwidth at
+# 600 MHz, and well under the loop's own ratio for a response that has settled early.
+SETTLING_RATIOS = (0.3, 0.98)
+
+# SUPPLY STEP
+SUPPLY_STEP = -0.05       # share of vdd, on the IP and the logic's stand-ins
+SUPPLY_RAMP = 10e-9
+SUPPLY_CYCLES = 16        # reference cycles from the start of the ramp
+SUPPLY_SETTLE_CYCLES = 3  # the peak must come before the run's last cycles
 
 # CTRL fields of the logic's preset start
 ENABLE, BAND_FORCE_EN, PRESET_START = 0x01, 0x04, 0x20
@@ -51,6 +61,17 @@ def total_cycles():
     return step_edge() + RESPONSE_CYCLES + TAIL_CYCLES
 
 
+def probe_cycles():
+    """Length of the first run from lock, with a cycle to spare for a detector that starts
+    one edge late."""
+    return RELEASE_EDGE + START_CYCLES + PROBE_CYCLES + 3
+
+
+def supply_start(period=1.0 / FREF):
+    """Start of the supply ramp, after the last cycle that the step response reads."""
+    return total_cycles() * period
+
+
 def reference_edges(vdd, cycles, step_at, period=1.0 / FREF, step=STEP):
     """PWL points of the reference, rising edge k at k*T, delayed by step from edge step_at
     on, or never when step_at is None."""
@@ -73,9 +94,23 @@ def reference_edges(vdd, cycles, step_at, period=1.0 / FREF, step=STEP):
     return "\n+ ".join(lines)
 
 
-def write_deck(run_dir, band, vpreset, vdd, cycles, step_at, release_edge, period=1.0 / FREF):
+def supply_values(vdd, cycles, supply, period=1.0 / FREF):
+    """Start, ramp and final level of the stepped supply, from (start, share of vdd). Without
+    a step the ramp lies after the end of the run."""
+    if supply is None:
+        return {"tsupply": f"{(cycles + 1) * period:.6e}", "tramp": f"{SUPPLY_RAMP:.6e}", "vstep": f"{vdd:.4f}"}
+    start, share = supply
+    if not 0 < start < cycles * period:
+        raise MeasureError(f"supply step at {start:g} s lies outside the {cycles} cycles")
+    if not -0.2 < share < 0.2 or share == 0:
+        raise MeasureError(f"supply step of {share!r} of vdd is not a step of this bench")
+    return {"tsupply": f"{start:.6e}", "tramp": f"{SUPPLY_RAMP:.6e}", "vstep": f"{vdd * (1 + share):.4f}"}
+
+
+def write_deck(run_dir, band, vpreset, vdd, cycles, step_at, release_edge, period=1.0 / FREF, supply=None):
     """Transistor deck started at the preset vc in the band, released after release_edge,
-    with the reference stepped from edge step_at on (never when None)."""
+    with the reference stepped from edge step_at on (never when None) and the supply stepped
+    as supply_values takes it."""
     if band not in range(4):
         raise MeasureError(f"band must be 0 to 3, got {band!r}")
     text = DECK.read_text()
@@ -84,7 +119,8 @@ def write_deck(run_dir, band, vpreset, vdd, cycles, step_at, release_edge, perio
         raise MeasureError(f"{DECK.name}: no single {marker}")
     text = text.replace(marker, reference_edges(vdd, cycles, step_at, period))
     values = {"vpreset": f"{vpreset:.4f}", "band0": band & 1, "band1": band >> 1,
-              "trelease": f"{(release_edge + 0.5) * period:.6e}", "ncycles": cycles}
+              "trelease": f"{(release_edge + 0.5) * period:.6e}", "ncycles": cycles,
+              **supply_values(vdd, cycles, supply, period)}
     text = bench.set_params(text, values, DECK.name)
     return bench.write_run_deck(run_dir, "loop_run.sp", text, 2, DECK.name)
 
@@ -136,28 +172,34 @@ def charge_balance(errors, steps):
     return float(-offset / slope), float(slope)
 
 
-def settling_trend(errors, level):
-    """Least-squares fit of level + amplitude * ratio**n to a first-order settling towards a
-    known level. Returns (level, amplitude, ratio); the ratio is searched over 0.5 to 0.999
-    a cycle.
+def settling_trend(values, ratio):
+    """Least-squares fit of level + amplitude * ratio**n, a first-order settling at a known
+    ratio. Returns (level, amplitude, ratio)."""
+    x = measure._vector(values, "values")
+    if x.size < 6:
+        raise MeasureError(f"{x.size} cycles are too few to fit a settling")
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the settling ratio must lie between 0 and 1, got {ratio!r}")
+    shape = ratio ** np.arange(x.size)
+    (level, amplitude), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(shape), shape]), x, rcond=None)
+    return float(level), float(amplitude), float(ratio)
 
-    The level comes from the charge balance, because a free level is ill-conditioned over
-    the few cycles of a run that settles at about 4 % a cycle.
-    """
-    e = measure._vector(errors, "errors")
-    if e.size < 6:
-        raise MeasureError(f"{e.size} cycles are too few to fit a settling")
-    if not np.isfinite(level):
-        raise MeasureError(f"the settling level must be a number, got {level!r}")
-    n = np.arange(e.size)
-    best = None
-    for ratio in np.linspace(0.5, 0.999, 500):
-        shape = ratio ** n
-        amplitude = float(np.dot(shape, e - level) / np.dot(shape, shape))
-        error = float(np.sum((level + amplitude * shape - e) ** 2))
-        if best is None or error < best[0]:
-            best = (error, amplitude, ratio)
-    return float(level), best[1], float(best[2])
+
+def settling_ratio(values):
+    """Ratio a cycle at which the steps of a settling shrink, a least-squares fit of each
+    step against the one before. Each step spans two cycles, so that a ripple from one
+    cycle to the next drops out."""
+    x = measure._vector(values, "values")
+    if x.size < 6:
+        raise MeasureError(f"{x.size} cycles are too few to show a settling ratio")
+    steps = x[2:] - x[:-2]
+    if not np.any(steps):
+        raise MeasureError("the values do not move, so they show no settling ratio")
+    ratio = float(np.dot(steps[:-1], steps[1:]) / np.dot(steps[:-1], steps[:-1]))
+    if not SETTLING_RATIOS[0] <= ratio <= SETTLING_RATIOS[1]:
+        raise MeasureError(f"each step is {ratio:.3f} times the one before, outside the settling of this loop "
+                           f"({SETTLING_RATIOS[0]} to {SETTLING_RATIOS[1]})")
+    return ratio
 
 
 def trend_at(trend, n):
@@ -165,22 +207,117 @@ def trend_at(trend, n):
     return level + amplitude * ratio ** np.asarray(n, dtype=float)
 
 
-def agreement_pct(transistor, model, step=STEP):
-    """Largest difference of the two step responses, from the second cycle after the step
-    on, as a share of the step. Each response is the error less its run's own trend."""
+# AGREEMENT
+
+def response_share_pct(transistor, model):
+    """Largest difference of two responses as a share of the transistors' largest."""
     a = measure._vector(transistor, "transistor response")
     b = measure._vector(model, "model response")
-    if a.size != b.size or a.size < 3:
-        raise MeasureError(f"step responses of {a.size} and {b.size} cycles cannot be compared")
-    return float(np.max(np.abs(a[1:] - b[1:])) / step * 100)
+    if a.size != b.size or a.size < 2:
+        raise MeasureError(f"responses of {a.size} and {b.size} cycles cannot be compared")
+    scale = float(np.max(np.abs(a)))
+    if scale <= 0:
+        raise MeasureError("the transistors show no response")
+    return float(np.max(np.abs(a - b)) / scale * 100)
 
+
+def agreement_pct(transistor, model):
+    """Agreement of the step responses, each a dict of 'vc' and 'error' over the same cycles:
+    the vc response, and the running sum of the error response. Returns the worse share and
+    the two parts."""
+    parts = []
+    for response, name in ((transistor, "transistor"), (model, "model")):
+        if not isinstance(response, dict) or not {"vc", "error"} <= response.keys():
+            raise MeasureError(f"the {name} response needs 'vc' and 'error'")
+        parts.append({key: measure._vector(response[key], f"{name} {key} response") for key in ("vc", "error")})
+    sizes = {part[key].size for part in parts for key in ("vc", "error")}
+    if len(sizes) != 1 or sizes.pop() < RESPONSE_CYCLES:
+        raise MeasureError(f"the responses must hold the same {RESPONSE_CYCLES} cycles or more")
+    transistor, model = parts
+    vc = response_share_pct(transistor["vc"], model["vc"])
+    total = response_share_pct(np.cumsum(transistor["error"]), np.cumsum(model["error"]))
+    return max(vc, total), vc, total
+
+
+# CYCLES OF A RUN
+
+def run_cycles(wave, vdd, period=1.0 / FREF):
+    """Per n8 edge: the index of the n0 edge that launched it, the line delay less T, the
+    error that the detector sees against the next n0 edge, and vc read half a period after
+    both n0 edges, between the pump's pulses. The change is NaN past the end of the run."""
+    t = wave["time"]
+    half = vdd / 2
+    n0 = measure.crossings(t, wave["v(xdut.n0)"], half, "rise")
+    n8 = measure.crossings(t, wave["v(xdut.n8)"], half, "rise")
+    launched, errors = line_errors(n0, n8, period)
+    keep = launched + 1 < n0.size
+    launched, errors = launched[keep], errors[keep]
+    compared = n0[launched + 1]
+    vc = wave["v(xdut.vc)"]
+    read = np.interp(n0[launched] + period / 2, t, vc)
+    following = compared + period / 2
+    change = np.where(following <= t[-1], np.interp(following, t, vc) - read, np.nan)
+    return {"n0": n0, "launched": launched, "errors": errors, "seen": n0[launched] + period + errors - compared,
+            "compared": compared, "vc": read, "vc_steps": change}
+
+
+def released(wave, vdd):
+    return measure.crossings(wave["time"], wave["v(xdut.pd_en)"], vdd / 2, "rise")[0]
+
+
+def first_detector_cycle(cycles, release):
+    """Index of the first cycle whose comparison comes after release."""
+    counted = np.flatnonzero(cycles["compared"] > release)
+    if counted.size == 0:
+        raise MeasureError("no detector cycle after release")
+    return int(counted[0])
+
+
+# FIRST RUN FROM LOCK
+
+def evaluate_probe(run_dir, vdd, period=1.0 / FREF):
+    """The first run from the fitted D = T: the line error and vc of its first detector
+    cycle, whose n8 edge leaves before the pump has moved vc, and the charge balance of the
+    PROBE_CYCLES cycles that follow START_CYCLES more."""
+    wave = measure.read_wrdata(Path(run_dir) / "loop.txt")
+    cycles = run_cycles(wave, vdd, period)
+    start = first_detector_cycle(cycles, released(wave, vdd))
+    chosen = np.arange(start + START_CYCLES, start + START_CYCLES + PROBE_CYCLES)
+    steps = cycles["vc_steps"][chosen[chosen < cycles["vc_steps"].size]]
+    if steps.size < PROBE_CYCLES or np.any(np.isnan(steps)):
+        raise MeasureError(f"the first run holds {int(np.sum(~np.isnan(steps)))} of the {PROBE_CYCLES} "
+                           f"detector cycles of its charge balance")
+    if np.any(np.diff(cycles["launched"][start:chosen[-1] + 1]) != 1):
+        raise MeasureError("an n8 edge is missing from the first run's detector cycles")
+    balance, slope = charge_balance(cycles["seen"][chosen], steps)
+    return {"error": float(cycles["errors"][start]), "vc": float(cycles["vc"][start]), "balance": balance,
+            "slope": slope}
+
+
+def represet_vc(fit, vc, error, target, vdd, period=1.0 / FREF):
+    """vc at which the fitted line is longer than at vc by target less error, so that a run
+    preset there starts with the error target. The step follows the fitted line between
+    the two points, because at tt its slope grows by 7 % over the 25 mV of the step."""
+    if not all(np.isfinite(value) for value in (vc, error, target)):
+        raise MeasureError(f"cannot re-preset from vc {vc!r}, error {error!r} and target {target!r}")
+    if abs(target - error) > period / 4:
+        raise MeasureError(f"the charge balance lies {(target - error) * 1e12:.1f} ps from the error, "
+                           f"more than T/4")
+    new = fit.lock_vc(float(fit.line_delay(vc)) + target - error, vdd)
+    if new is None or not 0.3 < new < vdd - 0.1:
+        raise MeasureError(f"the band cannot move its delay by {(target - error) * 1e12:.1f} ps from vc {vc:.4f} V")
+    return float(new)
+
+
+# RUN FROM LOCK
 
 def evaluate(run_dir, vdd, gain, window, period=1.0 / FREF):
-    """Loop figures of the run started in lock, and its step response.
+    """Loop figures of the run started at the static error, and its step response.
 
     gain is the line's delay change per volt of vc in the band (negative), and window the
-    sampler's narrower window in s. Returns the figures and the RESPONSE_CYCLES errors
-    from the first launched by a stepped edge, each less the trend of the cycles before.
+    sampler's narrower window in s. Returns the figures and the RESPONSE_CYCLES cycles of
+    response from the first launched by a stepped edge: vc and the line error, each less
+    the trend of its held cycles.
     """
     if not gain < 0:
         raise MeasureError(f"the line's gain must be negative, got {gain!r}")
@@ -189,16 +326,13 @@ def evaluate(run_dir, vdd, gain, window, period=1.0 / FREF):
     half = vdd / 2
 
     # EDGES AND ERRORS
-    n0 = measure.crossings(t, wave["v(xdut.n0)"], half, "rise")
-    n8 = measure.crossings(t, wave["v(xdut.n8)"], half, "rise")
-    release = measure.crossings(t, wave["v(xdut.pd_en)"], half, "rise")[0]
+    table = run_cycles(wave, vdd, period)
+    n0, launched, errors = table["n0"], table["launched"], table["errors"]
+    release = released(wave, vdd)
     stepped = step_index(n0, period, after=release)
-    launched, errors = line_errors(n0, n8, period)
-    # The detector compares each n8 edge with the next n0 edge, so the first cycle that
-    # counts is the first n8 edge after release and START_CYCLES more.
-    compared = n0[np.minimum(launched + 1, n0.size - 1)]
-    counted = (compared > release) & (launched + 1 < n0.size)
-    first = int(np.flatnonzero(counted)[0]) + START_CYCLES if counted.any() else errors.size
+    # The first cycle that counts is the first n8 edge compared after release and
+    # START_CYCLES more.
+    first = first_detector_cycle(table, release) + START_CYCLES
     before = np.flatnonzero((np.arange(errors.size) >= first) & (launched < stepped))
     after = np.flatnonzero(launched >= stepped)
     if before.size < 8:
@@ -208,32 +342,38 @@ def evaluate(run_dir, vdd, gain, window, period=1.0 / FREF):
     after = after[:RESPONSE_CYCLES]
     if np.any(np.diff(launched[before[0]:after[-1] + 1]) != 1):
         raise MeasureError("an n8 edge is missing between release and the end of the response")
-    hold = errors[before]
+    # The last n8 edge before the step leaves the line while the stepped edge enters it,
+    # which moves it by about a picosecond, so the held figures end one cycle earlier.
+    held_cycles = before[:-1]
+    hold = errors[held_cycles]
 
     # CHARGE PER CYCLE
-    # vc is read half a period after each n0 edge, between the pump's pulses, so the change
-    # from one reading to the next is the charge of the comparison of that n0 edge's own
-    # n8 edge with the next n0 edge. The detector sees the n8 edge against that next edge,
-    # which the step delays in one cycle.
+    # The vc change of a cycle is the charge of the comparison of its n8 edge with the next
+    # n0 edge, which the step delays in one cycle.
     cycles = np.concatenate([before, after])
-    sample = n0[launched[cycles]] + period / 2
-    following = n0[launched[cycles] + 1] + period / 2
-    if following[-1] > t[-1]:
+    vc_steps = table["vc_steps"][cycles]
+    if np.any(np.isnan(vc_steps)):
         raise MeasureError("the run ends before the last vc reading")
-    vc_steps = np.interp(following, t, wave["v(xdut.vc)"]) - np.interp(sample, t, wave["v(xdut.vc)"])
-    seen = n0[launched[cycles]] + period + errors[cycles] - n0[launched[cycles] + 1]
-    spe, pump_gain = charge_balance(seen, vc_steps)
+    seen = table["seen"][cycles]
+    balance, pump_gain = charge_balance(seen, vc_steps)
 
-    # TREND BEFORE THE STEP
-    trend = settling_trend(hold, spe)
-    response = errors[after] - trend_at(trend, np.arange(hold.size, hold.size + after.size))
+    # TRENDS BEFORE THE STEP
+    # Held cycles that start near the static error are too flat to show a ratio of their
+    # own, so both trends take the loop's settling ratio from the vc steps of the
+    # response's second half, past the step's fast part.
+    held = np.arange(hold.size)
+    later = np.arange(before.size, before.size + after.size)
+    ratio = settling_ratio(table["vc"][after][RESPONSE_CYCLES // 2:])
+    vc_trend = settling_trend(table["vc"][held_cycles], ratio)
+    error_trend = settling_trend(hold, ratio)
+    response = {"error": errors[after] - trend_at(error_trend, later),
+                "vc": table["vc"][after] - trend_at(vc_trend, later)}
 
     # RIPPLE
     # What is left from cycle to cycle about a cubic in the cycle count. The cubic follows
     # the loop's settling, about a hundredth of the reference, but not a ripple that
     # repeats within a control cycle of eight.
-    n = np.arange(hold.size)
-    residual = hold - np.polyval(np.polyfit(n, hold, 3), n)
+    residual = hold - np.polyval(np.polyfit(held, hold, 3), held)
 
     # HOLD
     # The step itself upsets the harmonic check for a cycle or two, so order_ok counts
@@ -244,38 +384,40 @@ def evaluate(run_dir, vdd, gain, window, period=1.0 / FREF):
     order = bool(np.all(wave["v(order_ok)"][(t >= t0) & (t < n0[stepped])] > half))
     count = order and bool(np.all(np.abs(errors[cycles]) < period / 4))
     sign = pump_gain * gain < 0
-    held = flags_low and bool(np.all(np.abs(hold) < window))
-    power = measure.mean_power(t, np.full_like(t, vdd), -wave["i(vdd)"], t0, n0[launched[before[-1]]])
+    in_window = flags_low and bool(np.all(np.abs(hold) < window))
+    power = measure.mean_power(t, np.full_like(t, vdd), -wave["i(vdd)"], t0, n0[launched[held_cycles[-1]]])
 
     # TAP SPACING WITHOUT MISMATCH
-    # Over the last cycles of the run, nearest the static point. The wrap gap carries the
-    # tap8 error of those cycles.
+    # Over the last cycles of the response, nearest the static point. The wrap gap carries
+    # the tap8 error of those cycles.
     last = after[-SPACING_CYCLES:]
     t_first, t_end = n0[launched[last[0]]], n0[launched[last[-1]]]
     taps = [measure.crossings(t, wave[f"v(tap{k})"], half, "rise") for k in range(1, 9)]
     taps = [edges[(edges >= t_first) & (edges <= t_end)] for edges in taps]
     spacing = measure.spacing_error_pct(taps, period)
 
-    vc_read = np.interp(sample, t, wave["v(xdut.vc)"])
     np.savetxt(Path(run_dir) / "hold.csv",
-               np.column_stack([np.arange(cycles.size), n0[launched[cycles]], errors[cycles], seen, vc_read,
-                                vc_steps]),
+               np.column_stack([np.arange(cycles.size), n0[launched[cycles]], errors[cycles], seen,
+                                table["vc"][cycles], vc_steps]),
                header="cycle n0_s error_s detector_error_s vc_v vc_step_v", fmt="%.6e")
 
+    spe = float(hold.mean())
     figures = {
-        "locked": int(held and count and sign),
-        "held": int(held),
+        "locked": int(in_window and count and sign),
+        "held": int(in_window),
         "count_ok": int(count),
         "order_ok": int(order),
         "sign_ok": int(sign),
         "window_ok": int(flags_low),
-        "hold_cycles": int(before.size),
+        "hold_cycles": int(hold.size),
         "spe_ps": abs(spe) * 1e12,
         "spe_signed_ps": spe * 1e12,
-        "settle_ratio": trend[2],
-        "trend_rms_ps": float(np.sqrt(np.mean((hold - trend_at(trend, np.arange(hold.size))) ** 2))) * 1e12,
+        "spe_balance_ps": balance * 1e12,
         "start_error_ps": float(hold[0]) * 1e12,
         "end_error_ps": float(hold[-1]) * 1e12,
+        "start_offset_ps": float(hold[0] - error_trend[0]) * 1e12,
+        "settle_ratio": ratio,
+        "trend_rms_ps": float(np.sqrt(np.mean((hold - trend_at(error_trend, held)) ** 2))) * 1e12,
         "pump_gain_uv_per_ps": pump_gain * 1e6 * 1e-12,
         "dj_ps": measure.peak_to_peak(residual) * 1e12,
         "power_mw": power * 1e3,
@@ -296,3 +438,39 @@ def evaluate_release(run_dir, vdd):
     up_first = first_after(t, wave["v(xdut.up)"], half, release)
     dn_first = first_after(t, wave["v(xdut.dn)"], half, release)
     return int(dn_first < up_first)
+
+
+# SUPPLY STEP
+
+def evaluate_supply_step(run_dir, vdd, start, period=1.0 / FREF):
+    """Peak of the error that the detector sees from the start of the supply ramp, its cycle
+    counted from there, and whether the sampler's early and late flags rose."""
+    wave = measure.read_wrdata(Path(run_dir) / "loop.txt")
+    cycles = run_cycles(wave, vdd, period)
+    chosen = np.flatnonzero(cycles["compared"] >= start)
+    if chosen.size < SUPPLY_CYCLES - 2:
+        raise MeasureError(f"only {chosen.size} cycles after the supply step")
+    if np.any(np.diff(cycles["launched"][chosen]) != 1):
+        raise MeasureError("an n8 edge is missing after the supply step")
+    seen = cycles["seen"][chosen]
+    peak = int(np.argmax(np.abs(seen)))
+    if peak >= seen.size - SUPPLY_SETTLE_CYCLES:
+        raise MeasureError(f"the error still grows {peak} cycles after the supply step, at the end of the run")
+    late = wave["time"] >= start
+    return {"peak": float(seen[peak]), "cycle": peak,
+            **{flag: int(np.any(wave[f"v({flag})"][late] > vdd / 2)) for flag in ("early", "late")}}
+
+
+def supply_margin_pct(peak, window):
+    """Side of the sampler's window that the peak error lies on, and the share of that
+    side's width left at the peak. A late n8 edge gives a positive error."""
+    if not np.isfinite(peak):
+        raise MeasureError(f"the peak error must be a number, got {peak!r}")
+    side = "late" if peak > 0 else "early"
+    try:
+        width = float(window[side])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the window has no {side} side: {window!r}") from None
+    if not np.isfinite(width) or width <= 0:
+        raise MeasureError(f"the {side} window must be positive, got {width!r}")
+    return side, (width - abs(peak)) / width * 100

@@ -36,6 +36,8 @@ MEASURED_CYCLES = 32
 # with vc 0.3 mV apart, in a third of the time. Responses and bandwidths keep 0.1 ps.
 SEARCH_FINE_STEP = 1e-12
 STATUS = 1                # register address
+GATE = 1e-12              # must match the deck's gate delay
+SPE_CYCLES = 240          # model_spe's run, as long as a settle
 
 costs = {}                # CPU seconds of each simulation or build, by its folder name
 
@@ -47,7 +49,8 @@ def check_params(params):
     if not isinstance(params, dict):
         raise MeasureError(f"model parameters must be a dict, got {type(params).__name__}")
     for key in ["corner", "vdd", "temp", "bands", "bias_tau_ns", "pump", "pulse_ps", "detector_delay_ps",
-                "trips_v", "window_ps", "cap_f", "supply_pct_per_pct", "tc_ppm_per_k"]:
+                "trips_v", "window_ps", "cap_f", "supply_pct_per_pct", "tc_ppm_per_k", "charge",
+                "monitor_delay_ns"]:
         if key not in params:
             raise MeasureError(f"model parameters: no '{key}'")
 
@@ -77,6 +80,14 @@ def check_params(params):
     number(params["cap_f"], "cap_f", 0, 1e-9)
     number(params["supply_pct_per_pct"], "supply_pct_per_pct", -10, 10)
     number(params["tc_ppm_per_k"], "tc_ppm_per_k", -1e4, 1e4)
+
+    # SUPPLY STEP TERMS
+    for key in ("supply_curve", "supply_fast_pct_per_pct", "supply_fast_tau_ns"):
+        if key not in params:
+            raise MeasureError(f"model parameters: no '{key}'")
+    number(params["supply_curve"], "supply_curve", -1000, 1000)
+    number(params["supply_fast_pct_per_pct"], "supply_fast_pct_per_pct", -10, 10)
+    number(params["supply_fast_tau_ns"], "supply_fast_tau_ns", 0, 1000)
 
     bands = params["bands"]
     if not isinstance(bands, list) or len(bands) != BANDS:
@@ -119,12 +130,48 @@ def check_params(params):
             or not trips["low"] < trips["in_low"] < trips["in_high"] < trips["high"]:
         raise MeasureError(f"model parameters: trips out of order {order}")
 
+    delays = params["monitor_delay_ns"]
+    if not isinstance(delays, dict):
+        raise MeasureError("model parameters: monitor_delay_ns must be a dict")
+    for key in TRIPS:
+        if key not in delays:
+            raise MeasureError(f"model parameters: no monitor delay '{key}'")
+        number(delays[key], f"monitor delay {key}", 0, 1000)
+
     window = params["window_ps"]
     if not isinstance(window, dict) or "early" not in window or "late" not in window:
         raise MeasureError("model parameters: window_ps needs 'early' and 'late'")
     number(window["early"], "window early", 0, 1000)
     number(window["late"], "window late", 0, 1000)
+
+    charge = params["charge"]
+    if not isinstance(charge, dict) or not all(key in charge for key in ("vc_v", "offset_ps", "gain_ua")):
+        raise MeasureError("model parameters: charge needs 'vc_v', 'offset_ps' and 'gain_ua'")
+    number(charge["vc_v"], "charge vc_v", vc[0], vc[-1])
+    number(charge["offset_ps"], "charge offset_ps", -200, 200)
+    number(charge["gain_ua"], "charge gain_ua", 0, 10000)
+    detector_skew(params)
     return params
+
+
+def detector_skew(params):
+    """Delay of the feedback detector input beyond the reference input, in s, that puts the
+    zero of the model's charge per cycle at the transistors' offset at the charge's vc.
+
+    The model's later flop is set for the pulse less its own gate delay, and the earlier one
+    for the error more, so its own zero is that width times the DC mismatch.
+    """
+    charge = params["charge"]
+    pump = params["pump"]
+    up = float(np.interp(charge["vc_v"], pump["vc"], pump["up_ua"]))
+    dn = float(np.interp(charge["vc_v"], pump["vc"], pump["dn_ua"]))
+    width = params["pulse_ps"] * 1e-12 - GATE
+    own = width * (dn - up) / (up if dn >= up else dn)
+    skew = own - charge["offset_ps"] * 1e-12
+    if abs(skew) >= params["detector_delay_ps"] * 1e-12 / 2:
+        raise MeasureError(f"model parameters: a detector skew of {skew * 1e12:.1f} ps does not fit "
+                           f"the {params['detector_delay_ps']} ps detector delay")
+    return skew
 
 
 def load_params(path):
@@ -218,11 +265,19 @@ def settled_flags(vc, trips):
     return (vc < trips["low"], vc < trips["in_low"], vc > trips["in_high_release"], vc > trips["high_release"])
 
 
+def lock_offset(params):
+    """Line delay less T at which the loop settles, from the detector and pump's charge
+    balance on transistors (zero for parameters without it)."""
+    if "charge" not in params:
+        return 0.0
+    return params["charge"]["offset_ps"] * 1e-12
+
+
 def search_band(params, fref):
     """Band and vc that the band search keeps, by its rules applied to the fitted tables.
 
-    Each trial is judged on the flags at the band's lock point, which vc reaches by falling
-    from vdd after park. A band too slow to reach the reference holds vc at vdd, and one
+    Each trial is judged on the flags at the band's lock point (where the line is the
+    detector's offset longer than T), which vc reaches by falling from vdd after park. A band too slow to reach the reference holds vc at vdd, and one
     too fast pulls it to ground.
     """
     period = 1.0 / fref
@@ -230,10 +285,12 @@ def search_band(params, fref):
     trips = params["trips_v"]
     fits = fit_bands(params)
 
+    delay = period + lock_offset(params)
+
     def lock_point(band):
-        vc = fits[band].lock_vc(period, vdd)
+        vc = fits[band].lock_vc(delay, vdd)
         if vc is None:
-            return vdd if fits[band].line_delay(vdd) > period else 0.0
+            return vdd if fits[band].line_delay(vdd) > delay else 0.0
         return vc
 
     band, fallback, returned = 0, False, False
@@ -277,10 +334,12 @@ def sweep_references(params, low=300e6, high=600e6, spread=0.005, merge=0.002, e
     """
     trips = params["trips_v"]
     fits = fit_bands(params)
+    offset = lock_offset(params)
     edges = []
     for band in range(BANDS - 1):
-        edges += [1.0 / float(fits[band].line_delay(trips[name])) for name in ("in_low", "low")]
-        edges += [1.0 / float(fits[band + 1].line_delay(trips[name])) for name in ("in_high_release", "high_release")]
+        edges += [1.0 / (float(fits[band].line_delay(trips[name])) - offset) for name in ("in_low", "low")]
+        edges += [1.0 / (float(fits[band + 1].line_delay(trips[name])) - offset)
+                  for name in ("in_high_release", "high_release")]
     candidates = [edge * (1 + side * spread) for edge in edges for side in (-1, 1)] + list(extra)
     references = []
     for fref in sorted(f for f in candidates if low <= f <= high):
@@ -534,7 +593,9 @@ def tables_text(params, fits, fine_step=None):
     # directly, so every card opens with a space.
     step = "" if fine_step is None else f" fine_step={num(fine_step)}"
     card = [f".model line vcdl_line( vdd={num(vdd)}{step} bias_tau={num(params['bias_tau_ns'] * 1e-9)}",
-            f"+ supply={num(params['supply_pct_per_pct'])} tc={num(params['tc_ppm_per_k'] * 1e-6)}"]
+            f"+ supply={num(params['supply_pct_per_pct'])} tc={num(params['tc_ppm_per_k'] * 1e-6)}",
+            f"+ supply_curve={num(params['supply_curve'])} supply_fast={num(params['supply_fast_pct_per_pct'])} "
+            f"supply_tau={num(params['supply_fast_tau_ns'] * 1e-9)}"]
     for k, (fit, name) in enumerate(zip(fits, "abcd")):
         c = fit.coefficients
         card.append(f"+ lo{k}={num(fit.lo)} hi{k}={num(fit.hi)} {name}0={num(c[0])} {name}1={num(c[1])} "
@@ -569,6 +630,7 @@ def write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycle
         "cap_f": params["cap_f"],
         "park_tau": PARK_TAU,
         "detector_delay": params["detector_delay_ps"] * 1e-12,
+        "detector_skew": detector_skew(params),
         "pulse": params["pulse_ps"] * 1e-12,
         "window_early": params["window_ps"]["early"] * 1e-12,
         "window_late": params["window_ps"]["late"] * 1e-12,
@@ -578,6 +640,7 @@ def write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycle
         "hold_rate": 1.0 / (hold_cycles * 8 * period) if hold_cycles else 0.0,
     }
     values.update({f"trip_{key}": trips[key] for key in TRIPS})
+    values.update({f"delay_{key}": params["monitor_delay_ns"][key] * 1e-9 for key in TRIPS})
     text = bench.set_params(TEMPLATE.read_text(), {k: num(v) for k, v in values.items()}, TEMPLATE.name)
     (run_dir / "stimulus.sp").write_text(stimulus.text(vdd))
     (run_dir / "tables.sp").write_text(tables_text(params, fit_bands(params), fine_step))
@@ -839,6 +902,20 @@ def settle(run_dir, params, fref, band, vc_start, cycles=SETTLE_CYCLES, name=Non
     return {"vc": float(vc.mean()), "error": float(errors[-MEASURED_CYCLES:].mean())}
 
 
+def model_spe(run_dir, params, band, vc, fref=600e6, cycles=SPE_CYCLES, held=MEASURED_CYCLES, name="spe"):
+    """The model's static phase error in s: its mean tap8 error over the last held cycles of a
+    run in the forced band from vc, which must have settled by then."""
+    if not 0 < held < cycles:
+        raise MeasureError(f"{held} held cycles do not fit a run of {cycles}")
+    wave = _simulate(run_dir, name, params, Stimulus(fref), Forced(band), cycles, vc)
+    _, _, errors = _errors(wave, fref)
+    if errors.size < held + 16:
+        raise MeasureError(f"{name}: {errors.size} cycles are too few for {held} held cycles")
+    if not measure.is_locked(errors, window=16, error_tol=30e-12, drift_tol=0.1e-12):
+        raise MeasureError(f"{name}: band {band} does not settle at {fref / 1e6:g} MHz from vc {vc:.3f} V")
+    return float(errors[-held:].mean())
+
+
 def model_step(run_dir, params, band, vc, fref=600e6, step=100e-12, cycles=64, before=0, name="step"):
     """tap8 error per cycle around a phase step of the reference, locked in band at vc.
 
@@ -855,6 +932,46 @@ def model_step(run_dir, params, band, vc, fref=600e6, step=100e-12, cycles=64, b
     if first < before or first + cycles > errors.size:
         raise MeasureError(f"{name}: {errors.size} cycles do not hold {before} before and {cycles} after the step")
     return errors[first - before:first + cycles]
+
+
+SUPPLY_DROP = 0.05
+SUPPLY_RAMP = 10e-9
+
+
+def supply_step(run_dir, params, band, vc, fref=600e6, cycles=120, name="supply_step"):
+    """tap8 error per cycle, locked in band from vc, through a supply step of SUPPLY_DROP
+    down in SUPPLY_RAMP after STEP_SETTLE_CYCLES. Returns the n8 edges, their errors in s
+    and the start of the step."""
+    period = 1.0 / fref
+    vdd = params["vdd"]
+    step_at = STEP_SETTLE_CYCLES * period
+    stimulus = Stimulus(fref, vsup=[(0.0, vdd), (step_at, vdd), (step_at + SUPPLY_RAMP, vdd * (1 - SUPPLY_DROP))])
+    wave = _simulate(run_dir, name, params, stimulus, Forced(band), STEP_SETTLE_CYCLES + cycles, vc)
+    _, times, errors = _errors(wave, fref)
+    return times, errors, step_at
+
+
+def supply_step_peak(times, errors, step_at, window_ps):
+    """Largest tap8 error after step_at, and its margin to the sampler's window on its side
+    as a share of that window. A positive error is a late n8 edge, which the late window
+    catches. Also the mean error over the cycles before the step."""
+    times = measure._vector(times, "n8 edges")
+    errors = measure._vector(errors, "errors")
+    if times.size != errors.size:
+        raise MeasureError(f"{times.size} n8 edges and {errors.size} errors")
+    before, after = errors[times <= step_at], errors[times > step_at]
+    if before.size < MEASURED_CYCLES or after.size < MEASURED_CYCLES:
+        raise MeasureError(f"{before.size} cycles before the supply step and {after.size} after, "
+                           f"fewer than {MEASURED_CYCLES}")
+    peak = float(after[np.argmax(np.abs(after))]) * 1e12
+    side = "late" if peak > 0 else "early"
+    if not isinstance(window_ps, dict) or side not in window_ps:
+        raise MeasureError(f"no {side} window for the supply step")
+    width = window_ps[side]
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0:
+        raise MeasureError(f"the {side} window {width!r} is not a positive number of ps")
+    return {"peak_ps": peak, "side": side, "margin_pct": (width - abs(peak)) / width * 100,
+            "before_ps": float(before[-MEASURED_CYCLES:].mean()) * 1e12}
 
 
 def tone_gains(run_dir, params, fref, band, vc, tones=None, name=None):

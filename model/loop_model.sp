@@ -9,6 +9,7 @@ pre_osdi phase_clock.osdi
 .param cap_f=0
 .param park_tau=0
 .param detector_delay=0
+.param detector_skew=0
 .param pulse=0
 .param window_early=0
 .param window_late=0
@@ -20,6 +21,14 @@ pre_osdi phase_clock.osdi
 .param trip_in_low_release=0
 .param trip_in_high=0
 .param trip_in_high_release=0
+.param delay_low=0
+.param delay_low_release=0
+.param delay_high=0
+.param delay_high_release=0
+.param delay_in_low=0
+.param delay_in_low_release=0
+.param delay_in_high=0
+.param delay_in_high_release=0
 .param vc_start=0
 .param hold_rate=0
 .param tstep=0
@@ -40,6 +49,8 @@ pre_osdi phase_clock.osdi
 .param release=320p
 .model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={gate} fall_delay={gate})
 .model detector_input d_buffer(rise_delay={detector_delay - 3*gate} fall_delay={detector_delay - 3*gate})
+.model feedback_input d_buffer(rise_delay={detector_delay + detector_skew - 3*gate}
++ fall_delay={detector_delay + detector_skew - 3*gate})
 .model enable_input d_buffer(rise_delay={detector_delay - 3*gate} fall_delay={gate})
 .model flop d_dff(clk_delay={gate} set_delay={gate} reset_delay={gate} rise_delay={gate} fall_delay={gate} ic=0)
 .model enable_flop d_dff(clk_delay={release - 2*gate} set_delay={gate} reset_delay={gate} rise_delay={gate}
@@ -65,12 +76,14 @@ aclocks [ref_pd n8 tap2 tap5] [ref_d fb_d tap2_d tap5_d] clock_adc
 * DETECTOR
 * The reset pulse is the AND delay plus the OR and flop reset, as the fitted pulse at
 * zero skew. The enable holds both flops in reset.
+* The feedback input's delay differs by the skew that puts the zero of the charge per cycle
+* at the transistors' offset, which the DC currents alone leave some picoseconds short.
 * The detector delay sits ahead of the flops, and the enable's release is delayed as much,
 * so that a reference edge that meets the enable's clear is dropped. A d_dff acts on its
 * reset only when the reset changes, so an output still in its clock delay at the clear
 * landed after it and held the flop set through the whole park.
 adelay_ref ref_d ref_late detector_input
-adelay_fb fb_d fb_late detector_input
+adelay_fb fb_d fb_late feedback_input
 adelay_en pd_en pd_en_late enable_input
 aup one ref_late NULL reset up NULL flop
 adn one fb_late NULL reset dn NULL flop
@@ -84,23 +97,36 @@ cloop vc 0 {cap_f}
 bpark 0 vc i={cap_f/park_tau*(v(vsup) - v(vc))*v(park_a)}
 
 * MONITOR
-* Each flag is set past its trip and cleared past its release, one bridge for each.
-.model above_low adc_bridge(in_low={trip_low - 1u} in_high={trip_low} rise_delay={gate} fall_delay={gate})
-.model above_low_release adc_bridge(in_low={trip_low_release - 1u} in_high={trip_low_release} rise_delay={gate} fall_delay={gate})
-.model above_high adc_bridge(in_low={trip_high - 1u} in_high={trip_high} rise_delay={gate} fall_delay={gate})
-.model above_high_release adc_bridge(in_low={trip_high_release - 1u} in_high={trip_high_release} rise_delay={gate} fall_delay={gate})
-.model above_in_low adc_bridge(in_low={trip_in_low - 1u} in_high={trip_in_low} rise_delay={gate} fall_delay={gate})
-.model above_in_low_release adc_bridge(in_low={trip_in_low_release - 1u} in_high={trip_in_low_release} rise_delay={gate} fall_delay={gate})
-.model above_in_high adc_bridge(in_low={trip_in_high - 1u} in_high={trip_in_high} rise_delay={gate} fall_delay={gate})
-.model above_in_high_release adc_bridge(in_low={trip_in_high_release - 1u} in_high={trip_in_high_release} rise_delay={gate} fall_delay={gate})
-acmp1 [vc] [low_trip] above_low
-acmp2 [vc] [low_clear] above_low_release
-acmp3 [vc] [high_trip] above_high
-acmp4 [vc] [high_clear] above_high_release
-acmp5 [vc] [in_low_trip] above_in_low
-acmp6 [vc] [in_low_clear] above_in_low_release
-acmp7 [vc] [in_high_trip] above_in_high
-acmp8 [vc] [in_high_clear] above_in_high_release
+* Each flag is set past its trip and cleared past its release, one bridge for each. The
+* bridge's edge that moves its flag carries the comparator's delay at a search's slew, some
+* 15 to 30 ns, and its other edge the gate delay, so that set and clear never overlap.
+.model above_low adc_bridge(in_low={trip_low - 1u} in_high={trip_low} rise_delay={gate}
++ fall_delay={delay_low})
+.model above_low_release adc_bridge(in_low={trip_low_release - 1u} in_high={trip_low_release}
++ rise_delay={delay_low_release} fall_delay={gate})
+.model above_high adc_bridge(in_low={trip_high - 1u} in_high={trip_high} rise_delay={delay_high}
++ fall_delay={gate})
+.model above_high_release adc_bridge(in_low={trip_high_release - 1u} in_high={trip_high_release}
++ rise_delay={gate} fall_delay={delay_high_release})
+.model above_in_low adc_bridge(in_low={trip_in_low - 1u} in_high={trip_in_low} rise_delay={gate}
++ fall_delay={delay_in_low})
+.model above_in_low_release adc_bridge(in_low={trip_in_low_release - 1u} in_high={trip_in_low_release}
++ rise_delay={delay_in_low_release} fall_delay={gate})
+.model above_in_high adc_bridge(in_low={trip_in_high - 1u} in_high={trip_in_high} rise_delay={delay_in_high}
++ fall_delay={gate})
+.model above_in_high_release adc_bridge(in_low={trip_in_high_release - 1u} in_high={trip_in_high_release}
++ rise_delay={gate} fall_delay={delay_in_high_release})
+* The trips move in proportion to supply (0.949 to 0.951 of each trip at 0.95 vdd at tt),
+* so the comparators see vc scaled to the fitted supply.
+bseen vc_seen 0 v={v(vc)*vdd/v(vsup)}
+acmp1 [vc_seen] [low_trip] above_low
+acmp2 [vc_seen] [low_clear] above_low_release
+acmp3 [vc_seen] [high_trip] above_high
+acmp4 [vc_seen] [high_clear] above_high_release
+acmp5 [vc_seen] [in_low_trip] above_in_low
+acmp6 [vc_seen] [in_low_clear] above_in_low_release
+acmp7 [vc_seen] [in_high_trip] above_in_high
+acmp8 [vc_seen] [in_high_clear] above_in_high_release
 aflag1 zero zero ~low_trip low_clear vc_low NULL flop
 aflag2 zero zero high_trip ~high_clear vc_high NULL flop
 aflag3 zero zero ~in_low_trip in_low_clear vc_in_low NULL flop

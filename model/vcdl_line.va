@@ -8,13 +8,16 @@ module vcdl_line(phase, freq, vc, band0, band1, vsup, dtemp, n0, tap2, tap5, n8,
   input phase, freq, vc, band0, band1, vsup, dtemp;
   output n0, tap2, tap5, n8, delay, phase8;
   electrical phase, freq, vc, band0, band1, vsup, dtemp, n0, tap2, tap5, n8, delay, phase8;
-  electrical vcf;
+  electrical vcf, vslow;
 
   parameter real vdd = 1.8;
   parameter real sharp = 20;
   parameter real bias_tau = 3e-9 from (0:inf);
   parameter real supply = 0;         // relative delay change for a relative change of vsup
   parameter real tc = 0;             // relative delay change per K of dtemp
+  parameter real supply_curve = 0;   // relative delay change for the square of the relative change of vsup
+  parameter real supply_fast = 0;    // weight of the relative change of vsup through a high-pass
+  parameter real supply_tau = 1e-9 from (0:inf);
   parameter real edge_window = 0.002 from (0:0.5);   // cycles either side of a rising edge
   parameter real fine_step = 0.1e-12 from (0:inf);    // s, inside the window
   parameter real coarse_step = 0.1 from (0:inf);      // cycles, between windows
@@ -27,7 +30,7 @@ module vcdl_line(phase, freq, vc, band0, band1, vsup, dtemp, n0, tap2, tap5, n8,
   parameter real lo2 = 0.55, hi2 = 1.45, c0 = 5, c1 = 0, c2 = 0, c3 = 0;
   parameter real lo3 = 0.55, hi3 = 1.45, d0 = 5, d1 = 0, d2 = 0, d3 = 0;
 
-  real x, lo, hi, k0, k1, k2, k3, vc_end, log_cell, cell_delay, line, f, p, lag, step, gap;
+  real x, lo, hi, k0, k1, k2, k3, vc_end, log_cell, cell_delay, dv, line, f, p, lag, step, gap;
   integer band;
 
   analog function real poly;
@@ -61,6 +64,11 @@ module vcdl_line(phase, freq, vc, band0, band1, vsup, dtemp, n0, tap2, tap5, n8,
     I(vcf) <+ V(vcf) - V(vc);
     I(vcf) <+ bias_tau * ddt(V(vcf));
 
+    // SUPPLY LOW-PASS
+    // V(vsup) less this node is the high-pass of the supply
+    I(vslow) <+ V(vslow) - V(vsup);
+    I(vslow) <+ supply_tau * ddt(V(vslow));
+
     // BAND TABLE
     band = (V(band0) > vdd / 2 ? 1 : 0) + (V(band1) > vdd / 2 ? 2 : 0);
     case (band)
@@ -81,7 +89,9 @@ module vcdl_line(phase, freq, vc, band0, band1, vsup, dtemp, n0, tap2, tap5, n8,
     end
     log_cell = poly(vc_end, k0, k1, k2, k3) + slope(vc_end, k1, k2, k3) * (x - vc_end);
     cell_delay = 1e-12 * exp(log_cell);
-    line = 8 * cell_delay * (1 + supply * (V(vsup) / vdd - 1)) * (1 + tc * V(dtemp));
+    dv = V(vsup) / vdd - 1;
+    line = 8 * cell_delay * (1 + supply * dv + supply_curve * dv * dv + supply_fast * (V(vsup) - V(vslow)) / vdd)
+      * (1 + tc * V(dtemp));
 
     // OUTPUT PHASES
     // freq is in GHz. A stopped reference has freq 0, so every output holds.

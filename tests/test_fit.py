@@ -259,6 +259,96 @@ def test_chattering_or_silent_flag_fails():
         fit.trip_points(t, vc, {"vc_in_high": np.zeros_like(vc)}, 0.9)
 
 
+# MONITOR AT SEARCH SLEW
+
+SLOW_TRIPS = {"low": 0.597, "low_release": 0.633, "high": 1.306, "high_release": 1.271,
+              "in_low": 0.697, "in_low_release": 0.735, "in_high": 1.205, "in_high_release": 1.167}
+DELAYS_NS = {"low": 27.0, "low_release": 24.5, "high": 30.0, "high_release": 31.0,
+             "in_low": 22.0, "in_low_release": 15.0, "in_high": 27.0, "in_high_release": 16.0}
+
+
+def fast_triangle():
+    """vc from 0.3 V up to 1.65 V and back at 4 mV/ns."""
+    t = np.arange(0, 700 * NS, 0.1 * NS)
+    return t, np.interp(t, [0, 337.5 * NS, 675 * NS], [0.3, 1.65, 0.3])
+
+
+def passing(t, vc, level, rising):
+    """Time at which the triangle passes level on its rising or falling ramp."""
+    top = int(np.argmax(vc))
+    if rising:
+        return float(np.interp(level, vc[:top + 1], t[:top + 1]))
+    return float(np.interp(-level, -vc[top:], t[top:]))
+
+
+def delayed_flag(t, vc, net, delays=DELAYS_NS, trips=SLOW_TRIPS):
+    """A flag that switches the given delay after vc passes each of its slow trips."""
+    trip, release, direction = fit.FLAGS[net]
+    rising = direction == "rising"
+    on = passing(t, vc, trips[trip], rising) + delays[trip] * NS
+    off = passing(t, vc, trips[release], not rising) + delays[release] * NS
+    if rising:
+        return np.interp(t, [on, on + 0.2 * NS, off, off + 0.2 * NS], [0, 1.8, 1.8, 0])
+    return np.interp(t, [off, off + 0.2 * NS, on, on + 0.2 * NS], [1.8, 0, 0, 1.8])
+
+
+def test_trip_delays_on_both_ramps():
+    t, vc = fast_triangle()
+    flags = {net: delayed_flag(t, vc, net) for net in fit.FLAGS}
+    delays = fit.trip_delays(t, vc, flags, 0.9, SLOW_TRIPS)
+    assert {name: value / NS for name, value in delays.items()} == pytest.approx(DELAYS_NS, abs=0.15)
+
+    # The fast trips lie 4 mV/ns times the delay beyond the slow ones, outwards on each ramp.
+    fast = fit.trip_points(t, vc, flags, 0.9)
+    assert fast["high"] == pytest.approx(1.306 + 0.004 * 30.0, abs=1e-3)
+    assert fast["high_release"] == pytest.approx(1.271 - 0.004 * 31.0, abs=1e-3)
+    assert fast["low"] == pytest.approx(0.597 - 0.004 * 27.0, abs=1e-3)
+    assert fast["low_release"] == pytest.approx(0.633 + 0.004 * 24.5, abs=1e-3)
+
+
+def test_flag_ahead_of_its_trip_or_past_the_turn_fails():
+    t, vc = fast_triangle()
+    early = dict(DELAYS_NS, high=-2.0)
+    with pytest.raises(MeasureError, match="before vc passes its high trip"):
+        fit.trip_delays(t, vc, {"vc_high": delayed_flag(t, vc, "vc_high", early)}, 0.9, SLOW_TRIPS)
+    late = dict(DELAYS_NS, high=120.0)
+    with pytest.raises(MeasureError, match="asserts after vc has turned"):
+        fit.trip_delays(t, vc, {"vc_high": delayed_flag(t, vc, "vc_high", late)}, 0.9, SLOW_TRIPS)
+
+
+def test_chattering_flag_or_missing_trip_fails():
+    t, vc = fast_triangle()
+    chatter = delayed_flag(t, vc, "vc_in_high")
+    chatter[(t > 500 * NS) & (t < 501 * NS)] = 1.8
+    with pytest.raises(MeasureError, match="switches 2 times"):
+        fit.trip_delays(t, vc, {"vc_in_high": chatter}, 0.9, SLOW_TRIPS)
+    trips = dict(SLOW_TRIPS, in_low=fit.INNER_PAIR_MISSING)
+    with pytest.raises(MeasureError, match="no trip in_low"):
+        fit.trip_delays(t, vc, {"vc_in_low": delayed_flag(t, vc, "vc_in_low")}, 0.9, trips)
+
+
+def test_monitor_delays_from_the_fast_run(tmp_path):
+    t, vc = fast_triangle()
+    columns = {"time": t, "v(vc)": vc, **{f"v({net})": delayed_flag(t, vc, net) for net in fit.FLAGS}}
+    np.savetxt(tmp_path / "monitor_fast.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+    delays, fast = fit.monitor_delays(fit.Runner(tmp_path), 1.8, SLOW_TRIPS)
+    assert delays == pytest.approx(DELAYS_NS, abs=0.15)
+    assert fast["fast_trip_in_high_v"] == pytest.approx(1.205 + 0.004 * 27.0, abs=1e-3)
+
+    # Without the inner pair its delays are marked, as its trips are.
+    outer = {name: value for name, value in columns.items() if "vc_in_" not in name}
+    np.savetxt(tmp_path / "monitor_fast.txt", np.column_stack(list(outer.values())),
+               header=" ".join(outer), comments="")
+    delays, _ = fit.monitor_delays(fit.Runner(tmp_path), 1.8, SLOW_TRIPS)
+    assert delays["in_low"] == fit.INNER_PAIR_MISSING and delays["high"] == pytest.approx(30.0, abs=0.15)
+
+
+def test_monitor_delays_without_the_fast_run_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        fit.monitor_delays(fit.Runner(tmp_path), 1.8, SLOW_TRIPS)
+
+
 # PUMP
 
 def test_pump_file_gives_known_currents():
@@ -277,6 +367,112 @@ def test_pump_file_gives_known_currents():
 def test_broken_pump_file_fails(name, message):
     with pytest.raises(MeasureError, match=message):
         fit.pump_table(CASES / name)
+
+
+# PUMP CHARGE
+
+def test_feedback_edges_follow_each_error():
+    errors = [25 * PS, -25 * PS, 0.0]
+    text = fit.feedback_edges(1.8, errors)
+    values = [float(x) for x in text.replace("\n+", " ").split()]
+    points = list(zip(values[::2], values[1::2]))
+    rises = [time for (time, level), (_, following) in zip(points, points[1:]) if level == 0 and following == 1.8]
+    expected = [fit.CHARGE_START + k * fit.CHARGE_PERIOD + error for k, error in enumerate(errors)]
+    assert rises == pytest.approx(expected, abs=1e-15)
+    with pytest.raises(MeasureError, match="does not fit"):
+        fit.feedback_edges(1.8, [0.6 * NS])
+    with pytest.raises(MeasureError, match="no phase errors"):
+        fit.feedback_edges(1.8, [])
+
+
+def cycles(errors, charges, period=fit.CHARGE_PERIOD, start=fit.CHARGE_START):
+    """n0, n8 and the vc current of cycles with known errors and charges, each charge a
+    100 ps pulse 300 ps after its n0 edge."""
+    t = np.arange(0, start + (len(errors) - 0.4) * period, 1 * PS)
+    n0 = [start + k * period for k in range(len(errors))]
+    n8 = [edge + error for edge, error in zip(n0, errors)]
+    corners, values = [-1.0], [0.0]
+    for edge, charge in zip(n0, charges):
+        corners += [edge + 300 * PS, edge + 301 * PS, edge + 400 * PS, edge + 401 * PS]
+        values += [0.0, charge / (100 * PS), charge / (100 * PS), 0.0]
+    return t, clocks(t, n0, fit.LINE_RISE), clocks(t, n8, fit.LINE_RISE), np.interp(t, corners, values)
+
+
+def test_charge_cycles_of_known_runs():
+    errors = [15 * PS, 17 * PS, 13 * PS, 19 * PS]
+    charges = [0.0, 0.13e-15, -0.12e-15, 0.25e-15]
+    t, n0, n8, current = cycles(errors, charges)
+    found_errors, found_charges = fit.charge_cycles(t, n0, n8, current, 0.9)
+    assert found_errors == pytest.approx(errors, abs=0.01 * PS)
+    assert found_charges == pytest.approx(charges, abs=0.002e-15)
+
+    # The n8 edge ahead of n0 gives the error its sign.
+    swapped = fit.charge_cycles(t, n8, n0, current, 0.9)[0]
+    assert swapped == pytest.approx([-error for error in errors], abs=0.01 * PS)
+
+
+def test_charge_cycles_of_broken_runs_fail():
+    t, n0, n8, current = cycles([0.0, 0.0, 0.0], [0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError, match="same length"):
+        fit.charge_cycles(t, n0, n8, current[:-1], 0.9)
+    with pytest.raises(MeasureError, match="quarter period"):
+        fit.charge_cycles(t, n0, np.roll(n8, int(fit.CHARGE_PERIOD / 2 / PS)), current, 0.9)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        fit.charge_cycles(t, n0, np.zeros_like(t), current, 0.9)
+
+
+@pytest.mark.parametrize("gain, offset", [(62.8e-6, 15.1 * PS), (125.6e-6, 15.1 * PS), (62.8e-6, -15.1 * PS)])
+def test_charge_line_of_a_known_straight_line(gain, offset):
+    steps = np.array([2, -2, 4, -4, 2, -2]) * PS
+    errors = offset + 0.4 * PS + steps
+    found = fit.charge_line(errors, gain * (errors - offset))
+    assert found == pytest.approx((gain, offset), rel=1e-6, abs=1e-16)
+
+
+@pytest.mark.parametrize("errors, charges, message", [
+    ([1 * PS, 2 * PS, 3 * PS], [0.1e-15, 0.2e-15, 0.3e-15], "keeps one sign"),
+    ([1 * PS, 2 * PS, 3 * PS], [0.1e-15, -0.1e-15, -0.3e-15], "swapped"),
+    ([1 * PS, 2 * PS], [-0.1e-15, 0.1e-15], "cannot be fitted"),
+    ([1 * PS, 2 * PS, float("nan")], [-0.1e-15, 0.1e-15, 0.2e-15], "not finite"),
+    ([2 * PS, 2 * PS, 2 * PS], [-0.1e-15, 0.1e-15, 0.2e-15], "do not vary"),
+])
+def test_charge_line_refuses_what_it_cannot_fit(errors, charges, message):
+    with pytest.raises(MeasureError, match=message):
+        fit.charge_line(errors, charges)
+
+
+def test_pump_charge_centres_the_fine_run_on_the_coarse_zero(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_run(runner, vdd, vc, errors, tmax, part):
+        runs.append((part, list(errors), tmax))
+        # A curve that steps by 0.1 fC beyond 10 ps from its zero, so that the coarse line misses it.
+        e = np.array(errors)
+        return e, 62.8e-6 * (e - 15.1 * PS) + 0.1e-15 * np.sign(e - 15.1 * PS) * (np.abs(e - 15.1 * PS) > 10 * PS)
+
+    monkeypatch.setattr(fit, "charge_run", fake_run)
+    charge, details = fit.pump_charge(fit.Runner(tmp_path), 1.8, 0.9912)
+    assert [part for part, _, _ in runs] == ["charge_coarse", "charge"]
+    centre = runs[1][1][0]
+    assert abs(centre - 15.1 * PS) > 0.2 * PS
+    assert runs[1][1] == pytest.approx([centre + step for step in fit.FINE_STEPS])
+    assert charge == {"vc_v": 0.991, "offset_ps": pytest.approx(15.1, abs=0.01),
+                      "gain_ua": pytest.approx(62.8, abs=0.01)}
+    assert details["charge_coarse_offset_ps"] == pytest.approx(centre / PS, abs=0.05)
+    assert runs[0][2] > runs[1][2]
+
+
+class FileRunner(fit.Runner):
+    """Reads what a run would have written, from the folder it is given."""
+
+    def run(self, part, template, values=None, replace=None, includes=0):
+        self.compose(template, values, replace)
+        return ""
+
+
+def test_charge_file_without_the_current_fails():
+    with pytest.raises(MeasureError, match="no column i\\(vhold\\)"):
+        fit.charge_run(FileRunner(CASES), 1.8, 0.99, [0.0, 0.0, 0.0], 5 * PS, "fit_charge_no_current")
 
 
 # DECKS
@@ -329,7 +525,22 @@ def test_monitor_deck_follows_the_netlist(tmp_path, monkeypatch):
         fit.monitor_trips(runner, 1.8)
     assert "Xmon vc vc_low vc_high imon vdd 0 vc_mon\n" in runner.text
     assert "wrdata monitor.txt v(vc) v(vc_low) v(vc_high)\n" in runner.text
+    assert "wrdata monitor_fast.txt v(vc) v(vc_low) v(vc_high)\n" in runner.text
+    assert "set search_slew = 0\n" in runner.text
     assert "vc_in_low" not in runner.text.split(".control")[1]
+    with pytest.raises(Composed):
+        fit.monitor_trips(runner, 1.8, search_slew=True)
+    assert "set search_slew = 1\n" in runner.text
+
+
+def test_charge_deck_takes_the_errors_and_its_own_file(tmp_path):
+    runner = DryRunner(tmp_path)
+    with pytest.raises(Composed):
+        fit.charge_run(runner, 1.8, 0.9912, [2 * PS, -2 * PS], fit.CHARGE_TMAX, "charge_coarse")
+    assert ".param vlock=0.991\n" in runner.text
+    assert f".param tmax={fit.CHARGE_TMAX}\n" in runner.text
+    assert "pwl(" + fit.feedback_edges(1.8, [2 * PS, -2 * PS]) + ")" in runner.text
+    assert "wrdata charge_coarse.txt v(n0) v(n8) i(vhold)\n" in runner.text
 
 
 def test_monitor_deck_without_the_block_in_the_netlist_takes_its_schematic(tmp_path, monkeypatch):
@@ -377,3 +588,211 @@ def test_relative_gain_with_no_span_fails():
     band = {"vc": [0.9, 0.9], "cell_ps": [200.0, 200.0]}
     with pytest.raises(MeasureError):
         fit.relative_gain(band, 0.9)
+
+
+# SUPPLY STEP
+
+T600 = 1 / 600e6
+TERMS = (-0.6, 2.0, 0.5, 1.5 * NS)    # static, curve, fast weight, fast time constant
+
+
+def stepped(t, vdd=1.8):
+    return np.interp(t, [0, fit.STEP_AT, fit.STEP_AT + fit.STEP_RAMP], [vdd, vdd, vdd * (1 - fit.STEP_DROP)])
+
+
+def through_line(t, supply, level, terms, vdd=1.8, count=31):
+    """Edges into the line at the reference, and out of it after level times the model's supply terms."""
+    relative = fit.supply_response(t, supply / vdd - 1, *terms)
+    launches = 0.9 * NS + T600 * np.arange(count)
+    arrivals = launches + level
+    for _ in range(8):
+        arrivals = launches + level * (1 + np.interp(arrivals, t, relative))
+    return launches, arrivals
+
+
+def clock(t, rises, supply, edge=20 * PS):
+    times, values = [0.0], [0.0]
+    for rise in rises:
+        times += [rise - edge / 2, rise + edge / 2, rise + T600 / 2 - edge / 2, rise + T600 / 2 + edge / 2]
+        values += [0.0, 1.0, 1.0, 0.0]
+    return supply * np.interp(t, times, values)
+
+
+def step_fit(terms, level=1.7 * NS, extra=None):
+    t = np.linspace(0, fit.STEP_STOP, 2751)
+    supply = stepped(t)
+    _, arrivals = through_line(t, supply, level, terms)
+    delays = arrivals - (0.9 * NS + T600 * np.arange(arrivals.size))
+    if extra is not None:
+        delays = delays + extra(arrivals)
+    return fit.fit_supply_step(arrivals, delays, t, supply, 1.8, terms[0], fit.STEP_AT)
+
+
+@pytest.mark.parametrize("fast, tau", [(0.5, 1.5 * NS), (-0.5, 1.5 * NS), (0.25, 0.6 * NS), (0.5, 4 * NS)])
+def test_supply_step_fit_recovers_known_terms(fast, tau):
+    found = step_fit((-0.6, 2.0, fast, tau))
+    assert found["supply_curve"] == pytest.approx(2.0, rel=0.01)
+    assert found["supply_fast_pct_per_pct"] == pytest.approx(fast, rel=0.03)
+    assert found["supply_fast_tau_ns"] == pytest.approx(tau / NS, rel=0.03)
+    assert found["settled_pct_per_pct"] == pytest.approx(-0.6 - 2.0 * 0.05, rel=0.01)
+    assert found["level_ps"] == pytest.approx(1700, abs=1e-6)
+    assert found["error_pct"] < 0.5
+
+
+def test_supply_step_fit_without_a_fast_term():
+    found = step_fit((-0.6, -1.0, 0.0, NS))
+    assert found["supply_curve"] == pytest.approx(-1.0, rel=0.01)
+    assert abs(found["supply_fast_pct_per_pct"]) < 0.01
+    # A falling supply with a negative static term and a negative curvature: the delay
+    # rises by 0.6 * 5 % less 1.0 * 0.25 %, 2.75 % of 1.7 ns.
+    assert found["peak_change_ps"] == pytest.approx(1700 * 0.0275, rel=0.01)
+
+
+def test_supply_step_fit_reports_a_cycle_it_cannot_follow():
+    glitch = 2.0 * PS
+    late = fit.STEP_AT + fit.STEP_RAMP + 5 * T600
+    found = step_fit(TERMS, extra=lambda arrivals: np.where(np.abs(arrivals - late) < T600 / 2, glitch, 0.0))
+    assert found["error_pct"] == pytest.approx(glitch / PS / found["peak_change_ps"] * 100, rel=0.15)
+
+
+@pytest.mark.parametrize("extra, message", [
+    (lambda arrivals: np.where(arrivals < fit.STEP_AT, 2 * PS * np.sin(arrivals / T600 * 2.1), 0.0),
+     "not settled before the step"),
+    (lambda arrivals: np.where(arrivals > fit.STEP_STOP - 4 * T600, 1.5 * PS * np.cos(arrivals / T600 * 3), 0.0),
+     "not settled at the end"),
+])
+def test_supply_step_fit_unsettled_fails(extra, message):
+    with pytest.raises(MeasureError, match=message):
+        step_fit(TERMS, extra=extra)
+
+
+def test_supply_step_fit_without_a_step_or_cycles_fails():
+    t = np.linspace(0, fit.STEP_STOP, 2751)
+    flat = np.full_like(t, 1.8)
+    launches, arrivals = through_line(t, flat, 1.7 * NS, TERMS)
+    with pytest.raises(MeasureError, match="did not step"):
+        fit.fit_supply_step(arrivals, arrivals - launches, t, flat, 1.8, -0.6, fit.STEP_AT)
+    launches, arrivals = through_line(t, stepped(t), 1.7 * NS, TERMS)
+    with pytest.raises(MeasureError, match="too few"):
+        fit.fit_supply_step(arrivals[:20], (arrivals - launches)[:20], t, stepped(t), 1.8, -0.6, fit.STEP_AT)
+
+
+def test_lowpass_of_a_ramp_lags_by_its_time_constant():
+    t = np.linspace(0, 40 * NS, 4001)
+    x = np.interp(t, [0, 10 * NS, 40 * NS], [0, 0, -0.3])
+    low = fit.supply_lowpass(t, x, 2 * NS)
+    assert low[-1] - x[-1] == pytest.approx(0.01 * 2, rel=1e-6)
+    assert np.all(low[t <= 10 * NS] == 0)
+
+
+@pytest.mark.parametrize("level", [1.6 * NS, 1.75 * NS])
+def test_cycle_delays_pair_edges_by_count(level):
+    # At 1.75 ns every edge leaves the line after the next one has entered it.
+    t = np.linspace(0, fit.STEP_STOP, 22001)
+    supply = stepped(t)
+    launches, arrivals = through_line(t, supply, level, TERMS, count=30)
+    found, delays = fit.cycle_delays(t, clock(t, launches, supply), clock(t, arrivals, supply), supply)
+    assert found == pytest.approx(arrivals, abs=0.05 * PS)
+    assert delays == pytest.approx(arrivals - launches, abs=0.05 * PS)
+    assert delays[-1] - delays[0] > 40 * PS
+
+
+def test_cycle_delays_with_a_lost_or_extra_edge_fail():
+    t = np.linspace(0, fit.STEP_STOP, 22001)
+    supply = stepped(t)
+    launches, arrivals = through_line(t, supply, 1.6 * NS, TERMS, count=30)
+    with pytest.raises(MeasureError, match="edge was lost"):
+        fit.cycle_delays(t, clock(t, launches, supply), clock(t, np.delete(arrivals, 12), supply), supply)
+    with pytest.raises(MeasureError, match="enter the line"):
+        fit.cycle_delays(t, clock(t, launches[:-3], supply), clock(t, arrivals, supply), supply)
+    with pytest.raises(MeasureError, match="does not start low"):
+        fit.cycle_delays(t, supply - clock(t, launches, supply), clock(t, arrivals, supply), supply)
+
+
+def test_vc_charge_beyond_the_current_before():
+    t = np.linspace(0, 50 * NS, 5001)
+    current = 20e-9 + np.where((t > fit.STEP_AT) & (t < fit.STEP_AT + 4 * NS), -100e-9, 0.0)
+    assert fit.vc_charge(t, current, fit.STEP_AT, fit.STEP_AT + fit.STEP_RAMP) == pytest.approx(-0.4e-15, rel=0.01)
+
+
+class StepRunner(fit.Runner):
+    """Writes a supply step run with known terms in place of the simulation."""
+
+    columns = ("v(n0)", "v(n8)", "v(vdd)", "i(vvc)")
+
+    def __init__(self, run_dir, stop=fit.STEP_STOP):
+        super().__init__(run_dir)
+        self.stop = stop
+        self.text = None
+
+    def run(self, part, template, values=None, replace=None, includes=0):
+        self.text = self.compose(template, values, replace)
+        t = np.linspace(0, self.stop, 11001)
+        supply = stepped(t)
+        launches, arrivals = through_line(t, supply, 1.7 * NS, TERMS, count=int((self.stop - 3 * NS) / T600))
+        wave = {"v(n0)": clock(t, launches, supply), "v(n8)": clock(t, arrivals, supply), "v(vdd)": supply,
+                "i(vvc)": np.full_like(t, 1e-8)}
+        columns = [t] + [wave[name] for name in self.columns]
+        np.savetxt(self.run_dir / "supply_step.txt", np.column_stack(columns),
+                   header=" ".join(("time",) + self.columns), comments="")
+
+
+def test_supply_step_reads_its_run(tmp_path):
+    runner = StepRunner(tmp_path)
+    terms, details = fit.supply_step(runner, 1.8, 1, 1.0148, -0.6)
+    assert ".param control=1.015\n" in runner.text and ".param code=1\n" in runner.text
+    assert f".param drop={fit.STEP_DROP}\n" in runner.text
+    assert set(terms) == set(fit.NO_SUPPLY_STEP)
+    assert terms["supply_curve"] == pytest.approx(2.0, rel=0.02)
+    assert terms["supply_fast_pct_per_pct"] == pytest.approx(0.5, rel=0.05)
+    assert terms["supply_fast_tau_ns"] == pytest.approx(1.5, rel=0.05)
+    assert details["step_band"] == 1 and details["step_cell_ps"] == pytest.approx(212.5)
+    assert details["step_vc_charge_fc"] == pytest.approx(0.0, abs=1e-6)
+    assert (tmp_path / "supply_step_cycles.csv").is_file()
+
+
+def test_supply_step_run_short_or_without_a_column_fails(tmp_path):
+    with pytest.raises(MeasureError, match="before"):
+        fit.supply_step(StepRunner(tmp_path, stop=fit.STEP_STOP - 2 * NS), 1.8, 1, 1.0, -0.6)
+    runner = StepRunner(tmp_path)
+    runner.columns = ("v(n0)", "v(n8)", "v(vdd)")
+    with pytest.raises(MeasureError, match=r"no column i\(vvc\)"):
+        fit.supply_step(runner, 1.8, 1, 1.0, -0.6)
+
+
+def test_supply_step_deck_sets_every_parameter(tmp_path):
+    runner = DryRunner(tmp_path)
+    with pytest.raises(Composed):
+        fit.supply_step(runner, 1.8, 0, 0.697, -0.63)
+    assert ".param tmax=0\n" not in runner.text and ".param step_at=2.5e-08\n" in runner.text
+    assert "Xdrv ref_r 0 0 vbench vbench ref_in" in runner.text
+
+
+# VC NODE CAPACITANCE
+
+class CapRunner:
+    def __init__(self, printed):
+        self.printed = printed
+        self.values = None
+
+    def run(self, part, template, values=None, replace=None, includes=0):
+        self.values = values
+        return self.printed
+
+
+def test_vc_node_capacitance_is_read_at_the_lock_vc():
+    runner = CapRunner("cap_f = 1.1265e-12\n")
+    assert fit.loop_cap(runner, 0.991) == pytest.approx(1.1265e-12)
+    assert runner.values == {"vhold": "0.991"}
+
+
+@pytest.mark.parametrize("printed", ["cap_f = 1.1265e-6\n", "cap_f = 0\n", "cap_f = nan\n", "no figure\n"])
+def test_vc_node_capacitance_out_of_range_or_missing_fails(printed):
+    with pytest.raises(MeasureError):
+        fit.loop_cap(CapRunner(printed), 0.991)
+
+
+def test_vc_node_deck_carries_every_block_on_vc():
+    text = (fit.DECKS / "cap.sp").read_text()
+    for block in (" lf\n", " cp\n", " ugb\n", " vc_mon\n", " vcdl_bias\n", " cgm_bias\n"):
+        assert block in text

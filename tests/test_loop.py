@@ -13,6 +13,9 @@ RISE = 4 * STEP
 CYCLES = loop.total_cycles()
 STEP_EDGE = loop.step_edge()             # n0 index from 0 of the first stepped edge
 RELEASE = (loop.RELEASE_EDGE + 0.5) * PERIOD
+# n0 edge k comes at (k + 1) T, so the first n8 edge compared after release leaves from
+# n0 edge RELEASE_EDGE - 1, and the held cycles start START_CYCLES later.
+FIRST_HELD = loop.RELEASE_EDGE - 1 + loop.START_CYCLES
 GAIN = -2e-9                             # line delay per volt of vc
 WINDOW = 60e-12
 PUMP = 40e-6 / 1e-12                   # vc change per second of error (40 uV/ps)
@@ -32,24 +35,28 @@ def pulse(t, start, width):
                      [0.0, VDD, VDD, 0.0], left=0.0, right=0.0)
 
 
-def line_error(level=8e-12, start=-30e-12, ratio=0.95, ring=0.0, bump=5e-12):
+def line_error(level=8e-12, start=10e-12, ratio=0.95, ring=0.0, bump=5e-12, cycles=CYCLES, step_edge=STEP_EDGE):
     """Line delay less T for each launching n0 edge (index from 0): a settling from start to
-    level, and the step's bump on the edges launched from the stepped one on."""
-    k = np.arange(CYCLES)
+    level, and the step's bump, which settles at the same ratio, on the edges launched from
+    the stepped one on."""
+    k = np.arange(cycles)
     error = level + (start - level) * ratio ** k + ring * (-1.0) ** k
-    return error + np.where(k >= STEP_EDGE, bump * 0.8 ** (k - STEP_EDGE), 0.0)
+    if step_edge is None:
+        return error
+    return error + np.where(k >= step_edge, bump * ratio ** (k - step_edge), 0.0)
 
 
 def write_run(folder, error=None, level=8e-12, pump=PUMP, dn_first=True, current=-2e-3, flag=None,
-              order=True, drop_column=None):
-    t = np.arange(0, (CYCLES + 1) * PERIOD, STEP)
-    k = np.arange(CYCLES)
-    n0 = (k + 1) * PERIOD + np.where(k >= STEP_EDGE, loop.STEP, 0.0)
-    error = line_error(level=level) if error is None else error
+              order=True, drop_column=None, cycles=CYCLES, step_edge=STEP_EDGE, late_from=None):
+    t = np.arange(0, (cycles + 1) * PERIOD, STEP)
+    k = np.arange(cycles)
+    n0 = (k + 1) * PERIOD + (0.0 if step_edge is None else np.where(k >= step_edge, loop.STEP, 0.0))
+    error = line_error(level=level, cycles=cycles, step_edge=step_edge) if error is None else error
     n8 = n0 + PERIOD + error
-    # vc moves at each comparison by the pump's share of the error the detector sees
+    # vc moves at each comparison after release by the pump's share of the error the
+    # detector sees
     seen = n8[:-1] - n0[1:]
-    vc = 0.9 + np.concatenate([[0.0], np.cumsum(pump * (seen - level))])
+    vc = 0.9 + np.concatenate([[0.0], np.cumsum(pump * (seen - level) * (n0[1:] > RELEASE))])
     columns = {
         "v(xdut.n0)": clock(t, n0),
         "v(xdut.n8)": clock(t, n8[n8 < t[-1] - PERIOD]),
@@ -60,6 +67,8 @@ def write_run(folder, error=None, level=8e-12, pump=PUMP, dn_first=True, current
         "v(vc_low)": np.zeros_like(t),
         "v(vc_high)": np.zeros_like(t),
         "v(order_ok)": np.full_like(t, VDD if order else 0.0),
+        "v(early)": np.zeros_like(t),
+        "v(late)": np.zeros_like(t) if late_from is None else np.where(t >= late_from, VDD, 0.0),
     }
     if flag:
         columns[flag] = np.where(t >= (STEP_EDGE - 4) * PERIOD, VDD, 0.0)
@@ -80,29 +89,53 @@ def evaluate(folder, gain=GAIN):
 # LOOP FIGURES
 
 def test_run_from_lock_gives_known_figures(tmp_path):
-    write_run(tmp_path)
+    error = write_run(tmp_path)
     figures, response = evaluate(tmp_path)
     assert figures["locked"] == 1 and figures["held"] == 1 and figures["count_ok"] == 1
     assert figures["sign_ok"] == 1 and figures["window_ok"] == 1
-    assert figures["spe_ps"] == pytest.approx(8.0, abs=0.05)
-    assert figures["settle_ratio"] == pytest.approx(0.95, abs=0.002)
+    assert figures["hold_cycles"] == STEP_EDGE - 1 - FIRST_HELD
+    assert figures["spe_signed_ps"] == pytest.approx(error[FIRST_HELD:STEP_EDGE - 1].mean() * 1e12, abs=0.02)
+    assert figures["spe_balance_ps"] == pytest.approx(8.0, abs=0.05)
+    assert figures["start_offset_ps"] == pytest.approx(2.0 * 0.95 ** FIRST_HELD, abs=0.05)
+    assert figures["settle_ratio"] == pytest.approx(0.95, abs=0.001)
     assert figures["pump_gain_uv_per_ps"] == pytest.approx(40.0, rel=1e-3)
     assert figures["dj_ps"] < 0.5
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
     assert figures["trend_rms_ps"] < 0.05
-    assert figures["hold_cycles"] >= 8
-    assert response.size == loop.RESPONSE_CYCLES
+    assert response["vc"].size == response["error"].size == loop.RESPONSE_CYCLES
     assert (tmp_path / "hold.csv").is_file()
 
 
-def test_response_is_the_bump_over_the_trend(tmp_path):
-    write_run(tmp_path)
+def test_static_error_is_the_mean_of_the_held_cycles(tmp_path):
+    # A start 20 ps under the level puts the mean of the held cycles well under it, where
+    # the charge balance still finds the level.
+    error = write_run(tmp_path, error=line_error(start=-12e-12))
+    figures, _ = evaluate(tmp_path)
+    mean = error[FIRST_HELD:STEP_EDGE - 1].mean()
+    assert mean < 4e-12
+    assert figures["spe_signed_ps"] == pytest.approx(mean * 1e12, abs=0.02)
+    assert figures["spe_balance_ps"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_response_is_the_step_over_the_trend(tmp_path):
+    write_run(tmp_path, error=line_error(start=8e-12))
     _, response = evaluate(tmp_path)
-    assert response == pytest.approx(5e-12 * 0.8 ** np.arange(loop.RESPONSE_CYCLES), abs=0.05e-12)
+    bump = 5e-12 * 0.95 ** np.arange(loop.RESPONSE_CYCLES)
+    assert response["error"] == pytest.approx(bump, abs=0.05e-12)
+    # The stepped edge's comparison sees the step, and every cycle after it the bump.
+    kick = PUMP * (-loop.STEP + np.concatenate([[0.0], np.cumsum(bump)[:-1]]))
+    assert response["vc"] == pytest.approx(kick, abs=2e-6)
+
+
+def test_response_leaves_out_the_settling_of_the_held_cycles(tmp_path):
+    write_run(tmp_path, error=line_error(start=11e-12, ratio=0.9))
+    _, response = evaluate(tmp_path)
+    assert response["error"] == pytest.approx(5e-12 * 0.9 ** np.arange(loop.RESPONSE_CYCLES), abs=0.05e-12)
+    assert response["vc"][0] == pytest.approx(-PUMP * loop.STEP, rel=0.02)
 
 
 def test_negative_error_keeps_its_size(tmp_path):
-    write_run(tmp_path, error=line_error(level=-12e-12, start=20e-12), level=-12e-12)
+    write_run(tmp_path, error=line_error(level=-12e-12, start=-12e-12), level=-12e-12)
     figures, _ = evaluate(tmp_path)
     assert figures["spe_ps"] == pytest.approx(12.0, abs=0.05)
     assert figures["spe_signed_ps"] == pytest.approx(-12.0, abs=0.05)
@@ -138,7 +171,7 @@ def test_monitor_flag_before_the_step_is_not_locked(tmp_path, flag):
     write_run(tmp_path, flag=flag)
     figures, _ = evaluate(tmp_path)
     assert figures["window_ok"] == 0 and figures["held"] == 0 and figures["locked"] == 0
-    assert figures["spe_ps"] == pytest.approx(8.0, abs=0.05)
+    assert figures["spe_balance_ps"] == pytest.approx(8.0, abs=0.05)
 
 
 def test_order_flag_low_is_a_wrong_count(tmp_path):
@@ -202,21 +235,42 @@ def test_charge_balance_refuses_what_it_cannot_fit(errors, steps):
 
 def test_settling_trend_is_found():
     n = np.arange(14)
-    level, amplitude, ratio = loop.settling_trend(4e-12 - 30e-12 * 0.85 ** n, 4e-12)
-    assert level == 4e-12
-    assert amplitude == pytest.approx(-30e-12, abs=0.1e-12)
-    assert ratio == pytest.approx(0.85, abs=0.002)
+    level, amplitude, ratio = loop.settling_trend(4e-12 - 30e-12 * 0.85 ** n, 0.85)
+    assert level == pytest.approx(4e-12, rel=1e-9)
+    assert amplitude == pytest.approx(-30e-12, rel=1e-9)
+    assert ratio == 0.85
+    assert loop.trend_at((level, amplitude, ratio), 40) == pytest.approx(4e-12 - 30e-12 * 0.85 ** 40, rel=1e-9)
 
 
-def test_settling_trend_rises_or_falls():
-    n = np.arange(14)
-    assert loop.settling_trend(-4e-12 + 30e-12 * 0.95 ** n, -4e-12)[1:] == pytest.approx((30e-12, 0.95), rel=0.01)
+@pytest.mark.parametrize("amplitude", [2e-12, -2e-12])
+def test_settling_trend_rises_or_falls(amplitude):
+    n = np.arange(15)
+    assert loop.settling_trend(15e-12 + amplitude * 0.9 ** n, 0.9) == pytest.approx((15e-12, amplitude, 0.9), rel=1e-9)
 
 
-@pytest.mark.parametrize("errors, level", [(np.zeros(5), 0.0), (np.zeros(8), float("nan"))])
-def test_settling_trend_refuses_what_it_cannot_fit(errors, level):
+@pytest.mark.parametrize("values, ratio", [(np.zeros(5), 0.9), (np.array([0.0] * 7 + [float("nan")]), 0.9),
+                                           (np.linspace(0, 1, 10), 1.0), (np.linspace(0, 1, 10), 0.0),
+                                           (np.linspace(0, 1, 10), float("nan"))])
+def test_settling_trend_refuses_what_it_cannot_fit(values, ratio):
     with pytest.raises(MeasureError):
-        loop.settling_trend(errors, level)
+        loop.settling_trend(values, ratio)
+
+
+@pytest.mark.parametrize("ratio", [0.93, 0.6])
+def test_settling_ratio_of_a_geometric_settling(ratio):
+    assert loop.settling_ratio(1.0 - 4e-3 * ratio ** np.arange(16)) == pytest.approx(ratio, rel=1e-9)
+
+
+def test_settling_ratio_ignores_a_ripple_from_cycle_to_cycle():
+    k = np.arange(16)
+    assert loop.settling_ratio(1.0 - 4e-3 * 0.93 ** k + 1e-3 * (-1.0) ** k) == pytest.approx(0.93, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [np.linspace(0, 1, 16), (-1.0) ** np.arange(16) * 0.9 ** np.arange(16),
+                                    np.ones(16), np.linspace(0, 1, 5) ** 2, 0.1 ** np.arange(16)])
+def test_settling_ratio_refuses_what_does_not_settle(values):
+    with pytest.raises(MeasureError):
+        loop.settling_ratio(values)
 
 
 # STEP AND AGREEMENT
@@ -236,34 +290,190 @@ def test_step_index_needs_exactly_one_step(steps):
         loop.step_index(n0)
 
 
-def response(bump, cycles=loop.RESPONSE_CYCLES):
-    k = np.arange(cycles)
-    return bump * 0.9 ** np.maximum(k - 1, 0) * (k > 0)
+def step_response(kick=-5e-3, bump=5e-12, cycles=loop.RESPONSE_CYCLES, shift=0):
+    """vc kicked down by the step and back at 0.9 a cycle, and the line error that follows."""
+    k = np.arange(cycles) - shift
+    return {"vc": np.where(k >= 0, kick * 0.9 ** np.maximum(k, 0), 0.0),
+            "error": np.where(k >= 0, bump * 0.9 ** np.maximum(k, 0), 0.0)}
 
 
 def test_equal_responses_agree():
-    assert loop.agreement_pct(response(5e-12), response(5e-12)) == pytest.approx(0.0, abs=1e-9)
+    assert loop.agreement_pct(step_response(), step_response()) == pytest.approx((0.0, 0.0, 0.0), abs=1e-9)
 
 
-@pytest.mark.parametrize("first, second", [(6e-12, 4e-12), (4e-12, 6e-12)])
-def test_agreement_is_the_largest_difference_in_either_order(first, second):
-    assert loop.agreement_pct(response(first), response(second)) == pytest.approx(2.0, rel=1e-6)
+@pytest.mark.parametrize("transistor_scale, model_scale, share", [(1.5, 1.0, 100 / 3), (1.0, 1.5, 50.0)])
+def test_scaled_response_gives_its_share(transistor_scale, model_scale, share):
+    transistor = step_response(kick=-5e-3 * transistor_scale, bump=5e-12 * transistor_scale)
+    model = step_response(kick=-5e-3 * model_scale, bump=5e-12 * model_scale)
+    assert loop.agreement_pct(transistor, model) == pytest.approx((share, share, share), rel=1e-6)
 
 
-def test_agreement_sees_an_opposite_sign():
-    assert loop.agreement_pct(response(5e-12), response(-5e-12)) == pytest.approx(10.0, rel=1e-6)
+def test_one_cycle_late_response_is_caught():
+    worst, vc, total = loop.agreement_pct(step_response(), step_response(shift=1))
+    assert vc == pytest.approx(100.0, rel=1e-6)
+    total_t = np.cumsum(step_response()["error"])
+    assert total == pytest.approx(5e-12 / total_t.max() * 100, rel=1e-6)
+    assert worst == vc
 
 
-def test_agreement_skips_the_first_cycle_after_the_step():
-    model = response(5e-12)
-    transistor = model.copy()
-    transistor[0] -= 100e-12
-    assert loop.agreement_pct(transistor, model) == pytest.approx(0.0, abs=1e-9)
+def test_opposite_sign_is_twice_the_response():
+    flipped = {key: -value for key, value in step_response().items()}
+    assert loop.agreement_pct(step_response(), flipped) == pytest.approx((200.0, 200.0, 200.0), rel=1e-6)
 
 
-def test_responses_of_different_length_fail():
+@pytest.mark.parametrize("vc_scale, error_scale", [(1.1, 1.3), (1.3, 1.1)])
+def test_agreement_takes_the_worse_part(vc_scale, error_scale):
+    transistor = step_response()
+    model = {"vc": transistor["vc"] / vc_scale, "error": transistor["error"] / error_scale}
+    worst, vc, total = loop.agreement_pct(transistor, model)
+    assert vc == pytest.approx((1 - 1 / vc_scale) * 100, rel=1e-6)
+    assert total == pytest.approx((1 - 1 / error_scale) * 100, rel=1e-6)
+    assert worst == max(vc, total)
+
+
+SHORT = loop.RESPONSE_CYCLES - 1
+
+
+@pytest.mark.parametrize("transistor, model", [
+    (step_response(), {"vc": step_response()["vc"]}),
+    (step_response(), step_response()["vc"]),
+    (step_response(), {"vc": step_response()["vc"][:-1], "error": step_response()["error"]}),
+    (step_response(cycles=SHORT), step_response(cycles=SHORT)),
+    (step_response(), {"vc": np.full(loop.RESPONSE_CYCLES, np.nan), "error": step_response()["error"]}),
+])
+def test_garbled_responses_fail(transistor, model):
     with pytest.raises(MeasureError):
-        loop.agreement_pct(response(5e-12), response(5e-12)[:-1])
+        loop.agreement_pct(transistor, model)
+
+
+def test_response_without_a_step_fails():
+    with pytest.raises(MeasureError, match="no response"):
+        loop.agreement_pct(step_response(kick=0.0, bump=0.0), step_response())
+
+
+def test_model_response_differs_by_its_own_share():
+    assert loop.response_share_pct([4.0, 2.0, 1.0], [3.0, 2.0, 1.0]) == pytest.approx(25.0)
+    assert loop.response_share_pct([3.0, 2.0, 1.0], [4.0, 2.0, 1.0]) == pytest.approx(100 / 3)
+
+
+# FIRST RUN FROM LOCK
+
+LINE = model.BandFit(0.3, 1.7, (math.log(250.0) + 0.36, -0.6, 0.0, 0.0), 0.0)
+PROBE_CYCLES = loop.probe_cycles()
+
+
+def write_probe(folder, level=12e-12, start=-20e-12, ratio=0.93, cycles=PROBE_CYCLES, **options):
+    error = line_error(level=level, start=start, ratio=ratio, cycles=cycles, step_edge=None)
+    write_run(folder, error=error, level=level, cycles=cycles, step_edge=None, **options)
+    return error
+
+
+def test_probe_gives_its_first_error_and_balance(tmp_path):
+    error = write_probe(tmp_path)
+    found = loop.evaluate_probe(tmp_path, VDD)
+    assert found["error"] == pytest.approx(error[FIRST_HELD - loop.START_CYCLES], abs=0.02e-12)
+    assert found["vc"] == pytest.approx(0.9, abs=1e-6)
+    assert found["balance"] == pytest.approx(12e-12, abs=0.05e-12)
+    assert found["slope"] == pytest.approx(PUMP, rel=1e-3)
+
+
+@pytest.mark.parametrize("level", [12e-12, -25e-12])
+def test_represet_moves_the_line_by_the_balance(tmp_path, level):
+    write_probe(tmp_path, level=level)
+    found = loop.evaluate_probe(tmp_path, VDD)
+    vc = loop.represet_vc(LINE, found["vc"], found["error"], found["balance"], VDD)
+    assert LINE.line_delay(vc) - LINE.line_delay(0.9) == pytest.approx(level - found["error"], abs=0.05e-12)
+    assert (vc < 0.9) == (level > found["error"])
+
+
+def test_represet_follows_the_fitted_line_not_its_tangent():
+    bent = model.BandFit(0.3, 1.7, (math.log(250.0) + 0.36, -0.6, -0.2, 0.0), 0.0)
+    vc = loop.represet_vc(bent, 1.0, -20e-12, 20e-12, VDD)
+    assert bent.line_delay(vc) - bent.line_delay(1.0) == pytest.approx(40e-12, rel=1e-6)
+    assert vc != pytest.approx(1.0 + 40e-12 / bent.line_gain(1.0), abs=1e-4)
+
+
+@pytest.mark.parametrize("error, target", [(0.0, PERIOD / 3), (float("nan"), 0.0), (0.0, -PERIOD / 3)])
+def test_represet_refuses_a_balance_it_cannot_reach(error, target):
+    with pytest.raises(MeasureError):
+        loop.represet_vc(LINE, 0.9, error, target, VDD)
+
+
+def test_probe_too_short_for_its_balance_fails(tmp_path):
+    write_probe(tmp_path, cycles=PROBE_CYCLES - 3)
+    with pytest.raises(MeasureError, match="of the"):
+        loop.evaluate_probe(tmp_path, VDD)
+
+
+def test_probe_without_vc_fails(tmp_path):
+    write_probe(tmp_path, drop_column="v(xdut.vc)")
+    with pytest.raises((MeasureError, KeyError)):
+        loop.evaluate_probe(tmp_path, VDD)
+
+
+def test_probe_with_flat_errors_fails(tmp_path):
+    write_probe(tmp_path, start=12e-12)
+    with pytest.raises(MeasureError):
+        loop.evaluate_probe(tmp_path, VDD)
+
+
+# SUPPLY STEP
+
+@pytest.mark.parametrize("peak, side, margin", [
+    (80e-12, "late", 20.0), (-40e-12, "early", 20.0), (110e-12, "late", -10.0), (-20e-12, "early", 60.0),
+])
+def test_supply_margin_takes_the_side_of_the_peak(peak, side, margin):
+    assert loop.supply_margin_pct(peak, {"early": 50e-12, "late": 100e-12}) == (side, pytest.approx(margin))
+
+
+@pytest.mark.parametrize("peak, window", [
+    (80e-12, {"early": 50e-12}), (-80e-12, {"early": 0.0, "late": 100e-12}), (float("nan"), {"early": 1, "late": 1}),
+    (80e-12, None),
+])
+def test_supply_margin_refuses_what_it_cannot_judge(peak, window):
+    with pytest.raises(MeasureError):
+        loop.supply_margin_pct(peak, window)
+
+
+SUPPLY_CYCLES = CYCLES + loop.SUPPLY_CYCLES
+SUPPLY_START = loop.supply_start()
+
+
+def supply_error(peak=70e-12, at=4, cycles=SUPPLY_CYCLES):
+    """Settled line with the step response, and a bump that peaks 'at' cycles after the
+    first n8 edge compared after the start of the ramp, which leaves from n0 edge CYCLES - 2."""
+    error = line_error(start=8e-12, cycles=cycles)
+    k = np.arange(cycles) - (CYCLES - 2 + at)
+    return error + peak * np.exp(-0.5 * (k / 2.0) ** 2)
+
+
+@pytest.mark.parametrize("peak", [70e-12, -55e-12])
+def test_supply_step_peak_and_its_cycle(tmp_path, peak):
+    error = supply_error(peak)
+    write_run(tmp_path, error=error, cycles=SUPPLY_CYCLES, late_from=SUPPLY_START + 3 * PERIOD)
+    found = loop.evaluate_supply_step(tmp_path, VDD, SUPPLY_START)
+    assert found["peak"] == pytest.approx(error[CYCLES - 2 + 4], abs=0.05e-12)
+    assert found["peak"] == pytest.approx(8e-12 + peak, abs=1.5e-12)
+    assert found["cycle"] == 4
+    assert found["late"] == 1 and found["early"] == 0
+
+
+def test_supply_step_still_growing_at_the_end_fails(tmp_path):
+    write_run(tmp_path, error=supply_error(at=loop.SUPPLY_CYCLES - 2), cycles=SUPPLY_CYCLES)
+    with pytest.raises(MeasureError, match="still grows"):
+        loop.evaluate_supply_step(tmp_path, VDD, SUPPLY_START)
+
+
+def test_supply_step_after_the_end_fails(tmp_path):
+    write_run(tmp_path)
+    with pytest.raises(MeasureError, match="cycles after the supply step"):
+        loop.evaluate_supply_step(tmp_path, VDD, SUPPLY_START)
+
+
+def test_supply_step_without_the_sampler_flags_fails(tmp_path):
+    write_run(tmp_path, error=supply_error(), cycles=SUPPLY_CYCLES, drop_column="v(late)")
+    with pytest.raises((MeasureError, KeyError)):
+        loop.evaluate_supply_step(tmp_path, VDD, SUPPLY_START)
 
 
 # DECK
@@ -280,9 +490,6 @@ def test_ctrl_init_is_a_preset_start():
     assert loop.ctrl_init(2) == 0x35
     with pytest.raises(MeasureError):
         loop.ctrl_init(4)
-
-
-LINE = model.BandFit(0.3, 1.7, (math.log(250.0) + 0.36, -0.6, 0.0, 0.0), 0.0)
 
 
 @pytest.mark.parametrize("error", [loop.PRESET_ERROR, loop.HOLD_ERROR])
@@ -311,8 +518,29 @@ def test_short_deck_has_no_step_and_its_own_release(tmp_path, kit):
     text = loop.write_deck(tmp_path, 0, 1.0, VDD, loop.RELEASE_RUN_CYCLES, None, loop.PRESET_RELEASE_EDGE).read_text()
     assert f".param trelease={(loop.PRESET_RELEASE_EDGE + 0.5) * PERIOD:.6e}\n" in text
     assert loop.PRESET_RELEASE_EDGE + 3 <= loop.RELEASE_RUN_CYCLES
-    rises = np.array(text.split("pwl(")[1].split(")")[0].replace("\n+ ", " ").split(), dtype=float).reshape(-1, 2)
+    rises = np.array(text.split("vref ref_src 0 pwl(")[1].split(")")[0].replace("\n+ ", " ").split(),
+                     dtype=float).reshape(-1, 2)
     assert np.diff(rises[1::4, 0]) == pytest.approx([PERIOD] * (loop.RELEASE_RUN_CYCLES - 1), rel=1e-6)
+
+
+def test_deck_without_a_supply_step_ramps_after_its_end(tmp_path, kit):
+    text = loop.write_deck(tmp_path, 1, 1.0, VDD, 20, None, loop.RELEASE_EDGE).read_text()
+    assert f".param tsupply={21 * PERIOD:.6e}\n" in text and ".param vstep=1.8000\n" in text
+
+
+def test_deck_carries_the_supply_step(tmp_path, kit):
+    start = loop.supply_start()
+    text = loop.write_deck(tmp_path, 1, 1.0, VDD, SUPPLY_CYCLES, loop.step_edge(), loop.RELEASE_EDGE,
+                           supply=(start, loop.SUPPLY_STEP)).read_text()
+    assert f".param tsupply={start:.6e}\n" in text and ".param vstep=1.7100\n" in text
+    assert f".param tramp={loop.SUPPLY_RAMP:.6e}\n" in text
+    assert start >= (loop.step_edge() + loop.RESPONSE_CYCLES + 1) * PERIOD
+
+
+@pytest.mark.parametrize("supply", [(0.0, -0.05), (SUPPLY_CYCLES * PERIOD, -0.05), (1e-8, 0.5), (1e-8, 0.0)])
+def test_deck_refuses_a_supply_step_it_cannot_carry(tmp_path, kit, supply):
+    with pytest.raises(MeasureError):
+        loop.write_deck(tmp_path, 1, 1.0, VDD, SUPPLY_CYCLES, None, loop.RELEASE_EDGE, supply=supply)
 
 
 def test_step_index_skips_an_uneven_start():

@@ -36,12 +36,50 @@ def test_hand_written_tt_parameters_load(params):
     lambda p: p["bands"].pop(),
     lambda p: p["pump"]["up_ua"].pop(),
     lambda p: p.update(pulse_ps=float("nan")),
+    lambda p: p.pop("charge"),
+    lambda p: p["charge"].pop("offset_ps"),
+    lambda p: p["charge"].update(vc_v=1.6),
+    lambda p: p["charge"].update(gain_ua=0.0),
+    lambda p: p["charge"].update(offset_ps=90.0),
+    lambda p: p.pop("monitor_delay_ns"),
+    lambda p: p["monitor_delay_ns"].pop("high_release"),
+    lambda p: p["monitor_delay_ns"].update(in_low=-1.0),
+    lambda p: p["monitor_delay_ns"].update(in_high="missing: vc_mon has no inner pair"),
 ])
 def test_unusable_parameters_fail(params, edit):
     broken = copy.deepcopy(params)
     edit(broken)
     with pytest.raises(MeasureError):
         model.check_params(broken)
+
+
+def flat_pump(params, up, dn, offset_ps):
+    flat = copy.deepcopy(params)
+    flat["pump"] = {"vc": [0.4, 1.5], "up_ua": [up, up], "dn_ua": [dn, dn]}
+    flat["pulse_ps"] = 181.0
+    flat["charge"]["offset_ps"] = offset_ps
+    return flat
+
+
+@pytest.mark.parametrize("up, dn, offset, skew", [
+    # The later pulse is the 181 ps pulse less the 1 ps gate, and its DC mismatch alone
+    # gives 180 ps * 1 uA / 50 uA = 3.6 ps.
+    (50.0, 51.0, 15.0, 3.6 - 15.0),
+    (51.0, 50.0, 15.0, -3.6 - 15.0),
+    (50.0, 51.0, -15.0, 3.6 + 15.0),
+    (50.0, 50.0, 0.0, 0.0),
+])
+def test_detector_skew_moves_the_zero_to_the_offset(params, up, dn, offset, skew):
+    assert model.detector_skew(flat_pump(params, up, dn, offset)) == pytest.approx(skew * PS, abs=1e-15)
+
+
+def test_deck_carries_the_skew_and_the_monitor_delays(tmp_path, params):
+    deck = model.write_deck(tmp_path, flat_pump(params, 50.0, 51.0, 15.0), model.Stimulus(FREF), model.Forced(1),
+                            10, 0.9)
+    text = deck.read_text()
+    assert ".param detector_skew=-1.14e-11\n" in text
+    assert ".param delay_high=3e-08\n" in text and ".param delay_in_low_release=1.5e-08\n" in text
+    assert "adelay_fb fb_d fb_late feedback_input\n" in text
 
 
 def test_garbled_parameter_file_fails(tmp_path):
@@ -80,7 +118,14 @@ def test_band_fit_refuses_a_table_a_cubic_cannot_follow(params):
         model.fit_bands(broken)
 
 
+def without_offset(params):
+    edited = copy.deepcopy(params)
+    edited.pop("charge")
+    return edited
+
+
 def test_search_rule_picks_known_bands(params):
+    params = without_offset(params)
     at600 = model.search_band(params, 600e6)
     at300 = model.search_band(params, 300e6)
     assert (at600.band, at300.band) == (1, 3)
@@ -109,7 +154,7 @@ def test_search_rule_fails_outside_the_range(params):
 # it. Trips of the tt case: low 0.597, in_low 0.7, in_high_release 1.18, high_release 1.27.
 
 def placed(params, lock_points, fref=500e6):
-    edited = copy.deepcopy(params)
+    edited = without_offset(params)
     cell = 1 / fref / 8 / PS
     vc = np.linspace(0.4, 1.6, 7)
     for band, point in zip(edited["bands"], lock_points):
@@ -134,6 +179,18 @@ def test_search_rule_on_synthetic_bands(params, points, band, one_sided, returne
     choice = model.search_band(placed(params, points), 500e6)
     assert (choice.band, choice.one_sided, choice.returned) == (band, one_sided, returned)
     assert choice.vc == pytest.approx(points[band], abs=1e-4)
+
+
+@pytest.mark.parametrize("offset_ps", [20.0, -20.0])
+def test_search_rule_locks_where_the_line_carries_the_offset(params, offset_ps):
+    # Cell delay exp(point - vc) meets T + offset at vc = point - ln(1 + offset / T).
+    edited = placed(params, [0.65, 1.00, 1.40, 1.80])
+    edited["charge"] = {"vc_v": 1.0, "offset_ps": offset_ps, "gain_ua": 60.0}
+    choice = model.search_band(edited, 500e6)
+    assert choice.band == 1
+    assert choice.vc == pytest.approx(1.00 - math.log(1 + offset_ps * PS * 500e6), abs=1e-4)
+    assert model.lock_offset(edited) == pytest.approx(offset_ps * PS)
+    assert model.lock_offset(without_offset(params)) == 0.0
 
 
 def test_no_return_without_the_fallback_memory(params):
@@ -165,7 +222,7 @@ def test_search_rule_out_of_range_on_synthetic_bands(params, points, match):
 
 def scaled(params, cells_at_zero):
     """Bands with cell delay c exp(-vc) ps."""
-    edited = copy.deepcopy(params)
+    edited = without_offset(params)
     vc = np.linspace(0.4, 1.6, 7)
     for band, cell in zip(edited["bands"], cells_at_zero):
         band["vc"] = list(vc)
@@ -180,6 +237,19 @@ def test_sweep_references_of_a_known_table(params):
     references = model.sweep_references(scaled(params, [300.0, 420.0, 588.0, 823.2]))
     expected = [384.26, 388.13, 425.95, 430.23, 491.69, 496.64, 533.0, 537.97, 543.38, 596.33]
     np.testing.assert_allclose(np.array(references) / 1e6, expected, rtol=0, atol=0.01)
+
+
+@pytest.mark.parametrize("offset_ps", [15.0, -15.0])
+def test_sweep_references_follow_the_offset(params, offset_ps):
+    # Band 2's inner low trip edge at 428.09 MHz moves to 1 / (D - offset).
+    table = scaled(params, [300.0, 420.0, 588.0, 823.2])
+    table["charge"] = {"vc_v": 1.0, "offset_ps": offset_ps, "gain_ua": 60.0}
+    delay = float(model.fit_bands(table)[2].line_delay(table["trips_v"]["in_low"]))
+    edge = 1 / (delay - offset_ps * PS)
+    assert (edge > 428.09e6) == (offset_ps > 0)
+    megahertz = np.array(model.sweep_references(table)) / 1e6
+    for side in (-1, 1):
+        assert np.min(np.abs(megahertz - edge * (1 + side * 0.005) / 1e6)) < 0.01
 
 
 def test_sweep_references_merge_and_keep_to_the_range(params):
@@ -521,6 +591,26 @@ def locked_wave(params, error=3 * PS, vc=0.9):
     return {"time": t, "v(theta_ref)": FREF * t, "v(phase8)": FREF * (t - T - error), "v(vc)": np.full_like(t, vc)}
 
 
+def settling_wave(level, drift=0.0, cycles=240):
+    t = np.arange(0, cycles * T, T / 20)
+    error = level + drift * t / t[-1]
+    return {"time": t, "v(theta_ref)": FREF * t, "v(phase8)": FREF * (t - T - error), "v(vc)": np.full_like(t, 0.9)}
+
+
+@pytest.mark.parametrize("level", [12 * PS, -3 * PS])
+def test_model_spe_is_the_mean_over_the_held_cycles(monkeypatch, params, level):
+    monkeypatch.setattr(model, "_simulate", lambda *arguments, **keywords: settling_wave(level))
+    assert model.model_spe(None, params, 1, 0.99) == pytest.approx(level, abs=0.01 * PS)
+
+
+def test_model_spe_of_a_run_still_settling_fails(monkeypatch, params):
+    monkeypatch.setattr(model, "_simulate", lambda *arguments, **keywords: settling_wave(12 * PS, 8 * PS))
+    with pytest.raises(MeasureError, match="does not settle"):
+        model.model_spe(None, params, 1, 0.99)
+    with pytest.raises(MeasureError, match="do not fit"):
+        model.model_spe(None, params, 1, 0.99, cycles=32, held=32)
+
+
 def test_check_window_takes_a_locked_run(params):
     model.check_window(locked_wave(params), params, FREF, 5 * T, "run")
 
@@ -612,3 +702,96 @@ def test_bandwidth_with_a_zero_gain_fails(monkeypatch, params):
     fake_tones(monkeypatch, [1.0, 0.0, 0.9, 0.8])
     with pytest.raises(MeasureError):
         model.bandwidth(None, params, 300e6, 2, 0.9)
+
+
+# SUPPLY STEP
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda p: p.pop("supply_curve"), "no 'supply_curve'"),
+    (lambda p: p.update(supply_fast_pct_per_pct="0.4"), "not a finite number"),
+    (lambda p: p.update(supply_fast_tau_ns=0.0), "outside"),
+    (lambda p: p.update(supply_fast_tau_ns=float("inf")), "not a finite number"),
+])
+def test_supply_step_terms_missing_or_garbled_fail(params, edit, message):
+    broken = copy.deepcopy(params)
+    edit(broken)
+    with pytest.raises(MeasureError, match=message):
+        model.check_params(broken)
+
+
+def test_line_card_carries_the_supply_step_terms(params):
+    text = model.tables_text(params, model.fit_bands(params))
+    assert "+ supply=-0.83 tc=-3.1e-05\n+ supply_curve=2 supply_fast=0.4 supply_tau=5e-10\n" in text
+
+
+def test_line_model_follows_the_fitted_supply_terms(tmp_path):
+    from kotlane import fit
+    model.compile_models(tmp_path)
+    (tmp_path / "line.sp").write_text((CASES / "model_line_supply.sp").read_text())
+    model.bench.simulate(tmp_path, tmp_path / "line.sp", "line.log")
+    wave = model.measure.read_wrdata(tmp_path / "line.txt")
+    t = wave["time"]
+    expected = 8 * math.exp(5) * 1e-3 * (1 + fit.supply_response(t, wave["v(vsup)"] / 1.8 - 1, -0.6, 2.0, 0.5, 0.6 * NS))
+    change = expected.max() - expected.min()
+    assert change > 0.03
+    assert np.max(np.abs(wave["v(delay)"] - expected)) < 0.002 * change
+    # A positive fast term holds the delay back while the supply falls and pushes it on as
+    # the supply recovers.
+    static = 8 * math.exp(5) * 1e-3 * (1 + fit.supply_response(t, wave["v(vsup)"] / 1.8 - 1, -0.6, 2.0, 0.0, NS))
+    assert np.interp(15 * NS, t, wave["v(delay)"]) < np.interp(15 * NS, t, static) - 0.001
+    assert np.interp(31 * NS, t, wave["v(delay)"]) > np.interp(31 * NS, t, static) + 0.001
+
+
+def supply_errors(peaks, before=40, after=80, level=10 * PS):
+    """tap8 errors of a locked run with a supply step after 'before' cycles, and the
+    given (cycle after the step, error) pairs."""
+    errors = np.full(before + after, level)
+    for cycle, error in peaks:
+        errors[before + cycle] = error
+    times = (np.arange(errors.size) + 1) * T
+    return times, errors, before * T + T / 2
+
+
+@pytest.mark.parametrize("peaks, side, margin", [
+    ([(6, 80 * PS), (12, -40 * PS)], "late", (90 - 80) / 90 * 100),
+    ([(6, 40 * PS), (12, -55 * PS)], "early", (60 - 55) / 60 * 100),
+    ([(6, -55 * PS), (12, 40 * PS)], "early", (60 - 55) / 60 * 100),
+    ([(6, -40 * PS), (12, 95 * PS)], "late", (90 - 95) / 90 * 100),
+])
+def test_supply_step_peak_takes_the_window_on_its_side(peaks, side, margin):
+    times, errors, step_at = supply_errors(peaks)
+    found = model.supply_step_peak(times, errors, step_at, {"early": 60.0, "late": 90.0})
+    assert found["side"] == side
+    assert found["peak_ps"] == pytest.approx(max((e for _, e in peaks), key=abs) / PS)
+    assert found["margin_pct"] == pytest.approx(margin)
+    assert found["before_ps"] == pytest.approx(10.0)
+
+
+def test_supply_step_peak_before_the_step_is_not_taken():
+    times, errors, step_at = supply_errors([(6, 30 * PS)])
+    errors[20] = 85 * PS
+    assert model.supply_step_peak(times, errors, step_at, {"early": 60.0, "late": 90.0})["peak_ps"] == pytest.approx(30)
+
+
+@pytest.mark.parametrize("window, message", [
+    ({"early": 60.0}, "no late window"),
+    ({"early": 60.0, "late": "90"}, "not a positive number"),
+    ({"early": 60.0, "late": 0.0}, "not a positive number"),
+    (None, "no late window"),
+])
+def test_supply_step_peak_without_a_usable_window_fails(window, message):
+    times, errors, step_at = supply_errors([(6, 80 * PS)])
+    with pytest.raises(MeasureError, match=message):
+        model.supply_step_peak(times, errors, step_at, window)
+
+
+def test_supply_step_peak_of_a_short_or_garbled_run_fails():
+    times, errors, step_at = supply_errors([(6, 80 * PS)], before=20)
+    with pytest.raises(MeasureError, match="fewer than"):
+        model.supply_step_peak(times, errors, step_at, {"early": 60.0, "late": 90.0})
+    times, errors, step_at = supply_errors([(6, 80 * PS)])
+    with pytest.raises(MeasureError, match="n8 edges"):
+        model.supply_step_peak(times[:-1], errors, step_at, {"early": 60.0, "late": 90.0})
+    errors[50] = float("nan")
+    with pytest.raises(MeasureError, match="NaN"):
+        model.supply_step_peak(times, errors, step_at, {"early": 60.0, "late": 90.0})

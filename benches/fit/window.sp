@@ -8,11 +8,12 @@ kotlane fit: window sampler edges
 .param tstart = 0.5n
 .param dly2 = {tper/4}
 .param dly5 = {5*tper/8}
-Vsup vdd 0 {vdd}
+.param supply = {vdd}
+Vsup vdd 0 {supply}
 
 * DETECTOR CLOCKS
-Vref sref 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tper/2-tedge} {tper})
-Vfb sfb 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tper/2-tedge} {tper})
+Vref sref 0 pulse(0 {supply} {tstart} {tedge} {tedge} {tper/2-tedge} {tper})
+Vfb sfb 0 pulse(0 {supply} {tstart} {tedge} {tedge} {tper/2-tedge} {tper})
 Rref sref gref 100
 Rfb sfb gfb 100
 Xbref gref 0 0 vdd vdd n0 sky130_fd_sc_hd__clkbuf_4
@@ -21,8 +22,8 @@ Xpref n0 ref_pd vdd 0 pd_buf
 Xpfb n8 fb_pd vdd 0 pd_buf
 
 * TAPS
-Vt2 st2 0 pulse(0 {vdd} {tstart+dly2} {tedge} {tedge} {tper/2-tedge} {tper})
-Vt5 st5 0 pulse(0 {vdd} {tstart+dly5-tper} {tedge} {tedge} {tper/2-tedge} {tper})
+Vt2 st2 0 pulse(0 {supply} {tstart+dly2} {tedge} {tedge} {tper/2-tedge} {tper})
+Vt5 st5 0 pulse(0 {supply} {tstart+dly5-tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Rt2 st2 gt2 100
 Rt5 st5 gt5 100
 Xbt2 gt2 0 0 vdd vdd n2 sky130_fd_sc_hd__clkbuf_4
@@ -51,17 +52,26 @@ set supply = "$&supply"
 set half = "$&half"
 destroy all
 
+* BRACKETS
+* Skew of fb after ref inside and outside each window edge, and the number of halvings
+set early_inside = 0
+set early_outside = -300e-12
+set late_inside = 0
+set late_outside = 300e-12
+set halvings = 7
+
 * BISECTION
 * Each window edge is found by bisection over the skew of fb after ref, with one short
 * run a step. Two runs first check that the bracket holds, else the edge is not printed.
 * A flag is read before the second edges, because the first sample from the DC state
 * already holds the steady-state decision.
 foreach flag early late
-  set inside = 0
-  set outside = -300e-12
+  set inside = $early_inside
+  set outside = $early_outside
   strcmp differs $flag late
   if $differs = 0
-    set outside = 300e-12
+    set inside = $late_inside
+    set outside = $late_outside
   end
   let delay = 0.5e-9 + $outside
   alter @vfb[pulse] = [ 0 $supply $&delay 50p 50p 0.78335n 1.6667n ]
@@ -70,14 +80,15 @@ foreach flag early late
   let bracket = level gt $half
   set bracket = "$&bracket"
   destroy all
-  alter @vfb[pulse] = [ 0 $supply 0.5n 50p 50p 0.78335n 1.6667n ]
+  let delay = 0.5e-9 + $inside
+  alter @vfb[pulse] = [ 0 $supply $&delay 50p 50p 0.78335n 1.6667n ]
   tran 20p 2.1n 0 20p
   meas tran level find v($flag) at=2n
   let bracket = $bracket & (level lt $half)
   set bracket = "$&bracket"
   destroy all
   if $bracket = 1
-    repeat 7
+    repeat $halvings
       let middle = ($inside + $outside) / 2
       set probe = "$&middle"
       let delay = 0.5e-9 + middle

@@ -116,23 +116,56 @@ reset. The loop bench's settling run on the model starts that way.
 The model (`model/`, `kotlane/model.py`) runs in ngspice. A Verilog-A line
 takes the reference as a phase ramp and returns smooth clocks at that phase
 less its delay, with the delay from the fitted band tables through the
-line-bias pole, the supply sensitivity and the temperature coefficient.
+line-bias pole, the supply terms and the temperature coefficient.
 XSPICE carries the detector, the sampler, the divider and the monitor, a
 behavioural source the pump's fitted currents, and the logic runs through
 d_cosim (Verilator). `kotlane/fit.py` measures the blocks on transistors at
-the corner in three to five CPU-minutes: line delay against vc in each band,
-pump currents against vc, the detector's reset pulse and delay, the bias
-pole from a vc step, the monitor's four trip pairs, the sampler's window,
-the loop capacitor and the drift of the line at both lock points. The model
-bench then searches from reset at 300 and 600 MHz, ramps supply and
-temperature while locked, and sweeps a phase modulation for the bandwidth.
-The loop bench fits and searches the same way and goes on to the loop's two
-runs in the band that the model's search kept (see Results). Searches and
-drift runs take the line's and the reference's edges in 1 ps steps, which
-is enough for flags, bands and vc, and all other runs in 0.1 ps steps. The
-`bandwidth` bench is the model bench cut to the fit without drift runs and
-the 300 MHz bandwidth in the band of the search rules, and the pump fault
-reruns it in place of the whole model bench.
+the corner: line delay against vc in each band as the line runs, pump
+currents against vc, the detector's reset pulse and delay, the charge per
+cycle that the detector and pump put on vc against phase error, the bias
+pole from a vc step, the monitor's four trip pairs and each flag's delay at
+a search's slew, the sampler's window at vdd and at 0.95 vdd, the
+capacitance of the vc node with every block on it, and the drift of the line
+at both lock points.
+
+- A single edge out of the DC state runs on a bias that its own switching
+  strengthens, and meets band loads charged higher than a running half
+  period leaves them, so it is up to 1.3 % fast in band 0 and 5 % slow in
+  band 3. The fit scales its DC table, one edge a point, by the ratio of
+  running to DC delay at four points (band 0 at 0.7 and 1.15 V, band 3 at
+  0.85 and 1.3 V), each run with the reference at its own delay but never
+  faster than 600 MHz until three edges agree within 0.1 %; bands 1 and 2
+  take the ratio interpolated by band index. The model bench checks the
+  tables with `table_error`: the transistor line at 600 and 300 MHz at the
+  vc where the fitted table gives D = T in the band of the search rules.
+- The charge deck holds vc at the 600 MHz lock point and drives the
+  detector's inputs with the running line's edges at errors either side of
+  the zero of charge. The model's feedback input is delayed by the skew that
+  puts its own zero on the transistors' offset, and the search rules take
+  the lock point at D = T plus that offset.
+- Each monitor flag carries the delay that its comparator shows on a
+  4 mV/ns ramp (15 to 30 ns at tt), and the trips follow the supply in
+  proportion, as the monitor's own do.
+- The line's supply term is the static change for 1 % more supply on one
+  edge, as the drift rows use it, plus a term in the square of the supply
+  change and a first-order high-pass of the supply, both fitted from a
+  supply step of 5 % down in 10 ns on the running line at the 600 MHz lock
+  point with vc held.
+
+The model, loop and bandwidth benches need the same block measurements at
+a corner, so the first to start measures them and the others wait under a
+file lock for its result (`build/fit_store`, keyed by the corner, the
+netlist and header, the fit's decks and code, and the simulator). The
+model bench then searches from reset at 300 and 600 MHz, ramps supply and
+temperature while locked, sweeps a phase modulation for the bandwidth,
+steps the locked model's supply by 5 % in 10 ns at 600 MHz and runs
+`table_error`. The loop bench goes on to the loop's runs in the band that
+the model's search kept (see Results). Searches and drift runs take the
+line's and the reference's edges in 1 ps steps, which is enough for flags,
+bands and vc, and all other runs in 0.1 ps steps. The `bandwidth` bench is
+the model bench cut to the block measurements and the 300 MHz bandwidth in
+the band of the search rules, and the pump fault reruns it in place of the
+whole model bench.
 
 The model bench also searches from reset at the band edges of the corner's
 own fitted tables. At each boundary between adjacent bands the edges are
@@ -284,41 +317,48 @@ end on the extracted line, so the tail is not recorded yet.
 
 The loop rows take the specification's two runs at every corner, because
 the full transistor run from a preset start, about 200 cycles, took over 40
-minutes a corner in the clean-clone CI run of 0a9ff60. A 20-cycle scratch
-run of that deck at tt on an idle machine cost 8.7 CPU-seconds a cycle with
-the logic through d_cosim and 5.2 without it. Each figure names its run.
+minutes a corner in the clean-clone CI run of 0a9ff60. Each figure names its
+run.
 
 - The settling run is the model with the logic through d_cosim, fitted at
   the corner, from a preset start in the band that the model's search kept,
   with the line 150 ps short of T. It must assert the logic's lock flag and
   hold it, with vc inside the monitor's outer trips, to the end of 900
   cycles.
-- The transistor run is the whole transistor deck with the logic's pins
-  held at their locked levels through kit buffers, started at the vc where
-  the fitted line gives D = T. The detector is released after six cycles,
-  while the line bias settles from its DC state, and the reference steps
-  by 100 ps 18 detector cycles later, after which 16 cycles of response
-  follow (44 cycles). The first three detector cycles after release are
-  left out, so 15 held cycles are measured before the step (the bench's
-  `hold_cycles`).
+- The transistor runs are the whole transistor deck with the logic's pins
+  held at their locked levels through kit buffers. A first run of 25 cycles
+  starts at the vc where the fitted line gives D = T and releases the
+  detector after ten cycles, once the line has rung out of its DC state.
+  The charge balance of its ten detector cycles gives the vc that the main
+  run is preset to, through the fitted line, so that the main run starts
+  within a few picoseconds of its static error. The main run releases
+  after ten cycles, steps the reference by 100 ps 18 detector cycles later
+  and runs 32 cycles of response (63 cycles). At tt a supply step of 5 %
+  down in 10 ns follows in the same deck, on every block and the logic's
+  stand-in buffers and loads (79 cycles); the reference's own driver stays
+  on the bench supply.
 - A seven-cycle transistor run from the preset start gives the first
   detector event after release.
 
-The locked figure needs the settling run's lock and, in the transistor
+The locked figure needs the settling run's lock and, in the main transistor
 run, the tap8 error inside the sampler's narrower window over the held
 cycles, both outer monitor flags low, order_ok high up to the step, every
 n8 edge within T/4 of the reference edge one period after its own (the
 right count), and a pump charge that follows the error with the sign that
-corrects it. The static phase error is the error at which the pump's charge
-in a cycle is zero, from a straight line through each cycle's error and vc
-change, the step's cycle included, because the transistor run is too short
-to settle. Ripple jitter is the peak-to-peak of the tap8 error over the
-held cycles about a cubic in the cycle count, which follows the loop's
-settling but not a ripple that repeats within eight cycles. For the
-agreement the transistor's response is its error after the step less the
-first-order settling fitted over the held cycles towards the static phase
-error, and the model's is its run with the step less its run without it,
-both from the same preset.
+corrects it. The static phase error is the mean tap8 error over the 14 to
+15 held cycles, with the charge balance (`spe_balance_ps`) beside it, and
+the model's own static error at the same band and vc (`model_spe_ps`).
+Ripple jitter is the peak-to-peak of the tap8 error over the held cycles
+about a cubic in the cycle count, which follows the loop's settling but not
+a ripple that repeats within eight cycles. The agreement is the worse of
+two parts, each the largest difference of the two responses as a share of
+the transistors' largest response over the 32 cycles: vc read once a cycle
+between the pump's pulses, and the tap8 error summed over the cycles. The
+transistors' response is taken less the trend of their held cycles, with
+the settling ratio of the response's second half, and the model's as its
+stepped run less its unstepped run from the same vc. The supply step's
+margin is the share of the sampler's window at 0.95 vdd, on the side of the
+peak, that the peak tap8 error leaves.
 
 | Loop figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -1,0 +1,33 @@
+# Model step response against the transistors
+
+The loop bench compares the model's response to the 100 ps phase step with the transistors' on vc, read once a cycle between the pump's pulses, and on the tap8 error summed over the 32 cycles after the step. Each part is the largest difference as a share of the transistors' largest response, and the worse part counts.
+
+What failed: with the settled start and the measure on the response, the model missed the specification's 20 % at every corner run.
+
+| Corner | Agreement, vc / summed error, % | vc kick, transistors / model, mV | Settling ratio of the transistors' response |
+|---|---|---|---|
+| tt | 25.3 / 24.7 | -4.71 / -5.04 | 0.936 |
+| ff_hot | 28.1 / 34.7 | -5.61 / -6.76 | 0.750 |
+| ss_cold | 38.7 / 69.8 | -6.08 / -3.72 | 0.553 |
+
+- The step's cycle moves vc by less than the model at tt and ff_hot and by 1.6 times the model at ss_cold, where the fitted pump gives 37 uV a picosecond of error and the transistors' step cycle 61 uV.
+- In the cycles after the kick the transistors' vc returns faster than the pump's charge at the measured error explains: 0.32 mV in the first cycle at tt with 2.4 ps of error response, where 48 uV/ps gives 0.11 mV. At ff_hot the transistors' vc overshoots by 0.12 mV around the 23rd cycle, and at ss_cold it has settled within 16 cycles, while the model's settles monotonically at about 0.95 a cycle.
+
+Cause: the model's pump is its fitted DC currents switched by the detector's pulses, and its vc node was the loop filter's capacitor alone. The transistors' charge for the 100 ps skew, their charge in the cycles after it, and the line bias's pole are the places to mend. The measure was checked against transistor runs without the step at tt and ff_hot (see `loop-bench-response-trend.md`), so the misses are the model's.
+
+## Attempts
+
+Each attempt reran the model's response alone against the transistor responses of the runs above (loop bench on the DC-edge tables, before the running-line tables and the detector offset landed).
+
+| Attempt | tt, % | ff_hot, % | ss_cold, % |
+|---|---|---|---|
+| First: the vc node's whole capacitance, every block on vc (cap_f 1.123 times at tt) | 20.0 | 32.4 | 57.7 |
+| Second: the first with the pump currents scaled to the step's vc kick (1.05, 0.93 and 1.84 times) | 22.3 | 32.0 | 100.2 |
+| Third, its baseline: the first with the detector skew of the charge deck, DC pump | 18.1 | 37.1 | 60.1 |
+| Third: the baseline with the pump shaped to the transistors' charge curve | 21.4 | 35.2 | 64.7 |
+
+- The first is taken: the fit measures the vc node with the filter, pump, pump buffer, monitor, line bias and wire on it (`benches/fit/cap.sp`, 1.127 pF at tt against 1.003 pF for the filter alone).
+- The second was rejected, because the summed error is set by the cycles after the kick, where the errors are a few picoseconds.
+- In the third the charge deck ran 17 errors from about 100 ps below the zero of charge to 100 ps above it at the lock vc, and the model's pump added to each side's DC current the extra charge that the curve gives beyond its reset pulse, against the pulse's age. The model's charge per cycle then matched the transistors' within 0.01 fC over the whole range at tt and ss_cold, yet the response moved further from the transistors' at tt and ss_cold. At ss_cold the curve is steep only within 5 ps of its zero (up to 270 uA), and the step's errors leave that range for most of the 32 cycles. The shaped pump was not taken.
+
+With the first attempt, the running-line tables and the detector offset, the loop bench at the five corners gave 25.2, 18.2, 45.1, 62.7 and 25.9 % (tt, ss, ff, ss_cold, ff_hot; scratch `signoff sim` of commit 9d39e33, extracted line). At tt the search now keeps band 0, where the saved runs were in band 1. What is left lies outside the pump's charge curve: the line bias pole and the line gain at the lock vc, both from separate block runs, and the pump's charge in the cycles after a large step, which the held charge deck does not see. The row stands in the pending list with these figures.
