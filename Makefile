@@ -10,17 +10,17 @@ PYTHON_EXE ?= $(PYTHON)
 
 # Targets and their cost; bench targets take CORNER (tt, ss, ff, ss_cold or ff_hot)
 help:
-	@echo "Costs are CPU-minutes of single runs in the CI run of bdd3290 unless marked; bench targets take CORNER."
+	@echo "Costs are CPU-minutes of single runs in the CI run of 41f138b unless marked; bench targets take CORNER."
 	@echo "make setup          Python packages of requirements.txt"
 	@echo "make test           pytest of the measurement code (under a minute)"
-	@echo "make loop           loop bench at CORNER: model settling and transistor run, lock plot (8.6 to 10.6)"
-	@echo "make supply-step    loop bench at CORNER with the supply stepped 5 % down and up after the step response (two loop benches, about 24)"
-	@echo "make line           line bench at CORNER on the drawn line (1.3 to 5)"
+	@echo "make loop           loop bench at CORNER: model settling and transistor runs, lock plot (10.1 to 13.2 with the block measurements)"
+	@echo "make supply-step    loop bench at CORNER with the supply stepped 5 % down and up after the step response (two loop benches, about 18 with the block measurements)"
+	@echo "make line           line bench at CORNER on the drawn line (1.3 to 5 in the CI run of bdd3290)"
 	@echo "make line-compare   drawn line against its schematic, every band end at five corners (not timed)"
 	@echo "make benches        block benches at CORNER (not timed)"
 	@echo "make layout         GDS of the drawn line (seconds)"
 	@echo "make layout-plot    picture of the drawn line (seconds)"
-	@echo "make params         refit model/params_tt.json, the model bench at tt (about 8)"
+	@echo "make params         refit model/params_tt.json, the model bench at tt (about 10 with the block measurements)"
 	@echo "make behavioural    the loop model alone on model/params_tt.json (not timed)"
 	@echo "make tuning         line bench with eight points a band and the inner pair at tt, tuning plot (5.3 on 5580080)"
 	@echo "make crossings      block benches at the crossings of the ranges (107 when last run)"

@@ -563,7 +563,8 @@ preset, a fast supply step and a clean-clone CI run with its CPU time.
      - ``loop`` bench at tt (``supply_step_margin``, at least 20 %), the
        ``model`` bench's ``model_supply_step_peak_ps`` at every corner
        (gates nothing), and ``make supply-step`` for the step up and the
-       other corners (not run).
+       other corners, run outside CI at tt, ss_cold and ff_hot (no figure
+       at ff_hot, where the peak falls after the run's 16 cycles).
    * - TR-7
      - A single CTRL write of 0x3F over 0x01 could start band 0, and a
        LOCKCFG write could give mixed fields for a cycle. With a skew

@@ -245,7 +245,8 @@ model is fitted from the extracted line's measured gain at each corner.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` in the clean-clone CI run of commit bdd3290 (the run of 5580080 gave the same 270 values), at the five corners of the limits:
+signoff/kotlane.toml` in the clean-clone CI run of commit 41f138b, unless a
+figure names another run, at the five corners of the limits:
 tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
 kit's high resistor and capacitor corner, ff and ff_hot the low one. The
@@ -265,27 +266,29 @@ each corner, described below the table.
 | Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, extracted line | | 9.75 | | 9.58 | | met |
 | Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, extracted line | | 9.75 | | 9.58 | | missed, gates nothing |
 | Loop locks (`lock_typical`, `lock`) | 1 | loop, model settling and transistor run, extracted line | 1 | 1 | 1 | 1 | 1 | met |
-| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 14.8 | 2.7 | 10.3 | 13.0 | 1.8 | met |
-| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.58 | 0.47 | 1.15 | 1.19 | 0.93 | met |
-| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, extracted line | 3.81 | (3.33) | (4.14) | (3.13) | (4.71) | met at tt |
-| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, extracted line | 1.44 | 2.18 | 2.36 | 3.80 | 3.66 | met |
-| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 6.59 | 5.81 | 14.26 | 5.30 | 15.27 | met |
-| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 16.45 | 9.08 | 16.07 | 7.90 | 16.62 | met |
-| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.23 | 1.28 | 1.44 | 1.57 | 1.42 | met |
+| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 5.7 | 3.9 | 11.6 | 14.5 | 1.2 | met |
+| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.18 | 0.09 | 0.34 | 0.11 | 0.05 | met |
+| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, extracted line | 3.63 | (3.33) | (4.15) | (3.13) | (4.71) | met at tt |
+| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, extracted line | 25.2 | 18.2 | 45.1 | 62.7 | 25.9 | missed at four corners, pending |
+| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 11.04 | 5.10 | 12.49 | 4.84 | 13.80 | met |
+| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 15.31 | 8.91 | 14.64 | 7.70 | 16.16 | met |
+| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.31 | 1.36 | 1.52 | 1.60 | 1.52 | met |
 | Logic bench around the model (`logic_bench`) | 0 failures | logic, RTL and typical model | 0 | | | | | met |
 | Unknown outputs after reset (`logic_reset`) | 0 | reset, RTL in Icarus | 0 | | | | | met |
 | Random jitter, flow | | | | | | | | not built |
 
 The band rows are taken between the vc monitor's own trip points, measured
-in the same bench on the monitor alone, on a ramp at the slew rate of a
-search: the low trip and the high release are 0.596 and 1.271 V at
-tt, 0.565 and 1.208 V at ss and ss_cold, and 0.627 and 1.334 V at ff and
-ff_hot. Power is a row at tt only, and the other corners are shown in
-parentheses. Ripple jitter comes from a noiseless run at 100 steps a
-cycle, so it is deterministic jitter plus the step noise of the edge times
-(about 1 ps). Random jitter is an estimate that comes with the noise
-budget. In the spacing rows every
-one of the 30 samples at each slow corner must hold.
+in the same bench on the monitor alone, on a slow ramp (65 mV/us): the
+low trip and the high release are 0.596 and 1.271 V at tt, 0.565 and
+1.208 V at ss and ss_cold, and 0.627 and 1.334 V at ff and ff_hot. The
+band rows come from one edge out of the line's DC state, which the running
+line misses by up to 5 % in band 3 (see Loop model); they were not taken
+again on the running line. Power is a row at tt only, and the other
+corners are shown in parentheses. Ripple jitter comes from a noiseless run
+at 100 steps a cycle, so it is deterministic jitter plus the step noise of
+the edge times. Random jitter is an estimate that comes with the noise
+budget. In the spacing rows every one of the 30 samples at each slow
+corner must hold.
 
 The spacing bench runs the extracted line open loop with its tap and
 detector buffers at 600 MHz and takes the worst adjacent spacing at D = T,
@@ -308,8 +311,8 @@ phase error:
 |---|---|---|
 | Open loop, 30 mismatch samples: worst / mean / sigma, % | 9.75 / 5.70 / 1.71 | 9.58 / 5.59 / 1.65 |
 | Samples over the 6 % stretch goal | 13 of 30 | 8 of 30 |
-| Closed loop, no mismatch (loop bench), % | 4.9 | 8.7 |
-| Static phase error (loop bench), ps | 2.7 | 13.0 |
+| Closed loop, no mismatch (loop bench), % | 2.3 | 7.0 |
+| Static phase error (loop bench), ps | 3.9 | 14.5 |
 
 `make spacing-tail` runs the same bench with 300 samples at each slow
 corner and summarises them with `kotlane/tail.py`. It was not run to its
@@ -362,26 +365,32 @@ peak, that the peak tap8 error leaves.
 
 | Loop figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Band kept by the model's search | 1 | 0 | 1 | 0 | 1 |
-| Settling run (model): preset vc, V | 1.165 | 1.042 | 0.882 | 1.081 | 0.918 |
+| Band kept by the model's search | 0 | 0 | 1 | 0 | 1 |
+| Settling run (model): preset vc, V | 0.787 | 1.053 | 0.879 | 1.089 | 0.912 |
 | Settling run (model): release to lock flag, us | 0.19 | 0.19 | 0.18 | 0.19 | 0.18 |
-| Settling run (model): vc at lock, V | 1.015 | 0.885 | 0.801 | 0.944 | 0.822 |
-| Transistor run: preset vc, V | 1.018 | 0.886 | 0.803 | 0.948 | 0.822 |
-| Transistor run: tap8 error at the first and last held cycle, ps | -14.2, 5.5 | 13.5, 8.7 | -2.5, 11.5 | 11.7, 14.8 | -3.6, 0.5 |
-| Transistor run: vc change in a cycle per ps of error, uV | 47.8 | 50.2 | 48.6 | 63.3 | 57.8 |
-| Transistor run: right count and correction sign | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| Transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 6.3 | 4.9 | 6.6 | 8.7 | 2.6 |
-| Peak of the step response, transistors / model, ps | 5.47 / 5.19 | 4.22 / 4.36 | 10.66 / 9.70 | 8.21 / 4.46 | 8.93 / 9.21 |
+| Settling run (model): vc at lock, V | 0.700 | 0.894 | 0.797 | 0.945 | 0.819 |
+| First transistor run: start vc at the fitted D = T, V | 0.704 | 0.897 | 0.800 | 0.955 | 0.818 |
+| First transistor run: charge balance, ps | 5.31 | 3.22 | 13.55 | 14.61 | -1.80 |
+| Main transistor run: preset vc, V | 0.701 | 0.896 | 0.794 | 0.947 | 0.821 |
+| Main transistor run: start less its settled level, ps | -0.87 | 0.66 | 2.36 | -0.15 | -0.08 |
+| Main transistor run: static phase error, mean / charge balance, ps | 5.71 / 7.47 | 3.90 / 2.64 | 11.56 / 10.30 | 14.50 / 13.40 | -1.19 / -1.69 |
+| Model's static phase error at the same band and vc, ps | 7.43 | 3.30 | 7.48 | 14.57 | -1.58 |
+| Charge deck's zero of charge at the lock vc (the model's offset), ps | 7.73 | 3.62 | 7.78 | 14.85 | -1.63 |
+| Main transistor run: vc change in a cycle per ps of error, uV | 44.2 | 49.5 | 48.7 | 63.1 | 57.7 |
+| Main transistor run: right count and correction sign | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| Main transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 4.6 | 2.3 | 5.6 | 7.0 | 0.9 |
+| Agreement, vc / summed tap8 error, % | 17.8 / 25.2 | 17.8 / 18.2 | 28.5 / 45.1 | 44.2 / 62.7 | 17.5 / 25.9 |
+| Step's vc kick, transistors / model, mV | -4.46 / -4.50 | -4.90 / -4.03 | -4.81 / -4.98 | -6.08 / -3.39 | -5.64 / -6.05 |
 | First detector event after release is a down pulse (short transistor run) | 1 | 1 | 1 | 1 | 1 |
 
-The transistor run's tap8 error is still settling when the step comes, so
-the spacing error over its last cycles carries a wrap gap of 13.4, 8.2,
-11.8, 15.7 and 1.7 ps at the five corners. Before the
-line was drawn the transistors' static phase error was larger than the
-model's at tt, ff and ss_cold (3.2, 4.4 and 5.6 ps in the model bench's step
-runs), so the loop model's detector and pump do not carry the whole offset
-of the transistor detector there; the model's figure was not taken again
-on the extracted line.
+The spacing error over the main run's last cycles carries the wrap gap of
+its static phase error (8.6, 4.0, 11.6, 14.4 and -1.3 ps at the five
+corners). The model's static phase error comes from the charge deck's
+offset at the lock vc, and it meets the transistors' within 1.8 ps except
+at ff, where the transistors settle 3.8 ps later than the deck's zero. The
+agreement misses the specification's 20 % at four corners; the three
+attempts at the model and what is left are in
+`doc/failures/model-step-response-agreement.md`.
 
 The project's own rows, from the same run:
 
@@ -390,11 +399,11 @@ The project's own rows, from the same run:
 | Fastest band, margin for drift (`delay_fast_margin`) | at most 185 ps | line, extracted line | 136.6 | 176.2 | 105.8 | 177.7 | 113.1 | met |
 | Slowest band, margin for drift (`delay_slow_margin`) | at least 435 ps | line, extracted line | 801.1 | 958.8 | 624.0 | 1120.0 | 606.3 | met |
 | Overlap between the inner trips (`inner_overlap`) | at least 2 % | line, extracted line | 17.35 | 8.92 | 21.09 | 24.30 | 12.77 | met |
-| Band-edge searches without lock (`band_edge_search`) | 0 | model | 0 of 16 | 0 of 16 | 0 of 13 | 0 of 12 | 0 of 15 | met |
+| Band-edge searches without lock (`band_edge_search`) | 0 | model | 0 of 17 | 0 of 17 | 0 of 12 | 0 of 15 | 0 of 12 | met |
 | Band-edge bands against the Python rules, margin_low against the flags (`band_edge_rules`, `band_edge_margin_bit`) | 0, 0 | model | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | Drift at the band edge with the least margin (`drift_hold_edge`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
-| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.63 | (-0.83) | (-0.19) | (-1.19) | (0.21) | missed, pending |
-| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, extracted line | 0.30 | (-0.02) | (0.50) | (-0.29) | (0.75) | met |
+| Supply sensitivity at 208 ps (`supply_sensitivity_600`) | within 0.5 %/% at tt | model's block measurements, extracted line | -0.63 | (-0.84) | (-0.18) | (-1.20) | (0.22) | missed, pending |
+| Supply sensitivity at 417 ps (`supply_sensitivity_300`) | within 0.5 %/% at tt | model's block measurements, extracted line | 0.31 | (0.02) | (0.54) | (-0.28) | (0.83) | met |
 | Cold start at 600 MHz (`cold_start_600`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
 | Lock holds through supply and temperature drift (`drift_hold_600`, `drift_hold_300`) | 1 | model | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | Detector reset pulse (`detector_pulse`) | 150 to 200 ps | detector, schematic | 178.3 | 186.9 | 163.5 | 177.8 | 162.5 | met |
@@ -404,7 +413,9 @@ The project's own rows, from the same run:
 | Harmonic check at T and 2T | 1 and 0 | clocks, schematic | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | Constant-gm output (`bias_current`) | 7.5 to 14 uA | bias, schematic | 10.07 | 10.10 | 10.06 | 8.44 | 11.96 | met |
 | Band overlap at tt, for the decoder fault (`band_overlap_typical`) | at least 10 % | line, extracted line | 35.95 | | | | | met |
-| Bandwidth at 300 MHz at ff_hot, for the pump fault (`bandwidth_300_fast`) | 2 to 20 MHz | bandwidth (model, band from the search rules) | | | | | 16.60 | met |
+| Bandwidth at 300 MHz at ff_hot, for the pump fault (`bandwidth_300_fast`) | 2 to 20 MHz | bandwidth (model, band from the search rules) | | | | | 16.14 | met |
+| Fitted line tables against the running transistor line at D = T, 600 / 300 MHz (`table_error`, the larger) | at most 1 % | model, extracted line | -0.07 / -0.13 | 0.08 / -0.24 | -0.01 / -0.02 | 0.05 / -0.07 | 0.03 / -0.07 | met |
+| Supply step of 5 % down in 10 ns at 600 MHz, share of the window left (`supply_step_margin`) | at least 20 % at tt | loop, transistor run, extracted line | 24.9 | | | | | met |
 
 The drift rows lock the model from reset with the search, then ramp the
 supply over plus and minus 5 % and the temperature over plus and minus
@@ -418,35 +429,57 @@ Model figures from the same run (model bench):
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Band and vc kept by the search at 600 MHz | 1, 1.015 V | 0, 0.885 V | 1, 0.801 V | 0, 0.944 V | 1, 0.822 V |
-| Band and vc kept by the search at 300 MHz | 2, 0.713 V | 2, 0.840 V | 3, 0.853 V | 2, 0.886 V | 3, 0.876 V |
-| Band-edge sweep: locks with margin_low / smallest distance of vc from an outer trip | 0 / 104 mV | 0 / 100 mV | 0 / 108 mV | 0 / 99 mV | 0 / 109 mV |
-| Band-edge sweep: reference of the edge drift case, MHz | 429.7 | 350.1 | 377.6 | 433.4 | 377.1 |
-| First-order bandwidth estimate at 600 / 300 MHz, MHz | 5.84 / 12.72 | 5.04 / 7.39 | 11.56 / 12.84 | 4.88 / 6.98 | 11.61 / 12.69 |
-| Cold start to lock at 600 MHz | 0.67 us | 0.40 us | 0.54 us | 0.40 us | 0.52 us |
-| Relative line gain at 208 / 417 ps, per V | 1.27 / 1.52 | 0.64 / 1.09 | 1.35 / 1.42 | 0.86 / 1.93 | 1.18 / 1.08 |
-| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -488 / -470 | -45 / -186 | -542 / -456 | -568 / -1574 | 435 / 280 |
+| Band and vc kept by the search at 600 MHz | 0, 0.700 V | 0, 0.894 V | 1, 0.797 V | 0, 0.945 V | 1, 0.819 V |
+| Band and vc kept by the search at 300 MHz | 2, 0.700 V | 2, 0.816 V | 3, 0.830 V | 2, 0.866 V | 3, 0.841 V |
+| Band-edge sweep: locks with margin_low / smallest distance of vc from an outer trip | 0 / 104 mV | 0 / 101 mV | 0 / 109 mV | 0 / 100 mV | 0 / 109 mV |
+| Band-edge sweep: reference of the edge drift case, MHz | 300.0 | 352.3 | 385.0 | 311.5 | 385.1 |
+| First-order bandwidth estimate at 600 / 300 MHz, MHz | 8.87 / 11.96 | 4.52 / 7.26 | 10.34 / 11.87 | 4.51 / 6.82 | 10.65 / 12.32 |
+| Cold start to lock at 600 MHz | 0.40 us | 0.40 us | 0.56 us | 0.40 us | 0.56 us |
+| Relative line gain at 208 / 417 ps, per V | 1.22 / 1.69 | 0.65 / 1.23 | 1.36 / 1.61 | 0.86 / 1.94 | 1.21 / 1.35 |
+| Temperature coefficient of delay at 208 / 417 ps, ppm/K | -475 / -498 | -38 / -203 | -546 / -490 | -551 / -1586 | 432 / 236 |
+| vc node capacitance at the lock vc, pF | 1.114 | 1.254 | 1.012 | 1.237 | 0.989 |
+| Supply step of the locked model, 5 % down in 10 ns: peak tap8 error, ps / share of the window left, % | 61.1 / 38.7 | 80.4 / 46.0 | 29.5 / 61.3 | 127.0 / 13.3 | -10.7 / 86.8 |
+
+The supply step drops or raises every supply of the IP and of the logic's
+stand-ins by 5 % in 10 ns while the loop holds lock at 600 MHz, after the
+step response. The row `supply_step_margin` judges the step down at tt in
+the loop bench. `make supply-step` runs both steps at any corner; its
+figures below come from scratch `signoff sim` runs of that command on
+9d39e33, whose benches and blocks are those of the CI run, and the model's
+from the model bench of the CI run.
+
+| Supply step of 5 % in 10 ns, locked at 600 MHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Down, transistors: peak tap8 error / window at 0.95 vdd on its side, ps | 74.8 / 99.6 (late) | 126.3 / 146.5 (late) | no figure |
+| Down, transistors: share of the window left, % | 24.9 | 13.8 | no figure |
+| Up, transistors: peak tap8 error / window at 1.05 vdd on its side, ps | -43.9 / 85.6 (early) | -65.4 / 116.0 (early) | no figure |
+| Up, transistors: share of the window left, % | 48.7 | 43.6 | no figure |
+| Down, model: peak tap8 error, ps / share of the window left, % | 61.1 / 38.7 | 127.0 / 13.3 | -10.7 / 86.8 |
+
+At ff_hot the error was still growing at the end of the 16 cycles that
+follow the step, so the bench gave no figure there; that corner needs a
+longer run. Each peak falls in the sixth cycle after the ramp starts.
 
 The logic bench runs fifteen cases on the model with the typical corner's
 fitted parameters (refitted on the drawn line by `make params`) and four
 watchdog cases on the RTL alone in Icarus. Every reference that depends on
 the line is taken from the fitted tables. The model cases are lock from
 reset at 300, 450 and 600 MHz, a reference 20 % under the one that band 3
-holds at its low trip, which must fail (124.82 MHz, with cfg_clk at 200
-MHz), a reference above range (1000 MHz), a reference that stops while
+holds at its low trip, which must fail (128.91 MHz, with cfg_clk at 200
+MHz), a reference above range (950 MHz), a reference that stops while
 locked, a step from 300 to 600 MHz while locked, band 3 forced at a
-reference that only band 3 holds inside its inner trips (236.34 MHz) and
+reference that only band 3 holds inside its inner trips (242.93 MHz) and
 then stepped to twice that reference, where the harmonic check must hold
-lock off, 20 restart writes at random phases, a band edge (323.90 MHz,
+lock off, 20 restart writes at random phases, a band edge (336.68 MHz,
 locked in band 3 with margin_low set), 20 single CTRL writes of 0x3F over
 0x01 that must each start in band 3, supply and temperature ramped while
 locked at 300 and 600 MHz, a vc_low forced after the search window, and a
-step down to 344.43 MHz while locked at 600 MHz, which must lose lock with
+step down to 491.24 MHz while locked at 600 MHz, which must lose lock with
 vc_low set and relock in the next slower band. The typical tables leave no
 gap between inner ranges, so the band-edge case moves both inner trips
 inwards by at least 20 mV, about two sigma of the low trip's mismatch, and
 further by the least whole millivolt that leaves a gap with 10 mV between
-each band's lock point and its moved trip (77 mV on the typical tables),
+each band's lock point and its moved trip (89 mV on the typical tables),
 and takes the middle of the widest such gap. The references are those of
 the logic bench in the CI run named under Results. The logic bench and the watchdog bench define
 `KOTLANE_SYNC_SKEW`, under which every synchroniser takes a changed bit one
@@ -454,7 +487,7 @@ cycle late at random with a fixed seed, so that the crossings meet their
 own skew in simulation. The watchdog cases run 640 cfg_clk cycles at 10 and
 at 200 MHz with the reference running (no `ref_lost`) and stopped (the lock
 pin cleared after 515 and 481 cfg_clk cycles). All nineteen pass in the CI
-run of bdd3290. The reset test asserts reset in every state of the start
+run of 41f138b. The reset test asserts reset in every state of the start
 machine in 18 scenarios, with bands, forced and preset starts, a returned
 band, margin_low, a handshake in flight, loss of lock and reference loss,
 checks every output and all four read addresses for x and z, and counts no
@@ -476,11 +509,14 @@ points included.
 Every analog block is a transistor subcircuit on the kit's devices. The
 loop locks at 600 MHz at all five corners by the specification's two runs:
 the loop model with the control logic through d_cosim settles from a preset
-start and asserts lock, and the whole transistor deck, started in lock in
+start and asserts lock, and the whole transistor deck, started settled in
 the same band, shows the right count and a correction of the right sign,
-with its static phase error, ripple, power and step response against the
-model. The loop model is fitted from the block benches at each corner and
-gives the bandwidth, lock time, cold start and drift rows there. The logic
+with its static phase error, ripple, power, a supply step at tt and its
+step response against the model. The loop model is fitted from the block
+benches at each corner, with its line tables held to the running transistor
+line within 0.24 % at D = T, and gives the bandwidth, lock time, cold start
+and drift rows there. Its step response misses the transistors' by more
+than 20 % at four corners, which stands in `signoff/pending`. The logic
 passes its self-checking bench around the model and its reset test in
 Icarus. The line with its coarse band is drawn, passes DRC and LVS, and
 its extraction runs in every line, spacing, model and loop bench, where
@@ -521,37 +557,37 @@ for amplifier tails.
 CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout,
 then runs `signoff run` whole on the two configurations in `signoff/`, one
 after another, and prints `signoff/pending`. On a clean clone of commit
-bdd3290 with `../shared` beside it and an empty HOME, on an otherwise idle
+41f138b with `../shared` beside it and an empty HOME, on an otherwise idle
 8-core machine, it ended in SIGNOFF PASS for the drawn line and SIGNOFF
 OPEN for the loop, with only the rows of `signoff/pending` failing, and
-exited 0 in 26.4 minutes. `/usr/bin/time` over the whole run gave 168.6
-CPU-minutes (164.2 user, 4.3 system) against the budget of 200, so two
-cores would take about 85 minutes. The run of 5580080 before it took 27.4
-minutes and 171.3 CPU-minutes, with the line decks still carrying the
-monitor, and the run of 10f6ce3 took 27.2 minutes and 173.0 CPU-minutes and
-failed only its pump fault (see `doc/failures/model-bandwidth-300-fast.md`).
-The cuts from the 258.7 CPU-minutes of c70dc82 are described in
-`doc/failures/ci-cpu-budget.md`.
+exited 0 in 29.0 minutes. `/usr/bin/time` over the whole run gave 164.3
+CPU-minutes (160.2 user, 4.1 system) against the budget of 200, so two
+cores would take about 82 minutes. The run of bdd3290, before the model was held to the transistors,
+took 26.4 minutes and 168.6 CPU-minutes. The cuts from the 258.7
+CPU-minutes of c70dc82 are described in `doc/failures/ci-cpu-budget.md`.
 
 | Bench | Runs | CPU-minutes each | In all |
 |---|---|---|---|
-| loop | 5 | 8.6 to 10.6 (fit 3.1 to 4.1, transistor runs 4.3 to 5.5) | 46.4 |
-| model | 5 | 6.9 to 8.7 (fit 3.9 to 5.4, band-edge sweep 1.0 to 1.6) | 39.3 |
-| spacing | 60 | 0.46 to 0.82 | 38.8 |
-| line | 5 | 1.3 to 5.0 (ss_cold, where band 3 reaches 1.1 ns) | 11.4 |
-| line of `signoff/vcdl.toml` (band 0's fast end) | 5 | 0.35 to 0.76 | 2.4 |
-| bandwidth (ff_hot) | 1 | 2.6 | 2.6 |
-| logic | 1 | 6.0 | 6.0 |
-| clocks, detector, bias, pump, reset | 21 | 0.02 to 2.1 | 15.4 |
-| faults (decoder on the line bench at tt, pump on the bandwidth bench at ff_hot, the lock detector's RTL test, the layout's LVS), at once | 4 | 0.01 to 2.8 | about 4.5 |
-| whole CI | | | 168.6 |
+| loop | 5 | 10.1 to 13.2 (block measurements 3.7 to 4.9, transistor runs 5.4 to 7.6) | 56.5 |
+| model | 5 | 5.1 to 6.3 (drift runs and supply step 1.8 to 2.2, band-edge sweep 1.0 to 1.3, `table_error` 0.8 to 1.1) | 27.5 |
+| bandwidth (ff_hot) | 1 | 0.2 | 0.2 |
+| logic | 1 | 5.8 | 5.8 |
+| spacing, line, line of `signoff/vcdl.toml`, clocks, detector, bias, pump, reset, faults, `make test`, layout and netlists | | not taken bench by bench in this run | 74.3 |
+| whole CI | | | 164.3 |
 
-The loop and model figures are the benches' own cpu lines. The others are
-each run's time from its command or deck to its log in the same run, where
-signoff kept no more simulations than cores, so they stand for CPU time;
-`make test`, the layout and the netlists take the rest. The bench that no
-row uses, `pump_pulses` (the pump's pulses and park), runs with `make
-benches` and not in CI.
+The loop, model, bandwidth and logic figures are the benches' own cpu
+lines in the run of 41f138b. The model, loop and bandwidth benches share
+the block measurements of each corner, which the loop bench made at every
+corner in that run, so the loop bench carries them and the model and
+bandwidth benches only their own runs. The decks of the other benches did
+not change since bdd3290, where they took: spacing 60 runs of 0.46 to 0.82
+(38.8 in all), line 5 runs of 1.3 to 5.0 (11.4), the drawn line's bench 5
+runs of 0.35 to 0.76 (2.4), the block benches and the reset test 15.4, and
+the faults about 4.5. The faults took 301 s here against 170 s then,
+because the pump fault's rerun of the bandwidth bench measures its blocks
+with the running line and the charge deck. The bench that no row uses,
+`pump_pulses` (the pump's pulses and park), runs with `make benches` and
+not in CI.
 
 `make crossings` took 46 minutes on 3 cores (107 CPU-minutes) before the
 block benches were cut, and `make tuning` 5.3 CPU-minutes on commit 5580080.
@@ -563,16 +599,29 @@ Everything that is not met or not built yet stands in
 the logic's flow, the noise budget and the datasheet, these are open on the
 built parts:
 
+- The model's response to the 100 ps step misses the transistors' by 25.2,
+  45.1, 62.7 and 25.9 % at tt, ff, ss_cold and ff_hot against 20 %
+  (`model_agreement`), mostly in the summed tap8 error, where the
+  transistors settle faster (0.55 a cycle at ss_cold). Three attempts are
+  recorded in `doc/failures/model-step-response-agreement.md`; the line
+  bias pole, the line gain at the lock vc and the pump's charge after a
+  large step are left.
 - The line loses 0.63 % of delay for 1 % more supply at the 600 MHz lock
   point at tt on the extracted line, against the project's 0.5 %
   (`supply_sensitivity_600`). The model's drift rows hold the lock with it
   at every corner and at every band edge's least margin.
-- With the wider bands of the third inner-overlap bias the search keeps
-  300 MHz at tt in band 2 at 0.713 V, 16 mV above the inner low trip. The
-  logic bench's drift case at 300 MHz holds lock but counts 297 samples
-  with vc under the inner low trip (`drift_300_inner_trip_samples`, CI run
-  of bdd3290). The model's 300 MHz bandwidth rose to 16.4 MHz at tt and
-  16.6 MHz at ff_hot against the 20 MHz limit.
+- The supply step leaves 24.9 % of the window at tt, where the row
+  asks for 20 %, but 13.8 % at ss_cold (scratch run of `make
+  supply-step`), and at ff_hot the 16 cycles after the step did not hold
+  the peak, so that corner gave no figure.
+- On the running-line tables the search keeps 600 and 300 MHz at tt in
+  bands 0 and 2 at 0.700 V, 3 mV above the inner low trip of 0.697 V. The
+  logic bench's drift case at 300 MHz holds lock but counts 338 samples
+  with vc under the inner low trip (`drift_300_inner_trip_samples`).
+- The line bench's band rows and the drift rows' supply and temperature
+  terms come from one edge out of the DC state, which the running line
+  misses by up to 5 % in band 3; they were not taken again on the running
+  line.
 - At the crossings (`doc/crossings.md`) band overlap falls to 4.9 % at ss
   with res and cap low, the constant-gm output leaves its 7.5 to 14 uA row
   at ss with res and cap low and at ff with them high, and the detector's
@@ -582,7 +631,7 @@ built parts:
   the pump's cut to 50 uA and the monitor's inner pair. None was repeated
   since.
 - The static phase error meets its row, but the plan's target of 10 ps is
-  missed at tt (14.8 ps), ff (10.3 ps) and ss_cold (13.0 ps).
+  missed at ff (11.6 ps) and ss_cold (14.5 ps).
 - The 400 MHz reference with a 25 MHz cfg_clk of the first review was not
   run.
 - `make line-compare` and `make spacing-tail` were not run on the present
