@@ -603,9 +603,9 @@ built parts:
   45.1, 62.7 and 25.9 % at tt, ff, ss_cold and ff_hot against 20 %
   (`model_agreement`), mostly in the summed tap8 error, where the
   transistors settle faster (0.55 a cycle at ss_cold). Three attempts are
-  recorded in `doc/failures/model-step-response-agreement.md`; the line
-  bias pole, the line gain at the lock vc and the pump's charge after a
-  large step are left.
+  recorded in `doc/failures/model-step-response-agreement.md`; the pump's
+  gain in the cycles after a large step and the line gain at the lock vc
+  are left.
 - The line loses 0.63 % of delay for 1 % more supply at the 600 MHz lock
   point at tt on the extracted line, against the project's 0.5 %
   (`supply_sensitivity_600`). The model's drift rows hold the lock with it
