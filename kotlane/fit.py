@@ -137,14 +137,20 @@ def vc_name(vc):
     return text.replace(".", "v")
 
 
-def edge_delay(t, n0, n8, level):
-    """Time from the first rising n0 edge to the n8 edge that it causes."""
+def from_dc_state(n0, n8, level):
+    """n0 and n8 as arrays, checked to start low from the DC state that the decks set."""
     n0 = np.asarray(n0, dtype=float)
     n8 = np.asarray(n8, dtype=float)
     if n0.size == 0 or n8.size == 0:
         raise MeasureError("no samples")
     if n0[0] >= level or n8[0] >= level:
         raise MeasureError("n0 or n8 does not start low, so the DC state is not the one expected")
+    return n0, n8
+
+
+def edge_delay(t, n0, n8, level):
+    """Time from the first rising n0 edge to the n8 edge that it causes."""
+    n0, n8 = from_dc_state(n0, n8, level)
     start = crossings(t, n0, level, "rise")[0]
     arrival = crossings(t, n8, level, "rise")[0]
     if arrival <= start:
@@ -170,12 +176,7 @@ def settled_delay(t, n0, n8, level, expected):
     n8 edge k is taken as the one that n0 edge k launched, so every edge must lie within
     EDGE_MATCH of the expected delay: a lost pulse moves the pairing by a whole period.
     """
-    n0 = np.asarray(n0, dtype=float)
-    n8 = np.asarray(n8, dtype=float)
-    if n0.size == 0 or n8.size == 0:
-        raise MeasureError("no samples")
-    if n0[0] >= level or n8[0] >= level:
-        raise MeasureError("n0 or n8 does not start low, so the DC state is not the one expected")
+    n0, n8 = from_dc_state(n0, n8, level)
     if not expected > 0:
         raise MeasureError(f"expected delay {expected!r} is not positive")
     starts = crossings(t, n0, level, "rise")
