@@ -155,8 +155,9 @@ at both lock points.
 The model, loop and bandwidth benches need the same block measurements at
 a corner, so the first to start measures them and the others wait under a
 file lock for its result (`build/fit_store`, keyed by the corner, the
-netlist and header, the fit's decks and code, and the simulator). The
-model bench then searches from reset at 300 and 600 MHz, ramps supply and
+netlist and header, the fit's decks and code, and the simulator). The key
+does not read the kit's model files, so a changed kit needs `rm -r
+build/fit_store`. The model bench then searches from reset at 300 and 600 MHz, ramps supply and
 temperature while locked, sweeps a phase modulation for the bandwidth,
 steps the locked model's supply by 5 % in 10 ns at 600 MHz and runs
 `table_error`. The loop bench goes on to the loop's runs in the band that
@@ -562,8 +563,15 @@ after another, and prints `signoff/pending`. On a clean clone of commit
 OPEN for the loop, with only the rows of `signoff/pending` failing, and
 exited 0 in 29.0 minutes. `/usr/bin/time` over the whole run gave 164.3
 CPU-minutes (160.2 user, 4.1 system) against the budget of 200, so two
-cores would take about 82 minutes. The run of bdd3290, before the model was held to the transistors,
-took 26.4 minutes and 168.6 CPU-minutes. The cuts from the 258.7
+cores would take about 82 minutes. A second clean-clone run, of 8e63112
+(the same benches, with a shared input check in the fit and tests added),
+gave the same values and exited 0 in 34.8 minutes, but took 200.7
+CPU-minutes (196.1 user, 4.6 system), over the budget by 0.7. Every bench
+took longer there, from 9 % (logic, 346 against 377 s) to 50 % (model at
+tt), with no change in what they simulate, so the margin under 200 rests on
+the machine's speed; the loop bench, which measures each corner's blocks,
+is the first place to cut. The run of bdd3290, before the model was held
+to the transistors, took 26.4 minutes and 168.6 CPU-minutes. The cuts from the 258.7
 CPU-minutes of c70dc82 are described in `doc/failures/ci-cpu-budget.md`.
 
 | Bench | Runs | CPU-minutes each | In all |
