@@ -467,10 +467,9 @@ def supply_margin_pct(peak, window):
     if not np.isfinite(peak):
         raise MeasureError(f"the peak error must be a number, got {peak!r}")
     side = "late" if peak > 0 else "early"
-    try:
-        width = float(window[side])
-    except (KeyError, TypeError, ValueError):
-        raise MeasureError(f"the window has no {side} side: {window!r}") from None
-    if not np.isfinite(width) or width <= 0:
-        raise MeasureError(f"the {side} window must be positive, got {width!r}")
+    if not isinstance(window, dict) or side not in window:
+        raise MeasureError(f"no {side} window: {window!r}")
+    width = window[side]
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not np.isfinite(width) or width <= 0:
+        raise MeasureError(f"the {side} window {width!r} is not a positive number")
     return side, (width - abs(peak)) / width * 100

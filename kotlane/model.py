@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from kotlane import bench, measure
+from kotlane import bench, loop, measure
 from kotlane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,13 +115,17 @@ def check_params(params):
     if np.any(np.diff(vc) <= 0) or vc[0] <= 0 or vc[-1] >= vdd:
         raise MeasureError("model parameters: pump vc must increase inside (0, vdd)")
 
-    trips = params["trips_v"]
-    if not isinstance(trips, dict):
-        raise MeasureError("model parameters: trips_v must be a dict")
-    for key in TRIPS:
-        if key not in trips:
-            raise MeasureError(f"model parameters: no trip '{key}'")
-        number(trips[key], f"trip {key}", 0, vdd)
+    def per_trip(name, what, high):
+        values = params[name]
+        if not isinstance(values, dict):
+            raise MeasureError(f"model parameters: {name} must be a dict")
+        for key in TRIPS:
+            if key not in values:
+                raise MeasureError(f"model parameters: no {what} '{key}'")
+            number(values[key], f"{what} {key}", 0, high)
+        return values
+
+    trips = per_trip("trips_v", "trip", vdd)
     # Every flag releases back into the window, and the inner pair lies inside the outer.
     order = [trips["low"], trips["low_release"], trips["in_low"], trips["in_low_release"],
              trips["in_high_release"], trips["in_high"], trips["high_release"], trips["high"]]
@@ -130,13 +134,7 @@ def check_params(params):
             or not trips["low"] < trips["in_low"] < trips["in_high"] < trips["high"]:
         raise MeasureError(f"model parameters: trips out of order {order}")
 
-    delays = params["monitor_delay_ns"]
-    if not isinstance(delays, dict):
-        raise MeasureError("model parameters: monitor_delay_ns must be a dict")
-    for key in TRIPS:
-        if key not in delays:
-            raise MeasureError(f"model parameters: no monitor delay '{key}'")
-        number(delays[key], f"monitor delay {key}", 0, 1000)
+    per_trip("monitor_delay_ns", "monitor delay", 1000)
 
     window = params["window_ps"]
     if not isinstance(window, dict) or "early" not in window or "late" not in window:
@@ -277,8 +275,8 @@ def search_band(params, fref):
     """Band and vc that the band search keeps, by its rules applied to the fitted tables.
 
     Each trial is judged on the flags at the band's lock point (where the line is the
-    detector's offset longer than T), which vc reaches by falling from vdd after park. A band too slow to reach the reference holds vc at vdd, and one
-    too fast pulls it to ground.
+    detector's offset longer than T), which vc reaches by falling from vdd after park. A
+    band too slow to reach the reference holds vc at vdd, and one too fast pulls it to ground.
     """
     period = 1.0 / fref
     vdd = params["vdd"]
@@ -964,13 +962,8 @@ def supply_step_peak(times, errors, step_at, window_ps):
         raise MeasureError(f"{before.size} cycles before the supply step and {after.size} after, "
                            f"fewer than {MEASURED_CYCLES}")
     peak = float(after[np.argmax(np.abs(after))]) * 1e12
-    side = "late" if peak > 0 else "early"
-    if not isinstance(window_ps, dict) or side not in window_ps:
-        raise MeasureError(f"no {side} window for the supply step")
-    width = window_ps[side]
-    if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0:
-        raise MeasureError(f"the {side} window {width!r} is not a positive number of ps")
-    return {"peak_ps": peak, "side": side, "margin_pct": (width - abs(peak)) / width * 100,
+    side, margin = loop.supply_margin_pct(peak, window_ps)
+    return {"peak_ps": peak, "side": side, "margin_pct": margin,
             "before_ps": float(before[-MEASURED_CYCLES:].mean()) * 1e12}
 
 

@@ -428,7 +428,7 @@ def test_supply_margin_takes_the_side_of_the_peak(peak, side, margin):
 
 @pytest.mark.parametrize("peak, window", [
     (80e-12, {"early": 50e-12}), (-80e-12, {"early": 0.0, "late": 100e-12}), (float("nan"), {"early": 1, "late": 1}),
-    (80e-12, None),
+    (80e-12, None), (80e-12, {"early": 50e-12, "late": "100e-12"}), (80e-12, {"early": 50e-12, "late": True}),
 ])
 def test_supply_margin_refuses_what_it_cannot_judge(peak, window):
     with pytest.raises(MeasureError):
