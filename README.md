@@ -131,7 +131,8 @@ at both lock points.
 - A single edge out of the DC state runs on a bias that its own switching
   strengthens, and meets band loads charged higher than a running half
   period leaves them, so it is up to 1.3 % fast in band 0 and 5 % slow in
-  band 3. The fit scales its DC table, one edge a point, by the ratio of
+  band 3 (scratch probes at tt on the extracted line, in the design failure
+  note on the line tables). The fit scales its DC table, one edge a point, by the ratio of
   running to DC delay at four points (band 0 at 0.7 and 1.15 V, band 3 at
   0.85 and 1.3 V), each run with the reference at its own delay but never
   faster than 600 MHz until three edges agree within 0.1 %; bands 1 and 2
@@ -144,8 +145,10 @@ at both lock points.
   puts its own zero on the transistors' offset, and the search rules take
   the lock point at D = T plus that offset.
 - Each monitor flag carries the delay that its comparator shows on a
-  4 mV/ns ramp (15 to 30 ns at tt), and the trips follow the supply in
-  proportion, as the monitor's own do.
+  4 mV/ns ramp (15.0 to 30.4 ns at tt and 12.6 to 34.5 ns over the five
+  corners in the CI run of 41f138b, schematic monitor), and the trips
+  follow the supply in proportion, as the monitor's own do (0.949 to 0.951
+  of each trip at 0.95 vdd, scratch monitor deck at tt).
 - The line's supply term is the static change for 1 % more supply on one
   edge, as the drift rows use it, plus a term in the square of the supply
   change and a first-order high-pass of the supply, both fitted from a
@@ -446,8 +449,9 @@ stand-ins by 5 % in 10 ns while the loop holds lock at 600 MHz, after the
 step response. The row `supply_step_margin` judges the step down at tt in
 the loop bench. `make supply-step` runs both steps at any corner; its
 figures below come from scratch `signoff sim` runs of that command on
-9d39e33, whose benches and blocks are those of the CI run, and the model's
-from the model bench of the CI run.
+9d39e33, whose benches and blocks are those of the CI run, on the extracted
+line with every other block as its schematic, and the model's from the
+model bench of the CI run.
 
 | Supply step of 5 % in 10 ns, locked at 600 MHz | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -28,6 +28,6 @@ Each attempt reran the model's response alone against the transistor responses o
 
 - The first is taken: the fit measures the vc node with the filter, pump, pump buffer, monitor, line bias and wire on it (`benches/fit/cap.sp`, 1.127 pF at tt against 1.003 pF for the filter alone).
 - The second was rejected, because the summed error is set by the cycles after the kick, where the errors are a few picoseconds.
-- In the third the charge deck ran 17 errors from about 100 ps below the zero of charge to 100 ps above it at the lock vc, and the model's pump added to each side's DC current the extra charge that the curve gives beyond its reset pulse, against the pulse's age. The model's charge per cycle then matched the transistors' within 0.01 fC over the whole range at tt and ss_cold, yet the response moved further from the transistors' at tt and ss_cold. At ss_cold the curve is steep only within 5 ps of its zero (up to 270 uA), and the step's errors leave that range for most of the 32 cycles. The shaped pump was not taken. Its charge curve was checked with the Python form of the model's pump (`model_charge` in that attempt), not in an ngspice run of the model's own detector and pump, so where the steep part of the curve lands in the model's pulse timing was not verified.
+- In the third the charge deck ran 17 errors from about 100 ps below the zero of charge to 100 ps above it at the lock vc, and the model's pump added to each side's DC current the extra charge that the curve gives beyond its reset pulse, against the pulse's age. The model's charge per cycle then matched the transistors' within 0.01 fC over the whole range at tt and ss_cold, yet the response moved further from the transistors' at tt and ss_cold. At ss_cold the curve is steep only within 5 ps of its zero (up to 270 uA), and the step's errors leave that range for most of the 32 cycles. A first form of the shaped pump multiplied the current by a factor read against the pulse's age; the model's time step (up to 83 ps) jumped over the narrow high-factor part and the ss_cold model hunted, so the extra charge was taken through a capacitor instead, which is exact at any step. The shaped pump was not taken. Its charge curve was checked with the Python form of the model's pump (`model_charge` in that attempt), not in an ngspice run of the model's own detector and pump, so where the steep part of the curve lands in the model's pulse timing was not verified.
 
 With the first attempt, the running-line tables and the detector offset, the loop bench at the five corners gave 25.2, 18.2, 45.1, 62.7 and 25.9 % (tt, ss, ff, ss_cold, ff_hot; scratch `signoff sim` of commit 9d39e33, extracted line). At tt the search now keeps band 0, where the saved runs were in band 1. In the CI run of 41f138b the transistors' vc returns by about 0.75 mV a cycle at ss_cold while the error response is 7 to 8 ps, about 100 uV/ps on 1.24 pF, against about 30 uV/ps in the model, and at ff by 0.5 to 0.7 mV a cycle at 7 to 10 ps against 0.3 to 0.4 mV; the tail's pump gain, not the kick, sets the summed error. Halving or doubling the bias pole moved the agreement by at most 6 points at any corner on those runs. What is left is the pump's charge in the cycles after a large step, which the held charge deck does not see, the model's placement of the steep part of the charge curve, and the line gain at the lock vc, which comes from the running-line table's slope and was not checked on transistors. The row stands in the pending list with these figures.
