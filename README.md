@@ -574,7 +574,7 @@ CPU-minutes (196.1 user, 4.6 system), over the budget by 0.7. Every bench
 took longer there, from 9 % (logic, 346 against 377 s) to 50 % (model at
 tt), with no change in what they simulate, so the margin under 200 rests on
 the machine's speed; the loop bench, which measures each corner's blocks,
-is the first place to cut. The run of bdd3290, before the model was held
+is the first place to cut. A third run, of cc3e176 (the review's code changes, no change in what is simulated), exited 0 in 37.6 minutes with 206.4 CPU-minutes (201.6 user, 4.8 system), also over the budget. The run of bdd3290, before the model was held
 to the transistors, took 26.4 minutes and 168.6 CPU-minutes. The cuts from the 258.7
 CPU-minutes of c70dc82 are described in `doc/failures/ci-cpu-budget.md`.
 
