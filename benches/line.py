@@ -32,6 +32,7 @@ def main():
             print(f"{name} = {value:d}")
         else:
             print(f"{name} = {value:.4g}")
+    print(f"cpu_bench_s = {bench.cpu_seconds():.1f}")
     return 0
 
 

@@ -99,6 +99,7 @@ def main():
     print(f"settle_ps = {max(steps) * 1e12:.3f}")
     for k, value in enumerate(pairs, 1):
         print(f"spacing{k}_ps = {value * 1e12:.3f}")
+    print(f"cpu_bench_s = {bench.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

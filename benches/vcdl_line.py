@@ -89,6 +89,7 @@ def main():
 
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_bench_s = {bench.cpu_seconds():.1f}")
     return 0
 
 

@@ -662,3 +662,143 @@ Review of the revision after the drawn line
        and the model fault moved off the whole model bench onto the short
        ``bandwidth`` bench.
      - ``/usr/bin/time`` over ``.ci/run`` on a clean clone.
+
+Review of the model held to the transistors
+-------------------------------------------
+
+The fourth review ran the landed design at ac97d08 outside CI: the charge
+deck at the lock points, the transistor loop at 300 MHz and under fast
+supply steps, the model's search at further references, the crossings and
+the quick start on a fresh clone. Its revision was read once more by a
+fresh reader (RV4). Where the fix is *not built yet*, the finding stands in
+``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FR-1
+     - Within 5 ps of its zero the detector and pump put 62.6, 181 and
+       70.0 uA of charge per picosecond on vc at tt, ss_cold and ff_hot,
+       against DC currents of 50, 41 and 60 uA; at ss_cold the curve is
+       S-shaped from a runt at the up switch.
+     - serious
+     - Switch gates that swing fully within the shortest pulse, a balance
+       that holds at every corner, the model's pump on the measured slope
+       and zero. *Not built yet* (``review_pump_gain``).
+     - Rows ``pump_linearity`` and ``pump_zero`` of a charge-deck bench at
+       both lock points and five corners; tail gains printed by the
+       ``loop`` bench. *Not built yet.*
+   * - FR-2
+     - The logic bench's below-range case runs 128.91 MHz, and 200 MHz
+       locks in band 3 at tt and ss_cold.
+     - serious
+     - A continuous reference-range check against cfg_clk with a register
+       bound. *Not built yet* (``review_200mhz_case``).
+     - ``logic`` bench at 200 MHz with cfg_clk at 10 and 200 MHz and a step
+       from 300 to 200 MHz; ``model`` bench at 200 MHz at five corners.
+       *Not built yet.*
+   * - FR-3
+     - DR-13 and SR-6 name a logic bench run at 200 MHz that the bench does
+       not run.
+     - moderate
+     - With FR-2 (``review_200mhz_case``).
+     - As FR-2. *Not built yet.*
+   * - FR-4
+     - The model, loop and bandwidth benches share each corner's block
+       measurements through ``build/fit_store``, a cache between benches.
+     - serious
+     - Each bench measures what it needs at its corner, with cuts landed
+       with the removal. *Not built yet* (``review_block_store``).
+     - ``.ci/run`` on a clean clone within 200 CPU-minutes without the
+       store. *Not built yet.*
+   * - FR-5
+     - At tt the transistor run's held cycles sit 2 to 3 ps below the
+       zero of the response's tail when the step comes.
+     - serious
+     - A settled-start check on the trend of the held cycles, at most four
+       more windows of 16. *Not built yet* (``review_settled_start``).
+     - ``loop`` bench at five corners. *Not built yet.*
+   * - FR-6
+     - After one missing pulse at tt, ``margin_low`` stayed set with vc
+       back at 0.700 V, because the inner low flag releases at 0.735 V;
+       the README said the bit follows the inner pair.
+     - moderate
+     - The register tables of the datasheet and the README state the
+       flags' hysteresis. Where each corner's locks sit against the inner
+       trips is *not recorded yet* (``review_margin_low``).
+     - ``model`` bench row ``band_edge_margin_bit`` (STATUS against the
+       monitor flags at every band-edge lock).
+   * - FR-7
+     - The crossings were last recorded before the line was drawn; at ss
+       with the passives low ``inner_overlap`` is -2.23 %, recorded nowhere.
+     - moderate
+     - Two more crossings, the run recorded on its commit, each miss mended
+       or listed. *Not built yet* (``review_crossings_drawn``).
+     - ``make crossings``. *Not run on the drawn line yet.*
+   * - FR-8
+     - ``make setup loop`` exits 2 on a fresh clone while
+       ``model_agreement`` misses at tt; the README promised exit 0.
+     - moderate
+     - The README's quick start says what each command returns; the ports,
+       registers and operating range are in tables in the datasheet. The
+       README's reorganisation is *not built yet* (``review_readme``).
+     - The quick start followed on a fresh clone with an empty HOME.
+   * - FR-9
+     - At 300 MHz on transistors the static phase error at ss_cold is
+       -9.08 ps where the model gives +14.7 ps, and ff_hot shows a slow
+       mode near 0.99 a cycle.
+     - serious
+     - The reference frequency a setting of the loop bench, the charge deck
+       at the 300 MHz lock point. *Not built yet* (``review_loop_300``).
+     - A make target for the transistor loop at 300 MHz, recorded at five
+       corners. *Not built yet.*
+   * - FR-10
+     - A 5 % supply step down in 2 ns leaves 5.4 % of the late window at tt
+       and passes it by 3.4 % at ss_cold.
+     - moderate
+     - ``make supply-step`` with the ramp as a setting, run by count; 10 and
+       2 ns steps recorded at three corners. *Not built yet*
+       (``review_fast_supply_step``).
+     - ``make supply-step``. *Not run yet.*
+   * - RV4-1
+     - A range check taken before lock loses its race at cfg_clk 10 MHz and
+       never reruns after a step from 300 to 200 MHz while locked.
+     - serious
+     - A continuous count over each 32 control cycles, with the bound
+       midway near 240 MHz (FR-2, ``review_200mhz_case``).
+     - As FR-2. *Not built yet.*
+   * - RV4-2
+     - With clean driver edges the pump's zero moved by 28 ps at ss_cold,
+       because the skew compensates a real loss at xp.
+     - serious
+     - A balance mechanism that holds at every corner (FR-1,
+       ``review_pump_gain``).
+     - Row ``pump_zero``. *Not built yet.*
+   * - RV4-3
+     - Without the runt, the detector's own pulse-width gain leaves ss_cold
+       near 1.6 to 1.7 times the DC current, over a 1.5 ceiling.
+     - serious
+     - The row judges the curve's shape and the model carries the overall
+       gain (FR-1, ``review_pump_gain``).
+     - Row ``pump_linearity``. *Not built yet.*
+   * - RV4-4
+     - A settled-start threshold as a share of the static error is under
+       the deck's edge noise at ff_hot.
+     - serious
+     - An absolute limit on the trend tied to the agreement row (FR-5,
+       ``review_settled_start``).
+     - As FR-5. *Not built yet.*
+   * - RV4-5
+     - The CI budget was taken at the fastest of four runs (164.3 to 206.4
+       CPU-minutes on the same decks).
+     - serious
+     - A budget bench by bench at the slower measured speed, with the
+       store's removal (FR-4, ``review_block_store``).
+     - ``/usr/bin/time`` over ``.ci/run`` on a clean clone; the README's
+       budget table.

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -72,3 +73,10 @@ def simulate(run_dir, deck, log):
               if re.match(r"^\s*(Error|error)\b", line)]
     if result.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+
+
+def cpu_seconds():
+    """User and system time of this process and of every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

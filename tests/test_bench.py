@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from kotlane import bench
@@ -63,3 +66,11 @@ def test_schematic_deck_reads_no_netlist(tmp_path, kit):
     lines = bench.write_run_deck(tmp_path, "run.sp", TEMPLATE, 1, "t.sp", netlist=False).read_text().splitlines()
     assert f".include {tmp_path / 'SIGNOFF_NETLIST'}" not in lines
     assert f".include {bench.ROOT / 'spice' / 'vcdl.spice'}" in lines
+
+
+def test_cpu_seconds_counts_a_finished_child():
+    before = bench.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                    "while time.process_time() < end: pass"], check=True)
+    spent = bench.cpu_seconds() - before
+    assert 0.3 <= spent < 3.0

@@ -92,7 +92,10 @@ ends on vc_low or its timeout, so the search cannot cycle between two
 bands. vc_low in band 3 reports a reference below range, and vc_high at the
 end of band 0's window one above range. Lock needs early, late and both
 outer flags low and `order_ok` high for L control cycles. `margin_low` is
-set while the loop is locked with vc outside the inner pair. M bad cycles
+set while lock is held and either inner flag of the monitor is asserted.
+The flags have hysteresis, so after vc dips under the inner low trip the
+bit stays set until vc rises above the inner low release (0.697 and 0.735 V
+at tt in `model/params_tt.json`), and likewise at the top. M bad cycles
 drop the lock and set the sticky `lol` bit. After a loss with vc_low set the
 search continues with the next slower band, and after any other loss it
 restarts from band 0. A forced band restarts in itself. When the control
