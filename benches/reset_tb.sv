@@ -395,6 +395,7 @@ module reset_tb;
     wait_state("LOCKED", 0, reached);
     if (reached) begin
       write_reg(2'd2, 8'h2C);
+      @(posedge cfg_clk);   // the word goes out a cycle after the write lands in the fields
       #(0.5);
       reached = dut.u_regs.pending === 1'b1;
       if (!reached)

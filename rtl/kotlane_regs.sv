@@ -53,6 +53,7 @@ module kotlane_regs #(
   logic        write_lockcfg;
   logic        write_searchcfg;
   logic        restart_asked;
+  logic        restart_written;
   logic        restart_held;
   logic        restart_pending;
   logic [5:0]  status_now;
@@ -73,7 +74,7 @@ module kotlane_regs #(
   assign write_searchcfg = cfg_we && cfg_addr == ADDR_SEARCHCFG;
   assign restart_asked   = (write_ctrl && cfg_wdata[1]) || ref_timeout;
   assign pending         = config_req != config_ack;
-  assign restart_pending = (pending && config_restart) || restart_held;
+  assign restart_pending = (pending && config_restart) || restart_held || restart_written;
   assign status_now      = {status_margin_low, status_band, status_fail_high, status_fail, status_lock};
   assign lol_event       = lol_toggle != lol_seen;
   assign ref_timeout     = ref_toggle == ref_seen && idle_count == IDLE_LAST && !ref_lost;
@@ -97,18 +98,27 @@ module kotlane_regs #(
   // acknowledged, so the control domain never takes a restart without its fields or a mix
   // of two writes. A write or a reference-loss timeout that comes while a toggle is in
   // flight is sent with the next one, because toggling at once would cancel the first.
+  // A write is sent one cycle after it lands in the fields, because the bus decode and the
+  // word's compare in one cycle missed setup at 200 MHz on the slow corner.
+  always_ff @(posedge cfg_clk or negedge rst_n) begin
+    if (!rst_n)
+      restart_written <= 1'b0;
+    else
+      restart_written <= restart_asked;
+  end
+
   always_ff @(posedge cfg_clk or negedge rst_n) begin
     if (!rst_n) begin
       config_word    <= WORD_INIT;
       config_restart <= 1'b0;
       config_req     <= 1'b0;
       restart_held   <= 1'b0;
-    end else if (!pending && (restart_asked || restart_held || word_next != config_word)) begin
-      config_word    <= word_next;
-      config_restart <= restart_asked || restart_held;
+    end else if (!pending && (restart_written || restart_held || word != config_word)) begin
+      config_word    <= word;
+      config_restart <= restart_written || restart_held;
       config_req     <= !config_req;
       restart_held   <= 1'b0;
-    end else if (restart_asked) begin
+    end else if (restart_written) begin
       restart_held <= 1'b1;
     end
   end
