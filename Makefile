@@ -6,7 +6,7 @@ LOCK_PLOT = $(if $(filter tt,$(CORNER)),doc/plots/lock_tt.png,build/lock_$(CORNE
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: help setup test loop supply-step line line-compare tuning benches crossings behavioural params layout layout-plot spacing-tail signoff ci
+.PHONY: help setup test loop supply-step line line-compare tuning noise benches crossings behavioural params layout layout-plot spacing-tail signoff ci
 
 # Targets and their cost; bench targets take CORNER (tt, ss, ff, ss_cold or ff_hot)
 help:
@@ -23,6 +23,7 @@ help:
 	@echo "make params         refit model/params_tt.json, the model bench at tt (about 10 with the block measurements)"
 	@echo "make behavioural    the loop model alone on model/params_tt.json (not timed)"
 	@echo "make tuning         line bench with eight points a band and the inner pair at tt, tuning plot (5.3 on 5580080)"
+	@echo "make noise          model bench at tt with its noise budget, phase noise plot (6.7 with the block measurements, of which the budget 2.3, scratch run)"
 	@echo "make crossings      block benches at the crossings of the ranges (107 when last run)"
 	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 400 at the CI cost a sample, not run)"
 	@echo "make signoff        signoff run of the loop's configuration"
@@ -62,6 +63,15 @@ tuning: layout
 	if [ -f build/tuning/spec/line/tt_points_8.0/line_table.txt ]; then \
 	  $(PYTHON) -m kotlane.plot_tuning build/tuning/spec/line/tt_points_8.0/line_table.txt doc/plots/tuning_tt.png || status=1; \
 	fi; exit $$status
+
+# Model bench at tt, whose noise budget writes the phase noise by source; the plot is drawn
+# from it and the target exits with the run's own status.
+noise: layout
+	@status=0; $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/noise || status=$$?; \
+	run=build/noise/spec/model/tt; \
+	if [ -f $$run/phase_noise.csv ]; then \
+	  $(PYTHON) -m kotlane.plot_noise $$run/phase_noise.csv doc/plots/phase_noise_tt.png || status=1; \
+	else echo "make noise: no $$run/phase_noise.csv, so no plot"; status=1; fi; exit $$status
 
 benches: layout
 	for bench in buffers detector clocks pump pump_pulses bias monitor; do \

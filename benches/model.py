@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kotlane import bench, loop, model, running
+from kotlane import bench, loop, model, noise, running
 from kotlane.measure import MeasureError
 
 # RUN LENGTHS
@@ -423,6 +423,22 @@ def main(argv=None):
         figures[f"beta{name}"] = beta
         for fm, gain in zip(result["freqs"], result["gains"]):
             figures[f"gain{name}_at_{fm / 1e6:g}mhz"] = gain
+
+    # NOISE BUDGET
+    # The random jitter row holds at tt alone, so no other corner spends CPU on it.
+    if not args.loop:
+        if os.environ.get("SIGNOFF_CORNER") != "tt":
+            notes.append("the noise budget runs at tt only")
+        elif args.params:
+            notes.append("noise budget not run: the parameters come from a file")
+        else:
+            try:
+                budget = noise.budget(run_dir, params, fits, *found[600e6], model.costs)
+            except (MeasureError, KeyError, OSError) as error:
+                failures.append(f"noise budget: {error}")
+            else:
+                figures.update(budget.figures)
+                notes += budget.notes
 
     # PHASE STEP AT 600 MHZ
     if not args.loop:
