@@ -287,10 +287,6 @@ def report(run_dir, figures, notes=(), failures=(), fitted=True):
     if fitted and details_file.is_file():
         record = json.loads(details_file.read_text())
         print(f"cpu_fit_s = {sum(record['cpu_s'].values()):.1f}")
-        print(f"fit_blocks_reused = {record['details']['blocks_reused']}")
-        if record["details"]["blocks_reused"]:
-            notes = [f"the blocks were measured by the run in {record['measured_in']}, on the same netlist, "
-                     "header and fit sources, so cpu_fit_s holds only this run's drift runs", *notes]
     for note in notes:
         print(f"model: {note}")
     for failure in failures:

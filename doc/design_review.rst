@@ -713,10 +713,12 @@ fresh reader (RV4). Where the fix is *not built yet*, the finding stands in
      - The model, loop and bandwidth benches share each corner's block
        measurements through ``build/fit_store``, a cache between benches.
      - serious
-     - Each bench measures what it needs at its corner, with cuts landed
-       with the removal. *Not built yet* (``review_block_store``).
+     - The store and its lock are removed, and each of the three benches
+       measures its blocks in its own run folder. The bandwidth bench still
+       measures every block of the fit, not only what its row needs
+       (``review_bandwidth_blocks``).
      - ``.ci/run`` on a clean clone within 200 CPU-minutes without the
-       store. *Not built yet.*
+       store (README, CI budget).
    * - FR-5
      - At tt the transistor run's held cycles sit 2 to 3 ps below the
        zero of the response's tail when the step comes.
@@ -798,7 +800,7 @@ fresh reader (RV4). Where the fix is *not built yet*, the finding stands in
      - The CI budget was taken at the fastest of four runs (164.3 to 206.4
        CPU-minutes on the same decks).
      - serious
-     - A budget bench by bench at the slower measured speed, with the
-       store's removal (FR-4, ``review_block_store``).
+     - A budget bench by bench, each bench's CPU time from its own printed
+       figure, with the store removed (FR-4).
      - ``/usr/bin/time`` over ``.ci/run`` on a clean clone; the README's
        budget table.

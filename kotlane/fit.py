@@ -1,11 +1,8 @@
-import fcntl
-import hashlib
 import json
 import math
 import os
 import re
 import resource
-import shutil
 import sys
 from pathlib import Path
 
@@ -1019,71 +1016,18 @@ def blocks(run_dir, corner):
     return {"params": params, "details": details, "cpu_s": runner.costs}
 
 
-# SHARED MEASUREMENTS
-# The model, loop and bandwidth benches run at the same corner on the same blocks, so the
-# first to start measures them and the others wait for its result under a file lock. The
-# key covers every input of the measurement, so a changed block, deck or fit starts anew.
-
-STORE = ROOT / "build" / "fit_store"
-STORE_SOURCES = ("kotlane/*.py", "benches/fit/*.sp")
-
-
-def netlist_text(path):
-    """A netlist without its comment lines, which name the bench that wrote it."""
-    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.startswith("*"))
-
-
-def store_key(corner):
-    digest = hashlib.sha256()
-    digest.update(json.dumps(corner, sort_keys=True).encode())
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        digest.update(netlist_text(os.environ[variable]).encode())
-    for pattern in STORE_SOURCES:
-        for path in sorted(ROOT.glob(pattern)):
-            digest.update(path.name.encode() + path.read_bytes())
-    simulator = shutil.which("ngspice")
-    if simulator is None:
-        raise MeasureError("ngspice is not on PATH")
-    status = os.stat(simulator)
-    digest.update(f"{simulator} {status.st_size} {status.st_mtime_ns}".encode())
-    return f"{corner['name']}-{digest.hexdigest()[:20]}"
-
-
-def shared_blocks(run_dir, corner, store=None):
-    """blocks() of the corner, measured here or taken from the bench that measured it.
-    The record's 'measured_in' names the run folder that ran the decks."""
-    store = Path(store or STORE)
-    store.mkdir(parents=True, exist_ok=True)
-    key = store_key(corner)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        path = store / f"{key}.json"
-        if path.is_file():
-            try:
-                record = json.loads(path.read_text())
-                return {**record, "reused": True}
-            except json.JSONDecodeError as error:
-                raise MeasureError(f"{path}: stored block measurements cannot be read ({error})") from None
-        record = {**blocks(run_dir, corner), "measured_in": str(Path(run_dir).resolve())}
-        partial = path.with_suffix(".part")
-        partial.write_text(json.dumps(record, indent=2) + "\n")
-        partial.replace(path)
-    return {**record, "reused": False}
-
-
-def measure(run_dir, corner, drift_runs=True, store=None):
+def measure(run_dir, corner, drift_runs=True):
     """Block parameters of the loop model at one corner, also written to run_dir/params.json.
 
     corner holds the corner's name, vdd and temp. The decks include $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST, which carry the corner's models and the blocks. fit_details.json
-    books only the CPU time spent in this run folder.
+    $SIGNOFF_NETLIST, which carry the corner's models and the blocks. Every bench that
+    calls this measures its blocks itself, in its own run folder.
     """
     run_dir = Path(run_dir)
     vdd = float(corner["vdd"])
-    record = shared_blocks(run_dir, corner, store)
+    record = blocks(run_dir, corner)
     params, details = record["params"], dict(record["details"])
-    costs = {} if record["reused"] else dict(record["cpu_s"])
-    details["blocks_reused"] = int(record["reused"])
+    costs = dict(record["cpu_s"])
 
     # Without the drift runs the model has no supply or temperature terms, which suits a
     # run that ramps neither.
@@ -1110,7 +1054,7 @@ def measure(run_dir, corner, drift_runs=True, store=None):
         costs.update(runner.costs)
 
     (run_dir / "params.json").write_text(json.dumps(params, indent=2) + "\n")
-    record = {"details": details, "cpu_s": costs, "measured_in": record["measured_in"]}
+    record = {"details": details, "cpu_s": costs}
     (run_dir / "fit_details.json").write_text(json.dumps(record, indent=2) + "\n")
     return params
 

@@ -796,3 +796,24 @@ def test_vc_node_deck_carries_every_block_on_vc():
     text = (fit.DECKS / "cap.sp").read_text()
     for block in (" lf\n", " cp\n", " ugb\n", " vc_mon\n", " vcdl_bias\n", " cgm_bias\n"):
         assert block in text
+
+
+# MEASUREMENT IN EACH BENCH
+
+def test_each_bench_measures_its_own_blocks(tmp_path, monkeypatch):
+    calls = []
+
+    def blocks(run_dir, corner):
+        calls.append(Path(run_dir).name)
+        return {"params": {"corner": corner["name"], "delay_ps": 208.0}, "details": {"drift_band": 0},
+                "cpu_s": {"line": 140.0}}
+
+    monkeypatch.setattr(fit, "blocks", blocks)
+    for name in ("loop", "bandwidth"):
+        (tmp_path / name).mkdir()
+        fit.measure(tmp_path / name, {"name": "tt", "vdd": 1.8, "temp": 27.0}, drift_runs=False)
+    assert calls == ["loop", "bandwidth"]
+    for name in ("loop", "bandwidth"):
+        record = json.loads((tmp_path / name / "fit_details.json").read_text())
+        assert record["cpu_s"] == {"line": 140.0}
+        assert json.loads((tmp_path / name / "params.json").read_text())["delay_ps"] == 208.0

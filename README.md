@@ -49,6 +49,10 @@ The logic's `band[1:0]` drives the analog top's `band0` and `band1`, and its
 `pd_en` drives the top's `pd_en_a`, which the sampler retimes on `ref_pd`
 into the detector's own `pd_en`.
 
+The datasheet (`doc/datasheet.md`) gives the pins, registers, operating
+range, every limit beside its figure at each corner, the random jitter
+estimate, power and area, and what was run and what was not.
+
 ## Quick start
 
 The project needs the tools listed under Tools below, all of which are on
@@ -158,12 +162,9 @@ at both lock points.
   supply step of 5 % down in 10 ns on the running line at the 600 MHz lock
   point with vc held.
 
-The model, loop and bandwidth benches need the same block measurements at
-a corner, so the first to start measures them and the others wait under a
-file lock for its result (`build/fit_store`, keyed by the corner, the
-netlist and header, the fit's decks and code, and the simulator). The key
-does not read the kit's model files, so a changed kit needs `rm -r
-build/fit_store`. The model bench then searches from reset at 300 and 600 MHz, ramps supply and
+The model, loop and bandwidth benches each measure their blocks at the
+corner in their own run folder, and share nothing. The model bench then
+searches from reset at 300 and 600 MHz, ramps supply and
 temperature while locked, sweeps a phase modulation for the bandwidth,
 steps the locked model's supply by 5 % in 10 ns at 600 MHz and runs
 `table_error`. The loop bench goes on to the loop's runs in the band that
@@ -538,8 +539,8 @@ noise budget and the datasheet come later, and their rows stand in
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, with ngspice (with XSPICE and OSDI), OpenVAF, Verilator, Icarus
-Verilog, Yosys, Magic, KLayout's Python module and the SKY130 kit under
-`PDK_ROOT`. `signoff run signoff/kotlane.toml` (the loop) and `signoff run
+Verilog, Yosys, OpenROAD with its stock flow scripts under `FLOW_HOME`,
+Magic, KLayout's Python module and the SKY130 kit under `PDK_ROOT`. `signoff run signoff/kotlane.toml` (the loop) and `signoff run
 signoff/vcdl.toml` (the drawn line) are the project's sign-off. Each last
 line is the verdict, and only `SIGNOFF PASS` is signed off. Python 3 with NumPy,
 Matplotlib and pytest runs the measurements and plots (`requirements.txt`).
