@@ -108,15 +108,27 @@ and a restart waits for the reference.
 
 | Address | Register | Fields |
 |---|---|---|
-| 0 | CTRL | bit 0 enable (reset 1), bit 1 restart (reads 1 until acknowledged), bit 2 band_force_en, bits 4:3 band_force, bit 5 preset_start |
+| 0 | CTRL | bit 0 `enable` (reset 1), bit 1 restart (reads 1 until the control domain has taken it), bit 2 `force_en`, bits 4:3 `band_force`, bit 5 `preset` |
 | 1 | STATUS | bit 0 lock, bit 1 fail, bit 2 fail_high, bits 4:3 band, bit 5 ref_lost, bit 6 lol (write 1 to clear), bit 7 margin_low |
 | 2 | LOCKCFG | bits 2:0 log2 L (reset 3), bits 5:3 log2 M (reset 2) |
 | 3 | SEARCHCFG | bits 3:0 log2 W (reset 4) |
 
-A forced band still parks and releases, unless preset_start is also set, in
+A forced band still parks and releases, unless `preset` is also set, in
 which case the line starts in the forced band from the vc it holds. The
 parameter `CTRL_INIT` sets CTRL's reset value, so a preset start can act from
 reset. The loop bench's settling run on the model starts that way.
+
+The logic goes through the kit's stock OpenROAD flow for sky130hd by one
+script, `benches/flow.py`, with its configuration and constraints in
+`flow/`: clk_ctl at 125 MHz, well above the 75 MHz of a 600 MHz reference,
+so that a reference above range is still reported, and cfg_clk at 200 MHz,
+with the two clocks declared asynchronous and nothing else excepted. The
+flow repairs and times the slow (ss, 100 C, 1.60 V, the kit's nearest slow
+view under 1.71 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
+derate. A register write lands in the fields on one cfg_clk edge and goes
+out to the control domain on the next, because decoding the bus and
+comparing the word in one cycle missed setup at 200 MHz on the slow
+corner.
 
 ## Loop model
 
@@ -192,6 +204,15 @@ which the logic's band differs from the Python search rules
 reference with the least margin. Every drift ramp starts half a
 microsecond after the lock that its own search from reset finds, and no
 earlier than 2 us.
+
+At tt the model bench also estimates the random jitter added to tap8
+(`kotlane/noise.py`, decks in `benches/noise/`), from impulse sensitivities
+that small charge kicks give in one transient of the running line, `.noise`
+of the devices at the cycle's bias points, the line's sensitivity to its
+bias lines and the pump's noise on vc, each shaped by the model's loop. The
+method and the budget by source are in the datasheet. `make noise` runs
+the model bench at tt and draws the phase noise by source
+(`doc/plots/phase_noise_tt.png`).
 
 ## Drawn line
 

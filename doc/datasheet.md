@@ -1,0 +1,234 @@
+# kotlane datasheet
+
+kotlane is an eight-phase delay-locked loop for the PHY of a wide
+stacked-memory interface, on SKY130 at 1.8 V. It takes the interface clock
+between 300 and 600 MHz and returns eight taps spaced T/8. tap8 is in phase
+with the reference and tap2 (T/4) centres the strobe on data. Each tap
+drives 50 fF of clock spine.
+
+The delay line is eight current-starved cells between two dummy cells. Each
+starving device has a fixed-current device in parallel, so only part of the
+cell current follows the control voltage vc, which lowers the line gain and
+the line's sensitivity to noise on vc. A two-bit switched load gives four
+geometric bands. A dynamic phase-frequency detector drives a 50 uA
+current-steering charge pump onto a single 1 pF MIM capacitor, and a
+constant-gm reference biases the pump, its dummy-node buffer and the vc
+window monitor. The control logic parks the line at minimum delay in its
+fastest band, so harmonic lock is ruled out, searches the bands from fast to
+slow, and detects lock and loss of lock. A small register block on its own
+clock carries the configuration and status.
+
+```
+ ref_in ─► ref_rx ─┬─► d0 ─► n0 ─► c1 ─► n1 ─ … ─► c8 ─► n8 ─► d9
+                   │              tap_buf on n1…n8 ─► tap1…tap8 (50 fF spine each)
+                   └─► ref_div ÷8 ─► clk_ctl ─► kotlane_ctrl
+ n0, n8 ─► pd_buf ─► ref_pd, fb_pd ─► pfd ─► up, dn ─► cp (+ugb) ─► vc
+ vc ─┬─ lf: 1 pF cap_mim_m3_1, park switch to vdd
+     ├─► vcdl_bias ─► vcn, vcp (controlled), vbn, vbp (fixed) ─► line
+     └─► vc_mon ─► vc_low, vc_high, vc_in_low, vc_in_high
+ ref_pd, fb_pd, tap2, tap5, pd_en_a ─► sampler ─► early, late, order_ok, pd_en (to pfd)
+ cgm_bias ─► pump, buffer and monitor bias
+ kotlane_ctrl ─► band0, band1, park, pd_en_a; lock, fail; cfg_clk register bus
+```
+
+## Pins
+
+The analog top `kotlane` (`spice/kotlane.spice`):
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref_in | in | interface clock, 300 to 600 MHz, rail to rail |
+| tap1 to tap8 | out | taps at k·T/8 after n0, each buffered into 50 fF |
+| clk_ctl | out | reference divided by 8, the control logic's clock |
+| band0, band1 | in | coarse band, from the logic's `band[1:0]` |
+| park | in | high parks the line: vc to vdd, detector held in reset |
+| pd_en_a | in | detector enable from the logic, retimed on ref_pd inside the sampler |
+| early, late | out | window sampler: fb_pd leads or lags ref_pd by more than its window |
+| order_ok | out | harmonic check: tap2 and tap5 read as at D = T |
+| vc_low, vc_high | out | vc under the monitor's low trip or over its high trip (outer pair) |
+| vc_in_low, vc_in_high | out | vc under or over the inner pair |
+| vdd, vss | supply | 1.8 V plus or minus 5 % |
+
+The control logic `kotlane_ctrl` (`rtl/`):
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ctl | in | control clock, the reference divided by 8 (37.5 to 75 MHz) |
+| rst_n | in | asynchronous reset, released synchronously in each clock domain |
+| early, late, order_ok, vc_low, vc_high, vc_in_low, vc_in_high | in | from the analog top, two-flop synchronised |
+| band[1:0], park, pd_en | out | to the analog top (band0, band1, park, pd_en_a), registered |
+| lock | out | lock flag; cleared at once by a reference loss |
+| fail | out | the search failed (reference out of range) |
+| cfg_clk | in | register clock, 10 to 200 MHz |
+| cfg_we, cfg_addr[1:0], cfg_wdata[7:0] | in | register write, synchronous to cfg_clk |
+| cfg_rdata[7:0] | out | register read data, combinational from cfg_addr |
+
+## Registers
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | CTRL | bit 0 `enable` (reset 1), bit 1 restart (write 1; reads 1 until the control domain has taken it), bit 2 `force_en`, bits 4:3 `band_force`, bit 5 `preset` |
+| 1 | STATUS | bit 0 `lock`, bit 1 `fail`, bit 2 `fail_high`, bits 4:3 `band`, bit 5 `ref_lost`, bit 6 `lol` (sticky, write 1 to clear), bit 7 `margin_low` |
+| 2 | LOCKCFG | bits 2:0 log2 of the lock count L (reset 3), bits 5:3 log2 of the loss count M (reset 2) |
+| 3 | SEARCHCFG | bits 3:0 log2 of the search window W in control cycles (reset 4) |
+
+`fail_high` qualifies `fail`: 1 for a reference above range, 0 for one
+below. `margin_low` is set while lock is held and either of the monitor's
+inner flags is asserted. The inner flags have hysteresis, so after vc has
+dipped under the inner low trip the bit stays set until vc rises above the
+inner low release, and likewise at the top. At tt the fit of
+`model/params_tt.json` puts the inner low trip and release at 0.697 and
+0.735 V and the inner high trip and release at 1.205 and 1.167 V. A
+forced band (`force_en`) still parks and releases, unless `preset` is also
+set, in which case the line starts in the forced band from the vc it holds.
+The parameter `CTRL_INIT` sets CTRL's reset value.
+
+## Operating range
+
+| Quantity | Range |
+|---|---|
+| Reference frequency | 300 to 600 MHz |
+| Supply vdd | 1.71 to 1.89 V |
+| Junction temperature | -40 to 125 C |
+| Register clock cfg_clk | 10 to 200 MHz |
+| Load on each tap | 50 fF of clock spine |
+| Process corners signed off | tt, ss, ff, and ss at -40 C (ss_cold) and ff at 125 C (ff_hot), each with its supply and the kit's resistor and capacitor corner |
+
+## Operation
+
+After reset the logic parks the line in band 0 for four control cycles,
+with vc pulled to vdd, which is the shortest delay of the fastest band. It
+then releases the detector on a ref_pd edge, so the first comparison pairs
+a feedback edge with the next reference edge and the loop only adds delay
+from there. Each band gets a trial of W control cycles. A band is kept
+where vc settles inside the monitor's inner pair, so the locked loop has
+room to drift with supply and temperature. vc_low during a trial moves the
+search to the next slower band. vc_low in band 3 reports a reference below
+range, and vc_high at the end of band 0's trial one above range. Lock is
+asserted once early, late and both outer flags have been low and order_ok
+high for L control cycles. M bad cycles drop the lock and set `lol`. When
+the control clock stops for 512 cfg_clk cycles, `ref_lost` clears the lock
+pin at once and a restart waits for the reference.
+
+## Results
+
+The figures come from `signoff run` of both configurations in one run,
+named in the first line of each table. Every row is held at the corners
+that the specification names for it, and a blank cell is a corner at which
+the row is not held. "Extracted line" is the drawn line extracted by Magic
+(capacitance only) with every other block as its schematic, with junction
+areas and estimated wire loads. A model figure comes from the loop model
+fitted at that corner from block benches on the same netlists. The loop
+rows come from the specification's two runs at each corner: the model with
+the logic settles from a preset start and asserts lock, and the whole
+transistor deck, started at its static error in the same band, shows the
+right count and a correction of the right sign, with its 100 ps step. Rows
+marked "open" stand in `signoff/pending` with their reasons. The sign-off
+command labels this configuration's figures "schematic" or "configured",
+since it is of kind models, so the netlist column says what each bench ran.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+## Random jitter (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the random jitter is an estimate from simulated sensitivities
+and device noise, made by the model bench at tt (`kotlane/noise.py`,
+`benches/noise/`). The line runs open loop at 600 MHz in the band and at the
+vc that the model's search keeps. Small charge kicks of 2 fC at offsets
+across each transition, in one transient, give the impulse sensitivity of
+every node that the tap8 rising edge crosses: a middle cell's two stages,
+the receiver, the tap8 buffer and the detector buffers. `.noise` of each
+stage's devices at its bias point in the middle of the transition gives the
+current noise into that node, thermal and flicker. The eight cells add in
+power. Offsets of 10 mV on vcn, vcp, vbn and vbp in a running-line transient
+give the line's sensitivity to each bias line, and `.noise` of the line
+bias with the line's gate capacitance as its load gives the noise on them,
+split between the controlled branch and the fixed-current replica. The
+pump's noise reaches vc while both switches conduct, for the detector's
+reset pulse each cycle, together with the dummy node's noise shared onto vc
+through the switched nodes and kT/C. Noise made in the line is high-passed
+by the loop and noise on vc low-passed, with the model's first-order loop
+gain at the lock point and the line-bias pole. The result is integrated
+from 10 kHz to 300 MHz.
+
+<!-- jitter: begin -->
+<!-- jitter: end -->
+
+The estimate leaves out the detector's flops, the sampler, the divider, the
+monitor's inputs and supply noise. It takes the loop gain from the pump's DC
+current, while the transistors' detector and pump give 1.25 times that near
+lock at tt, so the pump's share is likely somewhat higher than shown. The
+phase noise by source is plotted below.
+
+## Power, figure of merit and area
+
+The power row is judged on the analog top's transistors in the loop bench.
+The control logic is not on transistors there, so its power comes from the
+flow bench: the routed logic at the typical Liberty view with clk_ctl at
+75 MHz (a 600 MHz reference) and OpenSTA's default switching activity, an
+estimate rather than a measured workload. Most of it is the clock load of
+the register domain's flops, so it grows with cfg_clk. The figure of merit
+is that of "Jitter Analysis and a Benchmarking Figure-of-Merit for
+Phase-Locked Loops" (IEEE Transactions on Circuits and Systems II, 2009),
+10·log10 of (random jitter / 1 s)² times (power / 1 mW), on the jitter
+estimate above.
+
+<!-- budget: begin -->
+<!-- budget: end -->
+
+Only the drawn line's area comes from a layout. The logic's is the area of
+its standard cells in the routed flow, without the tap and fill cells. The
+other analog blocks are not drawn, so their area is an estimate
+(`kotlane/area.py`): each block's gate and diffusion area, resistor bodies
+and kit cells, multiplied by the ratio of the drawn line's area to its own
+such footprint, or its MIM plates with 1 um around them where those are
+larger.
+
+## Plots
+
+![Tuning curves](plots/tuning_tt.png)
+
+![Lock transient](plots/lock_tt.png)
+
+![Phase noise by source](plots/phase_noise_tt.png)
+
+![Drawn line](plots/layout_vcdl.png)
+
+## What was run and what was not
+
+Run in the CI run named above, on a clean clone, by `.ci/run`:
+
+- every row of both configurations at its corners, the 30 mismatch samples
+  at ss and ss_cold included, and the four planted faults (the band decoder
+  and the pump's current in circuits, the lock detector in the logic, an
+  open band load in the drawn line), each caught;
+- DRC, LVS and extraction of the drawn line;
+- the stock OpenROAD flow of the control logic, the logic's bench around
+  the typical model and its reset test in Icarus;
+- the tests of the measurement code.
+
+Run outside CI and recorded in the README, each with its run: the tuning
+curves (`make tuning`), the supply steps of 5 % in 10 ns at tt and ss_cold
+(`make supply-step`), and the extracted line against its schematic.
+
+Not run, or not run on the present design:
+
+- the transistor loop at 300 MHz, which no target runs yet;
+- the crossings of the specification's ranges on the drawn design
+  (`make crossings` last ran before the line was drawn);
+- the spacing bench's 300-sample tail (`make spacing-tail`);
+- supply steps faster than 10 ns, and any step at ff_hot that gave a figure;
+- the random jitter at any corner but tt, and any measurement of jitter in
+  a transient, which ngspice cannot give;
+- a gate-level simulation of the routed logic, and its power under a
+  measured switching activity;
+- a layout of any block but the delay line, so every other block runs as
+  its schematic with estimated wire loads.
+
+Rows and findings that are open stand in `signoff/pending` with their
+figures and reasons, and CI prints that list. The model's step response
+misses the transistors' by more than 20 % at four corners, the line's
+supply sensitivity misses 0.5 %/% at tt, and the whole IP with its logic is
+over 4 mW at tt by the flow's estimate.
