@@ -10,24 +10,24 @@ PYTHON_EXE ?= $(PYTHON)
 
 # Targets and their cost; bench targets take CORNER (tt, ss, ff, ss_cold or ff_hot)
 help:
-	@echo "Costs are CPU-minutes of single runs in the CI run of 41f138b unless marked; bench targets take CORNER."
+	@echo "Costs are CPU-minutes of single runs in the CI run of 6578d40 unless marked; bench targets take CORNER."
 	@echo "make setup          Python packages of requirements.txt"
 	@echo "make test           pytest of the measurement code (under a minute)"
-	@echo "make loop           loop bench at CORNER: model settling and transistor runs, lock plot (10.1 to 13.2 with the block measurements)"
-	@echo "make supply-step    loop bench at CORNER with the supply stepped 5 % down and up after the step response (two loop benches, about 18 with the block measurements)"
-	@echo "make line           line bench at CORNER on the drawn line (1.3 to 5 in the CI run of bdd3290)"
+	@echo "make loop           loop bench at CORNER: model settling and transistor runs, lock plot (5.7 to 7.2)"
+	@echo "make supply-step    loop bench at CORNER with the supply stepped 5 % down and up after the step response (two loop benches with longer runs, about 18 on 41f138b)"
+	@echo "make line           line bench at CORNER on the drawn line (0.65 to 1.67)"
 	@echo "make line-compare   drawn line against its schematic, every band end at five corners (not timed)"
 	@echo "make benches        block benches at CORNER (not timed)"
 	@echo "make layout         GDS of the drawn line (seconds)"
 	@echo "make layout-plot    picture of the drawn line (seconds)"
-	@echo "make params         refit model/params_tt.json, the model bench at tt (about 10 with the block measurements)"
+	@echo "make params         refit model/params_tt.json, the model bench at tt (7.5)"
 	@echo "make behavioural    the loop model alone on model/params_tt.json (not timed)"
 	@echo "make tuning         line bench with eight points a band and the inner pair at tt, tuning plot (5.3 on 5580080)"
-	@echo "make noise          model bench at tt with its noise budget, phase noise plot (6.7 with the block measurements, of which the budget 2.3, scratch run)"
-	@echo "make crossings      block benches at the crossings of the ranges (107 when last run)"
-	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 400 at the CI cost a sample, not run)"
+	@echo "make noise          model bench at tt with its noise budget, phase noise plot (7.5, of which the budget 2.6)"
+	@echo "make crossings      block benches at the crossings of the ranges (107 on 3 cores before the line was drawn)"
+	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 130 at 0.18 to 0.25 a sample, not run)"
 	@echo "make signoff        signoff run of the loop's configuration"
-	@echo "make ci             the whole CI job (.ci/run)"
+	@echo "make ci             the whole CI job (.ci/run, 94.1)"
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -37,10 +37,11 @@ test:
 
 # Loop bench at CORNER: the model's settling and the transistor run from lock. The plot
 # is drawn whenever the run left its data, and the target then exits with the run's own
-# status. Only the typical corner's plot goes into doc/plots.
+# status. Only the typical corner's plot goes into doc/plots. Each corner keeps its own
+# folder, so one corner's run does not empty another's.
 loop: layout
-	@status=0; $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
-	run=$(SIM).loop/spec/loop/$(CORNER); \
+	@status=0; $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(SIM).loop.$(CORNER) || status=$$?; \
+	run=$(SIM).loop.$(CORNER)/spec/loop/$(CORNER); \
 	if [ -f $$run/lock.csv ] && [ -f $$run/hold.csv ]; then \
 	  $(PYTHON) -m kotlane.plot_lock $$run/lock.csv $$run/hold.csv $(LOCK_PLOT) || status=1; \
 	fi; exit $$status
@@ -109,7 +110,7 @@ layout-plot: layout
 	$(PYTHON_EXE) kotlane/plot_layout.py build/gds/vcdl.gds doc/plots/layout_vcdl.png vcdl
 
 # Tap spacing tail: 300 mismatch samples at each slow corner on the extracted line,
-# about 540 CPU-minutes at 0.9 a sample, summarised per corner against the row and its stretch goal
+# about 130 CPU-minutes at 0.18 to 0.25 a sample, summarised per corner against the row and its stretch goal
 spacing-tail: layout
 	-$(SIGNOFF) sim $(CONFIG) spacing --corner ss,ss_cold --samples 300 --out build/spacing_tail
 	$(PYTHON) -m kotlane.tail build/spacing_tail/spec/values.csv tap_spacing 12 6 | tee build/spacing_tail/tail.txt

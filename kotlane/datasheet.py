@@ -45,6 +45,8 @@ ROW_NETLISTS = {
     "supply_sensitivity_600": "block measurement, extracted line",
     "supply_sensitivity_300": "block measurement, extracted line",
     "table_error": "running transistor line against the model's tables",
+    "random_jitter": "estimate: extracted line's sensitivities, device noise, model's loop",
+    "random_jitter_stretch": "estimate: extracted line's sensitivities, device noise, model's loop",
 }
 
 

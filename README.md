@@ -56,14 +56,22 @@ estimate, power and area, and what was run and what was not.
 ## Quick start
 
 The project needs the tools listed under Tools below, all of which are on
-the design machine. Two commands do all the set-up on a fresh clone and
-run the main job, the loop bench at the typical corner (the model's
-settling and the transistor run), which prints its figures and writes
-`doc/plots/lock_tt.png`:
+the design machine. On a fresh clone, one command installs the Python
+packages and runs the main job, the loop bench at the typical corner (the
+model's settling with the logic and the transistor run with its 100 ps
+step):
 
 ```
 make setup loop
 ```
+
+It prints each figure of the bench and then one line a row, met or
+missed, and draws `doc/plots/lock_tt.png`. While a row misses at tt the
+command exits with status 2 (`signoff sim` exits 1 on any missed row,
+whether or not it stands in `signoff/pending`, and make returns 2); today
+`model_agreement` misses there (25.19 % against 20 %). The run's decks and
+logs stay in `build/signoff/kotlane.sim.loop.tt/spec/loop/tt/`, the
+bench's own output in `command.log`.
 
 The tests of the measurement code:
 
@@ -71,10 +79,14 @@ The tests of the measurement code:
 make setup test
 ```
 
-`make help` lists every target with its cost. The bench targets take a
-corner, for example `make loop CORNER=ss_cold` (tt, ss, ff, ss_cold or
-ff_hot). A fresh clone of commit 10d73f0 with an empty HOME ran both
-commands with exit 0 in 12.8 minutes on a loaded machine (267 tests).
+print one dot a test and end in `622 passed`, with status 0.
+
+Any bench runs alone at one corner with `signoff sim signoff/kotlane.toml
+BENCH --corner CORNER --out build/FOLDER` (for example `line`, `model` or
+`spacing`; the benches are listed in `signoff/kotlane.toml`), and the
+bench targets of the Makefile take a corner, for example `make loop
+CORNER=ss_cold` (tt, ss, ff, ss_cold or ff_hot). `make help` lists every
+target with its cost, and `make ci` runs the whole CI job.
 
 ## Control logic
 
@@ -274,7 +286,7 @@ model is fitted from the extracted line's measured gain at each corner.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` in the clean-clone CI run of commit 41f138b, unless a
+signoff/kotlane.toml` in the clean-clone CI run of commit 6578d40, unless a
 figure names another run, at the five corners of the limits:
 tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
@@ -304,7 +316,8 @@ each corner, described below the table.
 | Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.31 | 1.36 | 1.52 | 1.60 | 1.52 | met |
 | Logic bench around the model (`logic_bench`) | 0 failures | logic, RTL and typical model | 0 | | | | | met |
 | Unknown outputs after reset (`logic_reset`) | 0 | reset, RTL in Icarus | 0 | | | | | met |
-| Random jitter, flow | | | | | | | | not built |
+| Random jitter at tt, an estimate (`random_jitter`, stretch 2.5 ps) | at most 4 ps | model bench's noise budget, extracted line | 1.41 | | | | | met, stretch met |
+| Logic flow: routing violations, worst setup and hold slack (`flow_routing`, `flow_setup`, `flow_hold`) | 0, at least 0 ns, at least 0 ns | flow, routed logic | 0, 0.50, 0.13 | | | | | met |
 
 The band rows are taken between the vc monitor's own trip points, measured
 in the same bench on the monitor alone, on a slow ramp (65 mV/us): the
@@ -315,8 +328,10 @@ line misses by up to 5 % in band 3 (see Loop model); they were not taken
 again on the running line. Power is a row at tt only, and the other
 corners are shown in parentheses. Ripple jitter comes from a noiseless run
 at 100 steps a cycle, so it is deterministic jitter plus the step noise of
-the edge times. Random jitter is an estimate that comes with the noise
-budget. In the spacing rows every one of the 30 samples at each slow
+the edge times. Random jitter is an estimate from sensitivities and device
+noise, never a transient figure; its budget by source is in the datasheet.
+The power row leaves out the control logic, which the flow bench estimates
+at 0.72 mW with cfg_clk at 10 MHz and 2.09 mW at 200 MHz at tt. In the spacing rows every one of the 30 samples at each slow
 corner must hold.
 
 The spacing bench runs the extracted line open loop with its tap and
@@ -517,7 +532,7 @@ cycle late at random with a fixed seed, so that the crossings meet their
 own skew in simulation. The watchdog cases run 640 cfg_clk cycles at 10 and
 at 200 MHz with the reference running (no `ref_lost`) and stopped (the lock
 pin cleared after 515 and 481 cfg_clk cycles). All nineteen pass in the CI
-run of 41f138b. The reset test asserts reset in every state of the start
+run of 6578d40. The reset test asserts reset in every state of the start
 machine in 18 scenarios, with bands, forced and preset starts, a returned
 band, margin_low, a handshake in flight, loss of lock and reference loss,
 checks every output and all four read addresses for x and z, and counts no
@@ -546,15 +561,17 @@ step response against the model. The loop model is fitted from the block
 benches at each corner, with its line tables held to the running transistor
 line within 0.24 % at D = T, and gives the bandwidth, lock time, cold start
 and drift rows there. Its step response misses the transistors' by more
-than 20 % at four corners, which stands in `signoff/pending`. The logic
+than 20 % at four corners, which stands in `signoff/pending`. The random
+jitter estimate at tt meets 4 ps and the 2.5 ps stretch goal. The logic
 passes its self-checking bench around the model and its reset test in
-Icarus. The line with its coarse band is drawn, passes DRC and LVS, and
-its extraction runs in every line, spacing, model and loop bench, where
-every other block is its schematic with junction areas and estimated wire
-loads. The search from reset locks at every band edge of each corner's
-fitted tables and at 533 MHz at all five corners. The logic's flow, the
-noise budget and the datasheet come later, and their rows stand in
-`signoff/pending`.
+Icarus, and the stock OpenROAD flow routes it with no violation and
+positive setup and hold slack at the slow and fast corners. The line with
+its coarse band is drawn, passes DRC and LVS, and its extraction runs in
+every line, spacing, model and loop bench, where every other block is its
+schematic with junction areas and estimated wire loads. The search from
+reset locks at every band edge of each corner's fitted tables and at
+533 MHz at all five corners. Every row of the specification is built; the
+datasheet is `doc/datasheet.md`.
 
 ## Tools
 
@@ -587,44 +604,40 @@ for amplifier tails.
 CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout,
 then runs `signoff run` whole on the two configurations in `signoff/`, one
 after another, and prints `signoff/pending`. On a clean clone of commit
-41f138b with `../shared` beside it and an empty HOME, on an otherwise idle
+6578d40 with `../shared` beside it and an empty HOME, on an otherwise idle
 8-core machine, it ended in SIGNOFF PASS for the drawn line and SIGNOFF
 OPEN for the loop, with only the rows of `signoff/pending` failing, and
-exited 0 in 29.0 minutes. `/usr/bin/time` over the whole run gave 164.3
-CPU-minutes (160.2 user, 4.1 system) against the budget of 200, so two
-cores would take about 82 minutes. A second clean-clone run, of 8e63112
-(the same benches, with a shared input check in the fit and tests added),
-gave the same values and exited 0 in 34.8 minutes, but took 200.7
-CPU-minutes (196.1 user, 4.6 system), over the budget by 0.7. Every bench
-took longer there, from 9 % (logic, 346 against 377 s) to 50 % (model at
-tt), with no change in what they simulate, so the margin under 200 rests on
-the machine's speed; the loop bench, which measures each corner's blocks,
-is the first place to cut. A third run, of cc3e176 (the review's code changes, no change in what is simulated), exited 0 in 37.6 minutes with 206.4 CPU-minutes (201.6 user, 4.8 system), also over the budget. The run of bdd3290, before the model was held
-to the transistors, took 26.4 minutes and 168.6 CPU-minutes. The cuts from the 258.7
-CPU-minutes of c70dc82 are described in `doc/failures/ci-cpu-budget.md`.
+exited 0 in 15.1 minutes. `/usr/bin/time` over the whole run gave 94.1
+CPU-minutes (90.9 user, 3.2 system) against the budget of 200, so two
+cores would take about 50 minutes. The benches' own CPU lines in that run,
+and for the deck benches a `/usr/bin/time` of `signoff sim` on the same
+code afterwards, give:
 
 | Bench | Runs | CPU-minutes each | In all |
 |---|---|---|---|
-| loop | 5 | 10.1 to 13.2 (block measurements 3.7 to 4.9, transistor runs 5.4 to 7.6) | 56.5 |
-| model | 5 | 5.1 to 6.3 (drift runs and supply step 1.8 to 2.2, band-edge sweep 1.0 to 1.3, `table_error` 0.8 to 1.1) | 27.5 |
-| bandwidth (ff_hot) | 1 | 0.2 | 0.2 |
-| logic | 1 | 5.8 | 5.8 |
-| spacing, line, line of `signoff/vcdl.toml`, clocks, detector, bias, pump, reset, faults, `make test`, layout and netlists | | not taken bench by bench in this run | 74.3 |
-| whole CI | | | 164.3 |
+| loop | 5 | 5.7 to 7.2 (block measurements 1.6 to 2.4, main transistor run 2.2 to 3.0) | 30.4 |
+| model | 5 | 4.4 to 5.2, and 7.5 at tt with the noise budget (2.6) | 26.8 |
+| bandwidth (ff_hot) | 1 | 1.9 | 1.9 |
+| spacing | 60 | 0.18 to 0.25 | 12.8 |
+| line | 5 | 0.65 to 1.67 | 4.6 |
+| line of `signoff/vcdl.toml` | 5 | 0.20 to 0.40 | 1.3 |
+| flow | 1 | 3.7 | 3.7 |
+| logic | 1 | 3.0 | 3.0 |
+| detector, clocks, pump, bias (five corners each), reset | | 2.1, 2.8, 0.13, 0.28 and 0.03 | 5.4 |
+| faults, `make test`, layout, DRC, LVS, extraction, netlists and installs | | the rest | 4.2 |
+| whole CI | | | 94.1 |
 
-The loop, model, bandwidth and logic figures are the benches' own cpu
-lines in the run of 41f138b. The model, loop and bandwidth benches share
-the block measurements of each corner, which the loop bench made at every
-corner in that run, so the loop bench carries them and the model and
-bandwidth benches only their own runs. The decks of the other benches did
-not change since bdd3290, where they took: spacing 60 runs of 0.46 to 0.82
-(38.8 in all), line 5 runs of 1.3 to 5.0 (11.4), the drawn line's bench 5
-runs of 0.35 to 0.76 (2.4), the block benches and the reset test 15.4, and
-the faults about 4.5. The faults took 301 s here against 170 s then,
-because the pump fault's rerun of the bandwidth bench measures its blocks
-with the running line and the charge deck. The bench that no row uses,
-`pump_pulses` (the pump's pulses and park), runs with `make benches` and
-not in CI.
+The same decks have cost much more on this machine before: 164.3 to
+206.4 CPU-minutes in 29.0 to 37.6 minutes in three clean-clone runs of
+41f138b to cc3e176, and 170.7 in the review's run of ac97d08, with every
+value the same. A clean-clone run of e946cd7 on the day of 6578d40, with the
+block store still in place and before the noise budget, took 68.6
+CPU-minutes in 11.9 minutes. Taking the store out made the model and
+bandwidth benches measure their own blocks (1.6 to 2.4 CPU-minutes a
+corner, as in the loop bench), and the noise budget adds 2.6 at tt. At the
+slowest speed seen before, this run would take about 230 CPU-minutes, over
+the budget, so the budget holds only on a machine as fast as this one's
+host was for 6578d40.
 
 `make crossings` took 46 minutes on 3 cores (107 CPU-minutes) before the
 block benches were cut, and `make tuning` 5.3 CPU-minutes on commit 5580080.
@@ -632,9 +645,17 @@ block benches were cut, and `make tuning` 5.3 CPU-minutes on commit 5580080.
 ## Open items
 
 Everything that is not met or not built yet stands in
-`signoff/pending`, one row a line with its reason, and CI prints it. Beyond
-the logic's flow, the noise budget and the datasheet, these are open on the
-built parts:
+`signoff/pending`, one row a line with its reason, and CI prints it.
+These are open:
+
+- The power row is judged on the analog top's transistors, 3.63 mW at
+  tt. The control logic adds an estimated 0.72 mW with cfg_clk at 10 MHz
+  and 2.09 mW at 200 MHz (flow bench, typical Liberty, default activity),
+  so the whole IP is over 4 mW at tt (`power_with_logic`).
+- The fourth review's findings on the pump's gain near lock, the
+  specification's 200 MHz case, the settled start, the loop at 300 MHz, the
+  crossings of the drawn design, fast supply steps and this README stand
+  as `review_*` rows with their design review ids.
 
 - The model's response to the 100 ps step misses the transistors' by 25.2,
   45.1, 62.7 and 25.9 % at tt, ff, ss_cold and ff_hot against 20 %
