@@ -65,13 +65,16 @@ step):
 make setup loop
 ```
 
-It prints each figure of the bench and then one line a row, met or
-missed, and draws `doc/plots/lock_tt.png`. While a row misses at tt the
-command exits with status 2 (`signoff sim` exits 1 on any missed row,
-whether or not it stands in `signoff/pending`, and make returns 2); today
-`model_agreement` misses there (25.19 % against 20 %). The run's decks and
-logs stay in `build/signoff/kotlane.sim.loop.tt/spec/loop/tt/`, the
-bench's own output in `command.log`.
+It prints a line with the bench's first figures and a count of the rest,
+then one line a row, met or missed, and draws `doc/plots/lock_tt.png`.
+While a row misses at tt the command exits with status 2 (`signoff sim`
+exits 1 on any missed row, whether or not it stands in `signoff/pending`,
+and make returns 2); today `model_agreement` misses there (25.19 % against
+20 %). The run's decks and logs stay in
+`build/signoff/kotlane.sim.loop.tt/spec/loop/tt/`, with every figure of the
+bench in `command.log`. On a fresh clone of commit 3161c88 with an empty
+HOME the command took 6.4 minutes on an idle 8-core machine and exited 2
+as described, and `make setup test` ended in `622 passed` with status 0.
 
 The tests of the measurement code:
 
