@@ -362,8 +362,19 @@ phase error:
 | Static phase error (loop bench), ps | 3.9 | 14.5 |
 
 `make spacing-tail` runs the same bench with 300 samples at each slow
-corner and summarises them with `kotlane/tail.py`. It was not run to its
-end on the extracted line, so the tail is not recorded yet.
+corner and summarises them with `kotlane/tail.py`. On commit 746a22d (the
+spacing bench and the extracted line as in the CI run) it took 160.6
+CPU-minutes in 20.3 minutes on 8 cores:
+
+| Spacing error at 600 MHz, 300 mismatch samples, extracted line | ss | ss_cold |
+|---|---|---|
+| Worst / mean / sigma, % | 12.05 / 5.68 / 1.69 | 11.93 / 5.63 / 1.69 |
+| Samples over 12 % | 1 (sample 212) | 0 |
+| Samples over the 6 % stretch goal | 126 | 113 |
+
+One sample in 300 at ss misses 12 %, at about 3.7 sigma above the mean,
+while every one of the row's 30 samples holds. It stands in
+`signoff/pending` as `spacing_tail`.
 
 The loop rows take the specification's two runs at every corner, because
 the full transistor run from a preset start, about 200 cycles, took over 40
@@ -695,8 +706,9 @@ These are open:
   missed at ff (11.6 ps) and ss_cold (14.5 ps).
 - The 400 MHz reference with a 25 MHz cfg_clk of the first review was not
   run.
-- `make line-compare` and `make spacing-tail` were not run on the present
-  benches.
+- `make line-compare` was not run on the present benches.
+- One of the 300 mismatch samples at ss of `make spacing-tail` misses the
+  12 % of `tap_spacing` (12.05 %), see Results.
 
 ## Layout of the repository
 

@@ -320,14 +320,15 @@ Run in the CI run named above, on a clean clone, by `.ci/run`:
 
 Run outside CI and recorded in the README, each with its run: the tuning
 curves (`make tuning`), the supply steps of 5 % in 10 ns at tt and ss_cold
-(`make supply-step`), and the extracted line against its schematic.
+(`make supply-step`), the extracted line against its schematic, and the
+spacing bench with 300 mismatch samples at ss and ss_cold
+(`make spacing-tail`), where one sample at ss misses 12 % (12.05 %).
 
 Not run, or not run on the present design:
 
 - the transistor loop at 300 MHz, which no target runs yet;
 - the crossings of the specification's ranges on the drawn design
   (`make crossings` last ran before the line was drawn);
-- the spacing bench's 300-sample tail (`make spacing-tail`);
 - supply steps faster than 10 ns, and any step at ff_hot that gave a figure;
 - the random jitter at any corner but tt, and any measurement of jitter in
   a transient, which ngspice cannot give;
