@@ -641,6 +641,11 @@ code afterwards, give:
 | faults, `make test`, layout, DRC, LVS, extraction, netlists and installs | | the rest | 4.2 |
 | whole CI | | | 94.1 |
 
+A second clean-clone run, of d90ad19 (the same benches and decks; only the
+datasheet's generator, the Makefile's loop folder and documents changed),
+gave the same values and took 111.3 CPU-minutes (107.9 user, 3.4 system)
+in 17.5 minutes, every bench 10 to 30 % slower on the same idle machine.
+
 The same decks have cost much more on this machine before: 164.3 to
 206.4 CPU-minutes in 29.0 to 37.6 minutes in three clean-clone runs of
 41f138b to cc3e176, and 170.7 in the review's run of ac97d08, with every
