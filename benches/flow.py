@@ -61,33 +61,31 @@ def run_flow(flow_home, work, values):
         raise FlowError(f"the flow exited {result.returncode}:\n{tail(log)}")
 
 
-def run_timing(work, values, corner):
-    environment = dict(os.environ,
-                       FLOW_CORNER=corner,
-                       FLOW_LIBERTY=values[f"{corner.upper()}_LIB_FILES"],
-                       FLOW_RESULTS=values["RESULTS_DIR"],
-                       FLOW_SDC=str(SDC))
-    log = work / f"timing_{corner}.log"
+def run_session(work, script, log_name, what, **variables):
+    """One OpenROAD session on the routed design; returns its log's text."""
+    environment = dict(os.environ, FLOW_SDC=str(SDC), **variables)
+    log = work / log_name
     with open(log, "w") as output:
-        result = subprocess.run(["openroad", "-no_init", "-exit", str(TIMING)], cwd=work,
+        result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=work,
                                 env=environment, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise FlowError(f"the timing session at {corner} exited {result.returncode}:\n{tail(log)}")
-    return flow.parse_session(log.read_text(errors="replace"), corner)
+        raise FlowError(f"the {what} session exited {result.returncode}:\n{tail(log)}")
+    return log.read_text(errors="replace")
+
+
+def run_timing(work, values, corner):
+    text = run_session(work, TIMING, f"timing_{corner}.log", f"timing at {corner}", FLOW_CORNER=corner,
+                       FLOW_LIBERTY=values[f"{corner.upper()}_LIB_FILES"], FLOW_RESULTS=values["RESULTS_DIR"])
+    return flow.parse_session(text, corner)
 
 
 def run_power(work, values):
     liberty = Path(os.environ.get("PDK_ROOT", "")) / TYPICAL
     if not liberty.is_file():
         raise FlowError(f"typical Liberty not found: {liberty}")
-    environment = dict(os.environ, FLOW_LIBERTY=str(liberty), FLOW_RESULTS=values["RESULTS_DIR"], FLOW_SDC=str(SDC))
-    log = work / "power_tt.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["openroad", "-no_init", "-exit", str(POWER)], cwd=work,
-                                env=environment, stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise FlowError(f"the power session exited {result.returncode}:\n{tail(log)}")
-    return flow.parse_operating_power(log.read_text(errors="replace"))
+    text = run_session(work, POWER, "power_tt.log", "power", FLOW_LIBERTY=str(liberty),
+                       FLOW_RESULTS=values["RESULTS_DIR"])
+    return flow.parse_operating_power(text)
 
 
 def read(path):

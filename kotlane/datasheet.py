@@ -9,6 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from kotlane import area
 from kotlane.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -288,7 +289,6 @@ def main(argv=None):
     logic_mw = {float(re.search(r"cfg(\d+)", name).group(1)): value for name, value in flow.items()
                 if name.startswith("power_tt")}
     drawn = json.loads((build / "vcdl" / "report.json").read_text())["figures"]["vcdl.area_um2"]
-    from kotlane import area
     texts = [path.read_text() for path in sorted((ROOT / "spice").glob("*.spice"))]
     sizes = area.cell_sizes((Path(os.environ["PDK_ROOT"]) / area.CELL_LEF).read_text())
     packing, others = area.estimate(area.read_subckts(texts), sizes, "kotlane", "vcdl", drawn)

@@ -31,21 +31,26 @@ def number(text, name):
 
 # TIMING SESSION
 
-def parse_session(text, corner):
-    """Slacks and DRC markers that flow/timing.tcl printed for one corner, each exactly once."""
+def printed_once(text, names, source):
+    """Text of each 'name = value' line of a session's log, every name exactly once."""
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"(\w+) = (.*)", line.strip())
-        if not match or match.group(1) not in SESSION_NAMES:
+        if not match or match.group(1) not in names:
             continue
         name, value = match.groups()
         if name in found:
-            raise FlowError(f"{corner}: {name} printed twice")
+            raise FlowError(f"{source}: {name} printed twice")
         found[name] = value.strip()
-
-    missing = [name for name in SESSION_NAMES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
-        raise FlowError(f"{corner}: the timing session printed no {', '.join(missing)}")
+        raise FlowError(f"{source}: the session printed no {', '.join(missing)}")
+    return found
+
+
+def parse_session(text, corner):
+    """Slacks and DRC markers that flow/timing.tcl printed for one corner, each exactly once."""
+    found = printed_once(text, SESSION_NAMES, corner)
     if found["corner"] != corner:
         raise FlowError(f"the session for {corner} timed {found['corner']!r}")
 
@@ -129,19 +134,10 @@ def parse_power(text):
 def parse_operating_power(text):
     """Typical power in mW at the operating clocks that flow/power.tcl printed, each once."""
     found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (.*)", line.strip())
-        if not match or match.group(1) not in POWER_NAMES:
-            continue
-        if match.group(1) in found:
-            raise FlowError(f"{match.group(1)} printed twice")
-        value = number(match.group(2).strip(), match.group(1))
-        if value <= 0:
-            raise FlowError(f"{match.group(1)} = {value} is not a power")
-        found[match.group(1)] = value
-    missing = [name for name in POWER_NAMES if name not in found]
-    if missing:
-        raise FlowError(f"the power session printed no {', '.join(missing)}")
+    for name, value in printed_once(text, POWER_NAMES, "power").items():
+        found[name] = number(value, name)
+        if found[name] <= 0:
+            raise FlowError(f"{name} = {found[name]} is not a power")
     return found
 
 
