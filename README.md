@@ -334,7 +334,8 @@ at 100 steps a cycle, so it is deterministic jitter plus the step noise of
 the edge times. Random jitter is an estimate from sensitivities and device
 noise, never a transient figure; its budget by source is in the datasheet.
 The power row leaves out the control logic, which the flow bench estimates
-at 0.72 mW with cfg_clk at 10 MHz and 2.09 mW at 200 MHz at tt. In the spacing rows every one of the 30 samples at each slow
+at 0.72 mW with cfg_clk at 10 MHz and 2.09 mW at 200 MHz at tt (routed logic,
+typical Liberty, default activity, the same CI run). In the spacing rows every one of the 30 samples at each slow
 corner must hold.
 
 The spacing bench runs the extracted line open loop with its tap and
@@ -669,7 +670,8 @@ These are open:
 
 - The power row is judged on the analog top's transistors, 3.63 mW at
   tt. The control logic adds an estimated 0.72 mW with cfg_clk at 10 MHz
-  and 2.09 mW at 200 MHz (flow bench, typical Liberty, default activity),
+  and 2.09 mW at 200 MHz (flow bench in the CI run of 6578d40, typical
+  Liberty, default activity),
   so the whole IP is over 4 mW at tt (`power_with_logic`).
 - The fourth review's findings on the pump's gain near lock, the
   specification's 200 MHz case, the settled start, the loop at 300 MHz, the
