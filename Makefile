@@ -6,7 +6,7 @@ LOCK_PLOT = $(if $(filter tt,$(CORNER)),doc/plots/lock_tt.png,build/lock_$(CORNE
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: help setup test loop supply-step line line-compare tuning noise benches crossings behavioural params layout layout-plot spacing-tail signoff ci
+.PHONY: help setup test loop loop-300 charge supply-step line line-compare tuning noise benches crossings behavioural params layout layout-plot spacing-tail signoff ci
 
 # Targets and their cost; bench targets take CORNER (tt, ss, ff, ss_cold or ff_hot)
 help:
@@ -14,6 +14,8 @@ help:
 	@echo "make setup          Python packages of requirements.txt"
 	@echo "make test           pytest of the measurement code (under a minute)"
 	@echo "make loop           loop bench at CORNER: model settling and transistor runs, lock plot (5.7 to 7.2)"
+	@echo "make loop-300       loop bench at CORNER with the reference at 300 MHz, outside CI (not timed yet)"
+	@echo "make charge         charge bench at CORNER: pump charge against phase error at both lock points (2.3 at tt)"
 	@echo "make supply-step    loop bench at CORNER with the supply stepped 5 % down and up after the step response (two loop benches with longer runs, about 18 on 41f138b)"
 	@echo "make line           line bench at CORNER on the drawn line (0.65 to 1.67)"
 	@echo "make line-compare   drawn line against its schematic, every band end at five corners (not timed)"
@@ -45,6 +47,14 @@ loop: layout
 	if [ -f $$run/lock.csv ] && [ -f $$run/hold.csv ]; then \
 	  $(PYTHON) -m kotlane.plot_lock $$run/lock.csv $$run/hold.csv $(LOCK_PLOT) || status=1; \
 	fi; exit $$status
+
+# The transistor loop at 300 MHz, outside CI, in its own folder for each corner
+loop-300: layout
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at fref=300e6 --out $(SIM).loop300.$(CORNER)
+
+# Pump charge against phase error at the 600 and 300 MHz lock points
+charge: layout
+	$(SIGNOFF) sim $(CONFIG) charge --corner $(CORNER) --out $(SIM).charge.$(CORNER)
 
 # Supply steps of 5 % down and up in 10 ns on the whole transistor deck at CORNER, outside CI
 supply-step: layout

@@ -1,9 +1,9 @@
-kotlane transistor loop at 600 MHz, started in lock
+kotlane transistor loop, started in lock
 
 .include spice/vcdl.spice
 .include spice/kotlane.spice
 
-.param fref=600e6
+.param fref=0
 .param tref={1/fref}
 .param vpreset=0
 .param band0=0

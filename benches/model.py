@@ -19,13 +19,32 @@ SWEEP_CYCLES = 1800
 HOLD_CYCLES = 32
 
 
-def read_params(run_dir, corner, params_file, drift_runs=True):
+def read_params(run_dir, corner, params_file, drift_runs=True, **parts):
     if params_file:
         params = model.load_params(params_file)
         (run_dir / "params.json").write_text(json.dumps(params, indent=2) + "\n")
         return params
     from kotlane import fit
-    return model.check_params(fit.measure(run_dir, corner, drift_runs))
+    return model.check_params(fit.measure(run_dir, corner, drift_runs, **parts))
+
+
+def loop_reference():
+    """Reference of the transistor loop: SIGNOFF_FREF when it is set, else loop.FREF."""
+    text = os.environ.get("SIGNOFF_FREF")
+    if text is None:
+        return loop.FREF
+    try:
+        fref = float(text)
+    except ValueError:
+        raise MeasureError(f"fref must be a frequency in Hz, got {text!r}") from None
+    if not 300e6 <= fref <= 600e6:
+        raise MeasureError(f"fref of {fref / 1e6:g} MHz lies outside 300 to 600 MHz")
+    return fref
+
+
+def search_cycles(fref):
+    """Length of a search from reset, that of the nearer of 300 and 600 MHz."""
+    return SEARCH_CYCLES[600e6 if fref >= 450e6 else 300e6]
 
 
 def line_figures(run_dir, params):
@@ -122,19 +141,20 @@ def band_edge_sweep(folder, params, library):
 SETTLE_RUN_CYCLES = 900   # preset start to lock flag, about 0.6 us at every corner
 
 
-def settling_run(run_dir, folder, params, fits, band, vdd):
+def settling_run(run_dir, folder, params, fits, band, vdd, fref):
     """The model with the logic through d_cosim from a preset start in the band, the line
     PRESET_ERROR short of T: it must assert lock and hold it with vc inside the outer trips."""
-    period = 1.0 / loop.FREF
+    period = 1.0 / fref
+    name = f"preset{fref / 1e6:g}"
     vpreset = loop.preset_vc(fits[band], period, vdd)
     library = model.build_logic(folder, loop.ctrl_init(band))
-    wave, cost = model.run(folder / "preset600", params, model.Stimulus(loop.FREF),
+    wave, cost = model.run(folder / name, params, model.Stimulus(fref),
                            model.Logic(Path(library).resolve(), loop.ctrl_init(band)), SETTLE_RUN_CYCLES, vpreset)
-    model.costs["preset600"] = cost
-    result = model.search_figures(wave, params, loop.FREF)
+    model.costs[name] = cost
+    result = model.search_figures(wave, params, fref)
     locked = result["lock"] is not None and result["locked"] and not result["fail"] and result["band"] == band
 
-    _, times, errors = model._errors(wave, loop.FREF)
+    _, times, errors = model._errors(wave, fref)
     vc = np.interp(times, wave["time"], wave["v(vc)"])
     np.savetxt(run_dir / "lock.csv", np.column_stack([np.arange(errors.size), times, errors, vc]),
                header="cycle time_s error_s vc_v", fmt="%.6e")
@@ -145,13 +165,13 @@ def settling_run(run_dir, folder, params, fits, band, vdd):
     return figures
 
 
-def model_response(folder, params, band, vstart, fref=loop.FREF):
+def model_response(folder, params, band, vstart, fref=loop.FREF, hold=loop.HOLD_CYCLES):
     """The model's response to the step from the transistor run's band, preset vc and
     cycles: vc read half a period after each reference edge and the tap8 error, each from
     the run with the step less the run without it."""
     period = 1.0 / fref
-    step_at = (loop.step_edge() - 0.25) * period
-    cycles = loop.total_cycles() + 2
+    step_at = (loop.step_edge(hold) - 0.25) * period
+    cycles = loop.total_cycles(hold) + 2
     runs = {}
     for name, step in (("hold_step", loop.STEP), ("hold_still", 0.0)):
         wave, cost = model.run(folder / name, params, model.Stimulus(fref, step=step, step_at=step_at),
@@ -204,23 +224,26 @@ def stepped_window(run_dir, params, vdd, share):
     return sides
 
 
-def transistor_loop(run_dir, folder, params, fits, band, vdd):
+def transistor_loop(run_dir, folder, params, fits, band, vdd, fref):
     """The specification's two runs: the model settles from a preset start with the logic,
     and the whole transistor deck, started at its static error in the same band, shows the
     right count and a correction of the right sign, with its 100 ps step response against
-    the model's. At tt a supply step follows the response in the same deck."""
-    period = 1.0 / loop.FREF
-    figures = {"band": band}
+    the model's. At tt a supply step follows the response in the same deck.
+    Returns the figures and the failures."""
+    period = 1.0 / fref
+    figures = {"band": band, "fref_mhz": fref / 1e6}
+    failures = []
 
     # SETTLING ON THE MODEL
-    figures.update(settling_run(run_dir, folder, params, fits, band, vdd))
+    figures.update(settling_run(run_dir, folder, params, fits, band, vdd, fref))
 
     # TRANSISTORS FROM THE PRESET START
     # A few cycles only, for the first detector event after release.
     release_dir = run_dir / "release"
     release_dir.mkdir(exist_ok=True)
     vpreset = figures["settle_vpreset_v"]
-    deck = loop.write_deck(release_dir, band, vpreset, vdd, loop.RELEASE_RUN_CYCLES, None, loop.PRESET_RELEASE_EDGE)
+    deck = loop.write_deck(release_dir, band, vpreset, vdd, loop.RELEASE_RUN_CYCLES, None, loop.PRESET_RELEASE_EDGE,
+                           period)
     simulate_loop(release_dir, deck, "release")
     figures["first_event_dn"] = loop.evaluate_release(release_dir, vdd)
 
@@ -230,7 +253,7 @@ def transistor_loop(run_dir, folder, params, fits, band, vdd):
     probe_dir = run_dir / "probe"
     probe_dir.mkdir(exist_ok=True)
     vtable = loop.preset_vc(fits[band], period, vdd, loop.HOLD_ERROR)
-    deck = loop.write_deck(probe_dir, band, vtable, vdd, loop.probe_cycles(), None, loop.RELEASE_EDGE)
+    deck = loop.write_deck(probe_dir, band, vtable, vdd, loop.probe_cycles(), None, loop.RELEASE_EDGE, period)
     simulate_loop(probe_dir, deck, "probe")
     probe = loop.evaluate_probe(probe_dir, vdd, period)
     vhold = loop.represet_vc(fits[band], probe["vc"], probe["error"], probe["balance"], vdd, period)
@@ -239,31 +262,53 @@ def transistor_loop(run_dir, folder, params, fits, band, vdd):
                    hold_vpreset_v=vhold)
 
     # TRANSISTORS FROM THE STATIC ERROR
+    # Held cycles that still drift are run again with a longer hold before the step.
     share = supply_step_share()
-    supply = None if share is None else (loop.supply_start(period), share)
-    cycles = loop.total_cycles() + (0 if share is None else loop.SUPPLY_CYCLES)
     gain = float(fits[band].line_gain(vhold))
     window = min(params["window_ps"]["early"], params["window_ps"]["late"]) * 1e-12
-    deck = loop.write_deck(run_dir, band, vhold, vdd, cycles, loop.step_edge(), loop.RELEASE_EDGE, period, supply)
-    simulate_loop(run_dir, deck, "transistors")
-    hold, response = loop.evaluate(run_dir, vdd, gain, window, period)
+    for extra in range(loop.HOLD_WINDOWS + 1):
+        hold_cycles = loop.HOLD_CYCLES + extra * loop.HOLD_WINDOW
+        supply = None if share is None else (loop.supply_start(period, hold_cycles), share)
+        cycles = loop.total_cycles(hold_cycles) + (0 if share is None else loop.SUPPLY_CYCLES)
+        deck = loop.write_deck(run_dir, band, vhold, vdd, cycles, loop.step_edge(hold_cycles), loop.RELEASE_EDGE,
+                               period, supply)
+        simulate_loop(run_dir, deck, "transistors")
+        hold, response = loop.evaluate(run_dir, vdd, gain, window, period)
+        trend = hold["held_trend_ps_per_cycle"] * 1e-12
+        figures[f"held{hold_cycles}_trend_ps_per_cycle"] = trend * 1e12
+        if abs(trend) <= loop.TREND_LIMIT:
+            break
+    figures["held_windows"] = extra
+    figures["settled"] = int(abs(trend) <= loop.TREND_LIMIT)
     figures["hold_locked"] = hold.pop("locked")
     figures.update(hold)
-    figures["model_spe_ps"] = model.model_spe(folder, params, band, vhold) * 1e12
+    figures["model_spe_ps"] = model.model_spe(folder, params, band, vhold, fref) * 1e12
     figures["locked"] = int(figures["settle_locked"] and figures["hold_locked"])
     figures.update(cycles_release=loop.RELEASE_RUN_CYCLES, cycles_probe=loop.probe_cycles(), cycles_transistors=cycles)
 
     # AGREEMENT ON THE STEP
-    expected = model_response(folder, params, band, vhold)
+    expected = model_response(folder, params, band, vhold, fref, hold_cycles)
     figures["agreement_pct"], figures["agreement_vc_pct"], figures["agreement_sum_pct"] = \
         loop.agreement_pct(response, expected)
     for name, values in (("step", response), ("model_step", expected)):
         figures[f"{name}_peak_ps"] = float(values["error"][np.argmax(np.abs(values["error"]))]) * 1e12
         figures[f"{name}_vc_peak_mv"] = float(values["vc"][np.argmax(np.abs(values["vc"]))]) * 1e3
+    figures["tail_gain_uv_per_ps"] = loop.tail_gain(response) * 1e-6
+    figures["model_tail_gain_uv_per_ps"] = loop.tail_gain(expected) * 1e-6
     np.savetxt(run_dir / "step.csv",
                np.column_stack([np.arange(loop.RESPONSE_CYCLES), response["vc"], expected["vc"], response["error"],
                                 expected["error"]]),
                header="cycle transistor_vc_v model_vc_v transistor_error_s model_error_s", fmt="%.6e")
+
+    # UNSETTLED
+    # The static error and the agreement rest on a settled hold, so without one they are
+    # not printed and their rows fail.
+    if not figures["settled"]:
+        for name in ("spe_ps", "agreement_pct"):
+            figures[f"unsettled_{name}"] = figures.pop(name)
+        failures.append(f"the held tap8 error still moves {trend * 1e12:.4f} ps a cycle after "
+                        f"{loop.HOLD_WINDOWS} more windows of {loop.HOLD_WINDOW} cycles, over the "
+                        f"{loop.TREND_LIMIT * 1e12:g} ps limit")
 
     # SUPPLY STEP
     if share is not None:
@@ -274,7 +319,7 @@ def transistor_loop(run_dir, folder, params, fits, band, vdd):
                        supply_step_peak_cycle=step["cycle"], supply_step_window_ps=sides[side] * 1e12,
                        supply_step_margin_pct=margin,
                        supply_step_early=step["early"], supply_step_late=step["late"])
-    return figures
+    return figures, failures
 
 
 def report(run_dir, figures, notes=(), failures=(), fitted=True):
@@ -301,6 +346,9 @@ def bandwidth_only(run_dir, folder, params, figures, fitted, fref=300e6):
     figures.update({f"band{name}": band, f"vc{name}": vc, f"bw{name}_mhz": result["bw"] / 1e6,
                     f"bw{name}_above_tones": int(result["above"])})
     notes = [f"band{name} and vc{name} come from the search rules applied to the fitted tables"]
+    if fitted:
+        notes.append("the monitor's delays and the window at the stepped supply were not measured, as the "
+                     "forced run reads no flag")
     notes += above_note(name, result)
     report(run_dir, figures, notes, fitted=fitted)
     return 0
@@ -317,7 +365,8 @@ def main(argv=None):
     parser.add_argument("--params", help="model parameters (JSON) in place of the block measurements")
     parser.add_argument("--run-dir", help="run folder, when not run by signoff")
     parser.add_argument("--loop", action="store_true",
-                        help="go on to the transistor loop at 600 MHz and compare it with the model")
+                        help="go on to the transistor loop at SIGNOFF_FREF (600 MHz unless set) and compare it "
+                             "with the model")
     parser.add_argument("--bandwidth", action="store_true",
                         help="only the 300 MHz bandwidth, in the band and at the vc of the search rules")
     args = parser.parse_args(argv)
@@ -330,8 +379,16 @@ def main(argv=None):
               "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
               "temp": float(os.environ.get("SIGNOFF_TEMP", "27"))}
     # The transistor loop and the bandwidth alone ramp neither supply nor temperature, so
-    # they skip the drift runs.
-    params = read_params(run_dir, corner, args.params, drift_runs=not (args.loop or args.bandwidth))
+    # they skip the drift runs. The loop takes the pump's charge at its own reference, and
+    # the bandwidth alone at 300 MHz, without the flags' timing that its forced run never reads.
+    reference = loop_reference() if args.loop else 600e6
+    if args.loop:
+        parts = {"references": (reference,)}
+    elif args.bandwidth:
+        parts = {"references": (300e6,), "flag_timing": False}
+    else:
+        parts = {}
+    params = read_params(run_dir, corner, args.params, not (args.loop or args.bandwidth), **parts)
     fits = model.fit_bands(params)
     line = {} if args.loop or args.bandwidth else line_figures(run_dir, params)
 
@@ -364,17 +421,17 @@ def main(argv=None):
     # to the fitted tables, so the loop runs below still go ahead.
     # The transistor loop needs only the 600 MHz search and the model's step response, and
     # the model's own rows are judged from the model bench.
-    frequencies = (600e6,) if args.loop else (600e6, 300e6)
+    frequencies = (reference,) if args.loop else (600e6, 300e6)
     found, lock_times, failures = {}, {}, []
     for fref in frequencies:
         name = f"{fref / 1e6:g}"
         result = None
         if library is not None:
-            result = model.search(folder, params, fref, library, SEARCH_CYCLES[fref], hold_cycles=HOLD_CYCLES)
+            result = model.search(folder, params, fref, library, search_cycles(fref), hold_cycles=HOLD_CYCLES)
             if fref == 600e6:
                 figures["cold600_locked"] = result["locked"]
             if result["lock"] is None or result["fail"]:
-                failures.append(f"no lock at {name} MHz within {SEARCH_CYCLES[fref]} cycles (fail {result['fail']})")
+                failures.append(f"no lock at {name} MHz within {search_cycles(fref)} cycles (fail {result['fail']})")
             elif not result["locked"] and fref == 300e6:
                 failures.append(f"lock at {name} MHz did not hold to the end of the run")
             elif fref == 600e6:
@@ -465,7 +522,10 @@ def main(argv=None):
     if args.loop:
         if library is None:
             raise MeasureError(f"the transistor loop needs the logic: {missing}")
-        figures.update(transistor_loop(run_dir, folder, params, fits, found[600e6][0], corner["vdd"]))
+        transistors, unsettled = transistor_loop(run_dir, folder, params, fits, found[reference][0], corner["vdd"],
+                                                 reference)
+        figures.update(transistors)
+        failures += unsettled
 
     if library is None:
         failures.append(f"no lock time or cold start: {missing}")

@@ -688,12 +688,15 @@ fresh reader (RV4). Where the fix is *not built yet*, the finding stands in
        against DC currents of 50, 41 and 60 uA; at ss_cold the curve is
        S-shaped from a runt at the up switch.
      - serious
-     - Switch gates that swing fully within the shortest pulse, a balance
-       that holds at every corner, the model's pump on the measured slope
-       and zero. *Not built yet* (``review_pump_gain``).
-     - Rows ``pump_linearity`` and ``pump_zero`` of a charge-deck bench at
-       both lock points and five corners; tail gains printed by the
-       ``loop`` bench. *Not built yet.*
+     - The model's pump carries the charge curve's slope near the zero, its
+       zero and each side's chord at the lock point nearer its reference;
+       the pump's current is cut to 40 uA, which that gain needs for the
+       300 MHz bandwidth. The switch drivers' redesign is *not built yet*:
+       scratch designs are recorded in
+       ``doc/failures/cp-switch-drivers-linearity.md``.
+     - Rows ``pump_linearity`` and ``pump_zero`` of the ``charge`` bench at
+       both lock points and five corners, missed at ss_cold and pending;
+       tail gains printed by the ``loop`` bench at five corners.
    * - FR-2
      - The logic bench's below-range case runs 128.91 MHz, and 200 MHz
        locks in band 3 at tt and ss_cold.
@@ -714,18 +717,24 @@ fresh reader (RV4). Where the fix is *not built yet*, the finding stands in
        measurements through ``build/fit_store``, a cache between benches.
      - serious
      - The store and its lock are removed, and each of the three benches
-       measures its blocks in its own run folder. The bandwidth bench still
-       measures every block of the fit, not only what its row needs
-       (``review_bandwidth_blocks``).
+       measures its blocks in its own run folder. The bandwidth bench leaves
+       out the monitor's delays at a search's slew, the window at the
+       stepped supply and the 600 MHz charge curve, which its forced run
+       does not read; it keeps the monitor's trips, which the search rules
+       need for its band.
      - ``.ci/run`` on a clean clone within 200 CPU-minutes without the
        store (README, CI budget).
    * - FR-5
      - At tt the transistor run's held cycles sit 2 to 3 ps below the
        zero of the response's tail when the step comes.
      - serious
-     - A settled-start check on the trend of the held cycles, at most four
-       more windows of 16. *Not built yet* (``review_settled_start``).
-     - ``loop`` bench at five corners. *Not built yet.*
+     - The step comes 82 cycles after release, where a run at tt without a
+       step had stopped drifting; the slope of the last 16 held cycles must
+       stay under 0.01 ps a cycle, else the run is repeated with up to four
+       more windows of 16, and past them the static error and the agreement
+       are not printed. Both come from the last 16 held cycles.
+     - ``loop`` bench at five corners (prints ``held82_trend_ps_per_cycle``
+       and ``settled``); ``tests/test_loop.py``.
    * - FR-6
      - After one missing pulse at tt, ``margin_low`` stayed set with vc
        back at 0.700 V, because the inner low flag releases at 0.735 V;
@@ -756,10 +765,11 @@ fresh reader (RV4). Where the fix is *not built yet*, the finding stands in
        -9.08 ps where the model gives +14.7 ps, and ff_hot shows a slow
        mode near 0.99 a cycle.
      - serious
-     - The reference frequency a setting of the loop bench, the charge deck
-       at the 300 MHz lock point. *Not built yet* (``review_loop_300``).
-     - A make target for the transistor loop at 300 MHz, recorded at five
-       corners. *Not built yet.*
+     - The reference frequency a setting of the loop bench (``--at
+       fref=300e6``), the charge curve at the 300 MHz lock point with the
+       running line's own edges there, and the model's pump and offset
+       from the lock point nearer its reference.
+     - ``make loop-300 CORNER=...``, recorded in the README.
    * - FR-10
      - A 5 % supply step down in 2 ns leaves 5.4 % of the late window at tt
        and passes it by 3.4 % at ss_cold.
@@ -779,28 +789,32 @@ fresh reader (RV4). Where the fix is *not built yet*, the finding stands in
      - With clean driver edges the pump's zero moved by 28 ps at ss_cold,
        because the skew compensates a real loss at xp.
      - serious
-     - A balance mechanism that holds at every corner (FR-1,
-       ``review_pump_gain``).
-     - Row ``pump_zero``. *Not built yet.*
+     - A balance mechanism that holds at every corner (FR-1). *Not built
+       yet*; the row stands pending.
+     - Row ``pump_zero`` of the ``charge`` bench.
    * - RV4-3
      - Without the runt, the detector's own pulse-width gain leaves ss_cold
        near 1.6 to 1.7 times the DC current, over a 1.5 ceiling.
      - serious
      - The row judges the curve's shape and the model carries the overall
-       gain (FR-1, ``review_pump_gain``).
-     - Row ``pump_linearity``. *Not built yet.*
+       gain (FR-1).
+     - Row ``pump_linearity`` of the ``charge`` bench; the model's gain in
+       the ``loop`` bench's tail gains.
    * - RV4-4
      - A settled-start threshold as a share of the static error is under
        the deck's edge noise at ff_hot.
      - serious
-     - An absolute limit on the trend tied to the agreement row (FR-5,
-       ``review_settled_start``).
-     - As FR-5. *Not built yet.*
+     - An absolute limit of 0.01 ps a cycle, 5.3 ps cycles over the 32
+       summed cycles against 51 to 131 ps cycles of the transistors' summed
+       response (FR-5).
+     - As FR-5.
    * - RV4-5
      - The CI budget was taken at the fastest of four runs (164.3 to 206.4
        CPU-minutes on the same decks).
      - serious
      - A budget bench by bench, each bench's CPU time from its own printed
-       figure, with the store removed (FR-4).
+       figure, with the store removed (FR-4). The cut that merges the model
+       bench into the loop bench cannot be made, because the locked limits
+       name figures of both benches.
      - ``/usr/bin/time`` over ``.ci/run`` on a clean clone; the README's
        budget table.

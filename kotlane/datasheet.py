@@ -33,6 +33,7 @@ NETLISTS = {
     ("kotlane", "detector"): "schematic",
     ("kotlane", "clocks"): "schematic",
     ("kotlane", "pump"): "schematic",
+    ("kotlane", "charge"): "schematic pump and detector, lock points of the extracted line",
     ("kotlane", "bias"): "schematic",
     ("kotlane", "logic"): "RTL around the typical model",
     ("kotlane", "reset"): "RTL in Icarus",

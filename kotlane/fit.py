@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from kotlane import bench, model
-from kotlane.measure import MeasureError, crossings, read_wrdata
+from kotlane import charge as charge_figures
+from kotlane.measure import MeasureError, crossings, read_wrdata, transition_time
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "fit"
@@ -52,18 +53,25 @@ WINDOW_SUPPLY_POWER = -2
 # PUMP CHARGE
 # The line's n0 and n8 at the 600 MHz lock point rise in 165 ps and fall in 99 ps (20 to
 # 80 %, extracted line at tt). The deck's ramps run from rail to rail, so each is 1/0.6 of that.
+# These are the deck's defaults; the pump curve takes the running line's own edges.
 CHARGE_PERIOD = 1 / 600e6
 LINE_RISE = 275e-12
 LINE_FALL = 165e-12
 CHARGE_START = 1e-9       # first n0 edge, more than half a period into the run
-# The coarse run brackets the zero of charge from the DC state. The fine run is centred on
-# it and alternates its steps, so that the pump's dummy node, whose buffer settles over some
-# 20 cycles after a change of net charge, stays where the locked loop holds it.
+# The coarse run brackets the zero of charge from the DC state. The curve run is centred on
+# it, small errors first. They alternate in sign, so that the pump's dummy node, whose buffer
+# settles over some 20 cycles after a change of net charge, stays where the locked loop
+# holds it. The wide errors follow, each pair twice.
 COARSE_ERRORS = (25e-12, -25e-12) * 3
-FINE_STEPS = (0.0, 0.0, 2e-12, -2e-12, 4e-12, -4e-12, 2e-12, -2e-12)
-CHARGE_SKIP = 2           # cycles of each run left out of its line
+CHARGE_SKIP = 2           # cycles of the coarse run left out of its line
 CHARGE_TMAX_COARSE = 10e-12
-CHARGE_TMAX = 5e-12
+NEAR_STEPS = (0.0, 0.0, 1e-12, -1e-12, 2e-12, -2e-12, 3e-12, -3e-12, 4e-12, -4e-12, 5e-12, -5e-12)
+WIDE_STEPS = (20e-12, -20e-12, 30e-12, -30e-12, 40e-12, -40e-12) * 2
+CURVE_SKIP = 2            # cycles left out at the start of each run
+CURVE_TMAX = 2e-12        # a picosecond of error moves the charge by some 0.06 fC
+RECENTRE_PS = 2.0         # a zero further than this from the run's centre is run again around it
+RECENTRE_RUNS = 2
+START_SHARE = 0.6         # first n0 edge, in periods
 
 # MONITOR PORTS
 # Bench net of every monitor port, and for each flag the names of its trip and release.
@@ -691,13 +699,16 @@ def detector(runner, vdd):
     return detector_timing(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(up)"], wave["v(dn)"], vdd / 2)
 
 
-def charge_run(runner, vdd, vc, errors, tmax, part):
-    """Errors and charges of the cycles of one run of the charge deck."""
-    stop = CHARGE_START + (len(errors) - 0.4) * CHARGE_PERIOD
-    values = {"vlock": vc_text(vc), "tper": CHARGE_PERIOD, "tstart": CHARGE_START, "rise": LINE_RISE,
-              "fall": LINE_FALL, "tmax": tmax, "tstop": f"{stop:.6e}"}
+def charge_run(runner, vdd, vc, errors, tmax, part, period=CHARGE_PERIOD, start=CHARGE_START,
+               edges=(LINE_RISE, LINE_FALL)):
+    """Errors and charges of the cycles of one run of the charge deck, its n0 and n8 ramps
+    edges (rise, fall) long."""
+    rise, fall = edges
+    stop = start + (len(errors) - 0.4) * period
+    values = {"vlock": vc_text(vc), "tper": f"{period:.6e}", "tstart": f"{start:.6e}", "rise": f"{rise:.6e}",
+              "fall": f"{fall:.6e}", "tmax": tmax, "tstop": f"{stop:.6e}"}
     runner.run(part, "charge.sp", values, {
-        "FEEDBACK_EDGES": feedback_edges(vdd, errors),
+        "FEEDBACK_EDGES": feedback_edges(vdd, errors, period, start, rise, fall),
         "wrdata charge.txt": f"wrdata {part}.txt",
     })
     wave = read_wrdata(runner.run_dir / f"{part}.txt")
@@ -705,23 +716,59 @@ def charge_run(runner, vdd, vc, errors, tmax, part):
         if column not in wave:
             raise MeasureError(f"{part}.txt: no column {column}")
     try:
-        return charge_cycles(wave["time"], wave["v(n0)"], wave["v(n8)"], wave["i(vhold)"], vdd / 2)
+        return charge_cycles(wave["time"], wave["v(n0)"], wave["v(n8)"], wave["i(vhold)"], vdd / 2, period)
     except MeasureError as error:
         raise MeasureError(f"{part}.txt: {error}") from None
 
 
-def pump_charge(runner, vdd, vc):
-    """Charge per cycle against phase error at vc, fitted as gain * (error - offset)."""
-    errors, charges = charge_run(runner, vdd, vc, list(COARSE_ERRORS), CHARGE_TMAX_COARSE, "charge_coarse")
+
+def line_edges(runner, vdd, band, vc, period, part):
+    """Rail-to-rail ramps (rise, fall) in s that stand for the running line's n0 and n8 edges
+    at the point: the mean 20 to 80 % time of their last edges over 0.6."""
+    running_line(runner, part, vdd, [(band, vc, period, period / 8 * 1e12)])
+    path = runner.run_dir / f"{part}_0.txt"
+    wave = read_wrdata(path)
+    ramps = []
+    for edge in ("rise", "fall"):
+        try:
+            times = [transition_time(wave["time"], wave[node], vdd, edge) for node in ("v(n0)", "v(n8)")]
+        except (MeasureError, KeyError) as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+        ramps.append(float(np.mean(times)) / 0.6)
+    return tuple(ramps)
+
+
+def curve_run(runner, vdd, vc, period, edges, centre, part):
+    """Errors and charges of the near and wide steps about centre."""
+    steps = [centre + step for step in NEAR_STEPS + WIDE_STEPS]
+    errors, charges = charge_run(runner, vdd, vc, steps, CURVE_TMAX, part, period, START_SHARE * period, edges)
+    return errors[CURVE_SKIP:], charges[CURVE_SKIP:]
+
+
+def pump_curve(runner, vdd, band, vc, period, name):
+    """Charge per cycle against phase error at vc, with edges a period apart shaped as the
+    running line's in the band: the coarse zero from the DC state, then the curve about it,
+    run again while its zero lies more than RECENTRE_PS from the run's centre. Writes name.csv."""
+    edges = line_edges(runner, vdd, band, vc, period, f"{name}_edges")
+    start = START_SHARE * period
+    errors, charges = charge_run(runner, vdd, vc, list(COARSE_ERRORS), CHARGE_TMAX_COARSE, f"{name}_coarse",
+                                 period, start, edges)
     _, coarse = charge_line(errors[CHARGE_SKIP:], charges[CHARGE_SKIP:])
     centre = round(coarse * 1e12, 1) * 1e-12
-    errors, charges = charge_run(runner, vdd, vc, [centre + step for step in FINE_STEPS], CHARGE_TMAX, "charge")
-    gain, offset = charge_line(errors[CHARGE_SKIP:], charges[CHARGE_SKIP:])
-    np.savetxt(runner.run_dir / "charge.csv", np.column_stack([errors * 1e12, charges * 1e15]),
+    for attempt in range(RECENTRE_RUNS + 1):
+        errors, charges = curve_run(runner, vdd, vc, period, edges, centre, f"{name}_{attempt}")
+        figures = charge_figures.curve_figures(errors, charges, centre)
+        if abs(figures["zero"] - centre) <= RECENTRE_PS * 1e-12:
+            break
+        centre = round(figures["zero"] * 1e12, 1) * 1e-12
+    np.savetxt(runner.run_dir / f"{name}.csv", np.column_stack([errors * 1e12, charges * 1e15]),
                header="error_ps charge_fc", fmt="%.5f")
-    charge = {"vc_v": round(vc, 3), "offset_ps": round(offset * 1e12, 2), "gain_ua": round(gain * 1e6, 2)}
-    return charge, {"charge_offset_ps": charge["offset_ps"], "charge_gain_ua": charge["gain_ua"],
-                    "charge_coarse_offset_ps": coarse * 1e12}
+    return {"vc_v": round(vc, 3), "offset_ps": round(figures["zero"] * 1e12, 2),
+            "gain_ua": round(figures["near"] * 1e6, 2),
+            "chord_up_ua": round(figures["chord_up"] * 1e6, 2), "chord_dn_ua": round(figures["chord_dn"] * 1e6, 2),
+            "reach_up_ps": round(figures["reach_up"] * 1e12, 2), "reach_dn_ps": round(figures["reach_dn"] * 1e12, 2),
+            "linearity_up": round(figures["linearity_up"], 4), "linearity_dn": round(figures["linearity_dn"], 4),
+            "runs": attempt + 1, "rise_ps": round(edges[0] * 1e12, 1), "fall_ps": round(edges[1] * 1e12, 1)}
 
 
 def window(runner, supply=None, near=None, part="window"):
@@ -962,17 +1009,23 @@ def supply_step(runner, vdd, band, vc, static):
 
 # FIT
 
-def blocks(run_dir, corner):
-    """The corner's block measurements that every loop bench needs, without the drift runs.
+def blocks(run_dir, corner, references=(600e6, 300e6), flag_timing=True):
+    """The corner's block measurements that a loop bench needs, without the drift runs, with
+    the pump's charge curve at the lock point of each reference. Without flag_timing the
+    monitor's delays at a search's slew and the window at the stepped supply are left out,
+    for a run with forced pins that reads no flag, and each monitor delay is the gate delay.
     Returns params, details and the CPU seconds of each part."""
     run_dir = Path(run_dir)
     vdd = float(corner["vdd"])
     runner = Runner(run_dir)
     details = {}
 
-    trips = monitor_trips(runner, vdd, search_slew=True)
-    delays, fast_trips = monitor_delays(runner, vdd, trips)
-    details.update(fast_trips)
+    trips = monitor_trips(runner, vdd, search_slew=flag_timing)
+    if flag_timing:
+        delays, fast_trips = monitor_delays(runner, vdd, trips)
+        details.update(fast_trips)
+    else:
+        delays = {name: model.GATE * 1e9 for name in MONITOR_TRIPS}
     bands = line_table(runner, vdd)
     band, vc = lock_point(bands, (trips["low"], trips["high_release"]), TARGET_PS)
     vc = round(vc, 3)
@@ -987,11 +1040,17 @@ def blocks(run_dir, corner):
     details.update(pulse_up_ps=timing["pulse_up_ps"], pulse_dn_ps=timing["pulse_dn_ps"],
                    detector_delay_up_ps=timing["delay_up_ps"], detector_delay_dn_ps=timing["delay_dn_ps"])
 
-    # The charge is taken at the vc that the search keeps at 600 MHz, which can lie in
-    # another band than the drift runs' lock point.
-    kept = model.search_band({"vdd": vdd, "trips_v": trips, "bands": bands}, 600e6)
-    charge, charge_details = pump_charge(runner, vdd, kept.vc)
-    details.update(charge_details)
+    # PUMP CHARGE
+    # Taken at the vc that the search keeps at each reference, which can lie in another band
+    # than the drift runs' lock point. The loop capacitance is taken at the first.
+    charges = {}
+    for fref in references:
+        name = f"{fref / 1e6:g}"
+        kept = model.search_band({"vdd": vdd, "trips_v": trips, "bands": bands}, fref)
+        curve = pump_curve(runner, vdd, kept.band, kept.vc, 1.0 / fref, f"charge{name}")
+        charges[name] = {key: curve[key] for key in model.CHARGE_KEYS}
+        details.update({f"charge{name}_{key}": value for key, value in curve.items()})
+    first = charges[f"{references[0] / 1e6:g}"]["vc_v"]
 
     params = {
         "corner": corner["name"],
@@ -1004,19 +1063,20 @@ def blocks(run_dir, corner):
         "detector_delay_ps": round(timing["delay_ps"], 2),
         "trips_v": {name: value if isinstance(value, str) else round(value, 4) for name, value in trips.items()},
         "window_ps": window(runner),
-        "cap_f": loop_cap(runner, kept.vc),
+        "cap_f": loop_cap(runner, first),
         "supply_pct_per_pct": 0.0,
         "tc_ppm_per_k": 0.0,
         **NO_SUPPLY_STEP,
-        "charge": charge,
+        "charge": charges,
         "monitor_delay_ns": delays,
     }
-    params["window_step_ps"] = window(runner, round(vdd * STEPPED_SUPPLY, 4),
-                                      window_near(params["window_ps"], STEPPED_SUPPLY), "window_step")
+    if flag_timing:
+        params["window_step_ps"] = window(runner, round(vdd * STEPPED_SUPPLY, 4),
+                                          window_near(params["window_ps"], STEPPED_SUPPLY), "window_step")
     return {"params": params, "details": details, "cpu_s": runner.costs}
 
 
-def measure(run_dir, corner, drift_runs=True):
+def measure(run_dir, corner, drift_runs=True, **parts):
     """Block parameters of the loop model at one corner, also written to run_dir/params.json.
 
     corner holds the corner's name, vdd and temp. The decks include $SIGNOFF_HEADER and
@@ -1025,7 +1085,7 @@ def measure(run_dir, corner, drift_runs=True):
     """
     run_dir = Path(run_dir)
     vdd = float(corner["vdd"])
-    record = blocks(run_dir, corner)
+    record = blocks(run_dir, corner, **parts)
     params, details = record["params"], dict(record["details"])
     costs = dict(record["cpu_s"])
 

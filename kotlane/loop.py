@@ -8,7 +8,7 @@ from kotlane.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
 
-FREF = 600e6              # must match the deck
+FREF = 600e6              # reference unless the bench is given another
 EDGE = 50e-12             # reference source edges
 PRESET_ERROR = 150e-12    # line delay short of T at the start of the settling run
 HOLD_ERROR = 0.0          # line delay short of T at the start of the first transistor run
@@ -16,15 +16,25 @@ STEP = 100e-12            # phase step of the reference, edges delayed
 RELEASE_EDGE = 10         # pd_en_a rises half a period after this reference edge
 PRESET_RELEASE_EDGE = 2   # the same in the short run from the preset start
 START_CYCLES = 2          # detector cycles after release left out of every figure
-HOLD_CYCLES = 18          # detector cycles from release to the step
+# SETTLED START
+# After release the error that the loop holds drifts for some 80 cycles at tt, by 2.4 ps in
+# all, as the circuit leaves its DC state (the detector and pump alone hold their zero of
+# charge within 0.1 ps over 100 cycles), so the step comes 82 cycles after release. A run
+# whose held cycles still drift runs again with HOLD_WINDOW more held cycles, at most
+# HOLD_WINDOWS times. The limit is on the change a cycle of the tap8 error over the last
+# HOLD_WINDOW held cycles, which also give the static error and the levels of the response. Carried on through the 32 cycles
+# of the response it adds 528 times itself to the summed error, 5.3 ps cycles at the limit,
+# against 51 to 131 ps cycles of the transistors' largest summed response at the five
+# corners in the CI run of d21ad1c.
+HOLD_CYCLES = 82          # detector cycles from release to the step
+HOLD_WINDOW = 16
+HOLD_WINDOWS = 4
+TREND_LIMIT = 0.01e-12    # s a cycle
 RESPONSE_CYCLES = 32      # cycles of step response compared with the model
 TAIL_CYCLES = 2
 RELEASE_RUN_CYCLES = 7    # the short run from the preset start, for the first detector event
 PROBE_CYCLES = 10         # detector cycles of the first run from lock that give its charge balance
 SPACING_CYCLES = 8        # last cycles of the response that give the tap spacing
-# Settling ratio a cycle of the trends: 0.98 at the 2 MHz floor of the bandwidth at
-# 600 MHz, and well under the loop's own ratio for a response that has settled early.
-SETTLING_RATIOS = (0.3, 0.98)
 
 # SUPPLY STEP
 SUPPLY_STEP = -0.05       # share of vdd, on the IP and the logic's stand-ins
@@ -52,13 +62,13 @@ def preset_vc(fit, period, vdd, error=PRESET_ERROR):
 
 # DECK
 
-def step_edge():
+def step_edge(hold=HOLD_CYCLES):
     """Index from 1 of the first reference edge that carries the step."""
-    return RELEASE_EDGE + 1 + HOLD_CYCLES
+    return RELEASE_EDGE + 1 + hold
 
 
-def total_cycles():
-    return step_edge() + RESPONSE_CYCLES + TAIL_CYCLES
+def total_cycles(hold=HOLD_CYCLES):
+    return step_edge(hold) + RESPONSE_CYCLES + TAIL_CYCLES
 
 
 def probe_cycles():
@@ -67,9 +77,9 @@ def probe_cycles():
     return RELEASE_EDGE + START_CYCLES + PROBE_CYCLES + 3
 
 
-def supply_start(period=1.0 / FREF):
+def supply_start(period=1.0 / FREF, hold=HOLD_CYCLES):
     """Start of the supply ramp, after the last cycle that the step response reads."""
-    return total_cycles() * period
+    return total_cycles(hold) * period
 
 
 def reference_edges(vdd, cycles, step_at, period=1.0 / FREF, step=STEP):
@@ -118,7 +128,7 @@ def write_deck(run_dir, band, vpreset, vdd, cycles, step_at, release_edge, perio
     if text.count(marker) != 1:
         raise MeasureError(f"{DECK.name}: no single {marker}")
     text = text.replace(marker, reference_edges(vdd, cycles, step_at, period))
-    values = {"vpreset": f"{vpreset:.4f}", "band0": band & 1, "band1": band >> 1,
+    values = {"fref": f"{1.0 / period:.6e}", "vpreset": f"{vpreset:.4f}", "band0": band & 1, "band1": band >> 1,
               "trelease": f"{(release_edge + 0.5) * period:.6e}", "ncycles": cycles,
               **supply_values(vdd, cycles, supply, period)}
     text = bench.set_params(text, values, DECK.name)
@@ -172,39 +182,32 @@ def charge_balance(errors, steps):
     return float(-offset / slope), float(slope)
 
 
-def settling_trend(values, ratio):
-    """Least-squares fit of level + amplitude * ratio**n, a first-order settling at a known
-    ratio. Returns (level, amplitude, ratio)."""
-    x = measure._vector(values, "values")
-    if x.size < 6:
-        raise MeasureError(f"{x.size} cycles are too few to fit a settling")
-    if not 0 < ratio < 1:
-        raise MeasureError(f"the settling ratio must lie between 0 and 1, got {ratio!r}")
-    shape = ratio ** np.arange(x.size)
-    (level, amplitude), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(shape), shape]), x, rcond=None)
-    return float(level), float(amplitude), float(ratio)
+def held_trend(errors, window=HOLD_WINDOW):
+    """Change a cycle of the held errors over the last window: the mean of its second half
+    less that of its first, over half the window. A ripple that repeats within a control
+    cycle of eight drops out."""
+    x = measure._vector(errors, "held errors")
+    if window < 2 or window % 2:
+        raise MeasureError(f"the window must be an even count of cycles, got {window!r}")
+    if x.size < window:
+        raise MeasureError(f"{x.size} held cycles are too few for a window of {window}")
+    half = window // 2
+    return float((x[-half:].mean() - x[-window:-half].mean()) / half)
 
 
-def settling_ratio(values):
-    """Ratio a cycle at which the steps of a settling shrink, a least-squares fit of each
-    step against the one before. Each step spans two cycles, so that a ripple from one
-    cycle to the next drops out."""
-    x = measure._vector(values, "values")
-    if x.size < 6:
-        raise MeasureError(f"{x.size} cycles are too few to show a settling ratio")
-    steps = x[2:] - x[:-2]
-    if not np.any(steps):
-        raise MeasureError("the values do not move, so they show no settling ratio")
-    ratio = float(np.dot(steps[:-1], steps[1:]) / np.dot(steps[:-1], steps[:-1]))
-    if not SETTLING_RATIOS[0] <= ratio <= SETTLING_RATIOS[1]:
-        raise MeasureError(f"each step is {ratio:.3f} times the one before, outside the settling of this loop "
-                           f"({SETTLING_RATIOS[0]} to {SETTLING_RATIOS[1]})")
-    return ratio
-
-
-def trend_at(trend, n):
-    level, amplitude, ratio = trend
-    return level + amplitude * ratio ** np.asarray(n, dtype=float)
+def tail_gain(response):
+    """vc change a cycle per second of line error over the response, a least-squares line
+    through zero of each cycle's vc step against its error."""
+    if not isinstance(response, dict) or not {"vc", "error"} <= response.keys():
+        raise MeasureError("the response needs 'vc' and 'error'")
+    vc = measure._vector(response["vc"], "vc response")
+    error = measure._vector(response["error"], "error response")
+    if vc.size != error.size or vc.size < 4:
+        raise MeasureError(f"{vc.size} vc readings and {error.size} errors cannot give a gain")
+    steps, error = np.diff(vc), error[:-1]
+    if not np.any(error):
+        raise MeasureError("the error response is zero, so it gives no gain")
+    return float(np.dot(steps, error) / np.dot(error, error))
 
 
 # AGREEMENT
@@ -317,7 +320,7 @@ def evaluate(run_dir, vdd, gain, window, period=1.0 / FREF):
     gain is the line's delay change per volt of vc in the band (negative), and window the
     sampler's narrower window in s. Returns the figures and the RESPONSE_CYCLES cycles of
     response from the first launched by a stepped edge: vc and the line error, each less
-    the trend of its held cycles.
+    its level over the last window of held cycles.
     """
     if not gain < 0:
         raise MeasureError(f"the line's gain must be negative, got {gain!r}")
@@ -357,23 +360,20 @@ def evaluate(run_dir, vdd, gain, window, period=1.0 / FREF):
     seen = table["seen"][cycles]
     balance, pump_gain = charge_balance(seen, vc_steps)
 
-    # TRENDS BEFORE THE STEP
-    # Held cycles that start near the static error are too flat to show a ratio of their
-    # own, so both trends take the loop's settling ratio from the vc steps of the
-    # response's second half, past the step's fast part.
-    held = np.arange(hold.size)
-    later = np.arange(before.size, before.size + after.size)
-    ratio = settling_ratio(table["vc"][after][RESPONSE_CYCLES // 2:])
-    vc_trend = settling_trend(table["vc"][held_cycles], ratio)
-    error_trend = settling_trend(hold, ratio)
-    response = {"error": errors[after] - trend_at(error_trend, later),
-                "vc": table["vc"][after] - trend_at(vc_trend, later)}
+    # LEVELS BEFORE THE STEP
+    # The last window of held cycles, which the settled start judges, gives the levels that
+    # the response is taken against.
+    start = max(0, hold.size - HOLD_WINDOW)
+    error_level = float(hold[start:].mean())
+    vc_level = float(table["vc"][held_cycles][start:].mean())
+    response = {"error": errors[after] - error_level, "vc": table["vc"][after] - vc_level}
 
     # RIPPLE
     # What is left from cycle to cycle about a cubic in the cycle count. The cubic follows
     # the loop's settling, about a hundredth of the reference, but not a ripple that
     # repeats within a control cycle of eight.
-    residual = hold - np.polyval(np.polyfit(held, hold, 3), held)
+    counted = np.arange(hold.size)
+    residual = hold - np.polyval(np.polyfit(counted, hold, 3), counted)
 
     # HOLD
     # The step itself upsets the harmonic check for a cycle or two, so order_ok counts
@@ -401,7 +401,7 @@ def evaluate(run_dir, vdd, gain, window, period=1.0 / FREF):
                                 table["vc"][cycles], vc_steps]),
                header="cycle n0_s error_s detector_error_s vc_v vc_step_v", fmt="%.6e")
 
-    spe = float(hold.mean())
+    spe = error_level
     figures = {
         "locked": int(in_window and count and sign),
         "held": int(in_window),
@@ -415,9 +415,9 @@ def evaluate(run_dir, vdd, gain, window, period=1.0 / FREF):
         "spe_balance_ps": balance * 1e12,
         "start_error_ps": float(hold[0]) * 1e12,
         "end_error_ps": float(hold[-1]) * 1e12,
-        "start_offset_ps": float(hold[0] - error_trend[0]) * 1e12,
-        "settle_ratio": ratio,
-        "trend_rms_ps": float(np.sqrt(np.mean((hold - trend_at(error_trend, held)) ** 2))) * 1e12,
+        "start_offset_ps": float(hold[0] - error_level) * 1e12,
+        "trend_rms_ps": float(np.sqrt(np.mean((hold[start:] - error_level) ** 2))) * 1e12,
+        "held_trend_ps_per_cycle": held_trend(hold) * 1e12,
         "pump_gain_uv_per_ps": pump_gain * 1e6 * 1e-12,
         "dj_ps": measure.peak_to_peak(residual) * 1e12,
         "power_mw": power * 1e3,

@@ -120,6 +120,24 @@ def crossings(t, v, level, edge="rise"):
     return t[k] + fraction * (t[k + 1] - t[k])
 
 
+def transition_time(t, v, vdd, edge="rise", last=3):
+    """Mean 20 to 80 % time of the last edges of one direction, each from its 20 % crossing
+    to the next 80 % crossing (the reverse for a falling edge)."""
+    if last < 1:
+        raise MeasureError(f"at least one edge is needed, got {last}")
+    low = crossings(t, v, 0.2 * vdd, edge)
+    high = crossings(t, v, 0.8 * vdd, edge)
+    first, second = (low, high) if edge == "rise" else (high, low)
+    times = []
+    for start in first:
+        later = second[second > start]
+        if later.size:
+            times.append(later[0] - start)
+    if len(times) < last:
+        raise MeasureError(f"{len(times)} whole {edge} edges, {last} needed")
+    return float(np.mean(times[-last:]))
+
+
 # LOOP ERROR
 
 def cycle_errors(ref_edges, fb_edges):

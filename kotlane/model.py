@@ -142,29 +142,77 @@ def check_params(params):
     number(window["early"], "window early", 0, 1000)
     number(window["late"], "window late", 0, 1000)
 
-    charge = params["charge"]
-    if not isinstance(charge, dict) or not all(key in charge for key in ("vc_v", "offset_ps", "gain_ua")):
-        raise MeasureError("model parameters: charge needs 'vc_v', 'offset_ps' and 'gain_ua'")
-    number(charge["vc_v"], "charge vc_v", vc[0], vc[-1])
-    number(charge["offset_ps"], "charge offset_ps", -200, 200)
-    number(charge["gain_ua"], "charge gain_ua", 0, 10000)
-    detector_skew(params)
+    charges = params["charge"]
+    if not isinstance(charges, dict) or not charges or not set(charges) <= set(CHARGE_POINTS):
+        raise MeasureError(f"model parameters: charge needs curves at some of the lock points "
+                           f"{', '.join(CHARGE_POINTS)} (MHz) and no others")
+    for point, charge in charges.items():
+        if not isinstance(charge, dict) or not all(key in charge for key in CHARGE_KEYS):
+            raise MeasureError(f"model parameters: charge at {point} MHz needs {', '.join(CHARGE_KEYS)}")
+        number(charge["vc_v"], f"charge {point} vc_v", vc[0], vc[-1])
+        number(charge["offset_ps"], f"charge {point} offset_ps", -200, 200)
+        for key in ("gain_ua", "chord_up_ua", "chord_dn_ua"):
+            number(charge[key], f"charge {point} {key}", 0, 10000)
+        for key in ("reach_up_ps", "reach_dn_ps"):
+            number(charge[key], f"charge {point} {key}", -1e-9, 100)
+        detector_skew(params, float(point) * 1e6)
     return params
 
 
-def detector_skew(params):
-    """Delay of the feedback detector input beyond the reference input, in s, that puts the
-    zero of the model's charge per cycle at the transistors' offset at the charge's vc.
+# PUMP CHARGE
+# The charge deck's curve at each lock point: the zero, the slope within a few picoseconds
+# of it, and each side's chord 20 to 40 ps out. The model's pump gives the chord's current
+# while one flop alone is set, and the near slope's over its first reach.
 
-    The model's later flop is set for the pulse less its own gate delay, and the earlier one
-    for the error more, so its own zero is that width times the DC mismatch.
-    """
-    charge = params["charge"]
+CHARGE_POINTS = ("600", "300")
+CHARGE_KEYS = ("vc_v", "offset_ps", "gain_ua", "chord_up_ua", "chord_dn_ua", "reach_up_ps", "reach_dn_ps")
+
+
+def charge_at(params, fref):
+    """The charge curve of the lock point nearer fref, on a log scale."""
+    point = "600" if fref >= math.sqrt(300e6 * 600e6) else "300"
+    if point not in params["charge"]:
+        raise MeasureError(f"model parameters: no charge curve at the {point} MHz lock point for {fref / 1e6:g} MHz")
+    return params["charge"][point]
+
+
+def pump_shape(params, fref):
+    """Scale of the DC currents while one flop alone is set (chord) and over the first
+    reach of it (near), each side, with the reaches in s."""
+    charge = charge_at(params, fref)
     pump = params["pump"]
     up = float(np.interp(charge["vc_v"], pump["vc"], pump["up_ua"]))
     dn = float(np.interp(charge["vc_v"], pump["vc"], pump["dn_ua"]))
+    return {"up": (charge["chord_up_ua"] / up, charge["gain_ua"] / up, charge["reach_up_ps"] * 1e-12),
+            "dn": (charge["chord_dn_ua"] / dn, charge["gain_ua"] / dn, charge["reach_dn_ps"] * 1e-12)}
+
+
+def one_sided_error(charge, current, chord, near, reach):
+    """Time that one flop alone must be set to carry charge (C) at current (A), scaled by
+    near over its first reach and by chord beyond."""
+    if charge <= near * current * reach:
+        return charge / (near * current)
+    return reach + (charge - near * current * reach) / (chord * current)
+
+
+def detector_skew(params, fref):
+    """Delay of the feedback detector input beyond the reference input, in s, that puts the
+    zero of the model's charge per cycle at the transistors' offset at the lock point of fref.
+
+    Both flops are set together for the pulse less the gate delay, at the DC currents, and
+    the earlier one alone for the error. The model's own zero is where the one-sided charge,
+    at the shaped current, makes up the DC mismatch over that width.
+    """
+    charge = charge_at(params, fref)
+    pump = params["pump"]
+    up = float(np.interp(charge["vc_v"], pump["vc"], pump["up_ua"])) * 1e-6
+    dn = float(np.interp(charge["vc_v"], pump["vc"], pump["dn_ua"])) * 1e-6
     width = params["pulse_ps"] * 1e-12 - GATE
-    own = width * (dn - up) / (up if dn >= up else dn)
+    shape = pump_shape(params, fref)
+    if dn >= up:
+        own = one_sided_error((dn - up) * width, up, *shape["up"])
+    else:
+        own = -one_sided_error((up - dn) * width, dn, *shape["dn"])
     skew = own - charge["offset_ps"] * 1e-12
     if abs(skew) >= params["detector_delay_ps"] * 1e-12 / 2:
         raise MeasureError(f"model parameters: a detector skew of {skew * 1e12:.1f} ps does not fit "
@@ -263,12 +311,12 @@ def settled_flags(vc, trips):
     return (vc < trips["low"], vc < trips["in_low"], vc > trips["in_high_release"], vc > trips["high_release"])
 
 
-def lock_offset(params):
-    """Line delay less T at which the loop settles, from the detector and pump's charge
-    balance on transistors (zero for parameters without it)."""
+def lock_offset(params, fref):
+    """Line delay less T at which the loop settles at fref, from the detector and pump's
+    charge balance on transistors (zero for parameters without it)."""
     if "charge" not in params:
         return 0.0
-    return params["charge"]["offset_ps"] * 1e-12
+    return charge_at(params, fref)["offset_ps"] * 1e-12
 
 
 def search_band(params, fref):
@@ -283,7 +331,7 @@ def search_band(params, fref):
     trips = params["trips_v"]
     fits = fit_bands(params)
 
-    delay = period + lock_offset(params)
+    delay = period + lock_offset(params, fref)
 
     def lock_point(band):
         vc = fits[band].lock_vc(delay, vdd)
@@ -332,12 +380,12 @@ def sweep_references(params, low=300e6, high=600e6, spread=0.005, merge=0.002, e
     """
     trips = params["trips_v"]
     fits = fit_bands(params)
-    offset = lock_offset(params)
     edges = []
     for band in range(BANDS - 1):
-        edges += [1.0 / (float(fits[band].line_delay(trips[name])) - offset) for name in ("in_low", "low")]
-        edges += [1.0 / (float(fits[band + 1].line_delay(trips[name])) - offset)
-                  for name in ("in_high_release", "high_release")]
+        for fit, names in ((fits[band], ("in_low", "low")), (fits[band + 1], ("in_high_release", "high_release"))):
+            for name in names:
+                delay = float(fit.line_delay(trips[name]))
+                edges.append(1.0 / (delay - lock_offset(params, 1.0 / delay)))
     candidates = [edge * (1 + side * spread) for edge in edges for side in (-1, 1)] + list(extra)
     references = []
     for fref in sorted(f for f in candidates if low <= f <= high):
@@ -382,8 +430,11 @@ def sweep_figures(params, results):
 
 
 def loop_estimate(params, fit, vc, fref):
-    """First-order loop gain per cycle and its -3 dB point, K_line * I_cp / C and beta * f / 2 pi."""
-    beta = abs(float(fit.line_gain(vc))) * pump_current(params, vc) / params["cap_f"]
+    """First-order loop gain per cycle and its -3 dB point, K_line * I_cp / C and beta * f / 2 pi,
+    with the pump's charge per second of error near lock at the lock point of fref."""
+    charge = charge_at(params, fref)
+    scale = charge["gain_ua"] * 1e-6 / pump_current(params, charge["vc_v"])
+    beta = abs(float(fit.line_gain(vc))) * pump_current(params, vc) * scale / params["cap_f"]
     return beta, beta * fref / (2 * math.pi)
 
 
@@ -585,7 +636,7 @@ class Logic:
 
 # DECK AND RUN
 
-def tables_text(params, fits, fine_step=None):
+def tables_text(params, fits, fine_step=None, fref=600e6):
     vdd = params["vdd"]
     # ngspice drops an OSDI model's first parameter when it follows the parenthesis
     # directly, so every card opens with a space.
@@ -608,7 +659,15 @@ def tables_text(params, fits, fine_step=None):
     dn = [(0.0, 0.0)] + list(zip(vc, pump["dn_ua"])) + [(vdd, pump["dn_ua"][-1])]
     up_expr = "pwl(v(vc), " + ", ".join(f"{num(x)}, {num(y * 1e-6)}" for x, y in up) + ")"
     dn_expr = "pwl(v(vc), " + ", ".join(f"{num(x)}, {num(y * 1e-6)}" for x, y in dn) + ")"
-    card += ["* PUMP CURRENTS", f"bpump 0 vc i={{{up_expr}*v(up_a) - {dn_expr}*v(dn_a)}}"]
+    shape = pump_shape(params, fref)
+    (chord_up, near_up, reach_up), (chord_dn, near_dn, reach_dn) = shape["up"], shape["dn"]
+    card += ["* PUMP CURRENTS",
+             f".model reach_up d_buffer(rise_delay={num(max(reach_up, GATE))} fall_delay={num(max(reach_up, GATE))})",
+             f".model reach_dn d_buffer(rise_delay={num(max(reach_dn, GATE))} fall_delay={num(max(reach_dn, GATE))})",
+             f"bpump 0 vc i={{{up_expr}*(v(up_a) + {num(chord_up - 1)}*v(up_only_a) + "
+             f"{num(near_up - chord_up if reach_up > 0 else 0.0)}*v(up_near_a)) - "
+             f"{dn_expr}*(v(dn_a) + {num(chord_dn - 1)}*v(dn_only_a) + "
+             f"{num(near_dn - chord_dn if reach_dn > 0 else 0.0)}*v(dn_near_a))}}"]
     return "\n".join(card) + "\n"
 
 
@@ -628,7 +687,7 @@ def write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycle
         "cap_f": params["cap_f"],
         "park_tau": PARK_TAU,
         "detector_delay": params["detector_delay_ps"] * 1e-12,
-        "detector_skew": detector_skew(params),
+        "detector_skew": detector_skew(params, stimulus.fref),
         "pulse": params["pulse_ps"] * 1e-12,
         "window_early": params["window_ps"]["early"] * 1e-12,
         "window_late": params["window_ps"]["late"] * 1e-12,
@@ -641,7 +700,7 @@ def write_deck(run_dir, params, stimulus, controls, cycles, vc_start, hold_cycle
     values.update({f"delay_{key}": params["monitor_delay_ns"][key] * 1e-9 for key in TRIPS})
     text = bench.set_params(TEMPLATE.read_text(), {k: num(v) for k, v in values.items()}, TEMPLATE.name)
     (run_dir / "stimulus.sp").write_text(stimulus.text(vdd))
-    (run_dir / "tables.sp").write_text(tables_text(params, fit_bands(params), fine_step))
+    (run_dir / "tables.sp").write_text(tables_text(params, fit_bands(params), fine_step, stimulus.fref))
     (run_dir / "controls.sp").write_text(controls.text(vdd, period))
     deck = run_dir / "model_run.sp"
     deck.write_text(text)

@@ -91,6 +91,17 @@ aboth [up dn] both reset_and
 areset [both ~pd_en_late] reset gate_or
 apump_in [up dn] [up_a dn_a] switch_dac
 
+* PUMP SHAPE
+* One flop alone set carries the chord's current, and the first reach of it the near slope's.
+* The reach models come with the tables.
+aup_only [up ~dn] up_only gate_and
+adn_only [dn ~up] dn_only gate_and
+aup_reach up_only up_reached reach_up
+adn_reach dn_only dn_reached reach_dn
+aup_near [up_only ~up_reached] up_near gate_and
+adn_near [dn_only ~dn_reached] dn_near gate_and
+ashape_in [up_only dn_only up_near dn_near] [up_only_a dn_only_a up_near_a dn_near_a] switch_dac
+
 * LOOP CAPACITOR AND PARK
 * The pump (bpump) comes with the tables, its up and down currents against vc.
 cloop vc 0 {cap_f}

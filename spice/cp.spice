@@ -8,8 +8,8 @@ cw_ibias ibias vss 2f $ wire estimate
 cw_pb pb vss 2f $ wire estimate
 
 * CURRENT SOURCES
-XMn xn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units give 50 uA, for a 300 MHz bandwidth under 20 MHz at the fast corners
-XMp xp pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 m=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ five units give 50 uA
+XMn xn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units give 40 uA; near lock the detector and pump give 1.2 times that, and five units put the 300 MHz bandwidth over 20 MHz at tt
+XMp xp pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units give 40 uA
 cw_xn xn vss 2f $ wire estimate
 cw_xp xp vss 2f $ wire estimate
 

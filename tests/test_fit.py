@@ -441,25 +441,34 @@ def test_charge_line_refuses_what_it_cannot_fit(errors, charges, message):
         fit.charge_line(errors, charges)
 
 
-def test_pump_charge_centres_the_fine_run_on_the_coarse_zero(monkeypatch, tmp_path):
+def test_pump_curve_runs_again_around_a_zero_that_the_coarse_line_misses(monkeypatch, tmp_path):
     runs = []
 
-    def fake_run(runner, vdd, vc, errors, tmax, part):
-        runs.append((part, list(errors), tmax))
-        # A curve that steps by 0.1 fC beyond 10 ps from its zero, so that the coarse line misses it.
-        e = np.array(errors)
-        return e, 62.8e-6 * (e - 15.1 * PS) + 0.1e-15 * np.sign(e - 15.1 * PS) * (np.abs(e - 15.1 * PS) > 10 * PS)
+    def fake_run(runner, vdd, vc, errors, tmax, part, period, start, edges):
+        assert edges == (250e-12, 150e-12)
+        runs.append((part, list(errors), tmax, period, start))
+        # 180 uA within 8 ps of the zero and 60 uA beyond, so that the coarse line misses it.
+        x = np.array(errors) - 15.1 * PS
+        inside = np.clip(x, -8 * PS, 8 * PS)
+        return np.array(errors), 180e-6 * inside + 60e-6 * (x - inside)
 
     monkeypatch.setattr(fit, "charge_run", fake_run)
-    charge, details = fit.pump_charge(fit.Runner(tmp_path), 1.8, 0.9912)
-    assert [part for part, _, _ in runs] == ["charge_coarse", "charge"]
-    centre = runs[1][1][0]
-    assert abs(centre - 15.1 * PS) > 0.2 * PS
-    assert runs[1][1] == pytest.approx([centre + step for step in fit.FINE_STEPS])
-    assert charge == {"vc_v": 0.991, "offset_ps": pytest.approx(15.1, abs=0.01),
-                      "gain_ua": pytest.approx(62.8, abs=0.01)}
-    assert details["charge_coarse_offset_ps"] == pytest.approx(centre / PS, abs=0.05)
+    monkeypatch.setattr(fit, "line_edges", lambda runner, vdd, band, vc, period, part: (250e-12, 150e-12))
+    curve = fit.pump_curve(fit.Runner(tmp_path), 1.8, 2, 0.9912, 1 / 300e6, "charge300")
+    assert [run[0] for run in runs] == ["charge300_coarse", "charge300_0", "charge300_1"]
+    first = runs[1][1][fit.CURVE_SKIP:]
+    assert abs(first[0] - 15.1 * PS) > fit.RECENTRE_PS * PS
+    assert runs[2][1][0] == pytest.approx(15.1 * PS, abs=fit.RECENTRE_PS * PS)
+    assert all(run[3] == pytest.approx(1 / 300e6) and run[4] == pytest.approx(0.6 / 300e6) for run in runs)
     assert runs[0][2] > runs[1][2]
+    assert curve["offset_ps"] == pytest.approx(15.1, abs=0.01)
+    assert curve["gain_ua"] == pytest.approx(180.0, abs=0.01)
+    assert curve["chord_up_ua"] == pytest.approx(60.0, abs=0.01)
+    assert curve["reach_up_ps"] == pytest.approx(8.0, abs=0.01)
+    assert curve["linearity_dn"] == pytest.approx(3.0, abs=1e-3)
+    assert curve["vc_v"] == 0.991 and curve["runs"] == 2
+    assert (curve["rise_ps"], curve["fall_ps"]) == (250.0, 150.0)
+    assert (tmp_path / "charge300.csv").is_file()
 
 
 class FileRunner(fit.Runner):
@@ -536,10 +545,13 @@ def test_monitor_deck_follows_the_netlist(tmp_path, monkeypatch):
 def test_charge_deck_takes_the_errors_and_its_own_file(tmp_path):
     runner = DryRunner(tmp_path)
     with pytest.raises(Composed):
-        fit.charge_run(runner, 1.8, 0.9912, [2 * PS, -2 * PS], fit.CHARGE_TMAX, "charge_coarse")
+        fit.charge_run(runner, 1.8, 0.9912, [2 * PS, -2 * PS], fit.CURVE_TMAX, "charge_coarse", 1 / 300e6, 2e-9,
+                       (300e-12, 180e-12))
     assert ".param vlock=0.991\n" in runner.text
-    assert f".param tmax={fit.CHARGE_TMAX}\n" in runner.text
-    assert "pwl(" + fit.feedback_edges(1.8, [2 * PS, -2 * PS]) + ")" in runner.text
+    assert f".param tmax={fit.CURVE_TMAX}\n" in runner.text
+    assert ".param tper=3.333333e-09\n" in runner.text
+    assert ".param rise=3.000000e-10\n" in runner.text and ".param fall=1.800000e-10\n" in runner.text
+    assert "pwl(" + fit.feedback_edges(1.8, [2 * PS, -2 * PS], 1 / 300e6, 2e-9, 300e-12, 180e-12) + ")" in runner.text
     assert "wrdata charge_coarse.txt v(n0) v(n8) i(vhold)\n" in runner.text
 
 

@@ -16,6 +16,7 @@ RELEASE = (loop.RELEASE_EDGE + 0.5) * PERIOD
 # n0 edge k comes at (k + 1) T, so the first n8 edge compared after release leaves from
 # n0 edge RELEASE_EDGE - 1, and the held cycles start START_CYCLES later.
 FIRST_HELD = loop.RELEASE_EDGE - 1 + loop.START_CYCLES
+LAST_WINDOW = STEP_EDGE - 1 - loop.HOLD_WINDOW   # first of the held cycles that the settled start judges
 GAIN = -2e-9                             # line delay per volt of vc
 WINDOW = 60e-12
 PUMP = 40e-6 / 1e-12                   # vc change per second of error (40 uV/ps)
@@ -94,10 +95,12 @@ def test_run_from_lock_gives_known_figures(tmp_path):
     assert figures["locked"] == 1 and figures["held"] == 1 and figures["count_ok"] == 1
     assert figures["sign_ok"] == 1 and figures["window_ok"] == 1
     assert figures["hold_cycles"] == STEP_EDGE - 1 - FIRST_HELD
-    assert figures["spe_signed_ps"] == pytest.approx(error[FIRST_HELD:STEP_EDGE - 1].mean() * 1e12, abs=0.02)
+    assert figures["spe_signed_ps"] == pytest.approx(error[LAST_WINDOW:STEP_EDGE - 1].mean() * 1e12, abs=0.02)
     assert figures["spe_balance_ps"] == pytest.approx(8.0, abs=0.05)
-    assert figures["start_offset_ps"] == pytest.approx(2.0 * 0.95 ** FIRST_HELD, abs=0.05)
-    assert figures["settle_ratio"] == pytest.approx(0.95, abs=0.001)
+    assert figures["start_offset_ps"] == pytest.approx(
+        (error[FIRST_HELD] - error[LAST_WINDOW:STEP_EDGE - 1].mean()) * 1e12, abs=0.02)
+    assert figures["held_trend_ps_per_cycle"] == pytest.approx(
+        np.polyfit(np.arange(16), error[LAST_WINDOW:STEP_EDGE - 1], 1)[0] * 1e12, abs=1e-4)
     assert figures["pump_gain_uv_per_ps"] == pytest.approx(40.0, rel=1e-3)
     assert figures["dj_ps"] < 0.5
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
@@ -106,14 +109,14 @@ def test_run_from_lock_gives_known_figures(tmp_path):
     assert (tmp_path / "hold.csv").is_file()
 
 
-def test_static_error_is_the_mean_of_the_held_cycles(tmp_path):
-    # A start 20 ps under the level puts the mean of the held cycles well under it, where
-    # the charge balance still finds the level.
-    error = write_run(tmp_path, error=line_error(start=-12e-12))
+def test_static_error_is_the_mean_of_the_last_held_window(tmp_path):
+    # A slow start 20 ps under the level puts the mean of all held cycles well under the
+    # last window's, where the charge balance still finds the level.
+    error = write_run(tmp_path, error=line_error(start=-12e-12, ratio=0.97))
     figures, _ = evaluate(tmp_path)
-    mean = error[FIRST_HELD:STEP_EDGE - 1].mean()
-    assert mean < 4e-12
-    assert figures["spe_signed_ps"] == pytest.approx(mean * 1e12, abs=0.02)
+    window = error[LAST_WINDOW:STEP_EDGE - 1].mean()
+    assert error[FIRST_HELD:STEP_EDGE - 1].mean() < window - 2e-12
+    assert figures["spe_signed_ps"] == pytest.approx(window * 1e12, abs=0.02)
     assert figures["spe_balance_ps"] == pytest.approx(8.0, abs=0.05)
 
 
@@ -233,44 +236,41 @@ def test_charge_balance_refuses_what_it_cannot_fit(errors, steps):
         loop.charge_balance(errors, steps)
 
 
-def test_settling_trend_is_found():
-    n = np.arange(14)
-    level, amplitude, ratio = loop.settling_trend(4e-12 - 30e-12 * 0.85 ** n, 0.85)
-    assert level == pytest.approx(4e-12, rel=1e-9)
-    assert amplitude == pytest.approx(-30e-12, rel=1e-9)
-    assert ratio == 0.85
-    assert loop.trend_at((level, amplitude, ratio), 40) == pytest.approx(4e-12 - 30e-12 * 0.85 ** 40, rel=1e-9)
+# SETTLED START AND TAIL GAIN
+
+@pytest.mark.parametrize("slope", [0.02e-12, -0.004e-12])
+def test_held_trend_is_the_slope_of_the_last_window(slope):
+    k = np.arange(30)
+    # An early settling that the window leaves out, and a ripple of period 8 ten times the
+    # slope's change over the window.
+    ripple = 2e-12 * np.where(k % 8 < 3, 1.0, -0.5)
+    errors = 5e-12 + np.where(k < 14, 2e-12 * 0.5 ** k, 0.0) + slope * k + ripple
+    assert loop.held_trend(errors) == pytest.approx(slope, abs=1e-17)
 
 
-@pytest.mark.parametrize("amplitude", [2e-12, -2e-12])
-def test_settling_trend_rises_or_falls(amplitude):
-    n = np.arange(15)
-    assert loop.settling_trend(15e-12 + amplitude * 0.9 ** n, 0.9) == pytest.approx((15e-12, amplitude, 0.9), rel=1e-9)
-
-
-@pytest.mark.parametrize("values, ratio", [(np.zeros(5), 0.9), (np.array([0.0] * 7 + [float("nan")]), 0.9),
-                                           (np.linspace(0, 1, 10), 1.0), (np.linspace(0, 1, 10), 0.0),
-                                           (np.linspace(0, 1, 10), float("nan"))])
-def test_settling_trend_refuses_what_it_cannot_fit(values, ratio):
+@pytest.mark.parametrize("errors", [np.ones(15) * 1e-12, [1e-12] * 15 + [float("nan")], np.ones((8, 2))])
+def test_held_trend_refuses_what_it_cannot_judge(errors):
     with pytest.raises(MeasureError):
-        loop.settling_trend(values, ratio)
+        loop.held_trend(errors)
 
 
-@pytest.mark.parametrize("ratio", [0.93, 0.6])
-def test_settling_ratio_of_a_geometric_settling(ratio):
-    assert loop.settling_ratio(1.0 - 4e-3 * ratio ** np.arange(16)) == pytest.approx(ratio, rel=1e-9)
+@pytest.mark.parametrize("gain", [62e-6 / 1e-12, -31e-6 / 1e-12])
+def test_tail_gain_of_a_known_loop(gain):
+    # vc moves by gain times the error of each cycle, and the line answers with a fixed slope.
+    error = np.zeros(32)
+    vc = np.zeros(32)
+    error[0] = 90e-12
+    for n in range(31):
+        vc[n + 1] = vc[n] + gain * error[n]
+        error[n + 1] = error[n] * 0.8
+    assert loop.tail_gain({"vc": vc, "error": error}) == pytest.approx(gain, rel=1e-9)
 
 
-def test_settling_ratio_ignores_a_ripple_from_cycle_to_cycle():
-    k = np.arange(16)
-    assert loop.settling_ratio(1.0 - 4e-3 * 0.93 ** k + 1e-3 * (-1.0) ** k) == pytest.approx(0.93, rel=1e-9)
-
-
-@pytest.mark.parametrize("values", [np.linspace(0, 1, 16), (-1.0) ** np.arange(16) * 0.9 ** np.arange(16),
-                                    np.ones(16), np.linspace(0, 1, 5) ** 2, 0.1 ** np.arange(16)])
-def test_settling_ratio_refuses_what_does_not_settle(values):
+@pytest.mark.parametrize("response", [{"vc": np.zeros(32)}, {"vc": np.zeros(32), "error": np.zeros(32)},
+                                      {"vc": np.zeros(31), "error": np.ones(32)}, None])
+def test_tail_gain_refuses_what_it_cannot_fit(response):
     with pytest.raises(MeasureError):
-        loop.settling_ratio(values)
+        loop.tail_gain(response)
 
 
 # STEP AND AGREEMENT
@@ -509,7 +509,12 @@ def test_deck_carries_band_preset_release_and_step(tmp_path, kit):
     assert ".param band0=0\n" in text and ".param band1=1\n" in text
     assert f".param ncycles={loop.total_cycles()}\n" in text
     assert f".param trelease={(loop.RELEASE_EDGE + 0.5) * PERIOD:.6e}\n" in text
+    assert ".param fref=6.000000e+08\n" in text
     assert "REFERENCE_EDGES" not in text and "d_cosim" not in text
+    slow = loop.write_deck(tmp_path, 3, 1.0, VDD, loop.total_cycles(40), loop.step_edge(40), loop.RELEASE_EDGE,
+                           1 / 300e6).read_text()
+    assert ".param fref=3.000000e+08\n" in slow
+    assert f"{(loop.RELEASE_EDGE + 1 + 40) / 300e6 + loop.STEP:.6e} 0 " in slow
     with pytest.raises(MeasureError):
         loop.write_deck(tmp_path, 4, 1.234, VDD, loop.total_cycles(), loop.step_edge(), loop.RELEASE_EDGE)
 

@@ -15,6 +15,7 @@ from kotlane.measure import (
     spacing_error_pct,
     spacings,
     static_phase_error,
+    transition_time,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -305,3 +306,28 @@ def test_spacings_refuse_missing_edges():
 
     with pytest.raises(MeasureError, match="8 taps"):
         spacings(tap_edges(period)[:7], period)
+
+
+# TRANSITION TIME
+
+def ramp_clock(rise, fall, period=1.0e-9, vdd=1.8, cycles=6):
+    t = np.arange(0, cycles * period, 1e-12)
+    phase = t % period
+    v = np.clip(np.where(phase < period / 2, phase / rise, (period - phase) / fall), 0, 1) * vdd
+    return t, v
+
+
+@pytest.mark.parametrize("edge, expected", [("rise", 0.6 * 200e-12), ("fall", 0.6 * 80e-12)])
+def test_transition_time_of_known_ramps(edge, expected):
+    t, v = ramp_clock(200e-12, 80e-12)
+    assert transition_time(t, v, 1.8, edge) == pytest.approx(expected, abs=2e-12)
+
+
+def test_transition_time_needs_its_edges():
+    t, v = ramp_clock(200e-12, 80e-12, cycles=2)
+    with pytest.raises(MeasureError, match="needed"):
+        transition_time(t, v, 1.8, "rise", last=3)
+    with pytest.raises(MeasureError):
+        transition_time(t, np.zeros_like(t), 1.8, "rise")
+    with pytest.raises(MeasureError):
+        transition_time(t, v, 1.8, "up")

@@ -37,10 +37,14 @@ def test_hand_written_tt_parameters_load(params):
     lambda p: p["pump"]["up_ua"].pop(),
     lambda p: p.update(pulse_ps=float("nan")),
     lambda p: p.pop("charge"),
-    lambda p: p["charge"].pop("offset_ps"),
-    lambda p: p["charge"].update(vc_v=1.6),
-    lambda p: p["charge"].update(gain_ua=0.0),
-    lambda p: p["charge"].update(offset_ps=90.0),
+    lambda p: p["charge"]["600"].pop("offset_ps"),
+    lambda p: p["charge"]["300"].pop("chord_dn_ua"),
+    lambda p: p["charge"]["600"].update(vc_v=1.6),
+    lambda p: p["charge"]["600"].update(gain_ua=0.0),
+    lambda p: p["charge"]["300"].update(reach_up_ps=-3.0),
+    lambda p: p["charge"]["600"].update(offset_ps=90.0),
+    lambda p: p["charge"].update({"450": p["charge"]["600"]}),
+    lambda p: p["charge"].clear(),
     lambda p: p.pop("monitor_delay_ns"),
     lambda p: p["monitor_delay_ns"].pop("high_release"),
     lambda p: p["monitor_delay_ns"].update(in_low=-1.0),
@@ -53,11 +57,15 @@ def test_unusable_parameters_fail(params, edit):
         model.check_params(broken)
 
 
-def flat_pump(params, up, dn, offset_ps):
+def flat_pump(params, up, dn, offset_ps, near=None, chord=None, reach_ps=0.0):
+    """DC currents up and dn at every vc, and a charge curve at both lock points with the
+    near and chord slopes in uA (the DC currents when None)."""
     flat = copy.deepcopy(params)
     flat["pump"] = {"vc": [0.4, 1.5], "up_ua": [up, up], "dn_ua": [dn, dn]}
     flat["pulse_ps"] = 181.0
-    flat["charge"]["offset_ps"] = offset_ps
+    for curve in flat["charge"].values():
+        curve.update(offset_ps=offset_ps, gain_ua=near or up, chord_up_ua=chord or up, chord_dn_ua=chord or dn,
+                     reach_up_ps=reach_ps, reach_dn_ps=reach_ps)
     return flat
 
 
@@ -70,7 +78,37 @@ def flat_pump(params, up, dn, offset_ps):
     (50.0, 50.0, 0.0, 0.0),
 ])
 def test_detector_skew_moves_the_zero_to_the_offset(params, up, dn, offset, skew):
-    assert model.detector_skew(flat_pump(params, up, dn, offset)) == pytest.approx(skew * PS, abs=1e-15)
+    assert model.detector_skew(flat_pump(params, up, dn, offset), FREF) == pytest.approx(skew * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("reach_ps, skew", [
+    # 1 uA over 180 ps is 0.18 fC, which 100 uA carries in 1.8 ps, all within a 5 ps reach.
+    (5.0, 1.8),
+    # A 1 ps reach carries 0.1 fC and 60 uA the other 0.08 fC in 1.33 ps.
+    (1.0, 1.0 + 0.08 / 0.06),
+])
+def test_detector_skew_follows_the_shaped_pump(params, reach_ps, skew):
+    shaped = flat_pump(params, 50.0, 51.0, 0.0, near=100.0, chord=60.0, reach_ps=reach_ps)
+    assert model.detector_skew(shaped, FREF) == pytest.approx(skew * PS, abs=1e-15)
+
+
+def test_charge_curve_of_the_nearer_lock_point(params):
+    edited = copy.deepcopy(params)
+    edited["charge"]["300"]["offset_ps"] = -4.0
+    assert model.lock_offset(edited, 420e6) == pytest.approx(-4.0 * PS)
+    assert model.lock_offset(edited, 430e6) == pytest.approx(15.1 * PS)
+    edited["charge"].pop("300")
+    with pytest.raises(MeasureError, match="300 MHz"):
+        model.lock_offset(edited, 300e6)
+
+
+def test_tables_carry_the_pump_shape(params):
+    shaped = flat_pump(params, 50.0, 40.0, 0.0, near=100.0, chord=60.0, reach_ps=5.0)
+    text = model.tables_text(shaped, model.fit_bands(shaped), fref=FREF)
+    # Up: chord 60/50 and near 100/50; dn: chord 60/40 and near 100/40.
+    assert "(v(up_a) + 0.2*v(up_only_a) + 0.8*v(up_near_a))" in text
+    assert "(v(dn_a) + 0.5*v(dn_only_a) + 1*v(dn_near_a))" in text
+    assert ".model reach_up d_buffer(rise_delay=5e-12 fall_delay=5e-12)" in text
 
 
 def test_deck_carries_the_skew_and_the_monitor_delays(tmp_path, params):
@@ -185,12 +223,13 @@ def test_search_rule_on_synthetic_bands(params, points, band, one_sided, returne
 def test_search_rule_locks_where_the_line_carries_the_offset(params, offset_ps):
     # Cell delay exp(point - vc) meets T + offset at vc = point - ln(1 + offset / T).
     edited = placed(params, [0.65, 1.00, 1.40, 1.80])
-    edited["charge"] = {"vc_v": 1.0, "offset_ps": offset_ps, "gain_ua": 60.0}
+    edited["charge"] = copy.deepcopy(params["charge"])
+    edited["charge"]["600"]["offset_ps"] = offset_ps
     choice = model.search_band(edited, 500e6)
     assert choice.band == 1
     assert choice.vc == pytest.approx(1.00 - math.log(1 + offset_ps * PS * 500e6), abs=1e-4)
-    assert model.lock_offset(edited) == pytest.approx(offset_ps * PS)
-    assert model.lock_offset(without_offset(params)) == 0.0
+    assert model.lock_offset(edited, 500e6) == pytest.approx(offset_ps * PS)
+    assert model.lock_offset(without_offset(params), 500e6) == 0.0
 
 
 def test_no_return_without_the_fallback_memory(params):
@@ -243,7 +282,9 @@ def test_sweep_references_of_a_known_table(params):
 def test_sweep_references_follow_the_offset(params, offset_ps):
     # Band 2's inner low trip edge at 428.09 MHz moves to 1 / (D - offset).
     table = scaled(params, [300.0, 420.0, 588.0, 823.2])
-    table["charge"] = {"vc_v": 1.0, "offset_ps": offset_ps, "gain_ua": 60.0}
+    table["charge"] = copy.deepcopy(params["charge"])
+    for curve in table["charge"].values():
+        curve["offset_ps"] = offset_ps
     delay = float(model.fit_bands(table)[2].line_delay(table["trips_v"]["in_low"]))
     edge = 1 / (delay - offset_ps * PS)
     assert (edge > 428.09e6) == (offset_ps > 0)
@@ -266,7 +307,11 @@ def test_first_order_estimate(params):
     vc = 0.918
     beta, f3db = model.loop_estimate(params, fits[1], vc, FREF)
     gain = abs(fits[1].line_gain(vc))
-    assert beta == pytest.approx(gain * model.pump_current(params, vc) / 1e-12)
+    # The near slope of the 600 MHz curve, 62.8 uA, over the DC current at its vc.
+    scale = 62.8e-6 / model.pump_current(params, 0.99)
+    assert beta == pytest.approx(gain * model.pump_current(params, vc) * scale / 1e-12)
+    slow, _ = model.loop_estimate(params, fits[1], vc, 300e6)
+    assert slow / beta == pytest.approx(62.2 / 62.8)
     assert f3db == pytest.approx(beta * FREF / (2 * math.pi))
     assert 0.05 < beta < 0.1
 

@@ -37,6 +37,30 @@ def test_garbled_supply_step_fails(monkeypatch, text):
         bench.supply_step_share()
 
 
+# REFERENCE OF THE TRANSISTOR LOOP
+
+@pytest.mark.parametrize("text, fref", [(None, 600e6), ("300e6", 300e6), ("4.5e8", 450e6)])
+def test_loop_reference(monkeypatch, text, fref):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_FREF", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_FREF", text)
+    assert bench.loop_reference() == fref
+
+
+@pytest.mark.parametrize("text", ["300MHz", "", "200e6", "1.2e9"])
+def test_reference_outside_the_range_or_garbled_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_FREF", text)
+    with pytest.raises(MeasureError):
+        bench.loop_reference()
+
+
+def test_search_length_of_the_nearer_reference():
+    assert bench.search_cycles(300e6) == bench.SEARCH_CYCLES[300e6]
+    assert bench.search_cycles(600e6) == bench.SEARCH_CYCLES[600e6]
+    assert bench.search_cycles(500e6) == bench.SEARCH_CYCLES[600e6]
+
+
 # WINDOW AT THE STEPPED SUPPLY
 
 def test_stepped_window_comes_from_the_fit_at_the_row_step(tmp_path):

@@ -18,7 +18,7 @@ voltage. A copy of the fixed replica draws one fixed current out of the
 controlled branch, so the cell current follows vc almost in proportion and
 each band spans enough delay for adjacent bands to overlap between the
 monitor's inner trips. A two-bit switched load sets four geometric bands. The rest of the
-loop is plain: a dynamic phase-frequency detector, a 50 uA current-steering charge
+loop is plain: a dynamic phase-frequency detector, a 40 uA current-steering charge
 pump whose dummy node a unity-gain buffer holds at vc, a single 1 pF MIM
 capacitor, a constant-gm bias and a vc window monitor with an outer and an
 inner pair of trip points.
@@ -173,11 +173,19 @@ at both lock points.
   take the ratio interpolated by band index. The model bench checks the
   tables with `table_error`: the transistor line at 600 and 300 MHz at the
   vc where the fitted table gives D = T in the band of the search rules.
-- The charge deck holds vc at the 600 MHz lock point and drives the
-  detector's inputs with the running line's edges at errors either side of
-  the zero of charge. The model's feedback input is delayed by the skew that
-  puts its own zero on the transistors' offset, and the search rules take
-  the lock point at D = T plus that offset.
+- The charge deck holds vc at the lock point of 600 MHz and of 300 MHz in
+  turn and drives the detector's inputs with ramps as long as the running
+  line's own n0 and n8 edges there, at errors in 1 ps steps within 5 ps of
+  the zero of charge and at 20, 30 and 40 ps either side of it. It gives the
+  zero, the slope within 5 ps of it and each side's chord from 20 to 40 ps.
+  While one of the model's flops is set alone its pump gives the chord's
+  current, and over the first picoseconds (the reach that carries the chord
+  line's charge at the zero) the near slope's, each as a scale of the DC
+  currents; the model takes the curve of the lock point nearer its
+  reference. The feedback input is delayed by the skew that puts the model's
+  own zero on the transistors' offset, and the search rules take the lock
+  point at D = T plus that offset. The `charge` bench prints the same curve
+  for the rows `pump_linearity` and `pump_zero`.
 - Each monitor flag carries the delay that its comparator shows on a
   4 mV/ns ramp (15.0 to 30.4 ns at tt and 12.6 to 34.5 ns over the five
   corners in the CI run of 41f138b, schematic monitor), and the trips
@@ -190,7 +198,10 @@ at both lock points.
   point with vc held.
 
 The model, loop and bandwidth benches each measure their blocks at the
-corner in their own run folder, and share nothing. The model bench then
+corner in their own run folder, and share nothing. The loop bench takes the
+charge curve at its own reference only, and the bandwidth bench at 300 MHz
+only, without the monitor's delays and the window at the stepped supply,
+which its forced run does not read. The model bench then
 searches from reset at 300 and 600 MHz, ramps supply and
 temperature while locked, sweeps a phase modulation for the bandwidth,
 steps the locked model's supply by 5 % in 10 ns at 600 MHz and runs
@@ -394,11 +405,21 @@ run.
   The charge balance of its ten detector cycles gives the vc that the main
   run is preset to, through the fitted line, so that the main run starts
   within a few picoseconds of its static error. The main run releases
-  after ten cycles, steps the reference by 100 ps 18 detector cycles later
-  and runs 32 cycles of response (63 cycles). At tt a supply step of 5 %
+  after ten cycles, steps the reference by 100 ps 82 detector cycles later
+  and runs 32 cycles of response (127 cycles). At tt a supply step of 5 %
   down in 10 ns follows in the same deck, on every block and the logic's
-  stand-in buffers and loads (79 cycles); the reference's own driver stays
-  on the bench supply.
+  stand-in buffers and loads (143 cycles); the reference's own driver stays
+  on the bench supply. After release the error that the loop holds drifts
+  for some 80 cycles at tt as the circuit leaves its DC state (see
+  `doc/failures/loop-bench-settled-start.md`), so the step waits for it.
+  The held error's change a cycle over the last 16 held cycles (the mean
+  of their second half less that of their first, over eight) must stay
+  under 0.01 ps. Otherwise the run is repeated with 16 more held cycles, at
+  most four times, and past them the static phase error and the agreement
+  are not printed, so that their rows fail (`settled`,
+  `held82_trend_ps_per_cycle`).
+- The reference is 600 MHz unless the bench is given another
+  (`signoff sim ... loop --at fref=300e6`, `make loop-300`).
 - A seven-cycle transistor run from the preset start gives the first
   detector event after release.
 
@@ -407,8 +428,8 @@ run, the tap8 error inside the sampler's narrower window over the held
 cycles, both outer monitor flags low, order_ok high up to the step, every
 n8 edge within T/4 of the reference edge one period after its own (the
 right count), and a pump charge that follows the error with the sign that
-corrects it. The static phase error is the mean tap8 error over the 14 to
-15 held cycles, with the charge balance (`spe_balance_ps`) beside it, and
+corrects it. The static phase error is the mean tap8 error over the last
+16 held cycles, with the charge balance (`spe_balance_ps`) beside it, and
 the model's own static error at the same band and vc (`model_spe_ps`).
 Ripple jitter is the peak-to-peak of the tap8 error over the held cycles
 about a cubic in the cycle count, which follows the loop's settling but not
@@ -416,9 +437,11 @@ a ripple that repeats within eight cycles. The agreement is the worse of
 two parts, each the largest difference of the two responses as a share of
 the transistors' largest response over the 32 cycles: vc read once a cycle
 between the pump's pulses, and the tap8 error summed over the cycles. The
-transistors' response is taken less the trend of their held cycles, with
-the settling ratio of the response's second half, and the model's as its
-stepped run less its unstepped run from the same vc. The supply step's
+transistors' response is taken less the level of their last 16 held
+cycles, and the model's as its stepped run less its unstepped run from the
+same vc. Beside the agreement the bench prints each response's tail gain,
+the vc change a cycle per picosecond of line error over the 32 cycles
+(`tail_gain_uv_per_ps`, `model_tail_gain_uv_per_ps`). The supply step's
 margin is the share of the sampler's window at 0.95 vdd, on the side of the
 peak, that the peak tap8 error leaves.
 
