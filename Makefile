@@ -13,9 +13,9 @@ help:
 	@echo "Costs are CPU-minutes of single runs in the CI run of 6578d40 unless marked; bench targets take CORNER."
 	@echo "make setup          Python packages of requirements.txt"
 	@echo "make test           pytest of the measurement code (under a minute)"
-	@echo "make loop           loop bench at CORNER: model settling and transistor runs, lock plot (5.7 to 7.2)"
+	@echo "make loop           loop bench at CORNER: model settling and transistor runs, lock plot (8.3 to 11.1 in the CI run of f84d7c0)"
 	@echo "make loop-300       loop bench at CORNER with the reference at 300 MHz, outside CI (not timed yet)"
-	@echo "make charge         charge bench at CORNER: pump charge against phase error at both lock points (2.3 at tt)"
+	@echo "make charge         charge bench at CORNER: pump charge against phase error at both lock points (2.8 to 3.5 in the CI run of f84d7c0)"
 	@echo "make supply-step    loop bench at CORNER with the supply stepped 5 % down and up after the step response (two loop benches with longer runs, about 18 on 41f138b)"
 	@echo "make line           line bench at CORNER on the drawn line (0.65 to 1.67)"
 	@echo "make line-compare   drawn line against its schematic, every band end at five corners (not timed)"
@@ -29,7 +29,7 @@ help:
 	@echo "make crossings      block benches at the crossings of the ranges (107 on 3 cores before the line was drawn)"
 	@echo "make spacing-tail   spacing bench with 300 mismatch samples at ss and ss_cold (about 130 at 0.18 to 0.25 a sample, not run)"
 	@echo "make signoff        signoff run of the loop's configuration"
-	@echo "make ci             the whole CI job (.ci/run, 94.1)"
+	@echo "make ci             the whole CI job (.ci/run, 145.8 in the CI run of f84d7c0)"
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt

@@ -69,12 +69,13 @@ It prints a line with the bench's first figures and a count of the rest,
 then one line a row, met or missed, and draws `doc/plots/lock_tt.png`.
 While a row misses at tt the command exits with status 2 (`signoff sim`
 exits 1 on any missed row, whether or not it stands in `signoff/pending`,
-and make returns 2); today `model_agreement` misses there (25.19 % against
-20 %). The run's decks and logs stay in
+and make returns 2); today `model_agreement` misses there (38.35 % against
+20 % in the CI run of f84d7c0). The run's decks and logs stay in
 `build/signoff/kotlane.sim.loop.tt/spec/loop/tt/`, with every figure of the
 bench in `command.log`. On a fresh clone of commit 3161c88 with an empty
 HOME the command took 6.4 minutes on an idle 8-core machine and exited 2
-as described, and `make setup test` ended in `622 passed` with status 0.
+as described; the longer hold before the step of later commits adds two
+to three minutes.
 
 The tests of the measurement code:
 
@@ -82,7 +83,7 @@ The tests of the measurement code:
 make setup test
 ```
 
-print one dot a test and end in `622 passed`, with status 0.
+print one dot a test and end in `661 passed`, with status 0.
 
 Any bench runs alone at one corner with `signoff sim signoff/kotlane.toml
 BENCH --corner CORNER --out build/FOLDER` (for example `line`, `model` or
@@ -300,8 +301,10 @@ model is fitted from the extracted line's measured gain at each corner.
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/kotlane.toml` in the clean-clone CI run of commit 6578d40, unless a
-figure names another run, at the five corners of the limits:
+signoff/kotlane.toml` in the clean-clone CI run of commit 6578d40, and the
+loop, model, bandwidth, charge and pump figures from that of f84d7c0 (40 uA
+pump, the model's pump on the measured charge curve), unless a figure names
+another run, at the five corners of the limits:
 tt (1.8 V, 27 C), ss (1.71 V, 125 C), ff (1.89 V, -40 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). ss and ss_cold take the
 kit's high resistor and capacitor corner, ff and ff_hot the low one. The
@@ -321,16 +324,16 @@ each corner, described below the table.
 | Tap spacing, 30 mismatch samples (`tap_spacing`) | at most 12 % | spacing, extracted line | | 9.75 | | 9.58 | | met |
 | Tap spacing, stretch (`tap_spacing_stretch`) | at most 6 % | spacing, extracted line | | 9.75 | | 9.58 | | missed, gates nothing |
 | Loop locks (`lock_typical`, `lock`) | 1 | loop, model settling and transistor run, extracted line | 1 | 1 | 1 | 1 | 1 | met |
-| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 5.7 | 3.9 | 11.6 | 14.5 | 1.2 | met |
-| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.18 | 0.09 | 0.34 | 0.11 | 0.05 | met |
-| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, extracted line | 3.63 | (3.33) | (4.15) | (3.13) | (4.71) | met at tt |
-| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, extracted line | 25.2 | 18.2 | 45.1 | 62.7 | 25.9 | missed at four corners, pending |
-| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 11.04 | 5.10 | 12.49 | 4.84 | 13.80 | met |
-| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 15.31 | 8.91 | 14.64 | 7.70 | 16.16 | met |
-| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.31 | 1.36 | 1.52 | 1.60 | 1.52 | met |
+| Static phase error (`static_phase_error`) | at most 30 ps | loop, transistor run, extracted line | 5.0 | 2.2 | 10.3 | 14.1 | 4.6 | met |
+| Ripple jitter, peak to peak (`ripple_jitter`) | at most 10 ps | loop, transistor run, extracted line | 0.41 | 0.64 | 2.04 | 0.14 | 0.07 | met |
+| Power at 600 MHz (`power`) | at most 4 mW | loop, transistor run, extracted line | 3.62 | (3.31) | (4.13) | (3.11) | (4.68) | met at tt |
+| Model against transistors, 100 ps step (`model_agreement`) | at most 20 % | loop, model and transistor run, extracted line | 38.3 | 37.1 | 111.9 | 6.0 | 19.7 | missed at tt, ss and ff, pending |
+| Closed-loop bandwidth at 600 MHz (`bandwidth_600`) | 2 to 20 MHz | model | 11.19 | 7.19 | 11.85 | 14.19 | 12.69 | met |
+| Closed-loop bandwidth at 300 MHz (`bandwidth_300`) | 2 to 20 MHz | model | 16.03 | 10.73 | 14.51 | 9.63 | 15.63 | met |
+| Reset to lock at 300 MHz (`lock_time`) | at most 3 us | model | 1.33 | 1.36 | 1.52 | 1.60 | 1.52 | met |
 | Logic bench around the model (`logic_bench`) | 0 failures | logic, RTL and typical model | 0 | | | | | met |
 | Unknown outputs after reset (`logic_reset`) | 0 | reset, RTL in Icarus | 0 | | | | | met |
-| Random jitter at tt, an estimate (`random_jitter`, stretch 2.5 ps) | at most 4 ps | model bench's noise budget, extracted line | 1.41 | | | | | met, stretch met |
+| Random jitter at tt, an estimate (`random_jitter`, stretch 2.5 ps) | at most 4 ps | model bench's noise budget, extracted line | 2.13 | | | | | met, stretch met |
 | Logic flow: routing violations, worst setup and hold slack (`flow_routing`, `flow_setup`, `flow_hold`) | 0, at least 0 ns, at least 0 ns | flow, routed logic | 0, 0.50, 0.13 | | | | | met |
 
 The band rows are taken between the vc monitor's own trip points, measured
@@ -449,29 +452,36 @@ peak, that the peak tap8 error leaves.
 |---|---|---|---|---|---|
 | Band kept by the model's search | 0 | 0 | 1 | 0 | 1 |
 | Settling run (model): preset vc, V | 0.787 | 1.053 | 0.879 | 1.089 | 0.912 |
-| Settling run (model): release to lock flag, us | 0.19 | 0.19 | 0.18 | 0.19 | 0.18 |
-| Settling run (model): vc at lock, V | 0.700 | 0.894 | 0.797 | 0.945 | 0.819 |
+| Settling run (model): release to lock flag, us | 0.19 | 0.19 | 0.18 | 0.17 | 0.18 |
+| Settling run (model): vc at lock, V | 0.701 | 0.895 | 0.798 | 0.945 | 0.821 |
 | First transistor run: start vc at the fitted D = T, V | 0.704 | 0.897 | 0.800 | 0.955 | 0.818 |
-| First transistor run: charge balance, ps | 5.31 | 3.22 | 13.55 | 14.61 | -1.80 |
-| Main transistor run: preset vc, V | 0.701 | 0.896 | 0.794 | 0.947 | 0.821 |
-| Main transistor run: start less its settled level, ps | -0.87 | 0.66 | 2.36 | -0.15 | -0.08 |
-| Main transistor run: static phase error, mean / charge balance, ps | 5.71 / 7.47 | 3.90 / 2.64 | 11.56 / 10.30 | 14.50 / 13.40 | -1.19 / -1.69 |
-| Model's static phase error at the same band and vc, ps | 7.43 | 3.30 | 7.48 | 14.57 | -1.58 |
-| Charge deck's zero of charge at the lock vc (the model's offset), ps | 7.73 | 3.62 | 7.78 | 14.85 | -1.63 |
-| Main transistor run: vc change in a cycle per ps of error, uV | 44.2 | 49.5 | 48.7 | 63.1 | 57.7 |
+| First transistor run: charge balance, ps | 4.38 | 2.14 | 13.55 | 14.46 | -5.79 |
+| Main transistor run: preset vc, V | 0.702 | 0.897 | 0.794 | 0.947 | 0.823 |
+| Main transistor run: held error's change a cycle over the last 16 held cycles, ps | 0.0075 | -0.0003 | 0.0015 | -0.0000 | 0.0002 |
+| Main transistor run: first held cycle less the settled level, ps | -0.73 | 0.50 | 2.61 | 0.13 | -0.67 |
+| Main transistor run: static phase error, mean / charge balance, ps | 5.03 / 5.55 | 2.22 / 1.95 | 10.35 / 9.71 | 14.07 / 13.58 | -4.62 / -4.73 |
+| Model's static phase error at the same band and vc, ps | 6.17 | 2.27 | 4.97 | 14.43 | -5.27 |
+| Charge deck's zero of charge at the lock vc (the model's offset), ps | 6.54 | 2.61 | 5.45 | 14.57 | -5.26 |
+| Main transistor run: vc change in a cycle per ps of error, uV | 35.1 | 39.8 | 38.3 | 51.0 | 45.6 |
+| Tail gain after the step, transistors / model, uV per ps | 20.7 / 45.6 | 54.3 / 52.9 | 83.2 / 46.1 | 97.6 / 107.4 | 49.5 / 61.6 |
 | Main transistor run: right count and correction sign | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| Main transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 4.6 | 2.3 | 5.6 | 7.0 | 0.9 |
-| Agreement, vc / summed tap8 error, % | 17.8 / 25.2 | 17.8 / 18.2 | 28.5 / 45.1 | 44.2 / 62.7 | 17.5 / 25.9 |
-| Step's vc kick, transistors / model, mV | -4.46 / -4.50 | -4.90 / -4.03 | -4.81 / -4.98 | -6.08 / -3.39 | -5.64 / -6.05 |
+| Main transistor run: spacing error with the wrap gap over the last 8 cycles, no mismatch, % | 4.3 | 1.9 | 5.2 | 6.9 | 0.9 |
+| Agreement, vc / summed tap8 error, % | 29.2 / 38.3 | 34.7 / 37.1 | 38.3 / 111.9 | 4.2 / 6.0 | 19.7 / 8.2 |
+| Step's vc kick, transistors / model, mV | -3.57 / -3.91 | -3.93 / -5.12 | -3.63 / -4.08 | -4.97 / -5.14 | -4.52 / -5.09 |
 | First detector event after release is a down pulse (short transistor run) | 1 | 1 | 1 | 1 | 1 |
 
-The spacing error over the main run's last cycles carries the wrap gap of
-its static phase error (8.6, 4.0, 11.6, 14.4 and -1.3 ps at the five
-corners). The model's static phase error comes from the charge deck's
-offset at the lock vc, and it meets the transistors' within 1.8 ps except
-at ff, where the transistors settle 3.8 ps later than the deck's zero. The
-agreement misses the specification's 20 % at four corners; the three
-attempts at the model and what is left are in
+The figures above come from the loop bench in the clean-clone CI run of
+f84d7c0 (40 uA pump, extracted line). The spacing error over the main run's
+last cycles carries the wrap gap of its static phase error. The model's
+static phase error comes from the charge deck's zero at the lock vc, and it
+meets the transistors' within 1.2 ps except at ff, where the transistors
+settle 5.4 ps later than the deck's zero. Every main run had settled at its
+first try. The agreement misses the specification's 20 % at tt, ss and ff;
+at ss_cold and ff_hot, where the model's tail gain is within 10 and 25 % of
+the transistors', it meets it. At tt the transistors' tail gain (20.7 uV
+per ps) is under half the model's, where a scratch run with the 50 uA pump
+gave 53.9 against 55.9 and an agreement of 14.7 %; the cause is not traced.
+The four attempts at the model are in
 `doc/failures/model-step-response-agreement.md`.
 
 The project's own rows, from the same run:
@@ -489,13 +499,15 @@ The project's own rows, from the same run:
 | Cold start at 600 MHz (`cold_start_600`) | 1 | model | 1 | 1 | 1 | 1 | 1 | met |
 | Lock holds through supply and temperature drift (`drift_hold_600`, `drift_hold_300`) | 1 | model | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | Detector reset pulse (`detector_pulse`) | 150 to 200 ps | detector, schematic | 178.3 | 186.9 | 163.5 | 177.8 | 162.5 | met |
-| Pump mismatch, vc 0.5 to 1.3 V (`pump_mismatch`) | at most 5 % | pump, schematic | 2.78 | 2.54 | 3.32 | 4.16 | 2.44 | met |
+| Pump mismatch, vc 0.5 to 1.3 V (`pump_mismatch`) | at most 5 % | pump, schematic | 2.84 | 2.55 | 3.39 | 4.19 | 2.42 | met |
+| Pump linearity near lock (`pump_linearity`) | 0.8 to 1.25 | charge, schematic pump and detector at the extracted line's lock points | 1.18 | 1.14 | 1.18 | 3.22 | 1.10 | missed at ss_cold, pending |
+| Zero of pump charge (`pump_zero`) | within 10 ps | charge, as above | 6.54 | 4.65 | 7.44 | 14.57 | -5.26 | missed at ss_cold, pending |
 | Detector release after ref_pd (`release_delay`) | at most 400 ps, ff and ff_hot | clocks, schematic | (320) | (443) | 249 | (461) | 260 | met |
 | Window sampler, early / late (`window_early`, `window_late`) | 50 to 208 ps | clocks, schematic | 91 / 91 | 135 / 132 | 70 / 68 | 132 / 127 | 73 / 77 | met |
 | Harmonic check at T and 2T | 1 and 0 | clocks, schematic | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | Constant-gm output (`bias_current`) | 7.5 to 14 uA | bias, schematic | 10.07 | 10.10 | 10.06 | 8.44 | 11.96 | met |
 | Band overlap at tt, for the decoder fault (`band_overlap_typical`) | at least 10 % | line, extracted line | 35.95 | | | | | met |
-| Bandwidth at 300 MHz at ff_hot, for the pump fault (`bandwidth_300_fast`) | 2 to 20 MHz | bandwidth (model, band from the search rules) | | | | | 16.14 | met |
+| Bandwidth at 300 MHz at ff_hot, for the pump fault (`bandwidth_300_fast`) | 2 to 20 MHz | bandwidth (model, band from the search rules) | | | | | 15.62 | met |
 | Fitted line tables against the running transistor line at D = T, 600 / 300 MHz (`table_error`, the larger) | at most 1 % | model, extracted line | -0.07 / -0.13 | 0.08 / -0.24 | -0.01 / -0.02 | 0.05 / -0.07 | 0.03 / -0.07 | met |
 | Supply step of 5 % down in 10 ns at 600 MHz, share of the window left (`supply_step_margin`) | at least 20 % at tt | loop, transistor run, extracted line | 24.9 | | | | | met |
 
@@ -599,8 +611,10 @@ step response against the model. The loop model is fitted from the block
 benches at each corner, with its line tables held to the running transistor
 line within 0.24 % at D = T, and gives the bandwidth, lock time, cold start
 and drift rows there. Its step response misses the transistors' by more
-than 20 % at four corners, which stands in `signoff/pending`. The random
-jitter estimate at tt meets 4 ps and the 2.5 ps stretch goal. The logic
+than 20 % at tt, ss and ff, which stands in `signoff/pending`. The pump's
+charge near lock is S-shaped at ss_cold and its zero lies at 14.6 ps there,
+so `pump_linearity` and `pump_zero` stand in `signoff/pending` too. The
+random jitter estimate at tt meets 4 ps and the 2.5 ps stretch goal. The logic
 passes its self-checking bench around the model and its reset test in
 Icarus, and the stock OpenROAD flow routes it with no violation and
 positive setup and hold slack at the slow and fast corners. The line with
@@ -642,45 +656,33 @@ for amplifier tails.
 CI (`.ci/run`) installs what it uses, runs `make test`, builds the layout,
 then runs `signoff run` whole on the two configurations in `signoff/`, one
 after another, and prints `signoff/pending`. On a clean clone of commit
-6578d40 with `../shared` beside it and an empty HOME, on an otherwise idle
-8-core machine, it ended in SIGNOFF PASS for the drawn line and SIGNOFF
-OPEN for the loop, with only the rows of `signoff/pending` failing, and
-exited 0 in 15.1 minutes. `/usr/bin/time` over the whole run gave 94.1
-CPU-minutes (90.9 user, 3.2 system) against the budget of 200, so two
-cores would take about 50 minutes. The benches' own CPU lines in that run,
-and for the deck benches a `/usr/bin/time` of `signoff sim` on the same
-code afterwards, give:
+f84d7c0 with `../shared` beside it and an empty HOME, it ended in SIGNOFF
+PASS for the drawn line and SIGNOFF OPEN for the loop, with only the rows of
+`signoff/pending` failing, and exited 0 in 25.8 minutes on 8 cores, while
+another job ran up to three simulations on the same machine.
+`/usr/bin/time` over the whole run gave 145.8 CPU-minutes (141.9 user,
+3.9 system) against the budget of 200. The benches' own CPU lines give:
 
 | Bench | Runs | CPU-minutes each | In all |
 |---|---|---|---|
-| loop | 5 | 5.7 to 7.2 (block measurements 1.6 to 2.4, main transistor run 2.2 to 3.0) | 30.4 |
-| model | 5 | 4.4 to 5.2, and 7.5 at tt with the noise budget (2.6) | 26.8 |
-| bandwidth (ff_hot) | 1 | 1.9 | 1.9 |
-| spacing | 60 | 0.18 to 0.25 | 12.8 |
-| line | 5 | 0.65 to 1.67 | 4.6 |
-| line of `signoff/vcdl.toml` | 5 | 0.20 to 0.40 | 1.3 |
-| flow | 1 | 3.7 | 3.7 |
-| logic | 1 | 3.0 | 3.0 |
-| detector, clocks, pump, bias (five corners each), reset | | 2.1, 2.8, 0.13, 0.28 and 0.03 | 5.4 |
-| faults, `make test`, layout, DRC, LVS, extraction, netlists and installs | | the rest | 4.2 |
-| whole CI | | | 94.1 |
+| loop | 5 | 8.3 to 11.1 (block measurements 2.4 to 2.9, main transistor run 3.8 to 6.0) | 46.5 |
+| model | 5 | 6.2 to 10.5, the most at tt with the noise budget (3.7) | 37.0 |
+| charge | 5 | 2.8 to 3.5 | 16.0 |
+| bandwidth (ff_hot) | 1 | 2.4 | 2.4 |
+| spacing | 60 | 0.19 to 0.32 | 14.2 |
+| line | 5 | 0.68 to 1.96 | 5.6 |
+| flow | 1 | 4.5 | 4.5 |
+| logic | 1 | 3.8 | 3.8 |
+| deck benches, reset, faults, `make test`, layout, DRC, LVS, extraction, installs | | the rest | 15.8 |
+| whole CI | | | 145.8 |
 
-A second clean-clone run, of d90ad19 (the same benches and decks; only the
-datasheet's generator, the Makefile's loop folder and documents changed),
-gave the same values and took 111.3 CPU-minutes (107.9 user, 3.4 system)
-in 17.5 minutes, every bench 10 to 30 % slower on the same idle machine.
-
-The same decks have cost much more on this machine before: 164.3 to
-206.4 CPU-minutes in 29.0 to 37.6 minutes in three clean-clone runs of
-41f138b to cc3e176, and 170.7 in the review's run of ac97d08, with every
-value the same. A clean-clone run of e946cd7 on the day of 6578d40, with the
-block store still in place and before the noise budget, took 68.6
-CPU-minutes in 11.9 minutes. Taking the store out made the model and
-bandwidth benches measure their own blocks (1.6 to 2.4 CPU-minutes a
-corner, as in the loop bench), and the noise budget adds 2.6 at tt. At the
-slowest speed seen before, this run would take about 230 CPU-minutes, over
-the budget, so the budget holds only on a machine as fast as this one's
-host was for 6578d40.
+The machine's speed has varied by up to 2.5 times between runs: the same
+decks took 164.3 to 206.4 CPU-minutes in clean-clone runs of 41f138b to
+cc3e176, and their successors 94.1 and 111.3 in runs of 6578d40 and d90ad19.
+At the slowest speed seen this run would take well over 200 CPU-minutes. The longer hold before the loop
+bench's step (about 2 CPU-minutes a corner), the charge curves at two lock
+points in each fit and the charge bench (16 CPU-minutes) are what this
+commit added. Two cores would take about 75 minutes at this run's speed.
 
 `make crossings` took 46 minutes on 3 cores (107 CPU-minutes) before the
 block benches were cut, and `make tuning` 5.3 CPU-minutes on commit 5580080.
@@ -696,18 +698,22 @@ These are open:
   and 2.09 mW at 200 MHz (flow bench in the CI run of 6578d40, typical
   Liberty, default activity),
   so the whole IP is over 4 mW at tt (`power_with_logic`).
-- The fourth review's findings on the pump's gain near lock, the
-  specification's 200 MHz case, the settled start, the loop at 300 MHz, the
-  crossings of the drawn design, fast supply steps and this README stand
-  as `review_*` rows with their design review ids.
-
-- The model's response to the 100 ps step misses the transistors' by 25.2,
-  45.1, 62.7 and 25.9 % at tt, ff, ss_cold and ff_hot against 20 %
-  (`model_agreement`), mostly in the summed tap8 error, where the
-  transistors settle faster (0.55 a cycle at ss_cold). Three attempts are
-  recorded in `doc/failures/model-step-response-agreement.md`; the pump's
-  gain in the cycles after a large step and the line gain at the lock vc
-  are left.
+- The fourth review's findings on the specification's 200 MHz case, the
+  loop at 300 MHz (`make loop-300` exists but is not recorded at five
+  corners), the crossings of the drawn design, fast supply steps and this
+  README stand as `review_*` rows with their design review ids.
+- The pump's charge per picosecond within 5 ps of the zero is 3.2 times its
+  chord 20 to 40 ps out at ss_cold at 600 MHz, and the zero lies at
+  14.6 ps there (`pump_linearity`, `pump_zero`). Driver designs that meet
+  the linearity at every point were run in scratch copies
+  (`doc/failures/cp-switch-drivers-linearity.md`) but none is checked on
+  the pump bench and the loop yet.
+- The model's response to the 100 ps step misses the transistors' by 38.3,
+  37.1 and 111.9 % at tt, ss and ff against 20 % (`model_agreement`), and
+  meets it at ss_cold (6.0 %) and ff_hot (19.7 %). At tt and ff the
+  transistors' tail gain differs from the model's by about a factor of
+  two (20.7 against 45.6 and 83.2 against 46.1 uV per ps). Four attempts
+  are recorded in `doc/failures/model-step-response-agreement.md`.
 - The line loses 0.63 % of delay for 1 % more supply at the 600 MHz lock
   point at tt on the extracted line, against the project's 0.5 %
   (`supply_sensitivity_600`). The model's drift rows hold the lock with it
@@ -733,7 +739,7 @@ These are open:
   the pump's cut to 50 uA and the monitor's inner pair. None was repeated
   since.
 - The static phase error meets its row, but the plan's target of 10 ps is
-  missed at ff (11.6 ps) and ss_cold (14.5 ps).
+  missed at ff (10.3 ps) and ss_cold (14.1 ps).
 - The 400 MHz reference with a 25 MHz cfg_clk of the first review was not
   run.
 - `make line-compare` was not run on the present benches.
