@@ -74,8 +74,9 @@ and make returns 2); today `model_agreement` misses there (38.35 % against
 `build/signoff/kotlane.sim.loop.tt/spec/loop/tt/`, with every figure of the
 bench in `command.log`. On a fresh clone of commit 3161c88 with an empty
 HOME the command took 6.4 minutes on an idle 8-core machine and exited 2
-as described; the longer hold before the step of later commits adds two
-to three minutes.
+as described. On a fresh clone of 7e0d963, likewise, it took 9.9 minutes,
+printed `model_agreement` missed at 38.35 %, drew the plot and exited 2,
+and `make setup test` ended in `661 passed` with status 0.
 
 The tests of the measurement code:
 
