@@ -297,9 +297,12 @@ present one).
 ![Phase noise by source](plots/phase_noise_tt.png)
 
 The lock transient (the model's settling from the preset start and the
-transistor run with its 100 ps step, tt) and the phase noise by source (an
-estimate, tt) are drawn from the loop and model benches of the CI run named
-above.
+transistor run with its 100 ps step, tt) is drawn from `make loop` on a
+fresh clone of 7e0d963, whose benches are those of the CI run named above
+and gave the same figures. The phase noise by source (an estimate, tt) was
+drawn from the model bench of the clean-clone CI run of 6578d40, with the
+50 uA pump and a total of 1.41 ps, and was not redrawn for the present
+2.13 ps.
 
 ![Drawn line](plots/layout_vcdl.png)
 
