@@ -191,7 +191,7 @@ def model_response(folder, params, band, vstart, fref=loop.FREF, hold=loop.HOLD_
 def simulate_loop(run_dir, deck, name):
     start = model.cpu_seconds()
     bench.simulate(run_dir, deck, "ngspice.log")
-    model.costs[name] = model.cpu_seconds() - start
+    model.costs[name] = model.costs.get(name, 0.0) + model.cpu_seconds() - start
 
 
 def supply_step_share():
