@@ -2,9 +2,11 @@
 
 kotlane is an eight-phase delay-locked loop for the PHY of a wide
 stacked-memory interface on SKY130 at 1.8 V. It takes the 300 to 600 MHz
-interface clock and returns eight taps spaced T/8. tap8 is in phase with the
-reference and tap2 (T/4) centres the strobe on data. The design is judged on
-random jitter per milliwatt.
+interface clock and returns eight taps spaced T/8. tap8 is in phase with n0,
+the reference after ref_rx and the dummy cell d0, one period later, and tap2
+(T/4 after tap8) centres the strobe on data. Every tap follows ref_in by the
+delay of ref_rx, d0 and its tap buffer, which the loop does not remove. The
+design is judged on random jitter per milliwatt.
 
 The delay line is eight current-starved cells between two dummies. Every
 starving device has a fixed-current device in parallel, so only part of the
@@ -110,8 +112,11 @@ whose window ends with vc_high set, after the faster band before it was
 left under the inner low trip alone, parks and returns to that band, which
 is kept without a second trial. That memory clears when the returned band
 ends on vc_low or its timeout, so the search cannot cycle between two
-bands. vc_low in band 3 reports a reference below range, and vc_high at the
-end of band 0's window one above range. Lock needs early, late and both
+bands. vc_low in band 3 reports a reference below range at ff and ff_hot.
+At tt, ss and ss_cold the line stops carrying the clock in band 3 above the
+low trip, and the detector then pumps vc back up, so vc_low is no report of
+a reference below range there. vc_high at the end of band 0's window
+reports a reference above range. Lock needs early, late and both
 outer flags low and `order_ok` high for L control cycles. `margin_low` is
 set while lock is held and either inner flag of the monitor is asserted.
 The flags have hysteresis, so after vc dips under the inner low trip the
@@ -167,8 +172,8 @@ at both lock points.
 - A single edge out of the DC state runs on a bias that its own switching
   strengthens, and meets band loads charged higher than a running half
   period leaves them, so it is up to 1.3 % fast in band 0 and 5 % slow in
-  band 3 (scratch probes at tt on the extracted line, in the design failure
-  note on the line tables). The fit scales its DC table, one edge a point, by the ratio of
+  band 3 where the line runs (scratch probes at tt on the extracted line,
+  in the design failure note on the line tables). The fit scales its DC table, one edge a point, by the ratio of
   running to DC delay at four points (band 0 at 0.7 and 1.15 V, band 3 at
   0.85 and 1.3 V), each run with the reference at its own delay but never
   faster than 600 MHz until three edges agree within 0.1 %; bands 1 and 2
@@ -342,8 +347,13 @@ in the same bench on the monitor alone, on a slow ramp (65 mV/us): the
 low trip and the high release are 0.596 and 1.271 V at tt, 0.565 and
 1.208 V at ss and ss_cold, and 0.627 and 1.334 V at ff and ff_hot. The
 band rows come from one edge out of the line's DC state, which the running
-line misses by up to 5 % in band 3 (see Loop model); they were not taken
-again on the running line. Power is a row at tt only, and the other
+line misses by up to 5 % in band 3 where the line runs (see Loop model);
+they were not taken again on the running line. On a running 300 MHz clock
+band 3 stops carrying the clock before vc reaches the low trip at tt, ss and
+ss_cold, and band 2 at ss and ss_cold, because the high pulse shrinks along
+the line, so the slowest running delay there is well under the slow-end
+figures of `delay_slow` and `delay_slow_margin`. The 300 MHz lock points lie
+above that point. Power is a row at tt only, and the other
 corners are shown in parentheses. Ripple jitter comes from a noiseless run
 at 100 steps a cycle, so it is deterministic jitter plus the step noise of
 the edge times. Random jitter is an estimate from sensitivities and device
@@ -435,6 +445,10 @@ right count), and a pump charge that follows the error with the sign that
 corrects it. The static phase error is the mean tap8 error over the last
 16 held cycles, with the charge balance (`spe_balance_ps`) beside it, and
 the model's own static error at the same band and vc (`model_spe_ps`).
+The static phase error and the ripple are taken on the n8 rising edge less
+the n0 rising edge one period before, less T, as the detector compares them
+behind identical pd_bufs. The insertion delay from ref_in to the taps is not
+part of it.
 Ripple jitter is the peak-to-peak of the tap8 error over the held cycles
 about a cubic in the cycle count, which follows the loop's settling but not
 a ripple that repeats within eight cycles. The agreement is the worse of
@@ -729,8 +743,9 @@ These are open:
   with vc under the inner low trip (`drift_300_inner_trip_samples`).
 - The line bench's band rows and the drift rows' supply and temperature
   terms come from one edge out of the DC state, which the running line
-  misses by up to 5 % in band 3; they were not taken again on the running
-  line.
+  misses by up to 5 % in band 3 where the line runs; they were not taken
+  again on the running line, whose slowest delay at tt, ss and ss_cold lies
+  well under the slow-end rows (see Results).
 - At the crossings (`doc/crossings.md`) band overlap falls to 4.9 % at ss
   with res and cap low, the constant-gm output leaves its 7.5 to 14 uA row
   at ss with res and cap low and at ff with them high, and the detector's
