@@ -699,6 +699,19 @@ bench's step (about 2 CPU-minutes a corner), the charge curves at two lock
 points in each fit and the charge bench (16 CPU-minutes) are what this
 commit added. Two cores would take about 75 minutes at this run's speed.
 
+A clean-clone run of 840fd7b, which changed only the documents, with an
+empty HOME on 2026-12-23 met the machine about three times slower a
+CPU-second than the run of f84d7c0: the charge bench took 7.9 to 10.4
+CPU-minutes a corner against 2.8 to 3.5 on the same decks, and its 600 MHz
+charge deck at tt took 45.6 CPU-seconds alone on the idle machine. The
+model bench at tt and the loop bench at ff did not finish within the
+sign-off command's 30-minute time-out, so their rows failed, the loop
+ended in SIGNOFF FAIL (the drawn line in SIGNOFF PASS) and CI exited 1
+after 381.5 CPU-minutes (374.4 user, 7.1 system) in 66.7 minutes on 8
+cores. At that speed the benches are over the budget of 200 CPU-minutes,
+and two cores would take over 120 minutes; no bench has been cut for it
+yet (`ci_cpu_budget` in `signoff/pending`).
+
 `make crossings` took 46 minutes on 3 cores (107 CPU-minutes) before the
 block benches were cut, and `make tuning` 5.3 CPU-minutes on commit 5580080.
 
