@@ -78,7 +78,12 @@ bench in `command.log`. On a fresh clone of commit 3161c88 with an empty
 HOME the command took 6.4 minutes on an idle 8-core machine and exited 2
 as described. On a fresh clone of 7e0d963, likewise, it took 9.9 minutes,
 printed `model_agreement` missed at 38.35 %, drew the plot and exited 2,
-and `make setup test` ended in `661 passed` with status 0.
+and `make setup test` ended in `661 passed` with status 0. On a fresh
+clone of 3734f10 with an empty HOME, on the machine about three times
+slower a CPU-second of the CI run of 840fd7b (see Tools), `make setup
+test` ended in `661 passed` with status 0 and `make setup loop` took 24.8
+minutes, printed `model_agreement` missed at 38.35 %, drew the plot and
+exited 2.
 
 The tests of the measurement code:
 
