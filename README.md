@@ -705,7 +705,7 @@ points in each fit and the charge bench (16 CPU-minutes) are what this
 commit added. Two cores would take about 75 minutes at this run's speed.
 
 A clean-clone run of 840fd7b, which changed only the documents, with an
-empty HOME on 2026-12-23 met the machine about three times slower a
+empty HOME on 2026-12-23 ran on a machine about three times slower a
 CPU-second than the run of f84d7c0: the charge bench took 7.9 to 10.4
 CPU-minutes a corner against 2.8 to 3.5 on the same decks, and its 600 MHz
 charge deck at tt took 45.6 CPU-seconds alone on the idle machine. The

@@ -39,7 +39,7 @@ The analog top `kotlane` (`spice/kotlane.spice`):
 
 | Pin | Direction | Function |
 |---|---|---|
-| ref_in | in | interface clock, 300 to 600 MHz, rail to rail; tap8 is in phase with n0, the reference after ref_rx and the dummy cell d0, one period later, and every tap follows ref_in by the delay of ref_rx, d0 and its tap buffer, which the loop does not remove |
+| ref_in | in | interface clock, 300 to 600 MHz, rail to rail; every tap follows ref_in by the delay of ref_rx, d0 and its tap buffer, which the loop does not remove |
 | tap1 to tap8 | out | taps at k·T/8 after n0, each buffered into 50 fF |
 | clk_ctl | out | reference divided by 8, the control logic's clock |
 | band0, band1 | in | coarse band, from the logic's `band[1:0]` |
